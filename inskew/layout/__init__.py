@@ -1,0 +1,1 @@
+"""klayout.db cell generators for the Inskew row cells."""

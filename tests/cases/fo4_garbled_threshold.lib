@@ -1,0 +1,14 @@
+/* A Liberty header for tests of inskew.fo4: slew_lower_threshold_pct_fall is not a number. */
+library (fo4_garbled_threshold) {
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : twenty;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  cell (no_cell) {
+  }
+}

@@ -1,0 +1,2 @@
+** Garbled: comments only.
+*.PININFO Y:O A:I VDD:B VSS:B

@@ -1,0 +1,3 @@
+* Garbled: empty .subckt.
+.subckt isk_inv_1 Y A VDD VSS
+.ends

@@ -1,0 +1,10 @@
+** What xschem 3.4.7 writes with top_is_subckt 0: the cell as a top-level circuit, no .subckt.
+**.subckt isk_inv_1 Y A VDD VSS
+*.opin Y
+*.ipin A
+*.iopin VDD
+*.iopin VSS
+XMP Y A VDD VDD sg13_lv_pmos w=1.08u l=0.13u ng=1 m=1
+XMN Y A VSS VSS sg13_lv_nmos w=0.78u l=0.13u ng=1 m=1
+**.ends
+.end
