@@ -1,0 +1,209 @@
+"""The FO4 bench deck (Inskew architecture, section 1), schematic netlists of sized cells, and mismatch."""
+import os
+import re
+from pathlib import Path
+
+PDK = "ihp-sg13g2"
+LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+FANOUT = 4
+CHAIN = ("s1", "s2", "dut", "s3")  # two shaping stages, the device under test, the stage after it
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+OUTPUTS = {"Y": True, "X": False}  # output pin name -> inverting
+
+
+class FO4Error(Exception):
+    """A bench that cannot be written: a missing or garbled netlist, Liberty file or argument."""
+
+
+def kit_path(*parts, pdk=PDK):
+    """A path inside the kit, from $PDK_ROOT, or raise FO4Error if PDK_ROOT is unset."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FO4Error("PDK_ROOT is not set; it must name the folder that holds the kit")
+    return Path(root, pdk, *parts)
+
+
+def liberty_thresholds(lib=None):
+    """The Liberty's delay and slew thresholds as fractions of VDD, {attribute: fraction}, or raise FO4Error."""
+    lib = Path(lib) if lib else kit_path("libs.ref", "sg13g2_stdcell", "lib", LIBERTY)
+    if not lib.is_file():
+        raise FO4Error(f"{lib}: Liberty file not found")
+    head = lib.read_text(errors="replace").split("\n  cell (", 1)[0]
+    found = {}
+    for name in THRESHOLDS + ("slew_derate_from_library",):
+        values = re.findall(rf"^\s*{name}\s*:\s*([^;\s]+)\s*;", head, re.MULTILINE)
+        if len(values) != 1:
+            raise FO4Error(f"{lib}: expected one '{name}' in the library header, found {len(values)}")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise FO4Error(f"{lib}: {name} = {values[0]!r} is not a number") from None
+    if found.pop("slew_derate_from_library") != 1.0:
+        raise FO4Error(f"{lib}: slew_derate_from_library is not 1; the bench measures slews without derating")
+    for name, pct in found.items():
+        if not 0 < pct < 100:
+            raise FO4Error(f"{lib}: {name} = {pct} is not a percentage between 0 and 100")
+        found[name] = pct / 100
+    return found
+
+
+def cell_ports(netlist, cell):
+    """Port names of .subckt cell in the netlist file, or raise FO4Error."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise FO4Error(f"{netlist}: netlist not found")
+    text = re.sub(r"\n\+", " ", netlist.read_text(errors="replace"))
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
+            upper = [p.upper() for p in ports]
+            outs = [p for p in OUTPUTS if p in upper]
+            if len(outs) != 1 or not all(p in upper for p in ("A", "VDD", "VSS")) or len(ports) != 4:
+                raise FO4Error(f"{netlist}: .subckt {cell} has ports {ports}; "
+                               "the bench needs A, VDD, VSS and one of Y, X")
+            return upper
+    raise FO4Error(f"{netlist}: no .subckt {cell}")
+
+
+def _width(value):
+    """A width in um as a netlist value, or raise FO4Error if it is off the 10 nm grid."""
+    if abs(value * 100 - round(value * 100)) > 1e-6 or value <= 0:
+        raise FO4Error(f"width {value} um is not a positive multiple of 0.01 um")
+    return f"{value:.2f}u"
+
+
+def schematic_netlist(cell, row):
+    """A schematic .subckt for an inverter or two-stage buffer row of the sizing table (w total over ng fingers)."""
+    length = _width(row.get("l", 0.13))
+    if row["kind"] == "inv":
+        stages, ports, nodes = [(row["ng"], row["wn"], row["wp"])], "Y A VDD VSS", [("A", "Y")]
+    elif row["kind"] == "buf":
+        stages = [(row["ng1"], row["wn1"], row["wp1"]), (row["ng2"], row["wn2"], row["wp2"])]
+        ports, nodes = "X A VDD VSS", [("A", "n1"), ("n1", "X")]
+    else:
+        raise FO4Error(f"{cell}: kind {row['kind']!r} is neither inv nor buf")
+    lines = [f"* {cell}: schematic netlist written from its sizing row by inskew.fo4", f".subckt {cell} {ports}"]
+    for k, ((ng, wn, wp), (gate, drain)) in enumerate(zip(stages, nodes), 1):
+        lines.append(f"XN{k} {drain} {gate} VSS VSS sg13_lv_nmos w={_width(wn)} l={length} ng={ng}")
+        lines.append(f"XP{k} {drain} {gate} VDD VDD sg13_lv_pmos w={_width(wp)} l={length} ng={ng}")
+    return "\n".join(lines + [".ends", ""])
+
+
+def measure_names(out):
+    """The FO4 bench's measure names for a cell whose output pin is out (Y or X)."""
+    o = out.lower()
+    return [f"tpd_lh_{o}", f"tpd_hl_{o}", "slew_in_r", "slew_in_f", f"slew_lh_{o}", f"slew_hl_{o}"]
+
+
+def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, lib=None):
+    """The FO4 bench deck for cell from its netlist file (ramp, step in ns); returns (deck text, measure names)."""
+    corners = kit_path("libs.tech", "ngspice", "models", "cornerMOSlv.lib")
+    if not corners.is_file():
+        raise FO4Error(f"{corners}: model corner file not found")
+    if not re.search(rf"^\.lib\s+mos_{re.escape(corner)}\s*$", corners.read_text(), re.MULTILINE | re.IGNORECASE):
+        raise FO4Error(f"corner {corner!r}: no '.lib mos_{corner}' in {corners}")
+    if not vdd > 0 or not ramp > 0 or not step > 0:
+        raise FO4Error(f"vdd {vdd} V, ramp {ramp} ns and step {step} ns must be positive")
+    netlist = Path(netlist).resolve()
+    ports = cell_ports(netlist, cell)
+    out = next(p for p in ports if p in OUTPUTS)
+    inverting = OUTPUTS[out]
+    th = liberty_thresholds(lib)
+    o = out.lower()
+
+    def inst(name, a, y, vdd_node="vdd", vss_node="0"):
+        pins = {"A": a, out: y, "VDD": vdd_node, "VSS": vss_node}
+        return f"X{name} {' '.join(pins[p] for p in ports)} {cell}"
+
+    chain_nodes = {"s1": ("in", "n_s1"), "s2": ("n_s1", "a"), "dut": ("a", o), "s3": (o, "n_s3")}
+    loads = []
+    for stage in CHAIN:
+        node = chain_nodes[stage][1]
+        if stage != "dut":
+            loads.append(f"* {stage}: input {chain_nodes[stage][0]}, output {node}")
+            loads.append(inst(stage.upper(), *chain_nodes[stage]))
+        sides = FANOUT if stage == "s3" else FANOUT - 1
+        loads.append(f"* {'the DUT' if stage == 'dut' else stage} drives {FANOUT} cell inputs: "
+                     + ("" if stage == "s3" else "the next chain stage and ")
+                     + f"{sides} loads, each loading {FANOUT} terminal copies")
+        for k in range(1, sides + 1):
+            loads.append(inst(f"L_{stage}_{k}", node, f"l_{stage}_{k}"))
+            for j in range(1, FANOUT + 1):
+                loads.append(inst(f"T_{stage}_{k}_{j}", f"l_{stage}_{k}", f"t_{stage}_{k}_{j}"))
+
+    start, width = 0.1, 1.0
+    fall = start + ramp + width
+    tstop = fall + ramp + width
+    v = lambda key: f"{th[key] * vdd:.6g}"
+    in_r, in_f = v("input_threshold_pct_rise"), v("input_threshold_pct_fall")
+    out_r, out_f = v("output_threshold_pct_rise"), v("output_threshold_pct_fall")
+    lo_r, hi_r = v("slew_lower_threshold_pct_rise"), v("slew_upper_threshold_pct_rise")
+    lo_f, hi_f = v("slew_lower_threshold_pct_fall"), v("slew_upper_threshold_pct_fall")
+    a_for_lh, a_for_hl = ("FALL", "RISE") if inverting else ("RISE", "FALL")
+    val_lh = in_f if inverting else in_r
+    val_hl = in_r if inverting else in_f
+    names = measure_names(out)
+    lib_name = Path(lib).name if lib else LIBERTY
+    text = f"""FO4 bench: {cell}, corner {corner}, {vdd} V, {temp} C
+* Measures the DUT {cell} on a true FO4 chain (Inskew architecture, section 1): delays 50 % to 50 % named by the
+* output edge ({names[0]}: output {out} rises, {names[1]}: output {out} falls), the DUT input slews
+* (slew_in_r rising, slew_in_f falling) and the output slews ({names[4]}, {names[5]}), 20 % to 80 %,
+* thresholds from the kit Liberty {lib_name}.
+* Chain: ideal ramp -> S1 -> S2 -> DUT -> S3. S1, S2 and the DUT each drive the next chain stage and
+* three loads; S3 drives four loads; each load drives four terminal copies (Design review of the plan, O1).
+* The DUT supplies come through zero-volt sources VDUT_VDD and VDUT_VSS.
+* Cell netlist: {netlist}
+
+* --- models
+.lib cornerMOSlv.lib mos_{corner}
+.include "{netlist}"
+.temp {temp}
+
+* --- supplies
+VDD vdd 0 {vdd}
+VDUT_VDD vdd vdd_dut 0
+VDUT_VSS vss_dut 0 0
+
+* --- stimulus: ideal ramp, {ramp} ns 0 % to 100 %, rising at {start} ns and falling at {fall:.6g} ns
+VIN in 0 PULSE(0 {vdd} {start}n {ramp}n {ramp}n {width}n {2 * tstop:.6g}n)
+
+* --- device
+{inst("DUT", "a", o, "vdd_dut", "vss_dut")}
+
+* --- loads
+{chr(10).join(loads)}
+
+* --- analysis and measures
+.tran {step * 1000:.6g}p {tstop:.6g}n
+.save v(a) v({o})
+.measure tran {names[0]} TRIG v(a) VAL={val_lh} {a_for_lh}=1 TARG v({o}) VAL={out_r} RISE=1
+.measure tran {names[1]} TRIG v(a) VAL={val_hl} {a_for_hl}=1 TARG v({o}) VAL={out_f} FALL=1
+.measure tran slew_in_r TRIG v(a) VAL={lo_r} RISE=1 TARG v(a) VAL={hi_r} RISE=1
+.measure tran slew_in_f TRIG v(a) VAL={hi_f} FALL=1 TARG v(a) VAL={lo_f} FALL=1
+.measure tran {names[4]} TRIG v({o}) VAL={lo_r} RISE=1 TARG v({o}) VAL={hi_r} RISE=1
+.measure tran {names[5]} TRIG v({o}) VAL={hi_f} FALL=1 TARG v({o}) VAL={lo_f} FALL=1
+.end
+"""
+    return text, names
+
+
+def mismatch_pct(t_lh, t_hl):
+    """Signed rise-fall mismatch (t_LH - t_HL) / ((t_LH + t_HL) / 2) in %."""
+    for name, t in (("t_LH", t_lh), ("t_HL", t_hl)):
+        if isinstance(t, bool) or not isinstance(t, (int, float)) or not t > 0:
+            raise FO4Error(f"{name} = {t!r}: a delay must be a positive number")
+    return 100 * (t_lh - t_hl) / ((t_lh + t_hl) / 2)
+
+
+def figures(measures, out):
+    """FO4 figures in ps and %: t_lh, t_hl, average, mismatch, input and output slews."""
+    o = out.lower()
+    t_lh, t_hl = measures[f"tpd_lh_{o}"], measures[f"tpd_hl_{o}"]
+    return {"t_lh_ps": t_lh * 1e12, "t_hl_ps": t_hl * 1e12, "avg_ps": (t_lh + t_hl) / 2 * 1e12,
+            "mismatch_pct": mismatch_pct(t_lh, t_hl),
+            "slew_in_r_ps": measures["slew_in_r"] * 1e12, "slew_in_f_ps": measures["slew_in_f"] * 1e12,
+            "slew_lh_ps": measures[f"slew_lh_{o}"] * 1e12, "slew_hl_ps": measures[f"slew_hl_{o}"] * 1e12}

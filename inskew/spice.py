@@ -1,0 +1,146 @@
+"""Run folders, a batch ngspice runner, strict .measure parsing and a parallel runner over many decks."""
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+PDK = "ihp-sg13g2"
+SAFETY_TIMEOUT = 1800  # seconds; a run this long is a hung run and raises, never a pass
+MAX_RUNS = 200  # runs one call of run_many may start; more raises before anything runs
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+FAILED_LINE = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+([A-Za-z_][A-Za-z0-9_]*)\b.*\bfailed!", re.IGNORECASE)
+
+
+class SpiceError(Exception):
+    """An ngspice run that did not give every expected measure as a number."""
+
+
+def spiceinit(pdk=PDK, pdk_root=None):
+    """Path of the kit's .spiceinit, or raise SpiceError if the kit or the file is missing."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SpiceError("PDK_ROOT is not set; it must name the folder that holds the kit")
+    path = Path(pdk_root) / pdk / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SpiceError(f"kit {pdk!r}: no .spiceinit at {path}")
+    return path
+
+
+def ngspice_path(ngspice="ngspice", env=None):
+    """Absolute path of the ngspice executable on PATH, or raise SpiceError."""
+    found = shutil.which(ngspice, path=(env or os.environ).get("PATH", ""))
+    if not found:
+        raise SpiceError(f"ngspice not found: {ngspice!r} is not on PATH; install ngspice to run any bench")
+    return found
+
+
+def run_folder(build_dir, name):
+    """A fresh, empty run folder build_dir/name (an old one of that name is cleared)."""
+    if not re.fullmatch(r"[A-Za-z0-9_.+-]+", name) or name in (".", ".."):
+        raise SpiceError(f"run name {name!r}: use letters, digits and _ . + - only")
+    folder = Path(build_dir).resolve() / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def parse_measures(text, expected, where):
+    """Return {name: float} for every expected measure in ngspice output text, or raise SpiceError naming it."""
+    failed, errors, values = set(), [], {}
+    wanted = {name.lower(): name for name in expected}
+    for line in text.splitlines():
+        fail = FAILED_LINE.match(line)
+        if fail:
+            failed.add(fail.group(1).lower())
+            continue
+        if ERROR_LINE.search(line):
+            errors.append(line.strip())
+            continue
+        match = MEASURE_LINE.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name, raw = wanted[match.group(1).lower()], match.group(2)
+        if raw.lower().startswith("failed"):
+            failed.add(name.lower())
+            continue
+        try:
+            value = float(raw)
+        except ValueError:
+            raise SpiceError(f"{where}: measure {name} = {raw!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{where}: measure {name} = {raw!r} is not finite")
+        if name in values and values[name] != value:
+            raise SpiceError(f"{where}: measure {name} given twice ({values[name]!r}, {value!r})")
+        values[name] = value
+    bad = sorted(wanted.get(n, n) for n in failed)
+    if bad:
+        raise SpiceError(f"{where}: measure failed: {', '.join(bad)}")
+    if errors:
+        raise SpiceError(f"{where}: ngspice error: {errors[0]} (measures not taken: {', '.join(expected)})")
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise SpiceError(f"{where}: measure missing from the output: {', '.join(missing)}")
+    return values
+
+
+def run(deck, expected, build_dir, name, pdk=PDK, ngspice="ngspice", timeout=SAFETY_TIMEOUT):
+    """Run one deck (text) with ngspice -b in build_dir/name; return {measure: float} or raise SpiceError."""
+    env = dict(os.environ, PDK=pdk)
+    exe = ngspice_path(ngspice, env)
+    init = spiceinit(pdk)
+    folder = run_folder(build_dir, name)
+    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    (folder / "deck.cir").write_text(deck)
+    try:
+        proc = subprocess.run([exe, "-b", "deck.cir"], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{folder}: ngspice still running after the {timeout} s safety time-out") from None
+    (folder / "ngspice.out").write_text(proc.stdout)
+    (folder / "ngspice.err").write_text(proc.stderr)
+    text = proc.stdout + "\n" + proc.stderr
+    if proc.returncode != 0:
+        errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+        first = errors[0] if errors else "no error line"
+        raise SpiceError(f"{folder}: ngspice exited {proc.returncode} ({first}); "
+                         f"measures not taken: {', '.join(expected)}")
+    return parse_measures(text, expected, str(folder))
+
+
+def run_many(jobs, build_dir, workers=None, max_runs=MAX_RUNS, pdk=PDK, ngspice="ngspice"):
+    """Run [(name, deck, expected)] over workers threads; return {name: measures} or raise naming each failure."""
+    jobs = list(jobs)
+    if len(jobs) > max_runs:
+        raise SpiceError(f"{len(jobs)} runs asked for, more than the limit of {max_runs}")
+    names = [job[0] for job in jobs]
+    if len(set(names)) != len(names):
+        raise SpiceError("run names must be unique within one call")
+    workers = workers or os.cpu_count() or 1
+    ngspice_path(ngspice, dict(os.environ))
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run, deck, expected, build_dir, name, pdk, ngspice)
+                   for name, deck, expected in jobs}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except SpiceError as err:
+                failures.append(str(err))
+    if failures:
+        raise SpiceError(f"{len(failures)} of {len(jobs)} runs failed:\n" + "\n".join(failures))
+    return results
+
+
+def version(ngspice="ngspice"):
+    """The ngspice version string (e.g. 'ngspice-45'), or raise SpiceError."""
+    exe = ngspice_path(ngspice)
+    proc = subprocess.run([exe, "-v"], capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+    match = re.search(r"\bngspice-(\S+)", proc.stdout + proc.stderr)
+    if not match:
+        raise SpiceError(f"{exe} -v: no version in its output")
+    return f"ngspice-{match.group(1)}"

@@ -1,0 +1,206 @@
+"""Tests of the FO4 bench deck (Design review of the plan, finding O1), schematic netlists, CLKBUF X4 search."""
+import re
+from pathlib import Path
+
+import pytest
+
+from inskew import clkbuf_search, fo4, sizing, spice
+
+CASES = Path(__file__).parent / "cases"
+CHAIN = ("XS1", "XS2", "XDUT", "XS3")
+KIT_SPICE = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+
+def netlist_for(cell, tmp_path):
+    """The schematic netlist of a cell of the sizing table, written to tmp_path."""
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(fo4.schematic_netlist(cell, sizing.load()[cell]))
+    return path
+
+
+def parse_deck(text, ports, out):
+    """Instances {name: (pins by port, subckt)} and sources {name: (n+, n-, value)} of a deck, read on their own."""
+    text = re.sub(r"\n\+", " ", text)
+    instances, sources = {}, {}
+    for line in text.splitlines()[1:]:
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if words[0].upper().startswith("X"):
+            assert len(words) == len(ports) + 2, line
+            instances[words[0]] = (dict(zip(ports, words[1:-1])), words[-1])
+        elif words[0].upper().startswith("V"):
+            sources[words[0]] = (words[1], words[2], " ".join(words[3:]))
+    return instances, sources
+
+
+def loads_of(instances, node):
+    """Instances whose input A is on node."""
+    return [name for name, (pins, _) in instances.items() if pins["A"] == node]
+
+
+@pytest.mark.parametrize("cell, out", [("isk_inv_4", "Y"), ("isk_clkbuf_4", "X")])
+def test_fo4_deck_fanout_supplies_and_measures(cell, out, tmp_path):
+    path = netlist_for(cell, tmp_path)
+    text, names = fo4.deck(cell, path)
+    ports = ["Y" if out == "Y" else "X", "A", "VDD", "VSS"]
+    instances, sources = parse_deck(text, ports, out)
+    assert {sub for _, sub in instances.values()} == {cell}
+    # the chain: the ramp drives S1 alone, and each chain stage feeds the next
+    ramp = sources["VIN"][0]
+    assert sources["VIN"][2].startswith("PULSE(0 1.2 ")
+    assert loads_of(instances, ramp) == ["XS1"]
+    for before, after in zip(CHAIN, CHAIN[1:]):
+        assert after in loads_of(instances, instances[before][0][out])
+    # O1: every shaping stage, the DUT and the stage after it drive four cell inputs, each of which drives four
+    for stage in CHAIN:
+        loads = loads_of(instances, instances[stage][0][out])
+        assert len(loads) == 4, (stage, loads)
+        for load in loads:
+            assert len(loads_of(instances, instances[load][0][out])) == 4, (stage, load)
+    # the DUT's supplies through zero-volt sources, apart from every other cell's
+    dut = instances["XDUT"][0]
+    vdd_node = sources["VDD"][0]
+    assert sources["VDD"][1:] == ("0", "1.2")
+    assert [s for s, (p, n, v) in sources.items() if (p, n, v) == (vdd_node, dut["VDD"], "0")] == ["VDUT_VDD"]
+    assert [s for s, (p, n, v) in sources.items() if (p, n, v) == (dut["VSS"], "0", "0")] == ["VDUT_VSS"]
+    others = [pins for name, (pins, _) in instances.items() if name != "XDUT"]
+    assert all(p["VDD"] == vdd_node and p["VSS"] == "0" for p in others)
+    assert dut["VDD"] not in (vdd_node, "0") and dut["VSS"] not in (vdd_node, "0")
+    # measures: names by the output edge, at the kit Liberty's 50 % and 20 %/80 % of 1.2 V
+    o = out.lower()
+    assert names == [f"tpd_lh_{o}", f"tpd_hl_{o}", "slew_in_r", "slew_in_f", f"slew_lh_{o}", f"slew_hl_{o}"]
+    measures = dict(re.findall(r"^\.measure tran (\w+) (.*)$", text, re.MULTILINE))
+    assert sorted(measures) == sorted(names)
+    in_lh = "FALL" if out == "Y" else "RISE"
+    assert measures[f"tpd_lh_{o}"] == f"TRIG v(a) VAL=0.6 {in_lh}=1 TARG v({o}) VAL=0.6 RISE=1"
+    assert measures["slew_in_f"] == "TRIG v(a) VAL=0.96 FALL=1 TARG v(a) VAL=0.24 FALL=1"
+    assert measures[f"slew_lh_{o}"] == f"TRIG v({o}) VAL=0.24 RISE=1 TARG v({o}) VAL=0.96 RISE=1"
+    assert dut["A"] == "a" and dut[out] == o
+    # house style: title line, then a header and the sections
+    assert text.splitlines()[0].startswith(f"FO4 bench: {cell}")
+    for section in ("models", "supplies", "stimulus", "device", "loads"):
+        assert f"* --- {section}" in text
+    assert ".lib cornerMOSlv.lib mos_tt" in text and ".temp 25" in text
+
+
+def test_deck_arguments(tmp_path):
+    path = netlist_for("isk_inv_1", tmp_path)
+    text, _ = fo4.deck("isk_inv_1", path, corner="ss", vdd=1.08, temp=125)
+    assert ".lib cornerMOSlv.lib mos_ss" in text and ".temp 125" in text and "VDD vdd 0 1.08" in text
+    assert "VAL=0.54 " in text and "VAL=0.216 " in text and "VAL=0.864 " in text
+
+
+def test_unknown_corner_raises(tmp_path):
+    with pytest.raises(fo4.FO4Error, match=r"corner 'zz': no '.lib mos_zz'"):
+        fo4.deck("isk_inv_1", netlist_for("isk_inv_1", tmp_path), corner="zz")
+
+
+def test_missing_cell_and_netlist_raise(tmp_path):
+    path = netlist_for("isk_inv_1", tmp_path)
+    with pytest.raises(fo4.FO4Error, match=r"no .subckt isk_inv_4"):
+        fo4.deck("isk_inv_4", path)
+    with pytest.raises(fo4.FO4Error, match=r"netlist not found"):
+        fo4.deck("isk_inv_1", tmp_path / "none.spice")
+
+
+def test_bad_ports_raise():
+    with pytest.raises(fo4.FO4Error, match=r"needs A, VDD, VSS and one of Y, X"):
+        fo4.cell_ports(CASES / "fo4_bad_ports.spice", "fo4_bad_ports")
+
+
+def test_kit_liberty_thresholds():
+    th = fo4.liberty_thresholds()
+    assert th == {**{k: 0.5 for k in fo4.THRESHOLDS[:4]}, **{k: 0.2 for k in fo4.THRESHOLDS[4:6]},
+                  **{k: 0.8 for k in fo4.THRESHOLDS[6:]}}
+
+
+def test_liberty_missing_garbled_raise(tmp_path):
+    with pytest.raises(fo4.FO4Error, match=r"expected one 'slew_upper_threshold_pct_rise'.*found 0"):
+        fo4.liberty_thresholds(CASES / "fo4_missing_threshold.lib")
+    with pytest.raises(fo4.FO4Error, match=r"slew_lower_threshold_pct_fall = 'twenty' is not a number"):
+        fo4.liberty_thresholds(CASES / "fo4_garbled_threshold.lib")
+    with pytest.raises(fo4.FO4Error, match=r"Liberty file not found"):
+        fo4.liberty_thresholds(tmp_path / "none.lib")
+
+
+def test_schematic_netlist():
+    row = {"kind": "buf", "ng1": 2, "wn1": 0.84, "wp1": 1.58, "ng2": 4, "wn2": 2.6, "wp2": 4.84, "l": 0.13}
+    lines = fo4.schematic_netlist("isk_clkbuf_4", row).splitlines()
+    assert lines[1:] == [".subckt isk_clkbuf_4 X A VDD VSS",
+                         "XN1 n1 A VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=2",
+                         "XP1 n1 A VDD VDD sg13_lv_pmos w=1.58u l=0.13u ng=2",
+                         "XN2 X n1 VSS VSS sg13_lv_nmos w=2.60u l=0.13u ng=4",
+                         "XP2 X n1 VDD VDD sg13_lv_pmos w=4.84u l=0.13u ng=4", ".ends"]
+    with pytest.raises(fo4.FO4Error, match=r"width 0.845 um is not a positive multiple of 0.01 um"):
+        fo4.schematic_netlist("isk_clkbuf_4", dict(row, wn1=0.845))
+    with pytest.raises(fo4.FO4Error, match=r"kind 'nand'"):
+        fo4.schematic_netlist("x", dict(row, kind="nand"))
+
+
+def test_fo4_runs_give_fo4_slews_and_agree_with_a_second_bench(tmp_path):
+    """isk_inv_1's input slew is an FO4 slew; the kit buf_4's delays agree with a Liberty-style second bench."""
+    kit = fo4.kit_path(*KIT_SPICE)
+    inv, inv_names = fo4.deck("isk_inv_1", netlist_for("isk_inv_1", tmp_path))
+    buf, buf_names = fo4.deck("sg13g2_buf_4", kit)
+    results = spice.run_many([("inv", inv, inv_names), ("buf", buf, buf_names)], tmp_path, workers=2)
+    inv_fig, buf_fig = fo4.figures(results["inv"], "Y"), fo4.figures(results["buf"], "X")
+    # a shaping stage left unloaded gives 16 to 24 ps (Design review of the plan, finding O1); FO4 is well above that
+    assert inv_fig["slew_in_r_ps"] > 40 and inv_fig["slew_in_f_ps"] > 40
+    assert 20 < inv_fig["avg_ps"] < 200
+    # second bench form: an ideal ramp of the FO4 input slews straight into the DUT with the same FO4 load
+    ramp_r, ramp_f = results["buf"]["slew_in_r"] / 0.6, results["buf"]["slew_in_f"] / 0.6
+    lines = ["Liberty-style bench: sg13g2_buf_4, tests of inskew.fo4", ".lib cornerMOSlv.lib mos_tt",
+             f'.include "{kit}"', ".temp 25", "VDD vdd 0 1.2",
+             f"VA a 0 PULSE(0 1.2 0.1n {ramp_r:.4e} {ramp_f:.4e} 1n 10n)", "XDUT x a vdd 0 sg13g2_buf_4"]
+    for k in range(4):
+        lines.append(f"XL{k} l{k} x vdd 0 sg13g2_buf_4")
+        lines += [f"XT{k}_{j} t{k}_{j} l{k} vdd 0 sg13g2_buf_4" for j in range(4)]
+    lines += [".tran 2p 2.5n",
+              ".measure tran t_lh TRIG v(a) VAL=0.6 RISE=1 TARG v(x) VAL=0.6 RISE=1",
+              ".measure tran t_hl TRIG v(a) VAL=0.6 FALL=1 TARG v(x) VAL=0.6 FALL=1", ".end", ""]
+    second = spice.run("\n".join(lines), ("t_lh", "t_hl"), tmp_path, "liberty_style")
+    assert abs(buf_fig["mismatch_pct"]) > 5  # the edges differ enough for a swap to show
+    assert second["t_lh"] * 1e12 == pytest.approx(buf_fig["t_lh_ps"], rel=0.12)
+    assert second["t_hl"] * 1e12 == pytest.approx(buf_fig["t_hl_ps"], rel=0.12)
+    assert (second["t_lh"] > second["t_hl"]) == (buf_fig["t_lh_ps"] > buf_fig["t_hl_ps"])
+
+
+# The CLKBUF X4 search's helpers (inskew.clkbuf_search).
+
+def test_kit_stage_totals():
+    assert clkbuf_search.kit_stage_totals(fo4.kit_path(*KIT_SPICE)) == (2.42, 7.44)
+
+
+def test_split_limits():
+    # output stage, 4 fingers of 1.86 um (N + P): PMOS finger 1.24 um is the limit, 1.25 um is past it
+    assert clkbuf_search.split(4, 7.44, 1.24 / 0.62) == (2.48, 4.96)
+    assert clkbuf_search.split(4, 7.44, 1.25 / 0.61) is None
+    # NMOS finger 1.04 um is the limit, 1.05 um is past it
+    assert clkbuf_search.split(4, 7.44, 0.82 / 1.04) == (4.16, 3.28)
+    assert clkbuf_search.split(4, 7.44, 0.81 / 1.05) is None
+    with pytest.raises(clkbuf_search.SearchError, match=r"off the 10 nm grid"):
+        clkbuf_search.split(4, 7.42, 1.5)
+
+
+def test_stage_options_on_grid_and_in_limits():
+    options = clkbuf_search.stage_options(4, 7.44, 2.0, 0.25)
+    assert options[0] == (2.48, 4.96) and len(options) == 6
+    assert all(abs(wn / 4 * 100 - round(wn / 4 * 100)) < 1e-6 and wp / 4 <= 1.24 + 1e-9 for wn, wp in options)
+
+
+def test_least_picks_least_magnitude_in_both_orders():
+    a, b = {"mismatch_pct": -0.3, "avg_ps": 80.0}, {"mismatch_pct": 0.5, "avg_ps": 70.0}
+    assert clkbuf_search.least([a, b]) is a and clkbuf_search.least([b, a]) is a
+    c, d = {"mismatch_pct": 0.3, "avg_ps": 80.0}, {"mismatch_pct": -0.5, "avg_ps": 70.0}
+    assert clkbuf_search.least([c, d]) is c and clkbuf_search.least([d, c]) is c
+    with pytest.raises(clkbuf_search.SearchError, match=r"no points"):
+        clkbuf_search.least([])
+
+
+def test_replace_row():
+    text = "l = 0.13\n\n[a]\nkind = \"inv\"\n\n# old comment\n[isk_clkbuf_4]\nkind = \"buf\"\nbeta = 2.0\n\n[b]\nx = 1\n"
+    new = clkbuf_search.replace_row(text, "isk_clkbuf_4", "# new\n[isk_clkbuf_4]\nbeta = 1.86\n")
+    assert new == "l = 0.13\n\n[a]\nkind = \"inv\"\n\n# new\n[isk_clkbuf_4]\nbeta = 1.86\n\n[b]\nx = 1\n"
+    with pytest.raises(clkbuf_search.SearchError, match=r"expected one \[isk_clkbuf_4\] row, found 0"):
+        clkbuf_search.replace_row("[a]\n", "isk_clkbuf_4", "")
