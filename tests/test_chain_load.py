@@ -1,0 +1,148 @@
+"""Tests of the fan-out-1 chain bench (second review of the plan, case 1): loading, skew sign, missing measures."""
+import re
+from pathlib import Path
+
+import pytest
+
+from inskew import chain_load, fo4, sizing, spice
+
+CASES = Path(__file__).parent / "cases"
+KIT_SPICE = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+PORTS = ("X", "A", "VDD", "VSS")  # the buffers' port order, Inskew's and the kit's
+NAMES = ["tpd_lh_x", "tpd_hl_x", "slew_in_r", "slew_in_f", "slew_lh_x", "slew_hl_x"]
+
+
+def netlist(cell, tmp_path):
+    """The cell's netlist: written from its sizing row, or the kit's for sg13g2_buf_4."""
+    if cell == "sg13g2_buf_4":
+        return fo4.kit_path(*KIT_SPICE)
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(fo4.schematic_netlist(cell, sizing.load()[cell]))
+    return path
+
+
+def instances(text):
+    """{instance: (pins by port, subckt)} of a deck, read on their own (no inskew code)."""
+    found = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines()[1:]:
+        words = line.split()
+        if words and words[0].upper().startswith("X"):
+            assert len(words) == len(PORTS) + 2, line
+            found[words[0]] = (dict(zip(PORTS, words[1:-1])), words[-1])
+    return found
+
+
+def driven_by(found, node):
+    """Instances whose input A is on node."""
+    return [name for name, (pins, _) in found.items() if pins["A"] == node]
+
+
+@pytest.mark.parametrize("cell", ["isk_clkbuf_4", "sg13g2_buf_4"])
+def test_fo1_deck_every_stage_drives_one_input(cell, tmp_path):
+    text, names = chain_load.fo1_deck(cell, netlist(cell, tmp_path))
+    assert names == NAMES
+    found = instances(text)
+    assert sorted(found) == ["XDUT", "XS1", "XS2", "XS3", "XS4", "XS5"]
+    assert {sub for _, sub in found.values()} == {cell}
+    ramp = re.search(r"^VIN (\S+) 0 PULSE\(0 1.2 ", text, re.MULTILINE).group(1)
+    assert driven_by(found, ramp) == ["XS1"]
+    chain = ["XS1", "XS2", "XS3", "XDUT", "XS4", "XS5"]
+    for stage, after in zip(chain, chain[1:]):
+        assert driven_by(found, found[stage][0]["X"]) == [after], stage  # exactly one cell input, the next stage's
+    assert driven_by(found, found["XS5"][0]["X"]) == []
+    # the measures are taken at the DUT's own pins
+    assert found["XDUT"][0]["A"] == "a" and found["XDUT"][0]["X"] == "x"
+    assert ".measure tran tpd_lh_x TRIG v(a) VAL=0.6 RISE=1 TARG v(x) VAL=0.6 RISE=1" in text
+    assert text.splitlines()[0] == f"FO1 chain bench: {cell}, corner tt, 1.2 V, 25 C"
+
+
+def test_fo1_deck_keeps_the_fo4_bench_apart_from_its_loads(tmp_path):
+    path = netlist("isk_clkbuf_4", tmp_path)
+    fo1, _ = chain_load.fo1_deck("isk_clkbuf_4", path)
+    fo4_text, _ = fo4.deck("isk_clkbuf_4", path)
+    keep = [line for line in fo4_text.splitlines() if line.startswith(("V", ".", "XDUT "))]
+    assert len(keep) >= 13 and [line for line in fo1.splitlines() if line.startswith(("V", ".", "XDUT "))] == keep
+    # the FO4 bench's DUT drives four inputs, the FO1 chain's one
+    assert len(driven_by(instances(fo4_text), "x")) == 4 and len(driven_by(instances(fo1), "x")) == 1
+
+
+def test_sections_out_of_order_or_missing_raise():
+    good = ("t\n* --- models\n* --- supplies\n* --- stimulus: r\n* --- device\n* --- loads\n"
+            "* --- analysis and measures\n")
+    assert [name for name, _ in chain_load.sections(good)[1]] == list(chain_load.SECTIONS)
+    with pytest.raises(chain_load.ChainError, match=r"expected \['models'"):
+        chain_load.sections(good.replace("* --- loads\n", ""))
+    with pytest.raises(chain_load.ChainError, match=r"FO4 deck sections are \['models', 'stimulus'"):
+        swapped = good.replace("* --- supplies\n", "").replace("* --- device\n", "* --- device\n* --- supplies\n")
+        chain_load.sections(swapped)
+
+
+def test_skew_sign():
+    assert chain_load.skew_ps(80e-12, 75e-12) == pytest.approx(5.0)  # t_LH > t_HL: positive
+    assert chain_load.skew_ps(75e-12, 80e-12) == pytest.approx(-5.0)  # t_HL > t_LH: negative
+    assert chain_load.skew_ps(60e-12, 60e-12) == 0
+
+
+@pytest.mark.parametrize("t_lh, t_hl",
+                         [(0, 75e-12), (75e-12, -1e-12), (True, 75e-12), ("75p", 75e-12), (75e-12, None)])
+def test_skew_garbled_raises(t_lh, t_hl):
+    with pytest.raises(chain_load.ChainError, match=r"a delay must be a positive number"):
+        chain_load.skew_ps(t_lh, t_hl)
+
+
+def test_figures_skew_from_named_measures():
+    measures = dict(zip(NAMES, (58e-12, 60e-12, 17e-12, 16e-12, 17e-12, 16e-12)))
+    fig = chain_load.figures(measures, NAMES, "hand")
+    assert fig["skew_ps"] == pytest.approx(-2.0) and fig["t_lh_ps"] == pytest.approx(58.0)
+    swapped = chain_load.figures(dict(measures, tpd_lh_x=60e-12, tpd_hl_x=58e-12), NAMES, "hand")
+    assert swapped["skew_ps"] == pytest.approx(2.0)
+
+
+def test_missing_measure_fails():
+    text = (CASES / "chain_load_missing_measure.out").read_text()
+    with pytest.raises(spice.SpiceError, match=r"case: measure missing from the output: tpd_hl_x"):
+        spice.parse_measures(text, NAMES, "case")
+    measures = dict(zip(NAMES, (58e-12, 60e-12, 17e-12, 16e-12, 17e-12, 16e-12)))
+    del measures["tpd_hl_x"]
+    with pytest.raises(spice.SpiceError, match=r"run: measure missing from the output: tpd_hl_x"):
+        chain_load.figures(measures, NAMES, "run")
+
+
+def test_fo1_run_gives_fo1_slews_and_a_dropped_measure_fails(tmp_path):
+    path = netlist("isk_clkbuf_4", tmp_path)
+    text, names = chain_load.fo1_deck("isk_clkbuf_4", path)
+    fig = chain_load.figures(spice.run(text, names, tmp_path, "fo1"), names, "fo1")
+    assert 5 < fig["slew_in_r_ps"] < 22 and 5 < fig["slew_in_f_ps"] < 22  # a fan-out-1 slew, under the FO4 bench's
+    assert 20 < fig["t_lh_ps"] < 200 and 20 < fig["t_hl_ps"] < 200
+    dropped = "\n".join(line for line in text.splitlines() if not line.startswith(".measure tran tpd_hl_x"))
+    with pytest.raises(spice.SpiceError, match=r"measure missing from the output: tpd_hl_x"):
+        spice.run(dropped, names, tmp_path, "dropped")
+
+
+def _found(clkbuf_fo1, clkbuf_fo4=0.0, others=(0.0, 0.0)):
+    """Figures for verdict(): skews in ps per (cell, bench)."""
+    skews = {("isk_clkbuf_4", "fo1"): clkbuf_fo1, ("isk_clkbuf_4", "fo4"): clkbuf_fo4,
+             ("isk_buf_4", "fo1"): others[0], ("isk_buf_4", "fo4"): 0.0,
+             ("sg13g2_buf_4", "fo1"): others[1], ("sg13g2_buf_4", "fo4"): 0.0}
+    return {key: {"skew_ps": value} for key, value in skews.items()}
+
+
+@pytest.mark.parametrize("skew, holds", [(2.01, True), (1.99, False), (-2.01, True), (-1.99, False)])
+def test_verdict_just_past_the_limit(skew, holds):
+    text = chain_load.verdict(_found(skew))
+    assert text.startswith("The case holds" if holds else "The case does not hold")
+    assert "schematic-level readings" in text and "not extracted" in text
+
+
+def test_verdict_judges_the_shift_not_the_skew():
+    """A CLKBUF unmatched at this corner but moved little by the load: the case does not hold."""
+    assert chain_load.verdict(_found(3.0, clkbuf_fo4=2.0)).startswith("The case does not hold")
+    assert chain_load.verdict(_found(2.0, clkbuf_fo4=-0.01)).startswith("The case holds")
+    assert chain_load.verdict(_found(-0.01, clkbuf_fo4=2.0)).startswith("The case holds")
+
+
+def test_verdict_names_other_buffers_past_and_within():
+    text = chain_load.verdict(_found(0.5, others=(-2.01, 1.99)))
+    assert "-2.01 ps for isk_buf_4, past 2 ps" in text and "+1.99 ps for sg13g2_buf_4, within 2 ps" in text
+    text = chain_load.verdict(_found(0.5, others=(1.99, -2.01)))
+    assert "-2.01 ps for sg13g2_buf_4, past 2 ps" in text and "+1.99 ps for isk_buf_4, within 2 ps" in text

@@ -1,0 +1,43 @@
+# Design review: the project's table
+
+The plan's design review (Design review of the plan, the findings table and the budget findings table) lists
+each finding with the test or run that the issues ask for. This table names, for each, what in this
+repository shows it now, or "not yet: step N" (the plan's order of work, architecture section 10) where its
+part comes later. Where a row names a run, the run is in docs/ci-times.md.
+
+| id | finding, in short | shown by, in this repository |
+|---|---|---|
+| O1 | the FO4 bench must feed the DUT a slew of its own kind at FO4 | partly: tests/test_fo4.py parses the FO4 deck and holds each shaping stage, the DUT and the stage after it to four cell inputs, and each load to four terminal copies; it also runs the bench and holds isk_inv_1's input slews above 40 ps (an unloaded shaping stage gives 16 to 24 ps). Datasheet rows printing slews: not yet, step 6 |
+| O2 | duty-chain sign for inverting units | not yet: step 8 (duty-cycle chains and their analysis) |
+| O3 | pSD is two strips, not one box | tests/test_template.py holds cells/template.toml to constants typed from the plan's reading of the kit (two pSD strips, -0.18..0.18 and 1.76..3.60 um); signoff/central.toml's lvs passes on all four central cells (CI log) |
+| O4 / L2 | signed figures need min and max | signoff/central.limits.toml: fo4_isk_clkbuf_4.mismatch_pct has min -5 and max 5; tests/test_signoff_files.py holds every signed row of every limits file to both bounds; signoff reads and validates the files in every CI run |
+| O5 | rebuilt must not compare a file with itself | the Makefile builds into build/ only; `make views` copies build/lef into lef/ on purpose; signoff/central.toml's [[rebuilt]] holds lef/*.lef equal to build/lef/*.lef (passes in CI). Failing on the planted CLKBUF table exchange: not yet, step 5 (comes with the Liberty) |
+| O6 | the study bench must set the input slew | not yet: step 2 (the study) |
+| L1 | CI budget | docs/ci-times.md records each CI step from the run that made it, on 8 cores and on 2 cores; the study is not in CI (not yet built: step 2) |
+| L3 | a ring with a stage removed crashes instead of failing | not yet: step 7 (rings and the stage-count bench) |
+| L4 / O7 | duty-bench fault on a chain with near-zero imbalance | not yet: step 8 |
+| L5 | central cells first, their own configuration | signoff/central.toml holds the four central cells and its own limits file; `make test` runs it, and it is the only configuration now. The library configuration, run after it: not yet, step 5 |
+| L6 | ngspice exits 0 on a failed measure | tests/test_spice.py: a deck whose .measure fails raises naming the measure and the run folder, a missing or garbled measure raises, an error line or a non-zero exit raises. The characteriser's own test on a 7 x 7 table: not yet, step 3 |
+| L7 | CLKBUF table exchange not assured by arcs | not yet: step 5 (the fault comes with the Liberty); listed in signoff/pending |
+| B1 | ring prediction from a ramp-driven stage | not yet: step 7 |
+| B2 | CI budget left items out | docs/ci-times.md lists every step of the plan's budget with its time so far |
+| B3 | long chains overrun the structures budget | not yet: step 8 |
+| B4 | duty fault needs a large imbalance at every corner | not yet: step 8 |
+| B5 | arcs samples one grid point | not yet: steps 5 and 6 |
+
+## Second review of the plan (cases found by reading, nothing simulated by the reviewer)
+
+| case | what it says | what was run here | verdict |
+|---|---|---|---|
+| 1 | BUF and CLKBUF chains measure skew at fan-out 1, where the cells are matched and used at fan-out 4 | `python -m inskew.chain_load` (schematic, tt; docs/review-case1-fanout.md) and `python -m inskew.chain_load --extracted --corners tt ss ff` (extracted, three corners; docs/review-case1-fanout-extracted.md): one stage in a fan-out-1 chain against the FO4 bench. For isk_clkbuf_4 the fan-out-1 chain misreads the FO4 skew by 0.72, 0.29 and 0.11 ps (tt, ss, ff, extracted): within 2 ps, so the case as written (3 to 4 ps for the matched CLKBUF) does not hold. For isk_buf_4 it misreads by 3.18, 4.31 and 1.65 ps and for the kit's sg13g2_buf_4 by 3.55, 4.62 and 2.06 ps: a BUF chain at fan-out 1 would not recover the BUF's in-tree skew within 2 ps, and BUF against CLKBUF is the chip's question | partly holds (for BUF chains); chains not built yet (step 8). The rule, every stage of a BUF or CLKBUF chain loaded by three more cell inputs and the recovered skew held to the FO4 bench's within 2 ps, is the pending row structures:spec:chain_*.fo4_skew_error_ps |
+| 2 | no row checks that the ring's divider divides | nothing: the rings and dividers are not built (step 7). The rule is in the pending row structures:spec:ring_*.divide_ratio: ring cycles per cycle of the divider's second flip-flop equal 4, at every corner, in the extracted ring with its divider | not built yet; listed |
+| 3 | 30 minutes on 8 cores does not keep 2 cores under 60 | the arithmetic holds (s + p = 30 and s + 4p <= 60 give p <= 10). This issue's CI was run on 8 cores and under `taskset -c 0,1` on 2, both recorded in docs/ci-times.md with serial and parallel parts; the budget there is kept as serial minutes plus parallel core-minutes | holds for the plan; recorded in docs/ci-times.md |
+
+## Observations not in either review
+
+- The plan's steering readings of kit cells on the FO4 bench (architecture, section 6: inv_1 47.9 ps and
+  +8.8 %, inv_4 39.8 ps and +9.6 %) do not match this project's FO4 bench (inskew/fo4.py) on the same kit
+  schematics: inv_1 69.9 ps and -0.1 %, with DUT input slews of 65 ps rising and 56 ps falling (run
+  2026-12-22, tt, 1.2 V, 25 C, ngspice-45, one run). The kit's typical Liberty at about 60 ps slew and 11 fF
+  gives about 64 ps for inv_1, nearer this bench. The difference is not resolved; the study (step 2) reports
+  each bench's edges with its slews.
