@@ -61,17 +61,25 @@ def test_rails_full_width(name):
         assert (db.Region(rail) - pins).is_empty(), f"{net} rail not full width"
 
 
+V = row.vertical(TPL)
+
+
+def test_row_limits_from_the_template():
+    """NWell edge 1.75 um less NW.d and plus NW.c; rail top 0.22 + M1.b; ntap 3.63 - pSD.d1 - the PCell's pSD."""
+    assert V == {"n_top": 1.44, "p_bot": 2.06, "wn_max": 1.04, "wp_max": 1.24}
+
+
 def test_finger_just_past_the_row_limit_fails():
-    size = dict(SIZES["isk_inv_1"], wn=round(row.WN_MAX + 0.01, 2))
+    size = dict(SIZES["isk_inv_1"], wn=round(V["wn_max"] + 0.01, 2))
     with pytest.raises(ValueError, match="exceeds the row"):
         drawn("isk_inv_1", size)
-    size = dict(SIZES["isk_inv_1"], wp=round(row.WP_MAX + 0.01, 2))
+    size = dict(SIZES["isk_inv_1"], wp=round(V["wp_max"] + 0.01, 2))
     with pytest.raises(ValueError, match="exceeds the row"):
         drawn("isk_inv_1", size)
 
 
 def test_finger_at_the_row_limit_draws():
-    size = dict(SIZES["isk_inv_1"], wn=round(row.WN_MAX, 2), wp=round(row.WP_MAX, 2))
+    size = dict(SIZES["isk_inv_1"], wn=V["wn_max"], wp=V["wp_max"])
     drawn("isk_inv_1", size)
 
 
@@ -80,7 +88,7 @@ def test_buffer_inner_net_joins_the_stages():
     layout, top = drawn("isk_buf_4")
     metal = db.Region(top.begin_shapes_rec(layout.layer(*TPL["layers"]["Metal1"]))).merged()
     cont = db.Region(top.shapes(layout.layer(*TPL["layers"]["Cont"])))
-    band = db.Box(0, row.um(row.N_TOP + row.BAND[0]), top.bbox().right, row.um(row.N_TOP + row.BAND[1]))
+    band = db.Box(0, row.um(V["n_top"] + row.BAND[0]), top.bbox().right, row.um(V["n_top"] + row.BAND[1]))
     a_cont, n1_cont = sorted((c.bbox() for c in cont.each() if band.contains(c.bbox().center())), key=lambda b: b.left)
     n1 = [p for p in metal.each() if p.inside(n1_cont.center())]
     assert len(n1) == 1

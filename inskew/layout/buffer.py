@@ -23,14 +23,5 @@ def draw(name, size, tpl):
     return cell
 
 
-def main(argv):
-    """Write build/gds/CELL.gds for each buffer named."""
-    sizes, tpl = row.load_inputs()
-    for name in argv:
-        if sizes.get(name, {}).get("kind") != "buf":
-            raise SystemExit(f"{name}: not a buffer in cells/sizing.toml")
-        draw(name, sizes[name], tpl).write(row.ROOT / "build" / "gds" / f"{name}.gds")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    row.main("buf", draw, sys.argv[1:])

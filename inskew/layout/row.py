@@ -16,16 +16,27 @@ SD_X0 = 0.07         # PCell: first source/drain Metal1 strip starts 0.07 into A
 SD_W = 0.16          # PCell source/drain Metal1 strip width
 GATE_X0 = 0.34       # PCell: first gate starts 0.34 into Activ
 ACT_END = 0.81       # PCell Activ width of one finger; each more finger adds SD_PITCH
-N_TOP = 1.44         # NMOS Activ top: NW.d, 0.31 below the template's NWell edge
-P_BOT = 2.06         # PMOS Activ bottom: NW.c, 0.31 inside the NWell edge; also the PCell's pSD (0.30) in the strip
+PCELL_PSD = 0.30     # PCell: the pmos draws pSD 0.30 past its Activ's ends
+NW_D = 0.31          # NW.d: NWell space to N+Activ
+NW_C = 0.31          # NW.c: NWell enclosure of P+Activ
+PSD_D1 = 0.03        # pSD.d1: pSD space to N+Activ in NWell (the ntap)
 M1_SPACE = 0.18      # M1.b
-BAND = (0.18, 0.44)  # gap band above N_TOP holding the input pad, drain bar and inner wires (M1.b each side)
+BAND = (0.18, 0.44)  # gap band above the NMOS holding the input pad, drain bar and inner wires (M1.b each side)
 CONT = 0.16          # Cnt.a
 RISER_W = 0.26       # drain riser through the gap, wide enough for a Via1 landing
 PAD_EDGE = 0.12      # an input pad starts this far in from the cell's left side (M1.b across an abutment)
 ACT_SPACE = 0.21     # Act.b: Activ to Activ between stages
-WN_MAX = N_TOP - 0.40  # NMOS finger: its drain strip stays M1.b above the VSS rail
-WP_MAX = 1.24        # PMOS finger: the PCell's pSD stays pSD.d1 below the ntap Activ
+
+
+def vertical(tpl):
+    """The device rows from the template: NMOS Activ top and PMOS Activ bottom (um) at the NWell edge's rule
+    distances, and the widest NMOS and PMOS finger that the rails and the ntap leave."""
+    edge = tpl["nwell_y"][0]
+    n_top, p_bot = edge - NW_D, edge + NW_C
+    wn_max = n_top - (tpl["vss_rail"][1] + M1_SPACE)       # the drain strip stays M1.b above the VSS rail
+    wp_max = tpl["ntap_activ_y"][0] - PSD_D1 - PCELL_PSD - p_bot  # the PCell's pSD stays clear of the ntap
+    return {"n_top": round(n_top, 3), "p_bot": round(p_bot, 3), "wn_max": round(wn_max, 3),
+            "wp_max": round(wp_max, 3)}
 
 
 def um(value):
@@ -132,16 +143,18 @@ def stage(cell, x0, ng, wn, wp):
     drain riser. Returns a dict with the contact pad's right edge, the first and last riser boxes and the
     poly bar's right edge, for the caller to wire the input and output.
     """
+    v = vertical(cell.tpl)
+    n_top, p_bot = v["n_top"], v["p_bot"]
     wn_f, wp_f = wn / ng, wp / ng
-    if wn_f > WN_MAX + 1e-9 or wp_f > WP_MAX + 1e-9:
+    if wn_f > v["wn_max"] + 1e-9 or wp_f > v["wp_max"] + 1e-9:
         raise ValueError(f"{cell.top.name}: finger {wn_f:.2f}/{wp_f:.2f} um exceeds the row's "
-                         f"{WN_MAX:.2f}/{WP_MAX:.2f} um")
-    n_bot, p_top = N_TOP - wn_f, P_BOT + wp_f
+                         f"{v['wn_max']:.2f}/{v['wp_max']:.2f} um")
+    n_bot, p_top = n_top - wn_f, p_bot + wp_f
     cell.device("nmos", x0, n_bot, wn, ng)
-    cell.device("pmos", x0, P_BOT, wp, ng)
+    cell.device("pmos", x0, p_bot, wp, ng)
     vss_top = cell.tpl["vss_rail"][1]
     vdd_bot = cell.tpl["vdd_rail"][0]
-    b0, b1 = N_TOP + BAND[0], N_TOP + BAND[1]
+    b0, b1 = n_top + BAND[0], n_top + BAND[1]
     risers = []
     for k in range(ng + 1):
         sx = x0 + SD_X0 + SD_PITCH * k
@@ -150,10 +163,10 @@ def stage(cell, x0, ng, wn, wp):
             cell.rect("Metal1", sx, p_top, sx + SD_W, vdd_bot + 0.1)
         else:
             pad = (RISER_W - SD_W) / 2
-            risers.append((sx - pad, N_TOP, sx + SD_W + pad, P_BOT))
+            risers.append((sx - pad, n_top, sx + SD_W + pad, p_bot))
     for k in range(ng):
         gx = x0 + GATE_X0 + SD_PITCH * k
-        cell.rect("GatPoly", gx, N_TOP, gx + 0.13, P_BOT)
+        cell.rect("GatPoly", gx, n_top, gx + 0.13, p_bot)
     cx1 = risers[0][0] - M1_SPACE - 0.05
     cy0 = (b0 + b1) / 2 - CONT / 2
     cell.rect("Cont", cx1 - CONT, cy0, cx1, cy0 + CONT)
@@ -196,3 +209,12 @@ def load_inputs(sizing_path=None, template_path=None):
     sizes = sizing.load(sizing_path) if sizing_path else sizing.load()
     tpl = template.load(template_path) if template_path else template.load()
     return sizes, tpl
+
+
+def main(kind, draw, names):
+    """Write build/gds/CELL.gds for each cell named, each of the kind its generator draws."""
+    sizes, tpl = load_inputs()
+    for name in names:
+        if sizes.get(name, {}).get("kind") != kind:
+            raise SystemExit(f"{name}: no row of kind {kind} in cells/sizing.toml")
+        draw(name, sizes[name], tpl).write(ROOT / "build" / "gds" / f"{name}.gds")
