@@ -3,6 +3,7 @@
 #   make test       every test, the build, and the sign-off of the central cells
 #   make views      copy the built LEF into the committed lef/ (a deliberate refresh; [[rebuilt]] compares them)
 #   make template   re-read the kit's LEF and GDS into cells/template.toml (committed, generated)
+#   make benches    rewrite the committed signoff benches (benches/fo4_CELL.sp) from the netlists' ports
 SHELL := /bin/bash
 PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export PDK_ROOT ?= /opt/pdk
@@ -23,7 +24,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/inskew_site.lef
 # time a recipe line: $(call timed,NAME,COMMAND)
 timed = t0=$$(date +%s); $(2); rc=$$?; echo "step $(1): $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
-.PHONY: all template netlists gds lef views extract signoff pytest test clean
+.PHONY: all template netlists benches gds lef views extract signoff pytest test clean
 all: netlists gds lef
 
 template:
@@ -33,6 +34,9 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc inskew/netlists.py
 	@mkdir -p $(HOME)/.xschem build/netlist
 	$(PYTHON) -m inskew.netlists $*
+
+benches: netlists
+	$(PYTHON) -m inskew.fo4 isk_clkbuf_4
 
 gds: $(GDS)
 $(INVS:%=build/gds/%.gds): build/gds/%.gds: inskew/layout/inverter.py $(ROW) $(TABLES)

@@ -99,8 +99,13 @@ def measure_names(out):
     return [f"tpd_lh_{o}", f"tpd_hl_{o}", "slew_in_r", "slew_in_f", f"slew_lh_{o}", f"slew_hl_{o}"]
 
 
-def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, lib=None):
-    """The FO4 bench deck for cell from its netlist file (ramp, step in ns); returns (deck text, measure names)."""
+def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, lib=None, signoff=False):
+    """The FO4 bench deck for cell from its netlist file (ramp, step in ns); returns (deck text, measure names).
+
+    With signoff, the deck is a signoff bench: no models, temperature or cell netlist of its own (signoff
+    supplies the corner's and the extracted cell), the supply and thresholds follow the corner's {vdd}, and it
+    also prints mismatch_pct; the netlist then only gives the cell's ports.
+    """
     corners = kit_path("libs.tech", "ngspice", "models", "cornerMOSlv.lib")
     if not corners.is_file():
         raise FO4Error(f"{corners}: model corner file not found")
@@ -138,7 +143,8 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
     start, width = 0.1, 1.0
     fall = start + ramp + width
     tstop = fall + ramp + width
-    v = lambda key: f"{th[key] * vdd:.6g}"
+    v = (lambda key: f"'{th[key]:.6g}*vdd'") if signoff else (lambda key: f"{th[key] * vdd:.6g}")
+    supply = "{vdd}" if signoff else f"{vdd}"
     in_r, in_f = v("input_threshold_pct_rise"), v("input_threshold_pct_fall")
     out_r, out_f = v("output_threshold_pct_rise"), v("output_threshold_pct_fall")
     lo_r, hi_r = v("slew_lower_threshold_pct_rise"), v("slew_upper_threshold_pct_rise")
@@ -148,28 +154,33 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
     val_hl = in_r if inverting else in_f
     names = measure_names(out)
     lib_name = Path(lib).name if lib else LIBERTY
-    text = f"""FO4 bench: {cell}, corner {corner}, {vdd} V, {temp} C
+    if signoff:
+        models = (f"* signoff supplies the corner's models and temperature and the extracted {cell}\n"
+                  f"* (its ports, in order: {' '.join(ports)})")
+        title, extra = f"FO4 bench: {cell}, signoff's corners", f"""
+.measure tran mismatch_pct param='200*({names[0]}-{names[1]})/({names[0]}+{names[1]})'"""
+    else:
+        models = f'.lib cornerMOSlv.lib mos_{corner}\n.include "{netlist}"\n.temp {temp}'
+        title, extra = f"FO4 bench: {cell}, corner {corner}, {vdd} V, {temp} C", ""
+    text = f"""{title}
 * Measures the DUT {cell} on a true FO4 chain (Inskew architecture, section 1): delays 50 % to 50 % named by the
 * output edge ({names[0]}: output {out} rises, {names[1]}: output {out} falls), the DUT input slews
 * (slew_in_r rising, slew_in_f falling) and the output slews ({names[4]}, {names[5]}), 20 % to 80 %,
 * thresholds from the kit Liberty {lib_name}.
 * Chain: ideal ramp -> S1 -> S2 -> DUT -> S3. S1, S2 and the DUT each drive the next chain stage and
 * three loads; S3 drives four loads; each load drives four terminal copies (Design review of the plan, O1).
-* The DUT supplies come through zero-volt sources VDUT_VDD and VDUT_VSS.
-* Cell netlist: {netlist}
+* The DUT supplies come through zero-volt sources VDUT_VDD and VDUT_VSS.{"" if signoff else chr(10) + "* Cell netlist: " + str(netlist)}{chr(10) + "* mismatch_pct = (t_LH - t_HL) / ((t_LH + t_HL) / 2), in %." if signoff else ""}
 
 * --- models
-.lib cornerMOSlv.lib mos_{corner}
-.include "{netlist}"
-.temp {temp}
+{models}
 
 * --- supplies
-VDD vdd 0 {vdd}
+VDD vdd 0 {supply}
 VDUT_VDD vdd vdd_dut 0
 VDUT_VSS vss_dut 0 0
 
 * --- stimulus: ideal ramp, {ramp} ns 0 % to 100 %, rising at {start} ns and falling at {fall:.6g} ns
-VIN in 0 PULSE(0 {vdd} {start}n {ramp}n {ramp}n {width}n {2 * tstop:.6g}n)
+VIN in 0 PULSE(0 {supply} {start}n {ramp}n {ramp}n {width}n {2 * tstop:.6g}n)
 
 * --- device
 {inst("DUT", "a", o, "vdd_dut", "vss_dut")}
@@ -185,7 +196,7 @@ VIN in 0 PULSE(0 {vdd} {start}n {ramp}n {ramp}n {width}n {2 * tstop:.6g}n)
 .measure tran slew_in_r TRIG v(a) VAL={lo_r} RISE=1 TARG v(a) VAL={hi_r} RISE=1
 .measure tran slew_in_f TRIG v(a) VAL={hi_f} FALL=1 TARG v(a) VAL={lo_f} FALL=1
 .measure tran {names[4]} TRIG v({o}) VAL={lo_r} RISE=1 TARG v({o}) VAL={hi_r} RISE=1
-.measure tran {names[5]} TRIG v({o}) VAL={hi_f} FALL=1 TARG v({o}) VAL={lo_f} FALL=1
+.measure tran {names[5]} TRIG v({o}) VAL={hi_f} FALL=1 TARG v({o}) VAL={lo_f} FALL=1{extra}
 .end
 """
     return text, names
@@ -207,3 +218,35 @@ def figures(measures, out):
             "mismatch_pct": mismatch_pct(t_lh, t_hl),
             "slew_in_r_ps": measures["slew_in_r"] * 1e12, "slew_in_f_ps": measures["slew_in_f"] * 1e12,
             "slew_lh_ps": measures[f"slew_lh_{o}"] * 1e12, "slew_hl_ps": measures[f"slew_hl_{o}"] * 1e12}
+
+
+def bench_text(cell, netlist):
+    """The committed signoff bench for cell: the signoff FO4 deck under a line saying how it was generated."""
+    text, _ = deck(cell, netlist, signoff=True)
+    title, rest = text.split("\n", 1)
+    return f"{title}\n* Generated by `python -m inskew.fo4 {cell}` (inskew/fo4.py); do not edit.\n{rest}"
+
+
+def main(argv=None):
+    """Write benches/fo4_CELL.sp, the signoff FO4 bench, for each cell named (ports from build/netlist/CELL.spice)."""
+    import sys
+    root = Path(__file__).resolve().parent.parent
+    cells = sys.argv[1:] if argv is None else argv
+    if not cells:
+        print("usage: python -m inskew.fo4 CELL [CELL...]", file=sys.stderr)
+        return 2
+    for cell in cells:
+        try:
+            text = bench_text(cell, root / "build" / "netlist" / f"{cell}.spice")
+        except FO4Error as err:
+            print(f"fo4: {err}", file=sys.stderr)
+            return 1
+        out = root / "benches" / f"fo4_{cell}.sp"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(f"fo4: wrote {out.relative_to(root)}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -204,3 +204,38 @@ def test_replace_row():
     assert new == "l = 0.13\n\n[a]\nkind = \"inv\"\n\n# new\n[isk_clkbuf_4]\nbeta = 1.86\n\n[b]\nx = 1\n"
     with pytest.raises(clkbuf_search.SearchError, match=r"expected one \[isk_clkbuf_4\] row, found 0"):
         clkbuf_search.replace_row("[a]\n", "isk_clkbuf_4", "")
+
+
+# The committed signoff bench (benches/fo4_isk_clkbuf_4.sp), written by `python -m inskew.fo4 isk_clkbuf_4`.
+
+def test_committed_signoff_bench_is_the_generators(tmp_path):
+    path = netlist_for("isk_clkbuf_4", tmp_path)
+    committed = (Path(__file__).parent.parent / "benches" / "fo4_isk_clkbuf_4.sp").read_text()
+    assert committed == fo4.bench_text("isk_clkbuf_4", path)
+
+
+def test_signoff_bench_fanout_supply_and_mismatch(tmp_path):
+    """The signoff deck keeps O1's loading, follows the corner's {vdd}, and has no models, cells or temperature."""
+    text = fo4.bench_text("isk_clkbuf_4", netlist_for("isk_clkbuf_4", tmp_path))
+    instances, sources = parse_deck(text, ["X", "A", "VDD", "VSS"], "X")
+    for stage in CHAIN:
+        loads = loads_of(instances, instances[stage][0]["X"])
+        assert len(loads) == 4, (stage, loads)
+        for load in loads:
+            assert len(loads_of(instances, instances[load][0]["X"])) == 4, (stage, load)
+    assert sources["VDD"][1:] == ("0", "{vdd}") and sources["VIN"][2].startswith("PULSE(0 {vdd} ")
+    assert not re.search(r"^\.(lib|include|temp)\b", text, re.MULTILINE | re.IGNORECASE)
+    assert "VAL='0.5*vdd' RISE=1 TARG v(x) VAL='0.5*vdd' RISE=1" in text
+    assert ".measure tran mismatch_pct param='200*(tpd_lh_x-tpd_hl_x)/(tpd_lh_x+tpd_hl_x)'" in text
+
+
+def test_signoff_bench_mismatch_sign_and_scale(tmp_path):
+    """The deck's mismatch_pct, run here with 1.2 V and the tt models, equals fo4.mismatch_pct of its delays."""
+    path = netlist_for("isk_buf_4", tmp_path)
+    text = fo4.bench_text("isk_buf_4", path).replace("{vdd}", "1.2").replace("'0.5*vdd'", "0.6")
+    text = re.sub(r"'([0-9.]+)\*vdd'", lambda m: f"{float(m.group(1)) * 1.2:.6g}", text)
+    text = text.replace("* --- supplies", f'.lib cornerMOSlv.lib mos_tt\n.include "{path}"\n.temp 25\n\n* --- supplies')
+    names = ["tpd_lh_x", "tpd_hl_x", "mismatch_pct"]
+    m = spice.run(text, names, tmp_path, "signoff_bench_mismatch")
+    assert abs(fo4.mismatch_pct(m["tpd_lh_x"], m["tpd_hl_x"])) > 2  # isk_buf_4 is not matched: a sign shows
+    assert m["mismatch_pct"] == pytest.approx(fo4.mismatch_pct(m["tpd_lh_x"], m["tpd_hl_x"]), rel=1e-4)

@@ -10,7 +10,7 @@ part comes later. Where a row names a run, the run is in docs/ci-times.md.
 | O1 | the FO4 bench must feed the DUT a slew of its own kind at FO4 | partly: tests/test_fo4.py parses the FO4 deck and holds each shaping stage, the DUT and the stage after it to four cell inputs, and each load to four terminal copies; it also runs the bench and holds isk_inv_1's input slews above 40 ps (an unloaded shaping stage gives 16 to 24 ps). Datasheet rows printing slews: not yet, step 6 |
 | O2 | duty-chain sign for inverting units | not yet: step 8 (duty-cycle chains and their analysis) |
 | O3 | pSD is two strips, not one box | tests/test_template.py holds cells/template.toml to constants typed from the plan's reading of the kit (two pSD strips, -0.18..0.18 and 1.76..3.60 um); signoff/central.toml's lvs passes on all four central cells (CI log) |
-| O4 / L2 | signed figures need min and max | signoff/central.limits.toml: fo4_isk_clkbuf_4.mismatch_pct has min -5 and max 5; tests/test_signoff_files.py holds every signed row of every limits file to both bounds; signoff reads and validates the files in every CI run |
+| O4 / L2 | signed figures need min and max | signoff/central.limits.toml: fo4_isk_clkbuf_4.mismatch_pct has min -5 and max 5, and its bench (benches/fo4_isk_clkbuf_4.sp, on the extracted netlist) runs in CI; tests/test_signoff_files.py holds every signed row of every limits file to both bounds; signoff reads and validates the files in every CI run |
 | O5 | rebuilt must not compare a file with itself | the Makefile builds into build/ only; `make views` copies build/lef into lef/ on purpose; signoff/central.toml's [[rebuilt]] holds lef/*.lef equal to build/lef/*.lef (passes in CI). Failing on the planted CLKBUF table exchange: not yet, step 5 (comes with the Liberty) |
 | O6 | the study bench must set the input slew | not yet: step 2 (the study) |
 | L1 | CI budget | docs/ci-times.md records each CI step from the run that made it, on 8 cores and on 2 cores; the study is not in CI (not yet built: step 2) |
