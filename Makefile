@@ -32,7 +32,7 @@ template:
 
 netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc inskew/netlists.py
-	@mkdir -p $(HOME)/.xschem build/netlist
+	@mkdir -p build/netlist
 	$(PYTHON) -m inskew.netlists $*
 
 benches: netlists

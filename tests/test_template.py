@@ -9,7 +9,8 @@ from inskew import template
 from inskew.template import TemplateError
 
 CASES = Path(__file__).resolve().parent / "cases"
-# One reading of the kit's files, entered by hand (the plan, section 4, and the kit's inv_1 GDS and tech LEF).
+# One reading of the kit's files, written here as literals and never read by the code under test (Inskew
+# architecture, section 4, and the kit's inv_1 GDS and tech LEF): design review of the plan, finding O3.
 EXPECTED = {
     "site_name": "CoreSite", "site_width": 0.48, "site_height": 3.78,
     "vss_rail": [-0.22, 0.22], "vdd_rail": [3.56, 4.00],

@@ -4,8 +4,8 @@
 ####
 #### Environment: PDK_ROOT is the folder that holds ihp-sg13g2 (/opt/pdk on the build machine).
 #### xschem needs a ~/.xschem folder: xschem 3.4.7 creates it when HOME is set and writable, and crashes
-#### when HOME is unset. The Makefile runs `mkdir -p $HOME/.xschem` before it calls xschem, and
-#### inskew/netlists.py runs xschem with a fresh temporary HOME, so an empty HOME works in both.
+#### when HOME is unset. inskew/netlists.py (make netlists) runs xschem with a fresh temporary HOME
+#### holding a .xschem folder, so an empty or missing HOME does not matter to the export.
 
 set INSKEW_XSCHEM [file dirname [file normalize [info script]]]
 set INSKEW_ROOT [file dirname $INSKEW_XSCHEM]
