@@ -13,6 +13,10 @@ so signoff and the tests see 2 cores). Times are the steps' own printed seconds 
 | signoff central (drc, abutment, lvs, pex, lef, original, rebuilt, spec, faults) | 16 | 28 | 12 | 32 |
 | whole run (wall) | 36 | 50 | | |
 
+A later run of `bash .ci/run` on a clean clone at commit ef7a839 (its changes since 0d2a3df are comments,
+a Makefile line and a test comment), in the machine's own environment with an empty HOME on 8 cores, took
+37 s: install 4, tools 0, test 33 (pytest 191 passed in 14.6).
+
 Serial and parallel parts are solved from the two runs, taking the parallel work to spread evenly:
 t8 = s + p / 8 and t2 = s + p / 2 give p = (t2 - t8) / 0.375 and s = t8 - p / 8, rounded to whole seconds
 (a step of under a second reads as 0).
