@@ -8,13 +8,16 @@ import sys
 import time
 from pathlib import Path
 
-from inskew import fo4, sizing, spice
+from inskew import fo4, sizing, spice, template
+from inskew.layout import row
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL, KIT_CELL, REFERENCE = "isk_clkbuf_4", "sg13g2_buf_4", "isk_buf_4"
 NG1, NG2 = 2, 4
 GRID_NM = 10
-N_FINGER_MAX, P_FINGER_MAX, FINGER_MIN = 1.04, 1.24, 0.15  # um per finger: layout limits, kit minimum width
+_ROWS = row.vertical(template.load())  # the layout's widest NMOS and PMOS finger in the row (um)
+N_FINGER_MAX, P_FINGER_MAX = _ROWS["wn_max"], _ROWS["wp_max"]
+FINGER_MIN = 0.15  # um: the kit's least device width
 COMMON = [round(1.2 + 0.1 * k, 2) for k in range(9)]  # phase 1: one ratio for both stages, 1.2 to 2.0
 SPAN = 0.25  # phase 2: stage-2 ratios within this of the phase-1 point, every finger width on the grid
 REFINED = 2  # phase 2 refines stage 2 at the stage-1 ratio of this many best phase-1 points

@@ -38,6 +38,7 @@ part comes later. Where a row names a run, the run is in docs/ci-times.md.
 - The plan's steering readings of kit cells on the FO4 bench (architecture, section 6: inv_1 47.9 ps and
   +8.8 %, inv_4 39.8 ps and +9.6 %) do not match this project's FO4 bench (inskew/fo4.py) on the same kit
   schematics: inv_1 69.9 ps and -0.1 %, with DUT input slews of 65 ps rising and 56 ps falling (run
-  2026-12-22, tt, 1.2 V, 25 C, ngspice-45, one run). The kit's typical Liberty at about 60 ps slew and 11 fF
+  2026-12-22: one call of `inskew.fo4.deck("sg13g2_inv_1", <the kit's sg13g2_stdcell.spice>)` run by
+  `inskew.spice.run`, tt, 1.2 V, 25 C, ngspice-45, one run; no committed command writes this figure). The kit's typical Liberty at about 60 ps slew and 11 fF
   gives about 64 ps for inv_1, nearer this bench. The difference is not resolved; the study (step 2) reports
   each bench's edges with its slews.
