@@ -4,6 +4,8 @@
 #   make views      copy the built LEF into the committed lef/ (a deliberate refresh; [[rebuilt]] compares them)
 #   make template   re-read the kit's LEF and GDS into cells/template.toml (committed, generated)
 #   make benches    rewrite the committed signoff benches (benches/fo4_CELL.sp) from the netlists' ports
+#   make study      the whole P/N study: docs/study/ and the rows of cells/sizing.toml and xschem/ it sizes
+#                   (about 4,000 transients; not in CI, which runs its tests and check set)
 SHELL := /bin/bash
 PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export PDK_ROOT ?= /opt/pdk
@@ -24,11 +26,14 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/inskew_site.lef
 # time a recipe line: $(call timed,NAME,COMMAND)
 timed = t0=$$(date +%s); $(2); rc=$$?; echo "step $(1): $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
-.PHONY: all template netlists benches gds lef views extract signoff pytest test clean
+.PHONY: all template study netlists benches gds lef views extract signoff pytest test clean
 all: netlists gds lef
 
 template:
 	$(PYTHON) -m inskew.template
+
+study:
+	@$(call timed,study,$(PYTHON) -m inskew.study --write-sizing)
 
 netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc inskew/netlists.py

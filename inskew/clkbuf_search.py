@@ -1,4 +1,4 @@
-"""A small FO4 search that sizes isk_clkbuf_4 for matched edges: python -m inskew.clkbuf_search."""
+"""A small FO4 search that sizes isk_clkbuf_4 for matched edges: python -m inskew.clkbuf_search [--extracted]."""
 import argparse
 import datetime
 import math
@@ -6,9 +6,10 @@ import re
 import shutil
 import sys
 import time
+import tomllib
 from pathlib import Path
 
-from inskew import fo4, sizing, spice, template
+from inskew import extract, fo4, sizing, spice, template
 from inskew.layout import row
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,12 +18,25 @@ NG1, NG2 = 2, 4
 GRID_NM = 10
 _ROWS = row.vertical(template.load())  # the layout's widest NMOS and PMOS finger in the row (um)
 N_FINGER_MAX, P_FINGER_MAX = _ROWS["wn_max"], _ROWS["wp_max"]
-FINGER_MIN = 0.15  # um: the kit's least device width
+FINGER_MIN = extract.FINGER_MIN  # um: the kit's least device width
 COMMON = [round(1.2 + 0.1 * k, 2) for k in range(9)]  # phase 1: one ratio for both stages, 1.2 to 2.0
 SPAN = 0.25  # phase 2: stage-2 ratios within this of the phase-1 point, every finger width on the grid
 REFINED = 2  # phase 2 refines stage 2 at the stage-1 ratio of this many best phase-1 points
 CORNER, VDD, TEMP = "tt", 1.2, 25
 MAX_RUNS, MAX_WORKERS = 40, 4
+# The extracted search (--extracted): a fixed grid of NMOS finger widths (um), first stage and output stage; each
+# PMOS finger takes the rest of its stage's finger total. GRID_NOTE says why the grid lies where it does.
+EXT_N1 = (0.55, 0.56, 0.57, 0.58, 0.59)
+EXT_N2 = (0.95, 0.96, 0.97, 0.98, 0.99, 1.00, 1.01)
+EXT_MAX_RUNS = 120
+GRID_NOTE = ("The grid lies well below the schematic search's ratios (docs/clkbuf-search.md: first-stage NMOS "
+             "finger 0.42 um, output stage 0.65 um): on the extracted netlist the spread of the mismatch over the "
+             "corners narrows as both stages' ratios fall, so the least worst-corner point lies at lower ratios; a "
+             "first run of this search on a grid around that row (first-stage NMOS finger 0.41 to 0.44 um, output "
+             "stage 0.62 to 0.68 um) found its best point in that grid's corner (0.44, 0.68 um).")
+LIMITS = ROOT / "signoff" / "central.limits.toml"
+SPEC = "fo4_isk_clkbuf_4.mismatch_pct"
+SCHEMATIC = ROOT / "xschem" / f"{CELL}.sch"
 
 
 class SearchError(Exception):
@@ -273,37 +287,299 @@ def write_sizing(block, path=sizing.SIZING):
         raise
 
 
+# The extracted search: the grid drawn, extracted by signoff and run at the sign-off's three corners.
+
+def limits(path=LIMITS):
+    """The sign-off's corners [(process, vdd, temp)] and the mismatch spec row (min, max, process)."""
+    table = tomllib.loads(Path(path).read_text())
+    corners = {c["name"]: (c["process"], c["vdd"], c["temp"]) for c in table.get("corner", [])}
+    if not corners or len({c[0] for c in corners.values()}) != len(corners):
+        raise SearchError(f"{path}: expected corners of distinct processes, found {sorted(corners)}")
+    specs = [s for s in table.get("spec", []) if s.get("name") == SPEC]
+    if len(specs) != 1 or len(specs[0].get("corners", [])) != 1 or specs[0]["corners"][0] not in corners:
+        raise SearchError(f"{path}: expected one spec row {SPEC} at one of its corners")
+    spec = specs[0]
+    return list(corners.values()), (spec["min"], spec["max"], corners[spec["corners"][0]][0])
+
+
+def extracted_grid(total1, total2):
+    """The extracted search's candidates [(name, row)]: every first- and output-stage NMOS finger of the grid."""
+    grid = []
+    for f1 in EXT_N1:
+        for f2 in EXT_N2:
+            stages = []
+            for ng, total, finger in ((NG1, total1, f1), (NG2, total2, f2)):
+                units, wn_u = _finger_units(ng, total), round(finger * 1000 / GRID_NM)
+                if not _within(wn_u, units - wn_u):
+                    raise SearchError(f"grid NMOS finger {finger} um over {ng} fingers of {total} um is outside "
+                                      "the layout limits")
+                stages.append((round(wn_u * ng * GRID_NM / 1000, 4), round((units - wn_u) * ng * GRID_NM / 1000, 4)))
+            r = buffer_row(*stages[0], *stages[1])
+            grid.append((f"x_wn1_{r['wn1']:.2f}_wn2_{r['wn2']:.2f}", r))
+    return grid
+
+
+def _sizes(r):
+    """A row's four total widths, rounded, for comparing rows."""
+    return tuple(round(r[k], 4) for k in ("wn1", "wp1", "wn2", "wp2"))
+
+
+def corner_figures(points, results):
+    """Put each point's FO4 figures at each corner and its worst-corner |mismatch| into it, or raise naming it."""
+    for p in points:
+        p["corners"] = {}
+        for corner, (_, names) in p["decks"].items():
+            measures = results.get(f"{p['name']}_{corner}")
+            if measures is None:
+                raise SearchError(f"{p['name']}: no result of its {corner} run")
+            try:
+                p["corners"][corner] = fo4.figures(measures, names[0][-1])
+            except KeyError as err:
+                raise SearchError(f"{p['name']}: {corner}: measure {err} missing") from None
+            except fo4.FO4Error as err:
+                raise SearchError(f"{p['name']}: {corner}: {err}") from None
+        if not p["corners"]:
+            raise SearchError(f"{p['name']}: no corner run")
+        p["worst_pct"] = max(abs(f["mismatch_pct"]) for f in p["corners"].values())
+
+
+def run_corners(points, build, workers):
+    """Run every point's deck at each corner (a run folder and thread each), take its figures; return the run count."""
+    jobs = [(f"{p['name']}_{corner}", text, names) for p in points for corner, (text, names) in p["decks"].items()]
+    if len(jobs) > EXT_MAX_RUNS:
+        raise SearchError(f"the extracted search would make {len(jobs)} runs, over its limit of {EXT_MAX_RUNS}")
+    try:
+        results = spice.run_many(jobs, build / "runs", workers=workers, max_runs=EXT_MAX_RUNS)
+    except spice.SpiceError as err:
+        raise SearchError(f"extracted search: {err}") from None
+    corner_figures(points, results)
+    return len(jobs)
+
+
+def least_worst(points, spec=(-5, 5, "tt")):
+    """The point of least worst-corner |mismatch| (then least average, then first) within spec at spec's corner."""
+    low, high, corner = spec
+    if not points:
+        raise SearchError("no points to choose from")
+    for p in points:
+        if corner not in p.get("corners", {}) or "worst_pct" not in p:
+            raise SearchError(f"{p.get('name')}: no {corner} figure or worst-corner figure")
+    held = [p for p in points if low <= p["corners"][corner]["mismatch_pct"] <= high]
+    if not held:
+        raise SearchError(f"no point holds the {corner} mismatch within {low} to {high} %")
+    return min(held, key=lambda p: (p["worst_pct"], p["corners"][corner]["avg_ps"]))
+
+
+def search_extracted(build, workers):
+    """Draw, extract and run the grid, the row it started from and the kit cell at the three corners."""
+    for old in (build / "extract", build / "runs"):
+        if old.exists():
+            shutil.rmtree(old)
+    kit = fo4.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    if not kit.is_file():
+        raise SearchError(f"{kit}: kit standard-cell netlist not found")
+    totals = kit_stage_totals(kit)
+    corners, spec = limits()
+    grid = extracted_grid(*totals)
+    old_row = sizing.load()[CELL]
+    current = next((name for name, r in grid if _sizes(r) == _sizes(old_row)), None)
+    candidates = [(name, CELL, r) for name, r in grid]
+    if current is None:
+        current = "current"
+        candidates.append((current, CELL, buffer_row(*_sizes(old_row))))
+    candidates.append((f"kit_{KIT_CELL}", KIT_CELL, None))
+    netlists = extract.extract(candidates, build / "extract", workers)
+    points = []
+    for name, cell, r in candidates:
+        decks = {c: fo4.deck(cell, netlists[name], corner=c, vdd=v, temp=t) for c, v, t in corners}
+        points.append({"name": name, "cell": cell, "row": r, "netlist": str(netlists[name]), "decks": decks})
+    runs = run_corners(points, build, workers)
+    by_name = {p["name"]: p for p in points}
+    return {"points": [by_name[name] for name, _ in grid], "current": by_name[current],
+            "kit": by_name[f"kit_{KIT_CELL}"], "runs": runs, "extractions": len(candidates), "totals": totals,
+            "corners": corners, "spec": spec}
+
+
+def _stage_ratios(r):
+    """(beta1, beta2), realised."""
+    return _ratio(r["wn1"], r["wp1"]), _ratio(r["wn2"], r["wp2"])
+
+
+def _edge(value, grid, least=None):
+    """Where a grid value lies: inside the grid, or at an edge (and whether a layout limit sets that edge)."""
+    if grid[0] < value < grid[-1]:
+        return "inside the grid"
+    if least is not None and abs(value - least) < 1e-9:
+        return "at the layout's limit"
+    return "at the grid's edge"
+
+
+def extracted_report(found, chosen, runline):
+    """The markdown report of the extracted search."""
+    order = [c for c, _, _ in found["corners"]]
+    low, high, spec_corner = found["spec"]
+    total1, total2 = found["totals"]
+    least1, least2 = round(total1 / NG1 - P_FINGER_MAX, 4), round(total2 / NG2 - P_FINGER_MAX, 4)
+    corner_text = ", ".join(f"{c} {v} V {t} C (mos_{c})" for c, v, t in found["corners"])
+    mm = " | ".join(f"mismatch {c} (%)" for c in order)
+
+    def summary(p, label=None):
+        r = p["row"]
+        b1, b2 = _stage_ratios(r)
+        figures = " | ".join(f"{p['corners'][c]['mismatch_pct']:+.2f}" for c in order)
+        return (f"| {label or p['name']} | {r['wn1']:.2f} | {r['wp1']:.2f} | {r['wn2']:.2f} | {r['wp2']:.2f} "
+                f"| {b1:.2f} | {b2:.2f} | {figures} | {p['worst_pct']:.2f} "
+                f"| {p['corners'][spec_corner]['avg_ps']:.2f} |")
+
+    def detail(p, title):
+        rows = [f"| {c} | {f['t_lh_ps']:.2f} | {f['t_hl_ps']:.2f} | {f['avg_ps']:.2f} | {f['mismatch_pct']:+.2f} "
+                f"| {f['slew_in_r_ps']:.1f} | {f['slew_in_f_ps']:.1f} |" for c, f in p["corners"].items()]
+        return (f"### {title}\n\n| corner | t_LH (ps) | t_HL (ps) | average (ps) | mismatch (%) | slew in r (ps) "
+                f"| slew in f (ps) |\n|---|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
+
+    def sizes_of(p):
+        r = p["row"]
+        b1, b2 = _stage_ratios(r)
+        return (f"wn1 {r['wn1']:.2f} um, wp1 {r['wp1']:.2f} um, wn2 {r['wn2']:.2f} um, wp2 {r['wp2']:.2f} um; "
+                f"beta1 {b1:.2f}, beta2 {b2:.2f}")
+
+    head = (f"| run | wn1 (um) | wp1 (um) | wn2 (um) | wp2 (um) | beta1 (Wp/Wn) | beta2 (Wp/Wn) | {mm} "
+            f"| worst \\|mismatch\\| (%) | average {spec_corner} (ps) |\n|" + "---|" * (9 + len(order)))
+    r = chosen["row"]
+    current, kit = found["current"], found["kit"]
+    compare = [summary(chosen, f"{CELL} (chosen, {chosen['name']})"),
+               summary(current, f"{CELL} (row before this run, {current['name']})")]
+    kit_figures = " | ".join(f"{kit['corners'][c]['mismatch_pct']:+.2f}" for c in order)
+    compare.append(f"| {KIT_CELL} (kit layout) | | | | | | | {kit_figures} | {kit['worst_pct']:.2f} "
+                   f"| {kit['corners'][spec_corner]['avg_ps']:.2f} |")
+    details = [detail(p, f"{p['name']}: {sizes_of(p)}") for p in found["points"]]
+    details.append(detail(kit, f"kit_{KIT_CELL}: the kit's own layout"))
+    if current not in found["points"]:
+        details.append(detail(current, f"{current['name']}: the row before this run, {sizes_of(current)}"))
+    f1, f2 = round(r["wn1"] / NG1, 4), round(r["wn2"] / NG2, 4)
+    spec_ok = low <= chosen["corners"][spec_corner]["mismatch_pct"] <= high
+    return f"""# isk_clkbuf_4 FO4 search, extracted netlists, three corners
+
+{runline}
+
+Bench: the self-driven FO4 bench of docs/clkbuf-search.md (inskew.fo4.deck: every stage, load and terminal copy \
+is the candidate cell; delays 50 % to 50 % named by the output edge, slews 20 % to 80 %), here on the netlist that \
+`signoff extract` writes from the layout drawn by inskew.layout.buffer (inskew.extract: one folder and one \
+extraction a candidate). The kit {KIT_CELL} is extracted by the same command from the kit's own layout. \
+Corners from signoff/central.limits.toml: {corner_text}.
+
+Sizes: the stage totals are the kit {KIT_CELL}'s, read from its netlist: first stage {total1:.2f} um over {NG1} \
+fingers, output stage {total2:.2f} um over {NG2} fingers. Grid: first-stage NMOS finger {EXT_N1[0]:.2f} to \
+{EXT_N1[-1]:.2f} um, output-stage NMOS finger {EXT_N2[0]:.2f} to {EXT_N2[-1]:.2f} um, in 10 nm steps \
+({len(found['points'])} candidates); each PMOS finger takes the rest of its stage's finger total. \
+{least2:.2f} um is the least output-stage NMOS finger (PMOS finger {P_FINGER_MAX} um, the row's widest).
+
+{GRID_NOTE}
+
+Chosen: least worst-corner |mismatch| among the candidates whose {spec_corner} mismatch is within the \
+specification's {low} to {high} %; ties go to the least {spec_corner} average delay, then to the first. \
+Ratios are the realised Wp/Wn; widths are totals over the fingers.
+
+## Candidates
+
+{head}
+{chr(10).join(summary(p) for p in found["points"])}
+
+## Chosen sizes
+
+| cell | ng1 | wn1 (um) | wp1 (um) | ng2 | wn2 (um) | wp2 (um) | beta1 (Wp/Wn) | beta2 (Wp/Wn) | worst \\|mismatch\\| (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| {CELL} | {r['ng1']} | {r['wn1']:.2f} | {r['wp1']:.2f} | {r['ng2']} | {r['wn2']:.2f} | {r['wp2']:.2f} | {_ratio(r['wn1'], r['wp1']):.2f} | {_ratio(r['wn2'], r['wp2']):.2f} | {chosen['worst_pct']:.2f} |
+
+Run {chosen['name']}. First-stage NMOS finger {f1:.2f} um: {_edge(f1, EXT_N1, least1)}; output-stage NMOS \
+finger {f2:.2f} um: {_edge(f2, EXT_N2, least2)}. \
+Its {spec_corner} mismatch, {chosen['corners'][spec_corner]['mismatch_pct']:+.2f} %, is \
+{"within" if spec_ok else "OUTSIDE"} the specification's {low} to {high} %.
+
+## Against the row before this run and the kit cell
+
+{head}
+{chr(10).join(compare)}
+
+## Each candidate at each corner
+
+{chr(10).join(details)}"""
+
+
+def extracted_block(chosen, run, order):
+    """The comment and [isk_clkbuf_4] row for cells/sizing.toml, from the extracted search."""
+    r, c = chosen["row"], chosen["corners"]
+    figures = ", ".join(f"{k} {c[k]['mismatch_pct']:+.2f} %" for k in order)
+    return (f"# isk_clkbuf_4: sized for matched edges by the CLKBUF X4 FO4 search on extracted netlists\n"
+            f"# (inskew.clkbuf_search --extracted), report docs/clkbuf-search-extracted.md.\n# Run {run}.\n"
+            f"# Least worst-corner |mismatch| on the self-driven FO4 bench, extracted netlist (signoff extract),\n"
+            f"# three corners: {chosen['worst_pct']:.2f} % ({figures}); {order[0]} average "
+            f"{c[order[0]]['avg_ps']:.1f} ps.\n"
+            f"# beta is the realised output-stage ratio wp2/wn2; the first stage's is {_ratio(r['wn1'], r['wp1']):.2f}."
+            f"\n[{CELL}]\nkind = \"buf\"\nbeta = {_ratio(r['wn2'], r['wp2']):.2f}\n"
+            f"ng1 = {r['ng1']}\nwn1 = {r['wn1']:.2f}\nwp1 = {r['wp1']:.2f}\n"
+            f"ng2 = {r['ng2']}\nwn2 = {r['wn2']:.2f}\nwp2 = {r['wp2']:.2f}\n")
+
+
+def write_schematic(r, path=SCHEMATIC):
+    """Set the four w= values of xschem/isk_clkbuf_4.sch to the row's total widths."""
+    sizing.write_schematic_widths(path, r)
+
+
 def main(argv=None):
     """Run the search, print and write its report; with --write-sizing, update the [isk_clkbuf_4] row."""
     parser = argparse.ArgumentParser(prog="python -m inskew.clkbuf_search", description=__doc__)
+    parser.add_argument("--extracted", action="store_true",
+                        help="search on extracted netlists at the sign-off's three corners")
     parser.add_argument("--workers", type=int, default=MAX_WORKERS,
-                        help=f"parallel ngspice runs (at most {MAX_WORKERS})")
+                        help=f"parallel ngspice runs and extractions (at most {MAX_WORKERS})")
     parser.add_argument("--build", default=str(ROOT / "build" / "clkbuf_search"), help="run folders go here")
-    parser.add_argument("--report", default=str(ROOT / "docs" / "clkbuf-search.md"))
-    parser.add_argument("--write-sizing", action="store_true", help="write the chosen row to cells/sizing.toml")
+    parser.add_argument("--report", help="default docs/clkbuf-search.md (--extracted: docs/clkbuf-search-extracted.md)")
+    parser.add_argument("--write-sizing", action="store_true", help="write the chosen row to cells/sizing.toml"
+                        " (with --extracted, also its widths to xschem/isk_clkbuf_4.sch)")
     args = parser.parse_args(argv)
     if not 1 <= args.workers <= MAX_WORKERS:
         parser.error(f"--workers must be 1 to {MAX_WORKERS}")
+    report_path = Path(args.report or ROOT / "docs" / ("clkbuf-search-extracted.md" if args.extracted
+                                                       else "clkbuf-search.md"))
     build = Path(args.build).resolve()
     version = spice.version()
     start = time.monotonic()
-    points, compare, runs, totals = search(build, args.workers)
-    seconds = time.monotonic() - start
-    chosen = least(points)
     day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     command = "python -m inskew.clkbuf_search" + (" " + " ".join(argv if argv is not None else sys.argv[1:])).rstrip()
-    short = f"{day}: `{command}`, tt {VDD} V {TEMP} C, {version}, {runs} runs"
-    runline = (f"Run: {day} (UTC), `{command}`, corner tt (mos_tt), {VDD} V, {TEMP} C, {version}, {runs} runs "
-               f"({len(points)} search points and {len(compare)} comparison runs) on {args.workers} workers, "
-               f"{seconds:.0f} s wall time.")
-    text = report(points, compare, chosen, runline, totals)
-    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.report).write_text(text)
+    if args.extracted:
+        found = search_extracted(build, args.workers)
+        seconds = time.monotonic() - start
+        chosen = least_worst(found["points"], found["spec"])
+        order = [c for c, _, _ in found["corners"]]
+        corners = ", ".join(f"{c} {v} V {t} C" for c, v, t in found["corners"])
+        short = f"{day}: `{command}`, extracted, corners {'/'.join(order)}, {version}, {found['runs']} runs"
+        runline = (f"Run: {day} (UTC), `{command}`, corners {corners}, {version}, {found['runs']} runs "
+                   f"({len(found['points'])} grid candidates, the kit cell"
+                   f"{'' if found['current'] in found['points'] else ' and the row before this run'} at "
+                   f"{len(order)} corners each) after {found['extractions']} extractions, on {args.workers} workers, "
+                   f"{seconds:.0f} s wall time.")
+        text = extracted_report(found, chosen, runline)
+        block = extracted_block(chosen, short, order)
+    else:
+        points, compare, runs, totals = search(build, args.workers)
+        seconds = time.monotonic() - start
+        chosen = least(points)
+        short = f"{day}: `{command}`, tt {VDD} V {TEMP} C, {version}, {runs} runs"
+        runline = (f"Run: {day} (UTC), `{command}`, corner tt (mos_tt), {VDD} V, {TEMP} C, {version}, {runs} runs "
+                   f"({len(points)} search points and {len(compare)} comparison runs) on {args.workers} workers, "
+                   f"{seconds:.0f} s wall time.")
+        text = report(points, compare, chosen, runline, totals)
+        block = sizing_block(chosen, short)
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(text)
     print(text)
-    block = sizing_block(chosen, short)
     if args.write_sizing:
         write_sizing(block)
         print(f"wrote the [{CELL}] row of {sizing.SIZING}")
+        if args.extracted:
+            write_schematic(chosen["row"])
+            print(f"wrote the four widths of {SCHEMATIC}")
     else:
         print(f"row for cells/sizing.toml (not written; use --write-sizing):\n{block}")
     return 0

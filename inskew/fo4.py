@@ -99,8 +99,12 @@ def measure_names(out):
     return [f"tpd_lh_{o}", f"tpd_hl_{o}", "slew_in_r", "slew_in_f", f"slew_lh_{o}", f"slew_hl_{o}"]
 
 
-def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, lib=None, signoff=False):
+def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, lib=None, signoff=False, slew=None):
     """The FO4 bench deck for cell from its netlist file (ramp, step in ns); returns (deck text, measure names).
+
+    With slew (ns), the deck is the Liberty-style bench instead (architecture, section 1): no shaping stages; an
+    ideal ramp whose slew, between the Liberty's slew thresholds, is slew on both edges drives the DUT, which
+    carries the FO4 bench's load (the stage after it and three loads, as on the FO4 bench).
 
     With signoff, the deck is a signoff bench: no models, temperature or cell netlist of its own (signoff
     supplies the corner's and the extracted cell), the supply and thresholds follow the corner's {vdd}, and it
@@ -119,6 +123,15 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
     inverting = OUTPUTS[out]
     th = liberty_thresholds(lib)
     o = out.lower()
+    if slew is not None:
+        span = th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]
+        if signoff or not slew > 0:
+            raise FO4Error(f"slew {slew!r}: the Liberty-style bench needs a positive slew and is no signoff bench")
+        if span != th["slew_upper_threshold_pct_fall"] - th["slew_lower_threshold_pct_fall"]:
+            raise FO4Error("the Liberty's rise and fall slew spans differ; one ramp cannot hold both edges' slew")
+        ramp = slew / span
+    stages = CHAIN if slew is None else CHAIN[2:]
+    source = "in" if slew is None else "a"
 
     def inst(name, a, y, vdd_node="vdd", vss_node="0"):
         pins = {"A": a, out: y, "VDD": vdd_node, "VSS": vss_node}
@@ -126,7 +139,7 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
 
     chain_nodes = {"s1": ("in", "n_s1"), "s2": ("n_s1", "a"), "dut": ("a", o), "s3": (o, "n_s3")}
     loads = []
-    for stage in CHAIN:
+    for stage in stages:
         node = chain_nodes[stage][1]
         if stage != "dut":
             loads.append(f"* {stage}: input {chain_nodes[stage][0]}, output {node}")
@@ -153,6 +166,12 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
     val_lh = in_f if inverting else in_r
     val_hl = in_r if inverting else in_f
     names = measure_names(out)
+    if slew is None:
+        chain_text = ("* Chain: ideal ramp -> S1 -> S2 -> DUT -> S3. S1, S2 and the DUT each drive the next chain stage and\n"
+                      "* three loads; S3 drives four loads; each load drives four terminal copies (Design review of the plan, O1).")
+    else:
+        chain_text = (f"* Ideal ramp of {slew:.6g} ns between the slew thresholds, both edges -> DUT -> S3. The DUT drives S3 and\n"
+                      "* three loads; S3 drives four loads; each load drives four terminal copies (the FO4 bench's load).")
     lib_name = Path(lib).name if lib else LIBERTY
     if signoff:
         models = (f"* signoff supplies the corner's models and temperature and the extracted {cell}\n"
@@ -161,14 +180,14 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
 .measure tran mismatch_pct param='200*({names[0]}-{names[1]})/({names[0]}+{names[1]})'"""
     else:
         models = f'.lib cornerMOSlv.lib mos_{corner}\n.include "{netlist}"\n.temp {temp}'
-        title, extra = f"FO4 bench: {cell}, corner {corner}, {vdd} V, {temp} C", ""
+        bench = "FO4 bench" if slew is None else f"Liberty-style bench at {slew:.6g} ns slew"
+        title, extra = f"{bench}: {cell}, corner {corner}, {vdd} V, {temp} C", ""
     text = f"""{title}
-* Measures the DUT {cell} on a true FO4 chain (Inskew architecture, section 1): delays 50 % to 50 % named by the
+* Measures the DUT {cell} on {"a true FO4 chain" if slew is None else "an ideal ramp with the FO4 chain's load"} (Inskew architecture, section 1): delays 50 % to 50 % named by the
 * output edge ({names[0]}: output {out} rises, {names[1]}: output {out} falls), the DUT input slews
 * (slew_in_r rising, slew_in_f falling) and the output slews ({names[4]}, {names[5]}), 20 % to 80 %,
 * thresholds from the kit Liberty {lib_name}.
-* Chain: ideal ramp -> S1 -> S2 -> DUT -> S3. S1, S2 and the DUT each drive the next chain stage and
-* three loads; S3 drives four loads; each load drives four terminal copies (Design review of the plan, O1).
+{chain_text}
 * The DUT supplies come through zero-volt sources VDUT_VDD and VDUT_VSS.{"" if signoff else chr(10) + "* Cell netlist: " + str(netlist)}{chr(10) + "* mismatch_pct = (t_LH - t_HL) / ((t_LH + t_HL) / 2), in %." if signoff else ""}
 
 * --- models
@@ -179,8 +198,8 @@ VDD vdd 0 {supply}
 VDUT_VDD vdd vdd_dut 0
 VDUT_VSS vss_dut 0 0
 
-* --- stimulus: ideal ramp, {ramp} ns 0 % to 100 %, rising at {start} ns and falling at {fall:.6g} ns
-VIN in 0 PULSE(0 {supply} {start}n {ramp}n {ramp}n {width}n {2 * tstop:.6g}n)
+* --- stimulus: ideal ramp, {ramp:.6g} ns 0 % to 100 %, rising at {start} ns and falling at {fall:.6g} ns
+VIN {source} 0 PULSE(0 {supply} {start}n {ramp:.6g}n {ramp:.6g}n {width}n {2 * tstop:.6g}n)
 
 * --- device
 {inst("DUT", "a", o, "vdd_dut", "vss_dut")}

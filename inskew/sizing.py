@@ -1,4 +1,5 @@
 """Read and check cells/sizing.toml, the one source of every cell's gate widths."""
+import re
 import tomllib
 from pathlib import Path
 
@@ -55,3 +56,37 @@ def load(path=SIZING):
     if not cells:
         raise SizingError(f"{path}: no cell rows")
     return cells
+
+
+def schematic_widths(row):
+    """Each device of a row by its name in the xschem sheet (MN, MP or MN1 ... MP2): (fingers, total width in um)."""
+    if row["kind"] == "inv":
+        return {"MN": (row["ng"], row["wn"]), "MP": (row["ng"], row["wp"])}
+    return {"MN1": (row["ng1"], row["wn1"]), "MP1": (row["ng1"], row["wp1"]),
+            "MN2": (row["ng2"], row["wn2"]), "MP2": (row["ng2"], row["wp2"])}
+
+
+def set_schematic_widths(text, row):
+    """xschem sheet text with each device's w= set to its row's total width; its ng must already be the row's."""
+    want, seen = schematic_widths(row), []
+
+    def fix(match):
+        device, body = match.group(1), match.group(2)
+        if device not in want:
+            return match.group(0)
+        ng, width = want[device]
+        if len(re.findall(r"^w=\S+$", body, re.MULTILINE)) != 1 or not re.search(rf"^ng={ng}$", body, re.MULTILINE):
+            raise SizingError(f"schematic: {device} needs one w= line and ng={ng}")
+        seen.append(device)
+        return f"{{name={device}\n" + re.sub(r"^w=\S+$", f"w={width:.2f}u", body, flags=re.MULTILINE) + "}"
+
+    new = re.sub(r"\{name=(\w+)\n(.*?)\}", fix, text, flags=re.DOTALL)
+    if sorted(seen) != sorted(want):
+        raise SizingError(f"schematic: expected devices {sorted(want)} once each, found {sorted(seen)}")
+    return new
+
+
+def write_schematic_widths(sch, row):
+    """Set the w= of every device of an xschem sheet to its row's width."""
+    path = Path(sch)
+    path.write_text(set_schematic_widths(path.read_text(), row))

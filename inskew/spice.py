@@ -88,8 +88,9 @@ def parse_measures(text, expected, where):
     return values
 
 
-def run(deck, expected, build_dir, name, pdk=PDK, ngspice="ngspice", timeout=SAFETY_TIMEOUT):
-    """Run one deck (text) with ngspice -b in build_dir/name; return {measure: float} or raise SpiceError."""
+def run(deck, expected, build_dir, name, pdk=PDK, ngspice="ngspice", timeout=SAFETY_TIMEOUT, parse=parse_measures):
+    """Run one deck (text) with ngspice -b in build_dir/name; return parse(output, expected, folder), by default
+    {measure: float}, or raise SpiceError."""
     env = dict(os.environ, PDK=pdk)
     exe = ngspice_path(ngspice, env)
     init = spiceinit(pdk)
@@ -109,11 +110,11 @@ def run(deck, expected, build_dir, name, pdk=PDK, ngspice="ngspice", timeout=SAF
         first = errors[0] if errors else "no error line"
         raise SpiceError(f"{folder}: ngspice exited {proc.returncode} ({first}); "
                          f"measures not taken: {', '.join(expected)}")
-    return parse_measures(text, expected, str(folder))
+    return parse(text, expected, str(folder))
 
 
-def run_many(jobs, build_dir, workers=None, max_runs=MAX_RUNS, pdk=PDK, ngspice="ngspice"):
-    """Run [(name, deck, expected)] over workers threads; return {name: measures} or raise naming each failure."""
+def run_many(jobs, build_dir, workers=None, max_runs=MAX_RUNS, pdk=PDK, ngspice="ngspice", parse=parse_measures):
+    """Run [(name, deck, expected)] over workers threads; return {name: parsed} or raise naming each failure."""
     jobs = list(jobs)
     if len(jobs) > max_runs:
         raise SpiceError(f"{len(jobs)} runs asked for, more than the limit of {max_runs}")
@@ -124,7 +125,8 @@ def run_many(jobs, build_dir, workers=None, max_runs=MAX_RUNS, pdk=PDK, ngspice=
     ngspice_path(ngspice, dict(os.environ))
     results, failures = {}, []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run, deck, expected, build_dir, name, pdk, ngspice)
+        futures = {name: pool.submit(run, deck, expected, build_dir, name, pdk, ngspice,
+                                           SAFETY_TIMEOUT, parse)
                    for name, deck, expected in jobs}
         for name, future in futures.items():
             try:

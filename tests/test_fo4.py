@@ -124,6 +124,73 @@ def test_liberty_missing_garbled_raise(tmp_path):
         fo4.liberty_thresholds(tmp_path / "none.lib")
 
 
+UNEQUAL = {"input_threshold_pct_rise": 0.45, "input_threshold_pct_fall": 0.55,
+           "output_threshold_pct_rise": 0.40, "output_threshold_pct_fall": 0.60,
+           "slew_lower_threshold_pct_rise": 0.10, "slew_upper_threshold_pct_rise": 0.90,
+           "slew_lower_threshold_pct_fall": 0.15, "slew_upper_threshold_pct_fall": 0.85}
+
+
+def test_liberty_unequal_thresholds():
+    """Each threshold of a Liberty whose rise and fall thresholds all differ comes back under its own key."""
+    assert fo4.liberty_thresholds(CASES / "fo4_unequal_thresholds.lib") == pytest.approx(UNEQUAL)
+
+
+def measure_lines(text, vdd, signoff):
+    """The deck's TRIG/TARG measures {name: (node, fraction of vdd, edge, node, fraction of vdd, edge)}."""
+    value = r"'([0-9.]+)\*vdd'" if signoff else r"([0-9.]+)"
+    found = {}
+    for m in re.finditer(rf"^\.measure tran (\w+) TRIG v\((\w+)\) VAL={value} (RISE|FALL)=1 "
+                         rf"TARG v\((\w+)\) VAL={value} (RISE|FALL)=1$", text, re.MULTILINE):
+        name, n1, v1, e1, n2, v2, e2 = m.groups()
+        scale = 1 if signoff else vdd
+        found[name] = (n1, float(v1) / scale, e1, n2, float(v2) / scale, e2)
+    return found
+
+
+@pytest.mark.parametrize("signoff", [False, True], ids=["plain", "signoff"])
+@pytest.mark.parametrize("cell, out", [("isk_inv_4", "Y"), ("isk_clkbuf_4", "X")])
+def test_deck_uses_rise_and_fall_thresholds_apart(cell, out, signoff, tmp_path):
+    """Rise thresholds on rising waveforms, fall thresholds on falling ones, each on its own measure line."""
+    lib = CASES / "fo4_unequal_thresholds.lib"
+    text, names = fo4.deck(cell, netlist_for(cell, tmp_path), lib=lib, signoff=signoff)
+    o, t = out.lower(), UNEQUAL
+    in_lh, in_hl = ("FALL", "RISE") if out == "Y" else ("RISE", "FALL")
+    in_pct = {"RISE": t["input_threshold_pct_rise"], "FALL": t["input_threshold_pct_fall"]}
+    lo_r, hi_r = t["slew_lower_threshold_pct_rise"], t["slew_upper_threshold_pct_rise"]
+    lo_f, hi_f = t["slew_lower_threshold_pct_fall"], t["slew_upper_threshold_pct_fall"]
+    expected = {f"tpd_lh_{o}": ("a", in_pct[in_lh], in_lh, o, t["output_threshold_pct_rise"], "RISE"),
+                f"tpd_hl_{o}": ("a", in_pct[in_hl], in_hl, o, t["output_threshold_pct_fall"], "FALL"),
+                "slew_in_r": ("a", lo_r, "RISE", "a", hi_r, "RISE"),
+                "slew_in_f": ("a", hi_f, "FALL", "a", lo_f, "FALL"),
+                f"slew_lh_{o}": (o, lo_r, "RISE", o, hi_r, "RISE"),
+                f"slew_hl_{o}": (o, hi_f, "FALL", o, lo_f, "FALL")}
+    found = measure_lines(text, 1.2, signoff)
+    assert sorted(found) == sorted(names) == sorted(expected)
+    for name, want in expected.items():
+        assert found[name] == pytest.approx(want, abs=1e-9), name
+
+
+@pytest.mark.parametrize("out", ["Y", "X"])
+@pytest.mark.parametrize("values", [(61e-12, 43e-12, 37e-12, 29e-12, 53e-12, 47e-12),
+                                    (41e-12, 67e-12, 19e-12, 31e-12, 23e-12, 59e-12)],
+                         ids=["rise_above_fall", "rise_below_fall"])
+def test_figures_keep_each_measure_apart(out, values):
+    """Each figure comes from its own measure: the delays, the input slews and the output slews are not swapped."""
+    o = out.lower()
+    keys = [f"tpd_lh_{o}", f"tpd_hl_{o}", "slew_in_r", "slew_in_f", f"slew_lh_{o}", f"slew_hl_{o}"]
+    assert len(set(values)) == 6
+    t_lh, t_hl, in_r, in_f, lh, hl = values
+    fig = fo4.figures(dict(zip(keys, values)), out)
+    assert fig == pytest.approx({"t_lh_ps": t_lh * 1e12, "t_hl_ps": t_hl * 1e12,
+                                 "avg_ps": (t_lh + t_hl) / 2 * 1e12,
+                                 "mismatch_pct": 100 * (t_lh - t_hl) / ((t_lh + t_hl) / 2),
+                                 "slew_in_r_ps": in_r * 1e12, "slew_in_f_ps": in_f * 1e12,
+                                 "slew_lh_ps": lh * 1e12, "slew_hl_ps": hl * 1e12})
+    assert (fig["mismatch_pct"] > 0) == (t_lh > t_hl)
+    assert (fig["slew_in_r_ps"] > fig["slew_in_f_ps"]) == (in_r > in_f)
+    assert (fig["slew_lh_ps"] > fig["slew_hl_ps"]) == (lh > hl)
+
+
 def test_schematic_netlist():
     row = {"kind": "buf", "ng1": 2, "wn1": 0.84, "wp1": 1.58, "ng2": 4, "wn2": 2.6, "wp2": 4.84, "l": 0.13}
     lines = fo4.schematic_netlist("isk_clkbuf_4", row).splitlines()
@@ -239,3 +306,32 @@ def test_signoff_bench_mismatch_sign_and_scale(tmp_path):
     m = spice.run(text, names, tmp_path, "signoff_bench_mismatch")
     assert abs(fo4.mismatch_pct(m["tpd_lh_x"], m["tpd_hl_x"])) > 2  # isk_buf_4 is not matched: a sign shows
     assert m["mismatch_pct"] == pytest.approx(fo4.mismatch_pct(m["tpd_lh_x"], m["tpd_hl_x"]), rel=1e-4)
+
+
+def test_kit_inv_1_reads_the_corrected_planning_figures(tmp_path):
+    """Second turn of the review, S6: the plan's first kit figures (47.9 ps, +8.8 %) came from a fan-out-1 input
+    slew; the corrected planning bench and this FO4 bench read the kit inv_1 schematic at 69.9 ps and -0.1 %."""
+    kit = fo4.kit_path(*KIT_SPICE)
+    text, names = fo4.deck("sg13g2_inv_1", kit)
+    fig = fo4.figures(spice.run(text, names, tmp_path, "kit_inv_1"), "Y")
+    assert fig["avg_ps"] == pytest.approx(69.9, abs=0.1)
+    assert fig["mismatch_pct"] == pytest.approx(-0.1, abs=0.1)
+    assert fig["slew_in_r_ps"] > 40 and fig["slew_in_f_ps"] > 40  # a true FO4 slew, not 16 to 24 ps
+
+
+def test_liberty_style_deck_drives_the_dut_from_the_ramp_with_the_fo4_load(tmp_path):
+    """With slew, no shaping stages: the ramp drives the DUT alone, whose load is the FO4 bench's."""
+    path = netlist_for("isk_inv_1", tmp_path)
+    text, names = fo4.deck("isk_inv_1", path, slew=0.0966)
+    instances, sources = parse_deck(text, ["Y", "A", "VDD", "VSS"], "Y")
+    assert "XS1" not in instances and "XS2" not in instances
+    assert sources["VIN"][0] == "a" and loads_of(instances, "a") == ["XDUT"]
+    ramp = float(sources["VIN"][2].split()[3].rstrip("n"))
+    assert ramp * 0.6 == pytest.approx(0.0966, rel=1e-4)  # the 20 % to 80 % time is the slew
+    for stage in ("XDUT", "XS3"):
+        loads = loads_of(instances, instances[stage][0]["Y"])
+        assert len(loads) == 4 and all(len(loads_of(instances, instances[x][0]["Y"])) == 4 for x in loads)
+    with pytest.raises(fo4.FO4Error, match="slew"):
+        fo4.deck("isk_inv_1", path, slew=0.0966, signoff=True)
+    with pytest.raises(fo4.FO4Error, match="slew"):
+        fo4.deck("isk_inv_1", path, slew=-1)

@@ -1,0 +1,156 @@
+"""The slew-set bench (design review, finding O6): an ideal ramp of slew s into the DUT inverter, which drives g
+copies of itself, each loaded by four copies; all ratios of one (s, g) from one .control loop."""
+import re
+
+from inskew import fo4
+
+WTOT = 1.86        # um, Wn + Wp of the DUT and every copy (the kit inv_1's gate width)
+L = 0.13           # um
+LOAD_FANOUT = 4    # each of the g copies drives this many terminal copies
+VDD, TEMP, CORNER = 1.2, 25, "tt"
+STEP_PS = 1.0      # transient step and largest step, ps
+MEASURES = ("tpd_hl_y", "tpd_lh_y", "slew_in_r", "slew_in_f")
+MAX_POINTS = 64    # ratios one deck may run
+POINT = re.compile(r"^study point (\S+)\s*$")
+VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|\bfailed!", re.IGNORECASE)
+
+
+class StudyError(Exception):
+    """A study run that did not give every measure of every point as a number."""
+
+
+def points(betas):
+    """Named points [(name, beta)] for a list of ratios: b140 for beta 1.40."""
+    named = []
+    for beta in betas:
+        if not 0.2 <= beta <= 9.99:
+            raise StudyError(f"beta {beta!r} outside 0.2 to 9.99")
+        named.append((f"b{round(beta * 100):03d}", beta))
+    return named
+
+
+def timing(slew_ns, g, slew_f_ns=None):
+    """(start, rising edge, falling edge, width, stop) in ns: a ramp's 0-100 % time is its slew / (upper - lower
+    slew threshold); the output settles for a time that grows with the load before the opposite edge."""
+    th = fo4.liberty_thresholds()
+    span = th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]
+    rise, fall = slew_ns / span, (slew_f_ns or slew_ns) / span
+    start = 0.05
+    width = max(rise, fall) + 0.3 + 0.06 * g
+    return start, rise, fall, width, start + rise + fall + 2 * width
+
+
+def deck(slew_ns, g, named, vdd=VDD, temp=TEMP, corner=CORNER, step_ps=STEP_PS, reltol=None, slew_f_ns=None):
+    """The deck for one (slew, g) running every named point [(name, beta)]; returns (text, {name: [measures]}).
+    With slew_f_ns the falling input edge has that slew instead (a ramp with a bench's own unequal slews)."""
+    if slew_f_ns is not None and not slew_f_ns > 0:
+        raise StudyError(f"falling slew {slew_f_ns!r} ns must be positive")
+    if not slew_ns > 0 or not (isinstance(g, int) and 1 <= g <= 20):
+        raise StudyError(f"slew {slew_ns!r} ns must be positive and g {g!r} a whole number 1 to 20")
+    if not named or len(named) > MAX_POINTS:
+        raise StudyError(f"{len(named)} ratios in one deck; 1 to {MAX_POINTS} allowed")
+    names = [name for name, _ in named]
+    if len(set(names)) != len(names) or not all(re.fullmatch(r"[a-z][a-z0-9]*", n) for n in names):
+        raise StudyError(f"point names {names} repeat or are not lower-case letters and digits")
+    if not all(0.2 <= beta <= 9.99 for _, beta in named):
+        raise StudyError(f"a ratio of {named} lies outside 0.2 to 9.99")
+    th = fo4.liberty_thresholds()
+    if th["slew_upper_threshold_pct_rise"] != th["slew_upper_threshold_pct_fall"] or \
+            th["slew_lower_threshold_pct_rise"] != th["slew_lower_threshold_pct_fall"]:
+        raise StudyError("the kit Liberty's rise and fall slew thresholds differ; one ramp cannot meet both")
+    start, rise, fall, width, stop = timing(slew_ns, g, slew_f_ns)
+    slews = f"{slew_ns:.6g} ns" + (f" rising, {slew_f_ns:.6g} ns falling" if slew_f_ns else "")
+    v = lambda key: f"{th[key] * vdd:.6g}"
+    loads = []
+    for k in range(1, g + 1):
+        loads.append(f"XL{k} y l{k} vdd 0 inv")
+        loads += [f"XT{k}_{j} l{k} t{k}_{j} vdd 0 inv" for j in range(1, LOAD_FANOUT + 1)]
+    blocks = []
+    for point, beta in named:
+        blocks.append(f"""echo "study point {point}"
+alterparam beta={beta:.6g}
+reset
+tran {step_ps:.6g}p {stop:.6g}n 0 {step_ps:.6g}p
+meas tran tpd_hl_y TRIG v(a) VAL={v('input_threshold_pct_rise')} RISE=1 TARG v(y) VAL={v('output_threshold_pct_fall')} FALL=1
+meas tran tpd_lh_y TRIG v(a) VAL={v('input_threshold_pct_fall')} FALL=1 TARG v(y) VAL={v('output_threshold_pct_rise')} RISE=1
+meas tran slew_in_r TRIG v(a) VAL={v('slew_lower_threshold_pct_rise')} RISE=1 TARG v(a) VAL={v('slew_upper_threshold_pct_rise')} RISE=1
+meas tran slew_in_f TRIG v(a) VAL={v('slew_upper_threshold_pct_fall')} FALL=1 TARG v(a) VAL={v('slew_lower_threshold_pct_fall')} FALL=1
+""" + "\n".join(f'echo "{m}_{point} = $&{m}"' for m in MEASURES) + "\ndestroy all")
+    options = f".options reltol={reltol:.6g}\n" if reltol else ""
+    text = f"""Slew-set bench: DUT inverter at slew {slews}, gain {g}, {len(named)} ratios
+* Measures, for each beta = Wp/Wn with Wn + Wp = {WTOT} um (the DUT and every copy), tpd_hl_y (output Y falls,
+* input rising) and tpd_lh_y (output Y rises, input falling), 50 % to 50 % at the kit Liberty's thresholds, and
+* the input slews slew_in_r and slew_in_f (20 % to 80 %) as set. An ideal ramp of that 20 % to 80 % slew drives
+* the DUT, which drives {g} copies of itself, each loaded by {LOAD_FANOUT} copies (Inskew architecture, section 5;
+* design review, finding O6). Corner {corner}, {vdd} V, {temp} C; step {step_ps:.6g} ps{'; reltol ' + f'{reltol:.6g}' if reltol else ''}.
+* Each point prints "study point POINT" and then its four measures as NAME_POINT = value.
+
+* --- models
+.lib cornerMOSlv.lib mos_{corner}
+.temp {temp}
+{options}.param beta=1.4 wtot={WTOT}
+.param wn={{wtot/(1+beta)}} wp={{wtot*beta/(1+beta)}}
+.subckt inv a y vdd vss
+XN y a vss vss sg13_lv_nmos w={{wn*1u}} l={L}u ng=1
+XP y a vdd vdd sg13_lv_pmos w={{wp*1u}} l={L}u ng=1
+.ends
+
+* --- supplies
+VDD vdd 0 {vdd}
+
+* --- stimulus: ramp 0 % to 100 % in {rise:.6g} ns rising at {start} ns, in {fall:.6g} ns falling at {start + rise + width:.6g} ns
+VIN a 0 PULSE(0 {vdd} {start}n {rise:.6g}n {fall:.6g}n {width:.6g}n {2 * stop:.6g}n)
+
+* --- device
+XDUT a y vdd 0 inv
+
+* --- loads
+{chr(10).join(loads)}
+
+* --- analysis and measures
+.control
+{chr(10).join(blocks)}
+quit
+.endc
+.end
+"""
+    return text, {p: [f"{m}_{p}" for m in MEASURES] for p in names}
+
+
+def parse(text, expected, where):
+    """{point: {measure: float}} from a run's output; raise StudyError naming the first point that lacks a number."""
+    blocks, current = {}, None
+    for line in text.splitlines():
+        m = POINT.match(line)
+        if m:
+            current = m.group(1)
+            if current in blocks:
+                raise StudyError(f"{where}: point {current} printed twice")
+            blocks[current] = []
+        elif current is not None:
+            blocks[current].append(line)
+    found = {}
+    for point, names in expected.items():
+        if point not in blocks:
+            raise StudyError(f"{where}: point {point}: not run (no 'study point {point}' line)")
+        errors = [line.strip() for line in blocks[point] if ERROR.search(line)]
+        if errors:
+            raise StudyError(f"{where}: point {point}: {errors[0]}")
+        values = {}
+        for line in blocks[point]:
+            m = VALUE.match(line)
+            if m and m.group(1) in names:
+                raw = m.group(2)
+                try:
+                    value = float(raw)
+                except ValueError:
+                    raise StudyError(f"{where}: point {point}: {m.group(1)} = {raw!r} is not a number") from None
+                if not value > 0:
+                    raise StudyError(f"{where}: point {point}: {m.group(1)} = {raw} is not positive")
+                values[m.group(1)] = value
+        missing = [n for n in names if n not in values]
+        if missing:
+            raise StudyError(f"{where}: point {point}: missing {', '.join(missing)}")
+        found[point] = {n.rsplit("_", 1)[0]: values[n] for n in names}
+    return found

@@ -12,8 +12,8 @@ part comes later. Where a row names a run, the run is in docs/ci-times.md.
 | O3 | pSD is two strips, not one box | tests/test_template.py holds cells/template.toml to constants typed from the plan's reading of the kit (two pSD strips, -0.18..0.18 and 1.76..3.60 um); signoff/central.toml's lvs passes on all four central cells (CI log) |
 | O4 / L2 | signed figures need min and max | signoff/central.limits.toml: fo4_isk_clkbuf_4.mismatch_pct has min -5 and max 5, and its bench (benches/fo4_isk_clkbuf_4.sp, on the extracted netlist) runs in CI; tests/test_signoff_files.py holds every signed row of every limits file to both bounds; signoff reads and validates the files in every CI run |
 | O5 | rebuilt must not compare a file with itself | the Makefile builds into build/ only; `make views` copies build/lef into lef/ on purpose; signoff/central.toml's [[rebuilt]] holds lef/*.lef equal to build/lef/*.lef (passes in CI). Failing on the planted CLKBUF table exchange: not yet, step 5 (comes with the Liberty) |
-| O6 | the study bench must set the input slew | not yet: step 2 (the study) |
-| L1 | CI budget | docs/ci-times.md records each CI step from the run that made it, on 8 cores and on 2 cores; the study is not in CI (not yet built: step 2) |
+| O6 | the study bench must set the input slew | inskew/study/bench.py drives the DUT from an ideal ramp of each stated slew; docs/study/pn-ratio.md, section 2, lists each slew as set and as measured at the DUT's input on every run (equal to 0.01 ps); tests/test_study.py holds the ramp's 20 % to 80 % time to the slew and a ramp of unequal slews to its own edges |
+| L1 | CI budget | docs/ci-times.md records each CI step from the run that made it, on 8 cores and on 2 cores; the full study is `make study`, not CI (its report names its run), and CI runs the study's tests and its check set |
 | L3 | a ring with a stage removed crashes instead of failing | not yet: step 7 (rings and the stage-count bench) |
 | L4 / O7 | duty-bench fault on a chain with near-zero imbalance | not yet: step 8 |
 | L5 | central cells first, their own configuration | signoff/central.toml holds the four central cells and its own limits file; `make test` runs it, and it is the only configuration now. The library configuration, run after it: not yet, step 5 |
@@ -25,6 +25,21 @@ part comes later. Where a row names a run, the run is in docs/ci-times.md.
 | B4 | duty fault needs a large imbalance at every corner | not yet: step 8 |
 | B5 | arcs samples one grid point | not yet: steps 5 and 6 |
 
+## Second turn of the plan's review (the study, characterisation and central-block work)
+
+The plan's design review, its last table. Each finding with what in this repository shows it, or the issue whose
+part it needs.
+
+| id | finding, in short | shown by, in this repository |
+|---|---|---|
+| S1 | the direct sweep's least point is set by noise | docs/study/pn-ratio.md, section 4: the swept optimum is the vertex of a least-squares parabola over +-0.3 around the fitted beta; the delay resolution is stated from one point re-run with half the time step and reltol 1e-4 (0.0007 ps in the run it names); a point is a miss only where the fitted beta's delay cost exceeds it, and the report also gives the parabola's rms, the larger bound on reading a cost; the check set (tests/test_study_checkset.py) compares delays and the strength ratio, never a beta |
+| S2 | a cell-use test cannot see the clock tree | not yet: the central block (step 4) |
+| S3 | pin access counted on the LEF grid, not the block's tracks | not yet: the central block (step 4) |
+| S4 | block tests ran before the block was built | not yet: the central block (step 4) |
+| S5 | one Liberty a corner for all cells breaks "central cells first" | not yet: characterisation (step 3) |
+| S6 | the plan's kit FO4 figures were wrong | tests/test_fo4.py::test_kit_inv_1_reads_the_corrected_planning_figures runs inskew.fo4 on the kit's sg13g2_inv_1 schematic and holds 69.9 ps and -0.1 % (within 0.1 ps and 0.1 points) with input slews above 40 ps: the corrected planning bench's figures (architecture, section 6) |
+| S7 | a routing probe found three ORFS traps and thin pins | not yet: the central block (step 4) |
+
 ## Second review of the plan (cases found by reading, nothing simulated by the reviewer)
 
 | case | what it says | what was run here | verdict |
@@ -35,10 +50,9 @@ part comes later. Where a row names a run, the run is in docs/ci-times.md.
 
 ## Observations not in either review
 
-- The plan's steering readings of kit cells on the FO4 bench (architecture, section 6: inv_1 47.9 ps and
-  +8.8 %, inv_4 39.8 ps and +9.6 %) do not match this project's FO4 bench (inskew/fo4.py) on the same kit
-  schematics: inv_1 69.9 ps and -0.1 %, with DUT input slews of 65 ps rising and 56 ps falling (run
-  2026-12-22: one call of `inskew.fo4.deck("sg13g2_inv_1", <the kit's sg13g2_stdcell.spice>)` run by
-  `inskew.spice.run`, tt, 1.2 V, 25 C, ngspice-45, one run; no committed command writes this figure). The kit's typical Liberty at about 60 ps slew and 11 fF
-  gives about 64 ps for inv_1, nearer this bench. The difference is not resolved; the study (step 2) reports
-  each bench's edges with its slews.
+- The plan's first steering readings of kit cells on the FO4 bench (inv_1 47.9 ps and +8.8 %, inv_4 39.8 ps and
+  +9.6 %) did not match this project's FO4 bench (inskew/fo4.py) on the same kit schematics: inv_1 69.9 ps and
+  -0.1 %, with DUT input slews of 65 ps rising and 56 ps falling. Explained: the plan's own bench fed the DUT
+  from a stage that drove only the DUT, a fan-out-1 input slew (finding O1); a corrected planning bench on the kit
+  schematics reads inv_1 69.9 ps and -0.1 % at tt, as inskew.fo4 does, and the plan's section 6 now says so
+  (second turn, S6). tests/test_fo4.py holds inskew.fo4's reading of the kit inv_1 to those figures.
