@@ -1,6 +1,6 @@
 # Inskew: targets named for views, in flow order.
 #   make            the library views: netlists, gds, lef (all into build/)
-#   make test       every test, the build, and the sign-off of the central cells
+#   make test       every test (the study's check set its own step), the build, and the sign-off of the central cells
 #   make views      copy the built LEF into the committed lef/ (a deliberate refresh; [[rebuilt]] compares them)
 #   make template   re-read the kit's LEF and GDS into cells/template.toml (committed, generated)
 #   make benches    rewrite the committed signoff benches (benches/fo4_CELL.sp) from the netlists' ports
@@ -26,7 +26,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/inskew_site.lef
 # time a recipe line: $(call timed,NAME,COMMAND)
 timed = t0=$$(date +%s); $(2); rc=$$?; echo "step $(1): $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
-.PHONY: all template study netlists benches gds lef views extract signoff pytest test clean
+.PHONY: all template study netlists benches gds lef views extract signoff pytest study-check test clean
 all: netlists gds lef
 
 template:
@@ -65,9 +65,13 @@ signoff: netlists gds lef
 	@$(call timed,signoff-central,signoff run signoff/central.toml)
 
 pytest:
-	@$(call timed,pytest,$(PYTHON) -m pytest -q tests)
+	@$(call timed,pytest,$(PYTHON) -m pytest -q tests --ignore=tests/test_study_checkset.py)
 
-test: pytest
+# the study's CI check set: re-simulated figures against the committed report (architecture, section 9)
+study-check:
+	@$(call timed,study-check,$(PYTHON) -m pytest -q tests/test_study_checkset.py)
+
+test: pytest study-check
 	@$(call timed,build,$(MAKE) --no-print-directory all)
 	@$(MAKE) --no-print-directory signoff
 

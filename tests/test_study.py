@@ -214,3 +214,15 @@ def test_unequal_ramp_slews_land_on_their_own_edges(tmp_path):
     found = spice.run(text, expected, tmp_path, "unequal", parse=bench.parse)["p"]
     assert found["slew_in_r"] * 1e12 == pytest.approx(60, rel=0.01)
     assert found["slew_in_f"] * 1e12 == pytest.approx(30, rel=0.01)
+
+
+def test_a_failed_point_fails_the_whole_parallel_run_naming_it(tmp_path):
+    """A slew-set deck whose measure cannot be taken (the output never crosses a threshold above VDD) fails through
+    run_many, naming the run and the point."""
+    from inskew import spice
+    text, expected = bench.deck(0.05, 1, [("good", 1.4), ("bad", 1.5)])
+    head, tail = text.split('echo "study point bad"', 1)
+    tail = tail.replace("TARG v(y) VAL=0.6 FALL=1", "TARG v(y) VAL=1.5 FALL=1", 1)
+    with pytest.raises(spice.SpiceError, match=r"1 of 1 runs failed:[\s\S]*point bad: "):
+        spice.run_many([("broken", head + 'echo "study point bad"' + tail, expected)], tmp_path, workers=1,
+                       parse=bench.parse)

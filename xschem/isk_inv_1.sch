@@ -6,7 +6,7 @@ S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -60 0 0 {name=MP
 l=0.13u
-w=1.08u
+w=1.09u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -14,7 +14,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 60 0 0 {name=MN
 l=0.13u
-w=0.78u
+w=0.77u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -6,7 +6,7 @@ S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -60 0 0 {name=MP
 l=0.13u
-w=4.32u
+w=4.36u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -14,7 +14,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 60 0 0 {name=MN
 l=0.13u
-w=3.12u
+w=3.08u
 ng=4
 m=1
 model=sg13_lv_nmos

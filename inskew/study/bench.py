@@ -2,7 +2,7 @@
 copies of itself, each loaded by four copies; all ratios of one (s, g) from one .control loop."""
 import re
 
-from inskew import fo4
+from inskew import fo4, spice
 
 WTOT = 1.86        # um, Wn + Wp of the DUT and every copy (the kit inv_1's gate width)
 L = 0.13           # um
@@ -16,8 +16,9 @@ VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|\bfailed!", re.IGNORECASE)
 
 
-class StudyError(Exception):
-    """A study run that did not give every measure of every point as a number."""
+class StudyError(spice.SpiceError):
+    """A study run that did not give every measure of every point as a number (a SpiceError, so that run_many
+    gathers it with the other runs' failures)."""
 
 
 def points(betas):

@@ -169,6 +169,7 @@ def commit():
 def simulate(workers):
     """Every simulation of the study; returns the results dict that report.py reads."""
     build = BUILD
+    at = commit()  # the code the run starts from
     start = time.monotonic()
     runs = {"count": 0, "transients": 0}
     res = {"strength": strength.measure(build), "strength2": strength.measure(build, second=True)}
@@ -224,7 +225,7 @@ def simulate(workers):
     res["beta_rec_fit"] = beta_rec_fit
     seconds = time.monotonic() - start
     res["run"] = {"date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
-                  "commit": commit(), "ngspice": spice.version(), "cores": os.cpu_count(), "workers": workers,
+                  "commit": at, "ngspice": spice.version(), "cores": os.cpu_count(), "workers": workers,
                   "runs": runs["count"], "transients": runs["transients"], "seconds": round(seconds)}
     return res
 
