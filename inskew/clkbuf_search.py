@@ -26,14 +26,16 @@ CORNER, VDD, TEMP = "tt", 1.2, 25
 MAX_RUNS, MAX_WORKERS = 40, 4
 # The extracted search (--extracted): a fixed grid of NMOS finger widths (um), first stage and output stage; each
 # PMOS finger takes the rest of its stage's finger total. GRID_NOTE says why the grid lies where it does.
-EXT_N1 = (0.55, 0.56, 0.57, 0.58, 0.59)
-EXT_N2 = (0.95, 0.96, 0.97, 0.98, 0.99, 1.00, 1.01)
+EXT_N1 = (0.53, 0.54, 0.55, 0.56, 0.57, 0.58)
+EXT_N2 = (0.92, 0.93, 0.94, 0.95, 0.96)
 EXT_MAX_RUNS = 120
 GRID_NOTE = ("The grid lies well below the schematic search's ratios (docs/clkbuf-search.md: first-stage NMOS "
              "finger 0.42 um, output stage 0.65 um): on the extracted netlist the spread of the mismatch over the "
-             "corners narrows as both stages' ratios fall, so the least worst-corner point lies at lower ratios; a "
-             "first run of this search on a grid around that row (first-stage NMOS finger 0.41 to 0.44 um, output "
-             "stage 0.62 to 0.68 um) found its best point in that grid's corner (0.44, 0.68 um).")
+             "corners narrows as both stages' ratios fall, so the least worst-corner point lies at lower ratios. "
+             "Earlier runs of this search the same day (not kept) found their best point in the corner of a grid "
+             "around that row (0.44, 0.68 um), and then at an output-stage NMOS finger of 0.98 um, which the kit's "
+             "DRC refused (pSD.j: the gate 0.28 um from the ptap's pSD); the row's NMOS limit now holds pSD.j, so "
+             "the output-stage finger ends at the row's 0.96 um.")
 LIMITS = ROOT / "signoff" / "central.limits.toml"
 SPEC = "fo4_isk_clkbuf_4.mismatch_pct"
 SCHEMATIC = ROOT / "xschem" / f"{CELL}.sch"
@@ -405,12 +407,12 @@ def _stage_ratios(r):
     return _ratio(r["wn1"], r["wp1"]), _ratio(r["wn2"], r["wp2"])
 
 
-def _edge(value, grid, least=None):
+def _edge(value, grid, limits=()):
     """Where a grid value lies: inside the grid, or at an edge (and whether a layout limit sets that edge)."""
     if grid[0] < value < grid[-1]:
         return "inside the grid"
-    if least is not None and abs(value - least) < 1e-9:
-        return "at the layout's limit"
+    if any(abs(value - limit) < 1e-9 for limit in limits):
+        return ("at the layout's limit, so the least worst-corner point may lie beyond what the row can hold")
     return "at the grid's edge"
 
 
@@ -491,8 +493,8 @@ Ratios are the realised Wp/Wn; widths are totals over the fingers.
 |---|---|---|---|---|---|---|---|---|---|
 | {CELL} | {r['ng1']} | {r['wn1']:.2f} | {r['wp1']:.2f} | {r['ng2']} | {r['wn2']:.2f} | {r['wp2']:.2f} | {_ratio(r['wn1'], r['wp1']):.2f} | {_ratio(r['wn2'], r['wp2']):.2f} | {chosen['worst_pct']:.2f} |
 
-Run {chosen['name']}. First-stage NMOS finger {f1:.2f} um: {_edge(f1, EXT_N1, least1)}; output-stage NMOS \
-finger {f2:.2f} um: {_edge(f2, EXT_N2, least2)}. \
+Run {chosen['name']}. First-stage NMOS finger {f1:.2f} um: {_edge(f1, EXT_N1, (least1, N_FINGER_MAX))}; output-stage NMOS \
+finger {f2:.2f} um: {_edge(f2, EXT_N2, (least2, N_FINGER_MAX))}. \
 Its {spec_corner} mismatch, {chosen['corners'][spec_corner]['mismatch_pct']:+.2f} %, is \
 {"within" if spec_ok else "OUTSIDE"} the specification's {low} to {high} %.
 

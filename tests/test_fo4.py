@@ -243,9 +243,9 @@ def test_split_limits():
     # output stage, 4 fingers of 1.86 um (N + P): PMOS finger 1.24 um is the limit, 1.25 um is past it
     assert clkbuf_search.split(4, 7.44, 1.24 / 0.62) == (2.48, 4.96)
     assert clkbuf_search.split(4, 7.44, 1.25 / 0.61) is None
-    # NMOS finger 1.04 um is the limit, 1.05 um is past it
-    assert clkbuf_search.split(4, 7.44, 0.82 / 1.04) == (4.16, 3.28)
-    assert clkbuf_search.split(4, 7.44, 0.81 / 1.05) is None
+    # NMOS finger 0.96 um is the limit (pSD.j), 0.97 um is past it
+    assert clkbuf_search.split(4, 7.44, 0.90 / 0.96) == (3.84, 3.60)
+    assert clkbuf_search.split(4, 7.44, 0.89 / 0.97) is None
     with pytest.raises(clkbuf_search.SearchError, match=r"off the 10 nm grid"):
         clkbuf_search.split(4, 7.42, 1.5)
 

@@ -65,8 +65,29 @@ V = row.vertical(TPL)
 
 
 def test_row_limits_from_the_template():
-    """NWell edge 1.75 um less NW.d and plus NW.c; rail top 0.22 + M1.b; ntap 3.63 - pSD.d1 - the PCell's pSD."""
-    assert V == {"n_top": 1.44, "p_bot": 2.06, "wn_max": 1.04, "wp_max": 1.24}
+    """NWell edge 1.75 um less NW.d and plus NW.c; the NMOS gate pSD.j (0.30) above the ptap's pSD strip (top 0.18),
+    which binds before the rail's top 0.22 + M1.b; ntap 3.63 - pSD.d1 - the PCell's pSD."""
+    assert V == {"n_top": 1.44, "p_bot": 2.06, "wn_max": 0.96, "wp_max": 1.24}
+
+
+@pytest.mark.parametrize("cell", ["isk_inv_1", "isk_buf_4"])
+def test_nmos_gates_at_the_row_limit_keep_psd_j(cell):
+    """pSD.j: every NFET gate (GatPoly over Activ outside pSD) lies at least 0.30 um from pSD, with the NMOS fingers
+    at the row's widest (a first limit of 1.04 um, from the rail alone, put the gate 0.22 um from the ptap's pSD)."""
+    size = dict(SIZES[cell])
+    for ng, wn, wp, keys in ((size.get("ng"), size.get("wn"), size.get("wp"), ("wn", "wp")),
+                             (size.get("ng2"), size.get("wn2"), size.get("wp2"), ("wn2", "wp2"))):
+        if ng:
+            size[keys[0]] = round(V["wn_max"] * ng, 2)
+            size[keys[1]] = round((wn + wp) - V["wn_max"] * ng, 2)
+    layout, top = drawn(cell, size)
+    region = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*TPL["layers"][name]))).merged()
+    psd = region("pSD")
+    gates = (region("GatPoly") & region("Activ")) - psd - region("NWell")
+    assert not gates.is_empty()
+    assert gates.separation_check(psd, row.um(row.PSD_J)).is_empty(), "an NFET gate lies closer than pSD.j to pSD"
+    past = gates.separation_check(psd, row.um(row.PSD_J) + 10)
+    assert not past.is_empty(), "the limit is not tight: the gate could sit lower"
 
 
 def test_finger_just_past_the_row_limit_fails():

@@ -20,6 +20,7 @@ PCELL_PSD = 0.30     # PCell: the pmos draws pSD 0.30 past its Activ's ends
 NW_D = 0.31          # NW.d: NWell space to N+Activ
 NW_C = 0.31          # NW.c: NWell enclosure of P+Activ
 PSD_D1 = 0.03        # pSD.d1: pSD space to N+Activ in NWell (the ntap)
+PSD_J = 0.30         # pSD.j: pSD space to an NFET gate (the ptap's pSD strip below the NMOS)
 M1_SPACE = 0.18      # M1.b
 BAND = (0.18, 0.44)  # gap band above the NMOS holding the input pad, drain bar and inner wires (M1.b each side)
 CONT = 0.16          # Cnt.a
@@ -30,10 +31,11 @@ ACT_SPACE = 0.21     # Act.b: Activ to Activ between stages
 
 def vertical(tpl):
     """The device rows from the template: NMOS Activ top and PMOS Activ bottom (um) at the NWell edge's rule
-    distances, and the widest NMOS and PMOS finger that the rails and the ntap leave."""
+    distances, and the widest NMOS and PMOS finger that the rails, the ptap's pSD and the ntap leave."""
     edge = tpl["nwell_y"][0]
     n_top, p_bot = edge - NW_D, edge + NW_C
-    wn_max = n_top - (tpl["vss_rail"][1] + M1_SPACE)       # the drain strip stays M1.b above the VSS rail
+    wn_max = min(n_top - (tpl["vss_rail"][1] + M1_SPACE),  # the drain strip stays M1.b above the VSS rail
+                 n_top - (tpl["psd_tap_y"][1] + PSD_J))    # the gate stays pSD.j above the ptap's pSD strip
     wp_max = tpl["ntap_activ_y"][0] - PSD_D1 - PCELL_PSD - p_bot  # the PCell's pSD stays clear of the ntap
     return {"n_top": round(n_top, 3), "p_bot": round(p_bot, 3), "wn_max": round(wn_max, 3),
             "wp_max": round(wp_max, 3)}
