@@ -56,3 +56,8 @@ part it needs.
   from a stage that drove only the DUT, a fan-out-1 input slew (finding O1); a corrected planning bench on the kit
   schematics reads inv_1 69.9 ps and -0.1 % at tt, as inskew.fo4 does, and the plan's section 6 now says so
   (second turn, S6). tests/test_fo4.py holds inskew.fo4's reading of the kit inv_1 to those figures.
+- The row's widest NMOS finger was taken from the VSS rail alone (1.04 um), which puts the NFET gate 0.22 um from
+  the ptap's pSD strip, under the kit's pSD.j (0.30 um). No cell used a finger over 0.96 um until the extracted
+  CLKBUF search chose 0.98 um; `signoff run signoff/central.toml` then failed drc and abutment on pSD.j (run
+  2026-12-22, before commit b4f4dc9). inskew/layout/row.py now holds pSD.j in the limit (0.96 um), and
+  tests/test_layout.py draws isk_inv_1 and isk_buf_4 at that limit and measures every NFET gate against pSD.
