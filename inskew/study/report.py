@@ -1,7 +1,7 @@
 """The study's report (docs/study/pn-ratio.md), its per-point table, plots, and the sizing rows it recommends."""
 from pathlib import Path
 
-from inskew import sizing
+from inskew import fo4, sizing
 from inskew.study import bench, model, run
 
 DOCS = run.ROOT / "docs" / "study"
@@ -89,12 +89,13 @@ def rows_for(beta):
     from inskew import clkbuf_search
     inv1 = run.inverter_row(beta)
     inv4 = run.inverter_row(beta, ng=4)
-    kit = clkbuf_search.fo4.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    kit = fo4.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
     total1, total2 = clkbuf_search.kit_stage_totals(kit)
-    s1, s2 = clkbuf_search.split(1 * 2, total1, beta), clkbuf_search.split(4, total2, beta)
+    ng1, ng2 = clkbuf_search.NG1, clkbuf_search.NG2
+    s1, s2 = clkbuf_search.split(ng1, total1, beta), clkbuf_search.split(ng2, total2, beta)
     if not s1 or not s2:
         raise SystemExit(f"study: beta {beta:.3f} puts a buffer finger outside the layout's limits")
-    buf = {"kind": "buf", "ng1": 2, "wn1": s1[0], "wp1": s1[1], "ng2": 4, "wn2": s2[0], "wp2": s2[1]}
+    buf = {"kind": "buf", "ng1": ng1, "wn1": s1[0], "wp1": s1[1], "ng2": ng2, "wn2": s2[0], "wp2": s2[1]}
     return {"isk_inv_1": inv1, "isk_inv_4": inv4, "isk_buf_4": buf}
 
 
@@ -110,7 +111,7 @@ def sizing_block(cell, row, beta, runline):
     return "\n".join(lines) + "\n"
 
 
-def write_sizing(rows, beta, runline):
+def write_sizing_rows(rows, beta, runline):
     """Replace the study's rows in cells/sizing.toml and the widths in their xschem sheets."""
     from inskew import clkbuf_search
     text = sizing.SIZING.read_text()
@@ -206,8 +207,6 @@ def write(res, write_sizing=False):
           f"{', '.join(PLOTS)}; beta_rec {beta_rec:.3f} ({an['rec_source']}); r {st['r']:.4f} "
           f"(second reading {st2['r']:.4f})")
 
-
-write_sizing_rows = write_sizing
 
 
 def points_text(res, an, line):
