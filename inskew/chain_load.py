@@ -45,12 +45,12 @@ def fo1_deck(cell, netlist, corner=CORNER, vdd=VDD, temp=TEMP):
     """The FO1 chain deck: the FO4 bench's deck with its loads replaced by a chain of one input per stage."""
     text, names = fo4.deck(cell, netlist, corner=corner, vdd=vdd, temp=temp)
     ports = fo4.cell_ports(netlist, cell)
-    out = next(p for p in ports if p in fo4.OUTPUTS)
+    inp, out, _ = fo4.cell_pins(cell, ports)
     o = out.lower()
     _, found = sections(text)
 
     def inst(name, a, y):
-        pins = {"A": a, out: y, "VDD": "vdd", "VSS": "0"}
+        pins = {inp: a, out: y, "VDD": "vdd", "VSS": "0"}
         return f"X{name.upper()} {' '.join(pins[p] for p in ports)} {cell}"
 
     nodes = ["in"] + [f"n_{s}" for s in BEFORE[:-1]] + ["a"]

@@ -1,7 +1,12 @@
 """The FO4 bench deck (Inskew architecture, section 1), schematic netlists of sized cells, and mismatch."""
 import os
 import re
+from functools import lru_cache
 from pathlib import Path
+
+from liberty.parser import LibertyParserError, parse_liberty
+
+from inskew import cells
 
 PDK = "ihp-sg13g2"
 LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -11,7 +16,7 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
-OUTPUTS = {"Y": True, "X": False}  # output pin name -> inverting
+KIT_OUTPUTS = {"Y": True, "X": False}  # a cell outside cells/cells.toml (a kit cell): output pin -> inverting
 
 
 class FO4Error(Exception):
@@ -31,37 +36,76 @@ def liberty_thresholds(lib=None):
     lib = Path(lib) if lib else kit_path("libs.ref", "sg13g2_stdcell", "lib", LIBERTY)
     if not lib.is_file():
         raise FO4Error(f"{lib}: Liberty file not found")
-    head = lib.read_text(errors="replace").split("\n  cell (", 1)[0]
+    return dict(_thresholds(str(lib.resolve())))
+
+
+@lru_cache(maxsize=None)
+def _thresholds(path):
+    """The thresholds of the Liberty file at path (resolved), parsed by liberty-parser once per process."""
+    try:
+        top = parse_liberty(Path(path).read_text(errors="replace"))
+    except LibertyParserError as err:
+        raise FO4Error(f"{path}: liberty-parser cannot parse the file: {err}") from None
+    if top.group_name != "library":
+        raise FO4Error(f"{path}: the top group is {top.group_name!r}, not a library")
     found = {}
     for name in THRESHOLDS + ("slew_derate_from_library",):
-        values = re.findall(rf"^\s*{name}\s*:\s*([^;\s]+)\s*;", head, re.MULTILINE)
+        values = top.get_attributes(name)  # the library group's own attributes, not its cells'
         if len(values) != 1:
-            raise FO4Error(f"{lib}: expected one '{name}' in the library header, found {len(values)}")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise FO4Error(f"{lib}: {name} = {values[0]!r} is not a number") from None
+            raise FO4Error(f"{path}: expected one '{name}' in the library group, found {len(values)}")
+        if isinstance(values[0], bool) or not isinstance(values[0], (int, float)):
+            raise FO4Error(f"{path}: {name} = {str(values[0])!r} is not a number")
+        found[name] = float(values[0])
     if found.pop("slew_derate_from_library") != 1.0:
-        raise FO4Error(f"{lib}: slew_derate_from_library is not 1; the bench measures slews without derating")
+        raise FO4Error(f"{path}: slew_derate_from_library is not 1; the bench measures slews without derating")
     for name, pct in found.items():
         if not 0 < pct < 100:
-            raise FO4Error(f"{lib}: {name} = {pct} is not a percentage between 0 and 100")
+            raise FO4Error(f"{path}: {name} = {pct} is not a percentage between 0 and 100")
         found[name] = pct / 100
     return found
 
 
+def _record(cell):
+    """The record of cell in cells/cells.toml, or None for a cell outside it (a kit cell); or raise FO4Error."""
+    try:
+        return cells.load().get(cell.lower())
+    except cells.CellsError as err:
+        raise FO4Error(str(err)) from err
+
+
+def cell_pins(cell, ports):
+    """(input, output, inverting) of cell with these .subckt ports: from its record, or for a kit cell A and Y or X."""
+    rec = _record(cell)
+    if rec is None:
+        outs = [p for p in KIT_OUTPUTS if p in ports]
+        if len(outs) != 1 or "A" not in ports:
+            raise FO4Error(f"{cell}: ports {ports}; a cell outside cells/cells.toml needs A and one of Y, X")
+        return "A", outs[0], KIT_OUTPUTS[outs[0]]
+    try:
+        inverting = cells.inverting(rec)
+    except cells.CellsError as err:
+        raise FO4Error(f"{cell}: {err}") from err
+    return cells.inputs(rec)[0], rec["output"], inverting
+
+
 def cell_ports(netlist, cell):
-    """Port names of .subckt cell in the netlist file, or raise FO4Error."""
+    """Port names of .subckt cell in the netlist, in its order: its record's ports if it has one; or raise FO4Error."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FO4Error(f"{netlist}: netlist not found")
+    rec = _record(cell)
     text = re.sub(r"\n\+", " ", netlist.read_text(errors="replace"))
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             ports = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
             upper = [p.upper() for p in ports]
-            outs = [p for p in OUTPUTS if p in upper]
+            if rec is not None:
+                if sorted(upper) != sorted(rec["ports"].split()):
+                    raise FO4Error(f"{netlist}: .subckt {cell} has ports {ports}; "
+                                   f"its record in cells/cells.toml has {rec['ports']!r}")
+                return upper
+            outs = [p for p in KIT_OUTPUTS if p in upper]
             if len(outs) != 1 or not all(p in upper for p in ("A", "VDD", "VSS")) or len(ports) != 4:
                 raise FO4Error(f"{netlist}: .subckt {cell} has ports {ports}; "
                                "the bench needs A, VDD, VSS and one of Y, X")
@@ -77,15 +121,29 @@ def _width(value):
 
 
 def schematic_netlist(cell, row):
-    """A schematic .subckt for an inverter or two-stage buffer row of the sizing table (w total over ng fingers)."""
+    """A schematic .subckt for an inverter or two-stage buffer row of the sizing table (w total over ng fingers).
+
+    The ports, in order, are the cell's record's in cells/cells.toml; a cell outside it (a study's) takes
+    Y A VDD VSS (inv) or X A VDD VSS (buf).
+    """
     length = _width(row.get("l", 0.13))
-    if row["kind"] == "inv":
-        stages, ports, nodes = [(row["ng"], row["wn"], row["wp"])], "Y A VDD VSS", [("A", "Y")]
-    elif row["kind"] == "buf":
-        stages = [(row["ng1"], row["wn1"], row["wp1"]), (row["ng2"], row["wn2"], row["wp2"])]
-        ports, nodes = "X A VDD VSS", [("A", "n1"), ("n1", "X")]
-    else:
+    if row["kind"] not in ("inv", "buf"):
         raise FO4Error(f"{cell}: kind {row['kind']!r} is neither inv nor buf")
+    rec = _record(cell)
+    if rec is None:
+        inp, out = "A", "Y" if row["kind"] == "inv" else "X"
+        ports = f"{out} A VDD VSS"
+    else:
+        inp, out, inverting = cell_pins(cell, rec["ports"].split())
+        if rec["kind"] != row["kind"] or inverting != (row["kind"] == "inv"):
+            raise FO4Error(f"{cell}: the sizing row's kind {row['kind']!r} does not fit its record in cells/cells.toml "
+                           f"(kind {rec['kind']!r}, function {rec['function']!r})")
+        ports = rec["ports"]
+    if row["kind"] == "inv":
+        stages, nodes = [(row["ng"], row["wn"], row["wp"])], [(inp, out)]
+    else:
+        stages = [(row["ng1"], row["wn1"], row["wp1"]), (row["ng2"], row["wn2"], row["wp2"])]
+        nodes = [(inp, "n1"), ("n1", out)]
     lines = [f"* {cell}: schematic netlist written from its sizing row by inskew.fo4", f".subckt {cell} {ports}"]
     for k, ((ng, wn, wp), (gate, drain)) in enumerate(zip(stages, nodes), 1):
         lines.append(f"XN{k} {drain} {gate} VSS VSS sg13_lv_nmos w={_width(wn)} l={length} ng={ng}")
@@ -119,8 +177,7 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
         raise FO4Error(f"vdd {vdd} V, ramp {ramp} ns and step {step} ns must be positive")
     netlist = Path(netlist).resolve()
     ports = cell_ports(netlist, cell)
-    out = next(p for p in ports if p in OUTPUTS)
-    inverting = OUTPUTS[out]
+    inp, out, inverting = cell_pins(cell, ports)
     th = liberty_thresholds(lib)
     o = out.lower()
     if slew is not None:
@@ -134,7 +191,7 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
     source = "in" if slew is None else "a"
 
     def inst(name, a, y, vdd_node="vdd", vss_node="0"):
-        pins = {"A": a, out: y, "VDD": vdd_node, "VSS": vss_node}
+        pins = {inp: a, out: y, "VDD": vdd_node, "VSS": vss_node}
         return f"X{name} {' '.join(pins[p] for p in ports)} {cell}"
 
     chain_nodes = {"s1": ("in", "n_s1"), "s2": ("n_s1", "a"), "dut": ("a", o), "s3": (o, "n_s3")}

@@ -5,22 +5,30 @@ from pathlib import Path
 
 import klayout.db as db
 
-from inskew import template
+from inskew import cells, template
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
-# Pin name -> (order in the MACRO, DIRECTION, USE, SHAPE or None).
-PINS = {
-    "Y": (0, "OUTPUT", "SIGNAL", None),
-    "X": (0, "OUTPUT", "SIGNAL", None),
-    "A": (1, "INPUT", "SIGNAL", None),
-    "VDD": (2, "INOUT", "POWER", "ABUTMENT"),
-    "VSS": (3, "INOUT", "GROUND", "ABUTMENT"),
-}
+TABLE = cells.CELLS  # the cell record table the pins are read from
 
 
 class LefError(Exception):
     """A cell GDS that is missing or cannot be abstracted as the row template requires."""
+
+
+def record_pins(cell, table=None):
+    """{pin: (DIRECTION, USE, SHAPE or None)}, output first, from the record of cell in table (default TABLE)."""
+    table = TABLE if table is None else table
+    try:
+        records = cells.load(table)
+    except cells.CellsError as err:
+        raise LefError(str(err)) from err
+    if cell not in records:
+        raise LefError(f"{cell}: no record in the cell record table {_shown(table)}, so its pins are not known")
+    rec = records[cell]
+    return {rec["output"]: ("OUTPUT", "SIGNAL", None),
+            **{pin: ("INPUT", "SIGNAL", None) for pin in cells.inputs(rec)},
+            "VDD": ("INOUT", "POWER", "ABUTMENT"), "VSS": ("INOUT", "GROUND", "ABUTMENT")}
 
 
 def _um(value, dbu):
@@ -44,8 +52,8 @@ def _rects(region, dbu, what):
     return [" ".join(_um(v, dbu) for v in (b.left, b.bottom, b.right, b.top)) for b in boxes]
 
 
-def abstract(gds, cell, tmpl=None):
-    """Return the LEF text of cell in gds, or raise LefError saying what is wrong."""
+def abstract(gds, cell, tmpl=None, table=None):
+    """The LEF text of cell in gds, pins from its record in the table file (default TABLE), or raise LefError."""
     tmpl = template.load() if tmpl is None else tmpl
     gds = Path(gds)
     if not gds.is_file():
@@ -74,14 +82,15 @@ def abstract(gds, cell, tmpl=None):
     if abs(height - tmpl["site_height"]) > 1e-6:
         raise LefError(f"{name}: height {height:.3f} um is not the {tmpl['site_height']} um row")
 
+    roles = record_pins(cell, table)
     pin_shapes = [db.Region(p) for p in db.Region(top.shapes(layer["Metal1.pin"])).merged().each()]
     owner = [None] * len(pin_shapes)
     for shape in top.shapes(layer["Metal1.text"]).each():
         if not shape.is_text():
             continue
         label, point = shape.text.string, shape.text.trans.disp
-        if label not in PINS:
-            raise LefError(f"{name}: label {label!r} is not a pin name ({', '.join(PINS)})")
+        if label not in roles:
+            raise LefError(f"{name}: label {label!r} is not a pin name ({', '.join(roles)})")
         hit = [i for i, r in enumerate(pin_shapes) if r[0].inside(db.Point(point.x, point.y))]
         if not hit:
             raise LefError(f"{name}: label {label} at {point.to_dtype(dbu)} has no Metal1.pin shape under it")
@@ -99,8 +108,8 @@ def abstract(gds, cell, tmpl=None):
              f"  SIZE {_um(box.width(), dbu)} BY {_um(box.height(), dbu)} ;", "  SYMMETRY X Y ;",
              f"  SITE {tmpl['site_name']} ;"]
     pins = db.Region()
-    for label in sorted(set(owner), key=lambda p: (PINS[p][0], p)):
-        _, direction, use, shape = PINS[label]
+    for label in [p for p in roles if p in owner]:
+        direction, use, shape = roles[label]
         port = db.Region()
         for region, who in zip(pin_shapes, owner):
             if who == label:
@@ -124,10 +133,10 @@ def _shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def write(cell, build=None, tmpl=None):
+def write(cell, build=None, tmpl=None, table=None):
     """Write build/lef/CELL.lef from build/gds/CELL.gds; return the LEF path."""
     build = BUILD if build is None else build
-    text = abstract(Path(build) / "gds" / f"{cell}.gds", cell, tmpl)
+    text = abstract(Path(build) / "gds" / f"{cell}.gds", cell, tmpl, table)
     out = Path(build) / "lef" / f"{cell}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

@@ -109,6 +109,40 @@ def test_bad_ports_raise():
         fo4.cell_ports(CASES / "fo4_bad_ports.spice", "fo4_bad_ports")
 
 
+def test_record_cell_ports_must_be_the_records():
+    """A cell of cells/cells.toml: its .subckt ports are its record's, in any order (the netlist's order is kept)."""
+    path = CASES / "fo4_record_ports.spice"
+    with pytest.raises(fo4.FO4Error, match=r"isk_inv_1 has ports \['Z', 'A', 'VDD', 'VSS'\]; its record .*'Y A VDD"):
+        fo4.cell_ports(path, "isk_inv_1")
+    with pytest.raises(fo4.FO4Error, match=r"isk_buf_4 has ports .*; its record in cells/cells.toml has 'X A"):
+        fo4.cell_ports(path, "isk_buf_4")
+    with pytest.raises(fo4.FO4Error, match=r"isk_clkbuf_4 has ports .*; its record in cells/cells.toml"):
+        fo4.cell_ports(path, "isk_clkbuf_4")
+    assert fo4.cell_ports(path, "isk_inv_4") == ["A", "Y", "VSS", "VDD"]
+
+
+def test_deck_instances_follow_the_netlists_port_order():
+    text, _ = fo4.deck("isk_inv_4", CASES / "fo4_record_ports.spice")
+    assert "\nXDUT a y vss_dut vdd_dut isk_inv_4\n" in text
+
+
+def test_cell_pins_from_the_record_or_the_kit_rule():
+    assert fo4.cell_pins("isk_inv_1", ["Y", "A", "VDD", "VSS"]) == ("A", "Y", True)
+    assert fo4.cell_pins("isk_clkbuf_4", ["X", "A", "VDD", "VSS"]) == ("A", "X", False)
+    assert fo4.cell_pins("sg13g2_buf_4", ["X", "A", "VDD", "VSS"]) == ("A", "X", False)
+    with pytest.raises(fo4.FO4Error, match=r"sg13g2_x: .* needs A and one of Y, X"):
+        fo4.cell_pins("sg13g2_x", ["Z", "A", "VDD", "VSS"])
+
+
+def test_schematic_netlist_takes_the_records_ports():
+    rows = sizing.load()
+    assert fo4.schematic_netlist("isk_inv_1", rows["isk_inv_1"]).splitlines()[1] == ".subckt isk_inv_1 Y A VDD VSS"
+    with pytest.raises(fo4.FO4Error, match=r"isk_inv_1: the sizing row's kind 'buf' does not fit its record"):
+        fo4.schematic_netlist("isk_inv_1", rows["isk_buf_4"])
+    # a cell outside the record table (a study's) keeps the ports of its kind
+    assert fo4.schematic_netlist("stdy_buf", rows["isk_buf_4"]).splitlines()[1] == ".subckt stdy_buf X A VDD VSS"
+
+
 def test_kit_liberty_thresholds():
     th = fo4.liberty_thresholds()
     assert th == {**{k: 0.5 for k in fo4.THRESHOLDS[:4]}, **{k: 0.2 for k in fo4.THRESHOLDS[4:6]},
@@ -122,6 +156,56 @@ def test_liberty_missing_garbled_raise(tmp_path):
         fo4.liberty_thresholds(CASES / "fo4_garbled_threshold.lib")
     with pytest.raises(fo4.FO4Error, match=r"Liberty file not found"):
         fo4.liberty_thresholds(tmp_path / "none.lib")
+
+
+def test_liberty_liberty_parser_cannot_parse_raises():
+    with pytest.raises(fo4.FO4Error, match=r"fo4_unparsable.lib: liberty-parser cannot parse the file"):
+        fo4.liberty_thresholds(CASES / "fo4_unparsable.lib")
+
+
+def unequal_with(tmp_path, old, new):
+    """The unequal-thresholds case with one line replaced, written to tmp_path; its path."""
+    text = (CASES / "fo4_unequal_thresholds.lib").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "case.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+UPPER_RISE = "slew_upper_threshold_pct_rise : 90;\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("input_threshold_pct_rise : 45;", "input_threshold_pct_rise : 0;", r"pct_rise = 0.0 is not a percentage"),
+    ("output_threshold_pct_fall : 60;", "output_threshold_pct_fall : 100;", r"pct_fall = 100.0 is not a percentage"),
+    ("slew_derate_from_library : 1;", "slew_derate_from_library : 1.01;", r"slew_derate_from_library is not 1"),
+    ("input_threshold_pct_fall : 55;", "input_threshold_pct_fall : 55ps;", r"pct_fall = '55.0ps' is not a number"),
+    ("library (fo4_unequal_thresholds) {", "cell (fo4_unequal_thresholds) {", r"top group is 'cell', not a library"),
+    (UPPER_RISE, "", r"expected one 'slew_upper_threshold_pct_rise'.*found 0"),
+    (UPPER_RISE, UPPER_RISE * 2, r"expected one 'slew_upper_threshold_pct_rise'.*found 2"),
+])
+def test_liberty_values_past_the_limits_raise(tmp_path, old, new, message):
+    with pytest.raises(fo4.FO4Error, match=message):
+        fo4.liberty_thresholds(unequal_with(tmp_path, old, new))
+
+
+def test_liberty_just_inside_the_limits(tmp_path):
+    path = unequal_with(tmp_path, "output_threshold_pct_fall : 60;", "output_threshold_pct_fall : 99.9;")
+    assert fo4.liberty_thresholds(path)["output_threshold_pct_fall"] == pytest.approx(0.999)
+
+
+def test_liberty_threshold_only_in_a_cell_is_not_read(tmp_path):
+    """Attributes come from the library group itself: a threshold inside a cell group does not count."""
+    path = unequal_with(tmp_path, "slew_upper_threshold_pct_rise : 90;\n  cell (no_cell) {\n",
+                        "cell (no_cell) {\n    slew_upper_threshold_pct_rise : 90;\n")
+    with pytest.raises(fo4.FO4Error, match=r"expected one 'slew_upper_threshold_pct_rise'.*found 0"):
+        fo4.liberty_thresholds(path)
+
+
+def test_liberty_thresholds_are_a_fresh_copy_each_call():
+    first = fo4.liberty_thresholds()
+    first["input_threshold_pct_rise"] = 0.9
+    assert fo4.liberty_thresholds()["input_threshold_pct_rise"] == 0.5
 
 
 UNEQUAL = {"input_threshold_pct_rise": 0.45, "input_threshold_pct_fall": 0.55,
