@@ -1,7 +1,10 @@
 # Inskew: targets named for views, in flow order.
-#   make            the library views: netlists, gds, lef (all into build/)
-#   make test       every test (the study's check set its own step), the build, and the sign-off of the central cells
-#   make views      copy the built LEF into the committed lef/ (a deliberate refresh; [[rebuilt]] compares them)
+#   make            the library views: netlists, gds, lef, extracted netlists, Liberty at three corners, Verilog
+#                   (all into build/)
+#   make test       every test (the study's check set its own step), the build, the tests of the built views,
+#                   and the sign-off of the central cells
+#   make views      copy the built LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/ (a deliberate
+#                   refresh; [[rebuilt]] compares them) and write docs/characterisation-central.md from that run
 #   make template   re-read the kit's LEF and GDS into cells/template.toml (committed, generated)
 #   make benches    rewrite the committed signoff benches (benches/fo4_CELL.sp) from the netlists' ports
 #   make study      the whole P/N study: docs/study/ and the rows of cells/sizing.toml and xschem/ it sizes
@@ -13,21 +16,30 @@ export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-INVS := isk_inv_1 isk_inv_4
-BUFS := isk_buf_4 isk_clkbuf_4
+# cell names and kinds from the one record table, cells/cells.toml
+INVS := $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -m inskew.cells inv)
+BUFS := $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -m inskew.cells buf)
 CELLS := $(INVS) $(BUFS)
+ifeq ($(strip $(INVS)),)
+$(error cells/cells.toml gave no inverter: see python -m inskew.cells)
+endif
 TABLES := cells/sizing.toml cells/template.toml inskew/sizing.py inskew/template.py
 ROW := inskew/layout/row.py
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/inskew_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+LIBS := $(CORNERS:%=build/lib/central/inskew_central_%.lib)
+VERILOG := $(CELLS:%=build/verilog/central/%.v)
+CHAR := inskew/characterise.py inskew/liberty.py inskew/cells.py cells/cells.toml signoff/central.limits.toml
 
 # time a recipe line: $(call timed,NAME,COMMAND)
 timed = t0=$$(date +%s); $(2); rc=$$?; echo "step $(1): $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
-.PHONY: all template study netlists benches gds lef views extract signoff pytest study-check test clean
-all: netlists gds lef
+.PHONY: all template study netlists benches gds lef views extract lib verilog signoff pytest study-check views-check test clean
+all: netlists gds lef extract lib verilog
 
 template:
 	$(PYTHON) -m inskew.template
@@ -55,24 +67,44 @@ build/lef/%.lef: build/gds/%.gds inskew/lef.py cells/template.toml inskew/templa
 build/lef/inskew_site.lef: inskew/lef.py cells/template.toml
 	$(PYTHON) -m inskew.lef --site
 
-views: lef
-	cp $(LEF) lef/
-
-extract: netlists gds lef
+# the netlists that characterisation and signoff simulate: signoff extract, with wire resistance (parasitics = "rc")
+extract: $(EXTRACTED)
+$(EXTRACTED) &: $(NETLISTS) $(GDS) signoff/central.toml
 	signoff extract signoff/central.toml
+
+# one ngspice process a cell and corner, as many at once as there are cores (architecture, section 6)
+lib: $(LIBS)
+$(LIBS) &: $(EXTRACTED) $(CHAR) $(LEF)
+	@$(call timed,lib,$(PYTHON) -m inskew.characterise)
+
+verilog: $(VERILOG)
+$(VERILOG) &: build/lib/central/inskew_central_typ_1p20V_25C.lib inskew/verilog.py cells/cells.toml
+	$(PYTHON) -m inskew.verilog
+
+views: lef lib verilog
+	cp $(LEF) lef/
+	mkdir -p lib/central verilog/central
+	cp $(LIBS) lib/central/
+	cp $(VERILOG) verilog/central/
+	$(PYTHON) -m inskew.characterise --report
 
 signoff: netlists gds lef
 	@$(call timed,signoff-central,signoff run signoff/central.toml)
 
 pytest:
-	@$(call timed,pytest,$(PYTHON) -m pytest -q tests --ignore=tests/test_study_checkset.py)
+	@$(call timed,pytest,$(PYTHON) -m pytest -q tests --ignore=tests/test_study_checkset.py --ignore=tests/test_views.py)
 
 # the study's CI check set: re-simulated figures against the committed report (architecture, section 9)
 study-check:
 	@$(call timed,study-check,$(PYTHON) -m pytest -q tests/test_study_checkset.py)
 
+# tests that simulate the built views against second simulations; they need the build
+views-check:
+	@$(call timed,views-check,$(PYTHON) -m pytest -q tests/test_views.py)
+
 test: pytest study-check
 	@$(call timed,build,$(MAKE) --no-print-directory all)
+	@$(MAKE) --no-print-directory views-check
 	@$(MAKE) --no-print-directory signoff
 
 clean:

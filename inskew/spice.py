@@ -88,6 +88,53 @@ def parse_measures(text, expected, where):
     return values
 
 
+POINT_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|\bfailed!", re.IGNORECASE)
+
+
+def parse_points(text, expected, where, prefix, value, error=SpiceError):
+    """{point: {name: float}} from the output of a .control loop whose points each print a line 'PREFIX point NAME'
+    and then lines that the value pattern reads as (name, number); raise error naming the first point not run,
+    printed twice or not asked for, holding an ngspice error line, or lacking a name's number (ngspice exits 0 on
+    a failed measure)."""
+    marker = re.compile(rf"^{re.escape(prefix)} point (\S+)\s*$")
+    blocks, current = {}, None
+    for line in text.splitlines():
+        m = marker.match(line)
+        if m:
+            current = m.group(1)
+            if current in blocks:
+                raise error(f"{where}: point {current} printed twice")
+            blocks[current] = []
+        elif current is not None:
+            blocks[current].append(line)
+    found = {}
+    for point, names in expected.items():
+        if point not in blocks:
+            raise error(f"{where}: point {point}: not run (no '{prefix} point {point}' line)")
+        errors = [line.strip() for line in blocks[point] if POINT_ERROR.search(line)]
+        if errors:
+            raise error(f"{where}: point {point}: {errors[0]}")
+        values = {}
+        for line in blocks[point]:
+            m = value.match(line)
+            if m and m.group(1) in names:
+                try:
+                    number = float(m.group(2))
+                except ValueError:
+                    raise error(f"{where}: point {point}: {m.group(1)} = {m.group(2)!r} is not a number") from None
+                if m.group(1) in values:
+                    raise error(f"{where}: point {point}: {m.group(1)} printed twice")
+                values[m.group(1)] = number
+        missing = [n for n in names if n not in values]
+        if missing:
+            raise error(f"{where}: point {point}: missing {', '.join(missing)}")
+        found[point] = {n: values[n] for n in names}
+    unexpected = sorted(set(blocks) - set(expected))
+    if unexpected:
+        raise error(f"{where}: points printed that the deck does not run: {', '.join(unexpected)}")
+    return found
+
+
 def run(deck, expected, build_dir, name, pdk=PDK, ngspice="ngspice", timeout=SAFETY_TIMEOUT, parse=parse_measures):
     """Run one deck (text) with ngspice -b in build_dir/name; return parse(output, expected, folder), by default
     {measure: float}, or raise SpiceError."""
@@ -113,6 +160,11 @@ def run(deck, expected, build_dir, name, pdk=PDK, ngspice="ngspice", timeout=SAF
     return parse(text, expected, str(folder))
 
 
+def cores():
+    """The cores this process may run on (its CPU affinity, as taskset sets it)."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def run_many(jobs, build_dir, workers=None, max_runs=MAX_RUNS, pdk=PDK, ngspice="ngspice", parse=parse_measures):
     """Run [(name, deck, expected)] over workers threads; return {name: parsed} or raise naming each failure."""
     jobs = list(jobs)
@@ -121,7 +173,7 @@ def run_many(jobs, build_dir, workers=None, max_runs=MAX_RUNS, pdk=PDK, ngspice=
     names = [job[0] for job in jobs]
     if len(set(names)) != len(names):
         raise SpiceError("run names must be unique within one call")
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     ngspice_path(ngspice, dict(os.environ))
     results, failures = {}, []
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -11,9 +11,7 @@ VDD, TEMP, CORNER = 1.2, 25, "tt"
 STEP_PS = 1.0      # transient step and largest step, ps
 MEASURES = ("tpd_hl_y", "tpd_lh_y", "slew_in_r", "slew_in_f")
 MAX_POINTS = 64    # ratios one deck may run
-POINT = re.compile(r"^study point (\S+)\s*$")
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
-ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|\bfailed!", re.IGNORECASE)
 
 
 class StudyError(spice.SpiceError):
@@ -120,38 +118,11 @@ quit
 
 
 def parse(text, expected, where):
-    """{point: {measure: float}} from a run's output; raise StudyError naming the first point that lacks a number."""
-    blocks, current = {}, None
-    for line in text.splitlines():
-        m = POINT.match(line)
-        if m:
-            current = m.group(1)
-            if current in blocks:
-                raise StudyError(f"{where}: point {current} printed twice")
-            blocks[current] = []
-        elif current is not None:
-            blocks[current].append(line)
-    found = {}
-    for point, names in expected.items():
-        if point not in blocks:
-            raise StudyError(f"{where}: point {point}: not run (no 'study point {point}' line)")
-        errors = [line.strip() for line in blocks[point] if ERROR.search(line)]
-        if errors:
-            raise StudyError(f"{where}: point {point}: {errors[0]}")
-        values = {}
-        for line in blocks[point]:
-            m = VALUE.match(line)
-            if m and m.group(1) in names:
-                raw = m.group(2)
-                try:
-                    value = float(raw)
-                except ValueError:
-                    raise StudyError(f"{where}: point {point}: {m.group(1)} = {raw!r} is not a number") from None
-                if not value > 0:
-                    raise StudyError(f"{where}: point {point}: {m.group(1)} = {raw} is not positive")
-                values[m.group(1)] = value
-        missing = [n for n in names if n not in values]
-        if missing:
-            raise StudyError(f"{where}: point {point}: missing {', '.join(missing)}")
-        found[point] = {n.rsplit("_", 1)[0]: values[n] for n in names}
-    return found
+    """{point: {measure: float}} from a run's output; raise StudyError naming the first point that lacks a positive
+    number."""
+    found = spice.parse_points(text, expected, where, "study", VALUE, StudyError)
+    for point, values in found.items():
+        for name, value in values.items():
+            if not value > 0:
+                raise StudyError(f"{where}: point {point}: {name} = {value!r} is not positive")
+    return {point: {n.rsplit("_", 1)[0]: v for n, v in values.items()} for point, values in found.items()}

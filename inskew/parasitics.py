@@ -1,0 +1,182 @@
+"""FO4 delay of the four central cells on the C-only and on the RC extracted netlist, one run each, and its report."""
+import datetime
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from inskew import fo4, spice
+from inskew.extract import KIT, SAFETY_TIMEOUT, _from_root
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "parasitics"
+REPORT = ROOT / "docs" / "parasitics-central.md"
+CELLS = ("isk_inv_1", "isk_inv_4", "isk_buf_4", "isk_clkbuf_4")
+MODES = {"c": "C only", "rc": "RC"}  # signoff's parasitics value -> name in the report
+CORNER, VDD, TEMP = "tt", 1.2, 25
+WORKERS = 3
+COMMAND = "python -m inskew.parasitics"
+
+
+class ParasiticsError(Exception):
+    """An extraction, netlist or figure that cannot give this comparison, named in the message."""
+
+
+def write_config(build, mode, cells=CELLS):
+    """Write build/MODE.toml, a signoff configuration extracting cells with parasitics MODE; return its path."""
+    if mode not in MODES:
+        raise ParasiticsError(f"parasitics {mode!r}: must be one of {sorted(MODES)}")
+    names = ", ".join(f'"{cell}"' for cell in cells)
+    text = (f"# Written by inskew.parasitics: the central cells extracted with parasitics \"{mode}\"\n"
+            f'kind = "cells"\nkit = "{KIT}"\n\n[library]\ncells = [{names}]\n'
+            f'layout = "build/gds/{{cell}}.gds"\nschematic = "build/netlist/{{cell}}.spice"\n'
+            f'parasitics = "{mode}"\n')
+    path = Path(build) / f"{mode}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def check_resistors(netlist, cell, mode):
+    """Count the resistor lines of an extracted netlist; raise unless an 'rc' one has some and a 'c' one none."""
+    netlist = Path(netlist)
+    if mode not in MODES:
+        raise ParasiticsError(f"parasitics {mode!r}: must be one of {sorted(MODES)}")
+    if not netlist.is_file():
+        raise ParasiticsError(f"{netlist}: extracted netlist not found")
+    text = netlist.read_text(errors="replace")
+    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.MULTILINE | re.IGNORECASE):
+        raise ParasiticsError(f"{netlist}: holds no .subckt {cell}")
+    count = sum(1 for line in text.splitlines() if line[:1] in ("R", "r"))
+    if mode == "rc" and count == 0:
+        raise ParasiticsError(f"{netlist}: an 'rc' extraction with no resistor (no line starts with R)")
+    if mode == "c" and count:
+        raise ParasiticsError(f"{netlist}: a 'c' extraction with {count} resistor line(s)")
+    return count
+
+
+def extract(mode, build=BUILD, cells=CELLS):
+    """Run signoff extract on cells with parasitics MODE into build/MODE/; return {cell: netlist path}."""
+    exe = shutil.which("signoff")
+    if not exe:
+        raise ParasiticsError("signoff not found on PATH; cannot extract")
+    build = Path(build).resolve()
+    config = write_config(build, mode, cells)
+    to, log = build / mode, build / "log" / mode
+    if to.exists():
+        shutil.rmtree(to)  # no netlist of an earlier run may stand in for this one's
+    to.mkdir(parents=True)
+    command = [exe, "extract", _from_root(config), *cells, "--out", _from_root(log), "--to", _from_root(to),
+               "-j", str(WORKERS)]
+    try:
+        proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SAFETY_TIMEOUT,
+                              stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise ParasiticsError(f"signoff extract ({mode}) still running after {SAFETY_TIMEOUT} s") from None
+    (build / f"extract_{mode}.out").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        lines = [line.strip() for line in (proc.stdout + proc.stderr).splitlines() if line.strip()]
+        raise ParasiticsError(f"signoff extract ({mode}) exited {proc.returncode}: "
+                              f"{lines[-1] if lines else 'no output'} (log {build / f'extract_{mode}.out'})")
+    return {cell: to / f"{cell}.spice" for cell in cells}
+
+
+def simulate(netlists, build=BUILD, workers=WORKERS):
+    """FO4 figures of {(mode, cell): netlist}, one ngspice run each; return {cell: {mode: figures}}."""
+    jobs, outs = [], {}
+    for (mode, cell), netlist in netlists.items():
+        try:
+            text, names = fo4.deck(cell, netlist, corner=CORNER, vdd=VDD, temp=TEMP)
+            outs[(mode, cell)] = fo4.cell_pins(cell, fo4.cell_ports(netlist, cell))[1]
+        except fo4.FO4Error as err:
+            raise ParasiticsError(f"{mode} {cell}: {err}") from err
+        jobs.append((f"{mode}_{cell}", text, names))
+    measures = spice.run_many(jobs, Path(build) / "runs", workers=workers)
+    found = {}
+    for (mode, cell), out in outs.items():
+        found.setdefault(cell, {})[mode] = fo4.figures(measures[f"{mode}_{cell}"], out)
+    return found
+
+
+def change_pct(before, after):
+    """Signed change from before to after, in % of before."""
+    if not before > 0:
+        raise ParasiticsError(f"{before!r}: the C-only figure must be positive")
+    return 100 * (after - before) / before
+
+
+def report(found, resistors, runline):
+    """The markdown report: a table per cell of {cell: {mode: figures}} and {(mode, cell): resistor lines}."""
+    lines = ["Generated by `python -m inskew.parasitics` (inskew/parasitics.py); do not edit.", "",
+             "# Central cells: FO4 delay on the C-only and on the RC extracted netlist", "", runline, "",
+             f"Bench: the self-driven FO4 chain of inskew.fo4.deck (every stage, load and terminal copy is the cell "
+             f"itself, so the DUT's input slew changes with the extraction too), corner {CORNER} (mos_{CORNER}), "
+             f"{VDD} V, {TEMP} C; delays 50 % to 50 % named by the output edge, slews 20 % to 80 %. Netlists from "
+             "`signoff extract` on build/gds/CELL.gds against build/netlist/CELL.spice, once with "
+             "parasitics \"c\" (build/parasitics/c/) and once with \"rc\" (build/parasitics/rc/). "
+             "Mismatch is (t_LH - t_HL) / ((t_LH + t_HL) / 2); the change is the RC average against the "
+             "C-only one.", "",
+             "These are typical-corner figures only; no other corner was run. `signoff extract` gives kit cells no "
+             "resistors, so any comparison with a kit cell must use the same extraction, C only, on both sides, "
+             "and say which.", ""]
+    for cell, by_mode in found.items():
+        missing = [m for m in MODES if m not in by_mode]
+        if missing:
+            raise ParasiticsError(f"{cell}: no figures for parasitics {', '.join(missing)}")
+        base = by_mode["c"]["avg_ps"]
+        lines += [f"## {cell}", "",
+                  "| extraction | resistors | t_LH (ps) | t_HL (ps) | average (ps) | mismatch (%) "
+                  "| output slew rise (ps) | output slew fall (ps) | average change (%) |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for mode, label in MODES.items():
+            f = by_mode[mode]
+            change = "-" if mode == "c" else f"{change_pct(base, f['avg_ps']):+.2f}"
+            lines.append(f"| {label} | {resistors[(mode, cell)]} | {f['t_lh_ps']:.2f} | {f['t_hl_ps']:.2f} "
+                         f"| {f['avg_ps']:.2f} | {f['mismatch_pct']:+.2f} | {f['slew_lh_ps']:.2f} "
+                         f"| {f['slew_hl_ps']:.2f} | {change} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def commit():
+    """The short commit of HEAD, with ' +changes' when the tree differs from it (untracked files included)."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
+                               check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as err:
+        raise ParasiticsError(f"cannot read the commit: {err}") from err
+    return head + (" +changes" if dirty else "")
+
+
+def main():
+    """Extract the central cells C only and RC, run the FO4 bench on each netlist, write docs/parasitics-central.md."""
+    try:
+        at, version = commit(), spice.version()
+        day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+        start = time.monotonic()
+        netlists, resistors = {}, {}
+        for mode in MODES:
+            for cell, netlist in extract(mode).items():
+                resistors[(mode, cell)] = check_resistors(netlist, cell, mode)
+                netlists[(mode, cell)] = netlist
+        found = simulate(netlists)
+        seconds = time.monotonic() - start
+    except (ParasiticsError, spice.SpiceError) as err:
+        print(f"parasitics: {err}", file=sys.stderr)
+        return 1
+    runline = (f"Run: {day} (UTC), commit {at}, {version}, `{COMMAND}`: {len(MODES)} runs of `signoff extract` "
+               f"({len(CELLS)} cells each) and {len(netlists)} ngspice runs (one a netlist) on {WORKERS} workers, "
+               f"{seconds:.0f} s wall time.")
+    text = report(found, resistors, runline)
+    REPORT.write_text(text)
+    print(text)
+    print(f"parasitics: wrote {REPORT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,6 @@
+* Hand netlist: a 'c' extraction of an inverter, capacitors only (tests/test_parasitics.py)
+.subckt isk_inv_1 Y A VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.77u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=1.09u l=0.13u
+Cw0 A VSS 1.7e-16
+.ends isk_inv_1
