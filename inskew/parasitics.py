@@ -9,6 +9,7 @@ from pathlib import Path
 
 from inskew import fo4, spice
 from inskew.extract import KIT, SAFETY_TIMEOUT, _from_root
+from inskew.study.run import commit
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "parasitics"
@@ -140,22 +141,10 @@ def report(found, resistors, runline):
     return "\n".join(lines)
 
 
-def commit():
-    """The short commit of HEAD, with ' +changes' when the tree differs from it (untracked files included)."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as err:
-        raise ParasiticsError(f"cannot read the commit: {err}") from err
-    return head + (" +changes" if dirty else "")
-
-
 def main():
     """Extract the central cells C only and RC, run the FO4 bench on each netlist, write docs/parasitics-central.md."""
     try:
-        at, version = commit(), spice.version()
+        at, version = commit(), spice.version()  # the commit the run starts from (tracked files)
         day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
         start = time.monotonic()
         netlists, resistors = {}, {}
