@@ -1,25 +1,46 @@
 # CI times
 
-Each step's time from `bash .ci/run` on a clean clone of main at commit b4f4dc9, with a copy of shared/ beside it
+Each step's time from `bash .ci/run` on a clean clone of main at commit f6d373e, with a copy of shared/ beside it
 (as CI has it) and an empty HOME, on this machine, 2026-12-22: once on all 8 cores and once limited to 2 cores
-with `taskset -c 0,1` (nproc then reads 2, so signoff sees 2 cores; Python's os.cpu_count still reads 8, so the
-tests' parallel ngspice runs start up to 8 threads on the 2 cores). Times are the steps' own printed seconds
-(`ci step`, `step` lines).
+with `taskset -c 0,1` (nproc then reads 2; the project's parallel ngspice runs take their worker count from the
+process's CPU affinity, so they start 2 at once). Times are the steps' own printed seconds (`ci step`, `step`
+lines).
 
 | step | 8 cores (s) | 2 cores (s) | serial (s) | parallel (core-s) |
 |---|---|---|---|---|
-| install (apt check, pip) | 5 | 3 | 5 | 0 |
+| install (apt check, pip) | 4 | 4 | 4 | 0 |
 | tool check | 0 | 0 | 0 | 0 |
-| pytest (252 tests, the study's check set apart) | 23 | 19 | 23 | 0 |
-| study check set (tests/test_study_checkset.py, 10 tests: strength ratio, the recommendation point, three grid points) | 4 | 5 | 4 | 3 |
-| build: netlists, gds, lef | 3 | 3 | 3 | 0 |
-| signoff central (drc, abutment, lvs, pex, lef, original, rebuilt, spec, faults, lock) | 16 | 22 | 14 | 16 |
-| whole run (wall, the ci steps' sum) | 51 | 52 | | |
+| pytest (375 tests; the study's check set and the views tests apart) | 25 | 23 | 25 | 0 |
+| study check set (tests/test_study_checkset.py, 10 tests) | 5 | 6 | 5 | 3 |
+| build: netlists, gds, lef, extraction (signoff extract, RC) and Verilog | 4 | 4 | 4 | 0 |
+| build: characterisation (`make lib`, 12 ngspice runs, 612 points) | 46 | 135 | 16 | 237 |
+| views tests (tests/test_views.py, 5 plain-deck second simulations) | 8 | 8 | 8 | 0 |
+| signoff central (every check but routed, with the three fault runs) | 43 | 67 | 35 | 64 |
+| whole run (wall, the ci steps' sum) | 136 | 248 | | |
 
 Serial and parallel parts are solved from the two runs, taking the parallel work to spread evenly:
 t8 = s + p / 8 and t2 = s + p / 2 give p = (t2 - t8) / 0.375 and s = t8 - p / 8, rounded to whole seconds
-(a step of under a second reads as 0). Where the 2-core run was the faster one (install, pytest), the readings
-differ by noise, not by cores: p is taken as 0 and s as the slower reading.
+(a step of under a second reads as 0). Where the 2-core run was as fast or faster (install, pytest, the views
+tests), the readings differ by noise, not by cores: p is taken as 0 and s as the slower reading.
+
+## Characterisation against its ideal
+
+One ngspice process a cell and corner runs that cell's whole 7 x 7 table (architecture, section 6): 12 processes,
+49 transients and 2 operating points each. Run one after another on one core (`taskset -c 7 python -m
+inskew.characterise --workers 1` in the 8-core CI clone at f6d373e), the 12 took 276.4 s: 0.452 s a point.
+The ideal is one transient's time times the runs over the cores: 276.4 s / cores.
+
+| cores | ideal (s) | measured (s) | over the ideal |
+|---|---|---|---|
+| 8 | 34.6 | 44.4 | +28 % |
+| 2 | 138.2 | 133.0 | -4 % |
+
+Measured: the characteriser's own figure (`characterise: 12 runs, 612 points in N s`) in the two CI runs above.
+On 8 cores the loss is the processes' unequal lengths: in that serial run a buffer's table took 31 to 35 s, an inv_4's 20 to 23 s,
+an inv_1's 7 to 9 s (file times, to the second), so the longest runs start first (inskew.characterise orders them) and the tail is one buffer's
+run; the issue keeps one process a cell and corner, so the table is not split further. On 2 cores the work
+spreads evenly; the measured time lies under the ideal because single runs vary by several percent (an earlier
+serial run of the same decks, before the leakage points also printed the input's current, took 253.9 s).
 
 The full P/N study is not in CI (architecture, section 9): `make study` took 851 s on 8 cores with 8 workers
 (run at commit 349a461, 237 ngspice runs, 3,769 transients) and 980 s at commit 6d148a6, the run that
@@ -39,12 +60,13 @@ issue's CI also timed on 2 cores.
 | installs | built | 0.1 | 0 |
 | tests | built | 0.4 | 0 |
 | study check set | built | 0.1 | 0.1 |
-| cell build, extraction, characterisation | build only (characterisation is step 3) | 0.1 | 0 |
+| cell build, extraction, characterisation | built (characterisation of the four central cells) | 0.3 | 4.0 |
 | kit cells for the datasheets | not built (step 6) | | |
 | two blocks and the select block | not built (steps 4, 5, 9) | | |
 | structures and fill | not built (steps 7 to 9) | | |
-| signoff central | built (no Liberty, no block yet) | 0.2 | 0.3 |
+| views tests (second simulations of the Liberty) | built | 0.1 | 0 |
+| signoff central | built (no block yet) | 0.6 | 1.1 |
 | signoff library, structures, chip | not built (steps 5, 7, 9) | | |
-| **total now** | | **0.9** | **0.4** |
+| **total now** | | **1.6** | **5.2** |
 
-Now: serial + parallel / 2 = 1.1 minutes, against 60.
+Now: serial + parallel / 2 = 4.2 minutes, against 60 (the 2-core run above took 248 s, 4.1 minutes).

@@ -17,13 +17,13 @@ part comes later. Where a row names a run, the run is in docs/ci-times.md.
 | L3 | a ring with a stage removed crashes instead of failing | not yet: step 7 (rings and the stage-count bench) |
 | L4 / O7 | duty-bench fault on a chain with near-zero imbalance | not yet: step 8 |
 | L5 | central cells first, their own configuration | signoff/central.toml holds the four central cells and its own limits file; `make test` runs it, and it is the only configuration now. The library configuration, run after it: not yet, step 5 |
-| L6 | ngspice exits 0 on a failed measure | tests/test_spice.py: a deck whose .measure fails raises naming the measure and the run folder, a missing or garbled measure raises, an error line or a non-zero exit raises. The characteriser's own test on a 7 x 7 table: not yet, step 3 |
-| L7 | CLKBUF table exchange not assured by arcs | not yet: step 5 (the fault comes with the Liberty); listed in signoff/pending |
+| L6 | ngspice exits 0 on a failed measure | tests/test_spice.py: a deck whose .measure fails raises naming the measure and the run folder, a missing or garbled measure raises, an error line or a non-zero exit raises. The characteriser (inskew/characterise.py, one .control loop a cell and corner over the 7 x 7 grid): tests/test_characterise.py::test_failing_measure_deck_fails_naming_the_point runs a real ngspice deck whose second point's measure cannot trigger and requires the error to name that point; test_parse_bad_output_names_the_point covers a missing point, a missing measure, a garbled value, a `failed!` line and 'Timestep too small'; test_reduce_output_not_settled_fails_just_past_two_percent holds each point's stop time to the output reaching its rail. Found while building it: ngspice aborted one slow-corner point ('Timestep too small' at the run's very end); the run failed, naming the point's block, and was mended by tying VSS to ground and running past the last measure. Known limit: an error that ngspice prints only on its error stream is read after the last point, so its message may name the last point rather than the one that failed (the run still fails) |
+| L7 | CLKBUF table exchange not assured by arcs | tests/faults/clkbuf_tables_exchanged.patch (cell_rise with cell_fall, rise_transition with fall_transition of isk_clkbuf_4 in the committed typical Liberty) with two [[fault]] entries in signoff/central.toml: fails = "rebuilt" and the named clkbuf_tables_exchanged_arcs with fails = "arcs". Both catch it in the signoff run that docs/ci-times.md names: rebuilt on isk_clkbuf_4's timing group; arcs on the fall delay at slew 18.6 ps, 720 fF (673.8 ps in the table against 375.8 ps in ngspice). arcs catches it because isk_clkbuf_4 is matched only on the self-driven FO4 bench: driven by a straight ramp into a capacitor, its edges differ by far more than 5 % (168 against 144 ps at slew 96.6 ps, 93.6 fF) |
 | B1 | ring prediction from a ramp-driven stage | not yet: step 7 |
 | B2 | CI budget left items out | docs/ci-times.md lists every step of the plan's budget with its time so far |
 | B3 | long chains overrun the structures budget | not yet: step 8 |
 | B4 | duty fault needs a large imbalance at every corner | not yet: step 8 |
-| B5 | arcs samples one grid point | not yet: steps 5 and 6 |
+| B5 | arcs samples one grid point | rebuilt is named as the catch of the CLKBUF table exchange (row L7) and catches it; the project's own second simulation holds the tables to their edges: tests/test_views.py::test_clkbuf_rise_and_fall_tables_are_held_to_their_own_edges takes the first grid point where isk_clkbuf_4's cell_rise and cell_fall differ by more than 5 %, runs a plain ngspice deck there and requires each within 2 % of its own edge and not of the other. The datasheet's one-point comparison of Liberty with the FO4 bench: not yet, step 6 |
 
 ## Second turn of the plan's review (the study, characterisation and central-block work)
 
@@ -36,7 +36,7 @@ part it needs.
 | S2 | a cell-use test cannot see the clock tree | not yet: the central block (step 4) |
 | S3 | pin access counted on the LEF grid, not the block's tracks | not yet: the central block (step 4) |
 | S4 | block tests ran before the block was built | not yet: the central block (step 4) |
-| S5 | one Liberty a corner for all cells breaks "central cells first" | not yet: characterisation (step 3) |
+| S5 | one Liberty a corner for all cells breaks "central cells first" | signoff/central.toml's three [[corner]] lib entries name lib/central/inskew_central_CORNER.lib, written by inskew.characterise for the configuration's own cells ([library] cells) only; the library configuration naming both: not yet, step 5 |
 | S6 | the plan's kit FO4 figures were wrong | tests/test_fo4.py::test_kit_inv_1_reads_the_corrected_planning_figures runs inskew.fo4 on the kit's sg13g2_inv_1 schematic and holds 69.9 ps and -0.1 % (within 0.1 ps and 0.1 points) with input slews above 40 ps: the corrected planning bench's figures (architecture, section 6) |
 | S7 | a routing probe found three ORFS traps and thin pins | not yet: the central block (step 4) |
 
