@@ -56,7 +56,8 @@ def test_table_text():
 
 
 def test_hand_cells_text():
-    """Checked by hand: units, thresholds in percent, leakage means 40 and 17.5 pW, capacitances 0.0025 and
+    """tests/cases/liberty_hand_cell.lib was written once by liberty.text from hand_library() and read line by line
+    against its inputs: units, thresholds in percent, leakage means 40 and 17.5 pW, capacitances 0.0025 and
     0.0045 pF, min/max_capacitance from each cell's load index, negative_unate inverter, positive_unate buffer."""
     assert liberty.text(hand_library()) == (CASES / "liberty_hand_cell.lib").read_text()
 
