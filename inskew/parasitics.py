@@ -7,14 +7,13 @@ import sys
 import time
 from pathlib import Path
 
-from inskew import fo4, spice
+from inskew import characterise, fo4, spice
 from inskew.extract import KIT, SAFETY_TIMEOUT, _from_root
 from inskew.study.run import commit
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "parasitics"
 REPORT = ROOT / "docs" / "parasitics-central.md"
-CELLS = ("isk_inv_1", "isk_inv_4", "isk_buf_4", "isk_clkbuf_4")
 MODES = {"c": "C only", "rc": "RC"}  # signoff's parasitics value -> name in the report
 CORNER, VDD, TEMP = "tt", 1.2, 25
 WORKERS = 3
@@ -25,8 +24,10 @@ class ParasiticsError(Exception):
     """An extraction, netlist or figure that cannot give this comparison, named in the message."""
 
 
-def write_config(build, mode, cells=CELLS):
-    """Write build/MODE.toml, a signoff configuration extracting cells with parasitics MODE; return its path."""
+def write_config(build, mode, cells=None):
+    """Write build/MODE.toml, a signoff configuration extracting cells (default: the central configuration's)
+    with parasitics MODE; return its path."""
+    cells = cells or characterise.config_cells()
     if mode not in MODES:
         raise ParasiticsError(f"parasitics {mode!r}: must be one of {sorted(MODES)}")
     names = ", ".join(f'"{cell}"' for cell in cells)
@@ -58,8 +59,10 @@ def check_resistors(netlist, cell, mode):
     return count
 
 
-def extract(mode, build=BUILD, cells=CELLS):
-    """Run signoff extract on cells with parasitics MODE into build/MODE/; return {cell: netlist path}."""
+def extract(mode, build=BUILD, cells=None):
+    """Run signoff extract on cells (default: the central configuration's) with parasitics MODE into build/MODE/;
+    return {cell: netlist path}."""
+    cells = cells or characterise.config_cells()
     exe = shutil.which("signoff")
     if not exe:
         raise ParasiticsError("signoff not found on PATH; cannot extract")
@@ -158,7 +161,7 @@ def main():
         print(f"parasitics: {err}", file=sys.stderr)
         return 1
     runline = (f"Run: {day} (UTC), commit {at}, {version}, `{COMMAND}`: {len(MODES)} runs of `signoff extract` "
-               f"({len(CELLS)} cells each) and {len(netlists)} ngspice runs (one a netlist) on {WORKERS} workers, "
+               f"({len(netlists) // len(MODES)} cells each) and {len(netlists)} ngspice runs (one a netlist) on {WORKERS} workers, "
                f"{seconds:.0f} s wall time.")
     text = report(found, resistors, runline)
     REPORT.write_text(text)
