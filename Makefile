@@ -5,6 +5,8 @@
 #                   and the sign-off of the central cells
 #   make views      copy the built LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/ (a deliberate
 #                   refresh; [[rebuilt]] compares them) and write docs/characterisation-central.md from that run
+#   make block      place and route the central block (block/central/, ORFS on ihp-sg13g2) on the committed views
+#                   into build/block/central/
 #   make template   re-read the kit's LEF and GDS into cells/template.toml (committed, generated)
 #   make benches    rewrite the committed signoff benches (benches/fo4_CELL.sp) from the netlists' ports
 #   make study      the whole P/N study: docs/study/ and the rows of cells/sizing.toml and xschem/ it sizes
@@ -15,6 +17,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+FLOW_HOME ?= /opt/orfs/flow
 
 # cell names and kinds from the one record table, cells/cells.toml
 INVS := $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -m inskew.cells inv)
@@ -38,7 +41,7 @@ CHAR := inskew/characterise.py inskew/liberty.py inskew/cells.py cells/cells.tom
 # time a recipe line: $(call timed,NAME,COMMAND)
 timed = t0=$$(date +%s); $(2); rc=$$?; echo "step $(1): $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
-.PHONY: all template study netlists benches gds lef views extract lib verilog signoff pytest study-check views-check test clean
+.PHONY: all template study netlists benches gds lef views extract lib verilog block signoff pytest study-check views-check block-check test clean
 all: netlists gds lef extract lib verilog
 
 template:
@@ -88,11 +91,25 @@ views: lef lib verilog
 	cp $(VERILOG) verilog/central/
 	$(PYTHON) -m inskew.characterise --report
 
-signoff: netlists gds lef
+# the central block (architecture, section 7, A11): ORFS from Verilog to GDS in its own work folder, on the
+# committed LEF and Liberty and the GDS just built; [routed] in signoff/central.toml names the copies
+BLOCK := build/block/central
+block: $(BLOCK)/6_final.odb
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: $(wildcard block/central/*) $(GDS) $(wildcard lef/*.lef) $(wildcard lib/central/*.lib)
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	@t0=$$(date +%s); $(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	  DESIGN_CONFIG=$(CURDIR)/block/central/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$$(nproc) \
+	  > $(BLOCK)/flow.log 2>&1; rc=$$?; echo "step block: $$(( $$(date +%s) - t0 )) s"; \
+	  if [ $$rc != 0 ]; then tail -40 $(BLOCK)/flow.log; echo "block: the flow failed, see $(BLOCK)/flow.log"; exit $$rc; fi
+	cp $(BLOCK)/results/ihp-sg13g2/central/base/6_final.odb $(BLOCK)/results/ihp-sg13g2/central/base/6_final.gds $(BLOCK)/
+
+signoff: netlists gds lef block
 	@$(call timed,signoff-central,signoff run signoff/central.toml)
 
 pytest:
-	@$(call timed,pytest,$(PYTHON) -m pytest -q tests --ignore=tests/test_study_checkset.py --ignore=tests/test_views.py)
+	@$(call timed,pytest,$(PYTHON) -m pytest -q tests --ignore=tests/test_study_checkset.py --ignore=tests/test_views.py \
+	  --ignore=tests/block)
 
 # the study's CI check set: re-simulated figures against the committed report (architecture, section 9)
 study-check:
@@ -102,9 +119,15 @@ study-check:
 views-check:
 	@$(call timed,views-check,$(PYTHON) -m pytest -q tests/test_views.py)
 
+# tests that read the routed central block (design review S4: build/ is not committed, so they run after it)
+block-check:
+	@$(call timed,block-check,$(PYTHON) -m pytest -q tests/block)
+
 test: pytest study-check
 	@$(call timed,build,$(MAKE) --no-print-directory all)
 	@$(MAKE) --no-print-directory views-check
+	@$(MAKE) --no-print-directory block
+	@$(MAKE) --no-print-directory block-check
 	@$(MAKE) --no-print-directory signoff
 
 clean:

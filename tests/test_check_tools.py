@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / ".ci" / "check-tools"
-TOOLS = ["make", "patch", "xschem", "ngspice", "magic", "netgen", "klayout", "signoff"]
+TOOLS = ["make", "patch", "xschem", "ngspice", "magic", "netgen", "klayout", "signoff", "openroad", "yosys"]
 
 
 def run_check(tmp_path, drop=None, python=sys.executable):
@@ -21,7 +21,8 @@ def run_check(tmp_path, drop=None, python=sys.executable):
         assert found, f"{tool} is not on this machine's PATH"
         if tool != drop:
             (bin_dir / tool).symlink_to(found)
-    env = {"PATH": str(bin_dir), "PYTHON": python, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    env = {"PATH": str(bin_dir), "PYTHON": python, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"),
+           "FLOW_HOME": os.environ.get("FLOW_HOME", "/opt/orfs/flow")}
     done = subprocess.run([shutil.which("bash"), str(CHECK)], env=env, capture_output=True, text=True)
     return done.returncode, done.stderr
 
@@ -31,7 +32,7 @@ def test_all_present_passes(tmp_path):
     assert code == 0, err
 
 
-@pytest.mark.parametrize("tool", ["xschem", "ngspice", "magic", "signoff"])
+@pytest.mark.parametrize("tool", ["xschem", "ngspice", "magic", "signoff", "openroad", "yosys"])
 def test_missing_tool_fails_naming_it(tmp_path, tool):
     code, err = run_check(tmp_path, drop=tool)
     assert code == 1
@@ -54,3 +55,14 @@ def test_kit_missing_fails(tmp_path):
     done = subprocess.run(["bash", str(CHECK)], env=env, capture_output=True, text=True)
     assert done.returncode == 1
     assert "the kit ihp-sg13g2 is not under PDK_ROOT" in done.stderr
+
+
+def test_flow_missing_fails(tmp_path):
+    """A FLOW_HOME without OpenROAD-flow-scripts' ihp-sg13g2 platform fails, naming it."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    env = {"PATH": os.environ["PATH"], "PYTHON": sys.executable, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"),
+           "FLOW_HOME": str(tmp_path / "noflow")}
+    done = subprocess.run(["bash", str(CHECK)], env=env, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "OpenROAD-flow-scripts with the ihp-sg13g2 platform not found" in done.stderr

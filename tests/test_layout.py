@@ -1,8 +1,11 @@
-"""Layout generators: whole sites, rails and pins on Metal1, signal pins on the routing grid, finger limits."""
+"""Layout generators: whole sites, rails and pins on Metal1, signal pins against the block's tracks, finger limits,
+rule values from the kit's tech JSON."""
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from inskew import sizing, template
+from inskew import lef, pinphase, sizing, template
 from inskew.layout import buffer, inverter, row
 
 TPL = template.load()
@@ -34,7 +37,7 @@ def test_width_is_whole_sites(name):
 
 
 @pytest.mark.parametrize("name", sorted(SIZES))
-def test_pins_on_metal1_and_signal_pins_on_grid(name):
+def test_pins_on_metal1_and_labelled(name):
     layout, top = drawn(name)
     pins = db.Region(top.shapes(layout.layer(*TPL["layers"]["Metal1.pin"])))
     metal = db.Region(top.begin_shapes_rec(layout.layer(*TPL["layers"]["Metal1"])))
@@ -42,13 +45,29 @@ def test_pins_on_metal1_and_signal_pins_on_grid(name):
     found = labels(layout, top)
     output = "Y" if SIZES[name]["kind"] == "inv" else "X"
     assert set(found) == {"A", output, "VDD", "VSS"}
-    gx, gy = row.um(TPL["grid_x"]), row.um(TPL["grid_y"])
-    width = top.bbox().width()
     for net in ("A", output):
-        shape = [p for p in pins.merged().each() if p.inside(found[net])]
-        assert len(shape) == 1, f"{net}: label not on a pin shape"
-        points = [db.Point(x, y) for x in range(gx, width, gx) for y in range(0, row.um(3.78), gy)]
-        assert any(shape[0].inside(p) for p in points), f"{net} covers no routing grid point"
+        assert len([p for p in pins.merged().each() if p.inside(found[net])]) == 1, f"{net}: label not on a pin shape"
+
+
+# The central block's rows and tracks (tests/cases/pinphase_central_rows.def, from its 6_final.def): the platform's
+# tracks (make_tracks.tcl: Metal1 y pitch 0.48, Metal2 x pitch 0.42 um), not the LEF pitches, against 3.78 um rows
+# and 0.48 um sites: 8 row phases x 7 site phases, each plain and x-mirrored.
+CENTRAL_ROWS = Path(__file__).parent / "cases" / "pinphase_central_rows.def"
+KIT_PAIR = dict(pinphase.PAIRS)
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_signal_pins_score_at_least_the_kit_cells_pins(name, tmp_path):
+    """Each drawn signal pin holds a whole Via1 pad on a track crossing at no smaller a share of the central block's
+    phases than the same pin of its nearest kit cell (isk_clkbuf_4 against sg13g2_buf_4)."""
+    layout, top = drawn(name)
+    gds = tmp_path / f"{name}.gds"
+    layout.write(str(gds))
+    (tmp_path / f"{name}.lef").write_text(lef.abstract(gds, name, TPL))
+    rows = pinphase.table(CENTRAL_ROWS, lef_dir=tmp_path, pairs=((name, KIT_PAIR[name]),))
+    assert {r[1] for r in rows} == {"A", "Y" if SIZES[name]["kind"] == "inv" else "X"}
+    assert all(r[2] > 0 for r in rows), f"a pin holds no pad at any phase: {rows}"
+    assert pinphase.misses(rows) == [], f"below the kit cell's pin: {pinphase.misses(rows)}"
 
 
 @pytest.mark.parametrize("name", sorted(SIZES))
@@ -104,13 +123,27 @@ def test_finger_at_the_row_limit_draws():
     drawn("isk_inv_1", size)
 
 
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_nmos_lowest_and_pmos_highest_in_every_stage(name):
+    """Every stage's NMOS Activ starts at the row's lowest (0.48 um) and its PMOS Activ ends at the row's highest
+    (3.30 um), so narrower fingers open the gap that the input pad and drains use."""
+    layout, top = drawn(name)
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*TPL["layers"]["Activ"]))).merged()
+    devices = [p.bbox() for p in activ.each() if p.bbox().bottom > 0 and p.bbox().top < row.um(TPL["ntap_activ_y"][0])]
+    stages = 1 if SIZES[name]["kind"] == "inv" else 2
+    assert len(devices) == 2 * stages
+    lowest, highest = row.um(V["n_top"] - V["wn_max"]), row.um(V["p_bot"] + V["wp_max"])
+    assert sorted({b.bottom for b in devices if b.top <= row.um(V["n_top"])}) == [lowest]
+    assert sorted({b.top for b in devices if b.bottom >= row.um(V["p_bot"])}) == [highest]
+
+
 def test_buffer_inner_net_joins_the_stages():
     """n1 is one Metal1 piece from the first stage's drain riser to the output stage's input contact."""
     layout, top = drawn("isk_buf_4")
     metal = db.Region(top.begin_shapes_rec(layout.layer(*TPL["layers"]["Metal1"]))).merged()
-    cont = db.Region(top.shapes(layout.layer(*TPL["layers"]["Cont"])))
-    band = db.Box(0, row.um(V["n_top"] + row.BAND[0]), top.bbox().right, row.um(V["n_top"] + row.BAND[1]))
-    a_cont, n1_cont = sorted((c.bbox() for c in cont.each() if band.contains(c.bbox().center())), key=lambda b: b.left)
+    region = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*TPL["layers"][name])))
+    cont = region("Cont") & (region("GatPoly") - region("Activ"))  # the two poly contacts, A's and n1's
+    a_cont, n1_cont = sorted((c.bbox() for c in cont.each()), key=lambda b: b.left)
     n1 = [p for p in metal.each() if p.inside(n1_cont.center())]
     assert len(n1) == 1
     assert not n1[0].inside(a_cont.center()), "A and n1 are one piece of Metal1"
@@ -118,4 +151,24 @@ def test_buffer_inner_net_joins_the_stages():
     width = db.Region(top.shapes(layout.layer(*TPL["layers"]["prBoundary"]))).bbox().width() / 1000
     x1 = round((width - row.activ_width(size["ng1"]) - row.ACT_SPACE - row.activ_width(size["ng2"])) / 2 / 0.005) * 0.005
     stage1_drain = row.um(x1 + row.SD_X0 + row.SD_PITCH + row.SD_W / 2)
-    assert n1[0].inside(db.Point(stage1_drain, band.center().y)), "n1 does not reach the first stage's drain"
+    assert n1[0].inside(db.Point(stage1_drain, n1_cont.center().y)), "n1 does not reach the first stage's drain"
+
+
+def test_rule_values_read_from_the_kit_json():
+    """The rule values that row.py used to type, now read by name from the kit's sg13g2_tech_default.json."""
+    assert (row.NW_D, row.NW_C, row.PSD_D1, row.PSD_J) == (0.31, 0.31, 0.03, 0.30)
+    assert (row.M1_SPACE, row.CONT, row.ACT_SPACE) == (0.18, 0.16, 0.21)
+    assert (row.M1_WIDE_SPACE, row.M1_WIDE_RUN, row.M1_END, row.POLY_ENC) == (0.22, 1.0, 0.05, 0.07)
+    assert row.RULES_JSON.name == "sg13g2_tech_default.json" and row.RULES_JSON.is_file()
+
+
+def test_missing_rule_file_or_name_raises(tmp_path):
+    with pytest.raises(row.RuleError, match="not there"):
+        row.kit_rules(tmp_path / "none.json")
+    (tmp_path / "rules.json").write_text('{"drc_rules": {"M1_b": 0.18}}')
+    assert row.rule("M1_b", path=tmp_path / "rules.json") == 0.18
+    with pytest.raises(row.RuleError, match="no rule NW_d"):
+        row.rule("NW_d", path=tmp_path / "rules.json")
+    (tmp_path / "bad.json").write_text('{"rules": {}}')
+    with pytest.raises(row.RuleError, match="drc_rules"):
+        row.kit_rules(tmp_path / "bad.json")

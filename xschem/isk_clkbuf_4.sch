@@ -34,7 +34,7 @@ N 60 60 60 120 {lab=VSS}
 N 40 120 60 120 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MP2
 l=0.13u
-w=3.60u
+w=3.68u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -42,7 +42,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MN2
 l=0.13u
-w=3.84u
+w=3.76u
 ng=4
 m=1
 model=sg13_lv_nmos

@@ -13,12 +13,16 @@ def draw(name, size, tpl):
     cell.frame()
     x1 = row.centred(cell, drawn)
     first = row.stage(cell, x1, ng1, wn1, wp1)
-    second = row.stage(cell, x1 + a1 + row.ACT_SPACE, ng2, wn2, wp2)
-    b0, b1 = first["band"]
-    cell.pin("A", row.PAD_EDGE, b0, first["pad_right"], b1)
+    second = row.stage(cell, x1 + a1 + row.ACT_SPACE, ng2, wn2, wp2, column=True)
+    # the input pad fills the first stage's gap window, from the cell's left side to M1.b short of its drain
+    g0, g1 = first["window"]
+    cell.pin("A", row.PAD_EDGE, g0, first["pad_right"], g1)
     row.draw_output(cell, first)
-    # inner net n1: from the first stage's last drain riser to the output stage's input contact
-    cell.rect("Metal1", first["risers"][-1][0], b0, second["pad_right"], b1)
+    # inner net n1: from the first stage's last drain riser to the output stage's input contact, in that stage's band
+    b0, b1 = second["band"]
+    if not (g0 <= b0 and b1 <= g1):
+        raise ValueError(f"{name}: the output stage's band {b0:.3f} to {b1:.3f} um leaves the first stage's gap")
+    cell.rect("Metal1", first["drains"][-1][0], b0, second["pad_right"], b1)
     row.draw_output(cell, second, "X")
     return cell
 

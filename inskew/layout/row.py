@@ -1,4 +1,5 @@
 """Row template drawing shared by the cell generators: rails, wells, taps, pins and device stages."""
+import json
 import os
 import sys
 from pathlib import Path
@@ -8,25 +9,62 @@ import klayout.db as db
 from inskew import sizing, template
 
 ROOT = Path(__file__).resolve().parents[2]
+RULES_JSON = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
+              / "rule_decks" / "sg13g2_tech_default.json")
 
-# Device stage geometry (um), fixed by the SG13_dev nmos/pmos PCells and the kit's rules; each value
-# names the rule or PCell fact it comes from.
+
+class RuleError(Exception):
+    """The kit's rule file or a rule in it that is missing."""
+
+
+def kit_rules(path=None):
+    """The kit's DRC rule values (um) by name, the "drc_rules" of its KLayout tech JSON."""
+    path = Path(RULES_JSON if path is None else path)
+    if not path.is_file():
+        raise RuleError(f"{path}: the kit's rule values are not there (PDK_ROOT={os.environ.get('PDK_ROOT')})")
+    try:
+        return json.loads(path.read_text())["drc_rules"]
+    except (ValueError, KeyError, TypeError) as err:
+        raise RuleError(f"{path}: no \"drc_rules\" table read: {err}") from None
+
+
+def rule(name, rules=None, path=None):
+    """One rule value (um) by its name in the kit's tech JSON, or raise RuleError."""
+    rules = kit_rules(path) if rules is None else rules
+    if name not in rules:
+        raise RuleError(f"{path or RULES_JSON}: no rule {name} in drc_rules")
+    return float(rules[name])
+
+
+# Rule values, read by name from the kit's tech JSON.
+_RULES = kit_rules()
+NW_D = rule("NW_d", _RULES)          # NW.d: NWell space to N+Activ
+NW_C = rule("NW_c", _RULES)          # NW.c: NWell enclosure of P+Activ
+PSD_D1 = rule("pSD_d1", _RULES)      # pSD.d1: pSD space to N+Activ in NWell (the ntap)
+PSD_J = rule("pSD_j", _RULES)        # pSD.j: pSD space to an NFET gate (the ptap's pSD strip below the NMOS)
+M1_SPACE = rule("M1_b", _RULES)      # M1.b: Metal1 space
+M1_WIDE_SPACE = rule("M1_e", _RULES)  # M1.e: Metal1 space where a line is wide and the parallel run is long
+M1_WIDE_RUN = rule("M1_e_cr", _RULES)  # M1.e: the parallel run past which M1.e applies
+M1_END = rule("M1_c1", _RULES)       # M1.c1: Metal1 endcap enclosure of Cont
+CONT = rule("Cnt_a", _RULES)         # Cnt.a: Cont size
+POLY_ENC = rule("Cnt_d", _RULES)     # Cnt.d: GatPoly enclosure of Cont
+ACT_SPACE = rule("Act_b", _RULES)    # Act.b: Activ to Activ between stages
+
+# Device stage geometry (um), fixed by the SG13_dev nmos/pmos PCells (facts of the PCell, not rules).
 SD_PITCH = 0.51      # PCell finger pitch: source/drain strip to strip
 SD_X0 = 0.07         # PCell: first source/drain Metal1 strip starts 0.07 into Activ
 SD_W = 0.16          # PCell source/drain Metal1 strip width
 GATE_X0 = 0.34       # PCell: first gate starts 0.34 into Activ
+GATE_L = 0.13        # PCell gate length (every device is drawn at l = 0.13 um)
 ACT_END = 0.81       # PCell Activ width of one finger; each more finger adds SD_PITCH
 PCELL_PSD = 0.30     # PCell: the pmos draws pSD 0.30 past its Activ's ends
-NW_D = 0.31          # NW.d: NWell space to N+Activ
-NW_C = 0.31          # NW.c: NWell enclosure of P+Activ
-PSD_D1 = 0.03        # pSD.d1: pSD space to N+Activ in NWell (the ntap)
-PSD_J = 0.30         # pSD.j: pSD space to an NFET gate (the ptap's pSD strip below the NMOS)
-M1_SPACE = 0.18      # M1.b
-BAND = (0.18, 0.44)  # gap band above the NMOS holding the input pad, drain bar and inner wires (M1.b each side)
-CONT = 0.16          # Cnt.a
-RISER_W = 0.26       # drain riser through the gap, wide enough for a Via1 landing
+# Drawing choices (um), each derived from the facts and rules above.
+BAND_H = round(CONT + 2 * M1_END, 3)  # band holding a poly contact's Metal1, a drain bar or an inner wire
+RISER_W = 0.26       # inner drain riser through the gap, wide enough for a Via1 landing
+# An output drain column fills the space between the two gates beside the drain, so its Metal1 covers no gate
+# and keeps 0.24 um (M1.b 0.18) from the source strips on each side.
+DRAIN_W = round(SD_PITCH - GATE_L, 3)
 PAD_EDGE = 0.12      # an input pad starts this far in from the cell's left side (M1.b across an abutment)
-ACT_SPACE = 0.21     # Act.b: Activ to Activ between stages
 
 
 def vertical(tpl):
@@ -137,50 +175,69 @@ def activ_width(ng):
     return ACT_END + SD_PITCH * (ng - 1)
 
 
-def stage(cell, x0, ng, wn, wp):
+def stage_rows(tpl, wn_f, wp_f):
+    """A stage's NMOS Activ top and PMOS Activ bottom (um): the NMOS as low and the PMOS as high as the row's widest
+    fingers reach, so that narrower fingers open the gap between them (for taller input pads and risers)."""
+    v = vertical(tpl)
+    if wn_f > v["wn_max"] + 1e-9 or wp_f > v["wp_max"] + 1e-9:
+        raise ValueError(f"finger {wn_f:.2f}/{wp_f:.2f} um exceeds the row's {v['wn_max']:.2f}/{v['wp_max']:.2f} um")
+    return round(v["n_top"] - v["wn_max"] + wn_f, 3), round(v["p_bot"] + v["wp_max"] - wp_f, 3)
+
+
+def stage(cell, x0, ng, wn, wp, column=False):
     """Draw one inverting stage with its Activ starting at x0; return its input and output geometry.
 
-    Sources (even strips) run to the rails; drains (odd strips) rise through the gap, joined by a bar in the
-    band when there are several. The poly comb is joined in the band; the input contact sits left of the first
-    drain riser. Returns a dict with the contact pad's right edge, the first and last riser boxes and the
-    poly bar's right edge, for the caller to wire the input and output.
+    Sources (even strips) run to the rails. Drains (odd strips) rise through the gap between NMOS and PMOS as
+    RISER_W risers, or with column as DRAIN_W columns from the NMOS Activ's bottom to the PMOS Activ's top (an
+    output pin). The poly comb is joined in the band, BAND_H tall at the gap's middle, with the input contact left
+    of the first drain, its Metal1 M1.b from that drain (M1.e where the gap window runs past M1.e's parallel run).
+    Returns the contact pad's right edge, the band, the gap's Metal1 window (M1.b from both devices' strips) and the
+    drain boxes, for the caller to wire the input and output.
     """
-    v = vertical(cell.tpl)
-    n_top, p_bot = v["n_top"], v["p_bot"]
     wn_f, wp_f = wn / ng, wp / ng
-    if wn_f > v["wn_max"] + 1e-9 or wp_f > v["wp_max"] + 1e-9:
-        raise ValueError(f"{cell.top.name}: finger {wn_f:.2f}/{wp_f:.2f} um exceeds the row's "
-                         f"{v['wn_max']:.2f}/{v['wp_max']:.2f} um")
-    n_bot, p_top = n_top - wn_f, p_bot + wp_f
+    try:
+        n_top, p_bot = stage_rows(cell.tpl, wn_f, wp_f)
+    except ValueError as err:
+        raise ValueError(f"{cell.top.name}: {err}") from None
+    n_bot, p_top = round(n_top - wn_f, 3), round(p_bot + wp_f, 3)
     cell.device("nmos", x0, n_bot, wn, ng)
     cell.device("pmos", x0, p_bot, wp, ng)
     vss_top = cell.tpl["vss_rail"][1]
     vdd_bot = cell.tpl["vdd_rail"][0]
-    b0, b1 = n_top + BAND[0], n_top + BAND[1]
-    risers = []
+    window = (round(n_top + M1_SPACE, 3), round(p_bot - M1_SPACE, 3))
+    if window[1] - window[0] < BAND_H - 1e-9:
+        raise ValueError(f"{cell.top.name}: gap {n_top:.2f} to {p_bot:.2f} um holds no {BAND_H} um band")
+    mid = round((n_top + p_bot) / 2, 3)
+    b0, b1 = round(mid - BAND_H / 2, 3), round(mid + BAND_H / 2, 3)
+    drains = []
     for k in range(ng + 1):
         sx = x0 + SD_X0 + SD_PITCH * k
         if k % 2 == 0:
             cell.rect("Metal1", sx, vss_top - 0.1, sx + SD_W, n_bot)
             cell.rect("Metal1", sx, p_top, sx + SD_W, vdd_bot + 0.1)
+        elif column:
+            half = DRAIN_W / 2
+            drains.append((sx + SD_W / 2 - half, n_bot, sx + SD_W / 2 + half, p_top))
         else:
-            pad = (RISER_W - SD_W) / 2
-            risers.append((sx - pad, n_top, sx + SD_W + pad, p_bot))
+            half = RISER_W / 2
+            drains.append((sx + SD_W / 2 - half, n_top, sx + SD_W / 2 + half, p_bot))
     for k in range(ng):
         gx = x0 + GATE_X0 + SD_PITCH * k
-        cell.rect("GatPoly", gx, n_top, gx + 0.13, p_bot)
-    cx1 = risers[0][0] - M1_SPACE - 0.05
-    cy0 = (b0 + b1) / 2 - CONT / 2
+        cell.rect("GatPoly", gx, n_top, gx + GATE_L, p_bot)
+    # the input pad fills the gap window beside the first drain: M1.e from it where that run is long, else M1.b
+    space = M1_WIDE_SPACE if window[1] - window[0] > M1_WIDE_RUN + 1e-9 else M1_SPACE
+    cx1 = drains[0][0] - space - M1_END
+    cy0 = mid - CONT / 2
     cell.rect("Cont", cx1 - CONT, cy0, cx1, cy0 + CONT)
-    poly_right = x0 + GATE_X0 + SD_PITCH * (ng - 1) + 0.13
-    cell.rect("GatPoly", cx1 - CONT - 0.07, cy0 - 0.07, poly_right, cy0 + CONT + 0.07)
-    return {"pad_right": cx1 + 0.05, "band": (b0, b1), "risers": risers}
+    poly_right = x0 + GATE_X0 + SD_PITCH * (ng - 1) + GATE_L
+    cell.rect("GatPoly", cx1 - CONT - POLY_ENC, cy0 - POLY_ENC, poly_right, cy0 + CONT + POLY_ENC)
+    return {"pad_right": cx1 + M1_END, "band": (b0, b1), "window": window, "drains": drains}
 
 
 def draw_output(cell, io, net=None):
-    """Draw a stage's drain risers and the bar joining them; with a net name, as that pin, labelled once."""
+    """Draw a stage's drains and the bar joining them in the band; with a net name, as that pin, labelled once."""
     b0, b1 = io["band"]
-    pieces = list(io["risers"])
+    pieces = list(io["drains"])
     if len(pieces) > 1:
         pieces.append((pieces[0][2], b0, pieces[-1][0], b1))
     for r in pieces:

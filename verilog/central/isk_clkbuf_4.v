@@ -11,7 +11,7 @@ module isk_clkbuf_4 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.168244, 0.144061);
+    (A => X) = (0.168072, 0.147313);
   endspecify
 endmodule
 `endcelldefine
