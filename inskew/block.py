@@ -49,30 +49,28 @@ def need(path):
     return Path(path)
 
 
+def last_count(text, marker, pattern, where, what):
+    """The last integer that pattern reads on the lines holding marker; a garbled or missing line raises."""
+    values = []
+    for line in text.splitlines():
+        if marker in line:
+            m = re.search(pattern, line)
+            if not m:
+                raise BlockError(f"{where}: cannot read {what} in {line.strip()!r}")
+            values.append(int(m.group(1)))
+    if not values:
+        raise BlockError(f"{where}: no {what} line")
+    return values[-1]
+
+
 def route_figures(log_path):
     """The detailed router's last violation count and its unreachable pins (#stdCellPinNoAp + #macroNoAp)."""
     text = need(log_path).read_text(errors="replace")
-    counts = []
-    for line in text.splitlines():
-        if "Number of violations" in line:
-            m = re.search(r"Number of violations = (\d+)\.\s*$", line)
-            if not m:
-                raise BlockError(f"{log_path}: cannot read the violation count in {line.strip()!r}")
-            counts.append(int(m.group(1)))
-    if not counts:
-        raise BlockError(f"{log_path}: no 'Number of violations = N' line (the detailed router's count)")
-    found = {"violations": counts[-1]}
+    found = {"violations": last_count(text, "Number of violations", r"Number of violations = (\d+)\.\s*$", log_path,
+                                      "'Number of violations = N' (the detailed router's count)")}
     for key in ("stdCellPinNoAp", "macroNoAp"):
-        values = []
-        for line in text.splitlines():
-            if line.startswith(f"#{key}"):
-                m = re.fullmatch(rf"#{key}\s*=\s*(\d+)\s*", line)
-                if not m:
-                    raise BlockError(f"{log_path}: cannot read #{key} in {line.strip()!r}")
-                values.append(int(m.group(1)))
-        if not values:
-            raise BlockError(f"{log_path}: no #{key} line (the pin access summary)")
-        found[key] = values[-1]
+        found[key] = last_count(text, f"#{key}", rf"^#{key}\s*=\s*(\d+)\s*$", log_path,
+                                f"#{key} (the pin access summary)")
     found["unreachable_pins"] = found["stdCellPinNoAp"] + found["macroNoAp"]
     return found
 

@@ -22,6 +22,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 KIT_TECH_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 TECH_LEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_tech.lef"
+MAKE_TRACKS = TECH_LEF.parents[1] / "make_tracks.tcl"  # the platform's routing tracks, which the block uses
 DEF = ROOT / "build" / "block" / "central" / "results" / "ihp-sg13g2" / "central" / "base" / "6_final.def"
 REPORT = ROOT / "docs" / "pin-phase-central.md"
 # the tech LEF's DEFAULT Via1 vias with a single cut (the double-cut Via1_DC* are left out)
@@ -125,6 +126,22 @@ def read_lef(path):
     if len(stack) != 1:
         raise PinPhaseError(f"{path}: ends inside {stack[-1][0]} {stack[-1][1] or ''}".rstrip())
     return macros
+
+
+def track_pitches(path=MAKE_TRACKS):
+    """(Metal1 y pitch, Metal2 x pitch) in um from the platform's make_tracks.tcl, each with offset 0, or raise."""
+    found = {}
+    for _, line in lines(path):
+        m = re.fullmatch(r"make_tracks\s+(\S+)\s+-x_offset\s+(\S+)\s+-x_pitch\s+(\S+)\s+-y_offset\s+(\S+)"
+                         r"\s+-y_pitch\s+(\S+)", line.strip())
+        if not m:
+            raise PinPhaseError(f"{path}: cannot read {line.strip()!r}")
+        found[m.group(1)] = tuple(float(v) for v in m.group(2, 3, 4, 5))
+    if "Metal1" not in found or "Metal2" not in found:
+        raise PinPhaseError(f"{path}: no make_tracks line for Metal1 and Metal2")
+    if found["Metal1"][2] != 0 or found["Metal2"][0] != 0:
+        raise PinPhaseError(f"{path}: Metal1 y or Metal2 x tracks have an offset; the pin counts take them at 0")
+    return found["Metal1"][3], found["Metal2"][1]
 
 
 def via1_pads(tech):

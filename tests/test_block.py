@@ -45,17 +45,17 @@ def test_route_nonzero_last_line_wins():
 
 
 def test_route_missing_count_fails():
-    with pytest.raises(block.BlockError, match="no 'Number of violations = N' line"):
+    with pytest.raises(block.BlockError, match="no 'Number of violations = N' .* line"):
         block.route_figures(CASES / "block_route_no_count.log")
 
 
 def test_route_garbled_count_fails():
-    with pytest.raises(block.BlockError, match="cannot read the violation count in .*1O"):
+    with pytest.raises(block.BlockError, match="cannot read 'Number of violations = N' .* in .*1O"):
         block.route_figures(CASES / "block_route_garbled.log")
 
 
 def test_route_missing_macro_pin_access_fails():
-    with pytest.raises(block.BlockError, match="no #macroNoAp line"):
+    with pytest.raises(block.BlockError, match="no #macroNoAp .* line"):
         block.route_figures(CASES / "block_route_no_macro_ap.log")
 
 

@@ -1,5 +1,5 @@
-"""Layout generators: whole sites, rails and pins on Metal1, signal pins against the block's tracks, finger limits,
-rule values from the kit's tech JSON."""
+"""Layout generators: whole sites, rails and pins on Metal1, signal pins against the block's tracks at both row
+parities, finger limits, the gaps and output risers, rule values from the kit's tech JSON."""
 from pathlib import Path
 
 import klayout.db as db
@@ -52,19 +52,24 @@ def test_pins_on_metal1_and_labelled(name):
 # The central block's rows and tracks (tests/cases/pinphase_central_rows.def, from its 6_final.def): the platform's
 # tracks (make_tracks.tcl: Metal1 y pitch 0.48, Metal2 x pitch 0.42 um), not the LEF pitches, against 3.78 um rows
 # and 0.48 um sites: 8 row phases x 7 site phases, each plain and x-mirrored.
+# The same rows started one row higher (pinphase_central_rows_shifted.def): N and FS swap row phases, the other
+# placement a block can give.
 CENTRAL_ROWS = Path(__file__).parent / "cases" / "pinphase_central_rows.def"
+SHIFTED_ROWS = Path(__file__).parent / "cases" / "pinphase_central_rows_shifted.def"
 KIT_PAIR = dict(pinphase.PAIRS)
 
 
+@pytest.mark.parametrize("rows_def", [CENTRAL_ROWS, SHIFTED_ROWS], ids=["block", "shifted"])
 @pytest.mark.parametrize("name", sorted(SIZES))
-def test_signal_pins_score_at_least_the_kit_cells_pins(name, tmp_path):
+def test_signal_pins_score_at_least_the_kit_cells_pins(name, rows_def, tmp_path):
     """Each drawn signal pin holds a whole Via1 pad on a track crossing at no smaller a share of the central block's
-    phases than the same pin of its nearest kit cell (isk_clkbuf_4 against sg13g2_buf_4)."""
+    phases (and of the shifted rows' phases) than the same pin of its nearest kit cell (isk_clkbuf_4 against
+    sg13g2_buf_4)."""
     layout, top = drawn(name)
     gds = tmp_path / f"{name}.gds"
     layout.write(str(gds))
     (tmp_path / f"{name}.lef").write_text(lef.abstract(gds, name, TPL))
-    rows = pinphase.table(CENTRAL_ROWS, lef_dir=tmp_path, pairs=((name, KIT_PAIR[name]),))
+    rows = pinphase.table(rows_def, lef_dir=tmp_path, pairs=((name, KIT_PAIR[name]),))
     assert {r[1] for r in rows} == {"A", "Y" if SIZES[name]["kind"] == "inv" else "X"}
     assert all(r[2] > 0 for r in rows), f"a pin holds no pad at any phase: {rows}"
     assert pinphase.misses(rows) == [], f"below the kit cell's pin: {pinphase.misses(rows)}"
@@ -123,18 +128,107 @@ def test_finger_at_the_row_limit_draws():
     drawn("isk_inv_1", size)
 
 
+def test_parities_are_the_two_row_starts():
+    """row.parities (from the template's row height and site and the platform's track pitches) gives the phases that
+    pinphase reads from the block's DEF and from the DEF with its rows one row higher."""
+    got = row.parities(TPL)
+    for rows_def in (CENTRAL_ROWS, SHIFTED_ROWS):
+        pairs, xs, pitch = pinphase.phases(rows_def)
+        assert (pairs, xs, pitch) in [(sorted(p), x, q) for p, x, q in got], rows_def.name
+    assert got[0][0] != got[1][0]
+
+
+def pin_box(layout, top, net):
+    """The merged Metal1.pin region under a net's label."""
+    pins = db.Region(top.shapes(layout.layer(*TPL["layers"]["Metal1.pin"]))).merged()
+    return db.Region([p for p in pins.each() if p.inside(labels(layout, top)[net])])
+
+
 @pytest.mark.parametrize("name", sorted(SIZES))
-def test_nmos_lowest_and_pmos_highest_in_every_stage(name):
-    """Every stage's NMOS Activ starts at the row's lowest (0.48 um) and its PMOS Activ ends at the row's highest
-    (3.30 um), so narrower fingers open the gap that the input pad and drains use."""
+def test_box_hits_is_pinphase_count(name):
+    """The generator's arithmetic count of a rectangular pin equals inskew.pinphase.count, on the drawn A pad and on
+    it moved by a few nm."""
     layout, top = drawn(name)
+    pad = pin_box(layout, top, "A")
+    assert pad.count() == 1 and pad.is_box()
+    size = (db.Region(top.shapes(layout.layer(*TPL["layers"]["prBoundary"]))).bbox().width(), row.um(TPL["site_height"]))
+    for dx, dy in ((0, 0), (5, 0), (0, 25), (-35, 40)):
+        box = pad.bbox().moved(dx, dy)
+        for block in row.parities(TPL):
+            expect = pinphase.count(db.Region(box), size, row.VIA1_PADS, block)
+            assert row.box_hits((box.left, box.bottom, box.right, box.top), size, block) == expect
+
+
+def stage_gaps(layout, top):
+    """(NMOS Activ top, PMOS Activ bottom) in nm of each stage, left to right."""
     activ = db.Region(top.begin_shapes_rec(layout.layer(*TPL["layers"]["Activ"]))).merged()
     devices = [p.bbox() for p in activ.each() if p.bbox().bottom > 0 and p.bbox().top < row.um(TPL["ntap_activ_y"][0])]
-    stages = 1 if SIZES[name]["kind"] == "inv" else 2
-    assert len(devices) == 2 * stages
-    lowest, highest = row.um(V["n_top"] - V["wn_max"]), row.um(V["p_bot"] + V["wp_max"])
-    assert sorted({b.bottom for b in devices if b.top <= row.um(V["n_top"])}) == [lowest]
-    assert sorted({b.top for b in devices if b.bottom >= row.um(V["p_bot"])}) == [highest]
+    n = sorted((b.left, b.top) for b in devices if b.top <= row.um(V["n_top"]))
+    p = sorted((b.left, b.bottom) for b in devices if b.bottom >= row.um(V["p_bot"]))
+    assert [x for x, _ in n] == [x for x, _ in p]
+    return [(a[1], b[1]) for a, b in zip(n, p)]
+
+
+@pytest.mark.parametrize("name", [n for n in sorted(SIZES) if SIZES[n]["kind"] == "buf"])
+def test_stage_without_the_input_pad_keeps_the_least_gap(name):
+    """A buffer's output stage has its NMOS top and PMOS bottom at the NWell edge's rule distances (1.44, 2.06 um)."""
+    layout, top = drawn(name)
+    gaps = stage_gaps(layout, top)
+    assert len(gaps) == 2
+    assert gaps[1] == (row.um(V["n_top"]), row.um(V["p_bot"]))
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_input_stage_gap_is_the_least_that_reaches_the_kit(name):
+    """The stage holding A opens its gap just enough: the drawn pad reaches the kit cell's A pin at both row
+    parities, and no gap 5 nm smaller (any split between NMOS and PMOS) would."""
+    layout, top = drawn(name)
+    n_top, p_bot = stage_gaps(layout, top)[0]
+    pad = pin_box(layout, top, "A").bbox()
+    assert (pad.bottom, pad.top) == (n_top + row.um(row.M1_SPACE), p_bot - row.um(row.M1_SPACE))
+    size = (db.Region(top.shapes(layout.layer(*TPL["layers"]["prBoundary"]))).bbox().width(), row.um(TPL["site_height"]))
+    want = row.kit_hits(TPL, KIT_PAIR[name], "A")
+    reaches = lambda y0, y1: all(g[0] * k[1] >= k[0] * g[1] for g, k in zip(
+        [row.box_hits((pad.left, y0, pad.right, y1), size, b) for b in row.parities(TPL)], want))
+    assert reaches(pad.bottom, pad.top)
+    extra = (p_bot - n_top) - row.um(V["p_bot"] - V["n_top"])
+    assert extra > 0, "the rule limits' gap already reaches the kit: nothing to open"
+    smaller = extra - 5
+    for dn in range(0, smaller + 1, 5):
+        top_n, bot_p = row.um(V["n_top"]) - dn, row.um(V["p_bot"]) + smaller - dn
+        assert not reaches(top_n + row.um(row.M1_SPACE), bot_p - row.um(row.M1_SPACE)), f"opening {dn}/{smaller - dn}"
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_output_metal1_clears_every_gate(name):
+    """The output pin's Metal1 (the PCell's drain strips, OUT_W risers, the bar in the band) covers no transistor
+    gate and no gate edge: it keeps (SD_PITCH - GATE_L - OUT_W) / 2 = 0.055 um from every gate over Activ."""
+    layout, top = drawn(name)
+    out = pin_box(layout, top, "Y" if SIZES[name]["kind"] == "inv" else "X")
+    region = lambda layer: db.Region(top.begin_shapes_rec(layout.layer(*TPL["layers"][layer]))).merged()
+    gates = region("GatPoly") & region("Activ")
+    clear = row.um((row.SD_PITCH - row.GATE_L - row.OUT_W) / 2)
+    assert clear == 55
+    assert (out & gates).is_empty()
+    assert out.separation_check(gates, clear).is_empty(), "output Metal1 closer than 0.055 um to a gate"
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_output_risers_take_a_via1_pad_at_every_track_offset(name):
+    """Each output riser is OUT_W (0.27 um) wide, its centre half a phase step (0.03 um) off the 0.06 um grid, and at
+    least 0.29 + 7 x 0.06 = 0.71 um tall with its lowest pad centre on the grid."""
+    layout, top = drawn(name)
+    out = pin_box(layout, top, "Y" if SIZES[name]["kind"] == "inv" else "X")
+    risers = [p.bbox() for p in out.decompose_trapezoids_to_region().each() if p.bbox().width() == row.um(row.OUT_W)]
+    ng = SIZES[name].get("ng") or SIZES[name]["ng2"]
+    assert len({r.left for r in risers}) == ng // 2 + ng % 2
+    for r in risers:
+        assert (r.center().x - 30) % 60 == 0
+        # the y range over which the pin covers the riser's whole width, through the riser piece found
+        bare = (db.Region(db.Box(r.left, -10000, r.right, 10000)) - out).merged()
+        y0 = max([p.bbox().top for p in bare.each() if p.bbox().top <= r.bottom], default=None)
+        y1 = min([p.bbox().bottom for p in bare.each() if p.bbox().bottom >= r.top], default=None)
+        assert y1 - y0 >= 710 and (y0 + 145) % 60 == 0, (y0, y1)
 
 
 def test_buffer_inner_net_joins_the_stages():
@@ -147,10 +241,9 @@ def test_buffer_inner_net_joins_the_stages():
     n1 = [p for p in metal.each() if p.inside(n1_cont.center())]
     assert len(n1) == 1
     assert not n1[0].inside(a_cont.center()), "A and n1 are one piece of Metal1"
-    size = SIZES["isk_buf_4"]
-    width = db.Region(top.shapes(layout.layer(*TPL["layers"]["prBoundary"]))).bbox().width() / 1000
-    x1 = round((width - row.activ_width(size["ng1"]) - row.ACT_SPACE - row.activ_width(size["ng2"])) / 2 / 0.005) * 0.005
-    stage1_drain = row.um(x1 + row.SD_X0 + row.SD_PITCH + row.SD_W / 2)
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*TPL["layers"]["Activ"]))).merged()
+    x1 = min(p.bbox().left for p in activ.each() if p.bbox().bottom > 0 and p.bbox().top < row.um(TPL["ntap_activ_y"][0]))
+    stage1_drain = x1 + row.um(row.SD_X0 + row.SD_PITCH + row.SD_W / 2)
     assert n1[0].inside(db.Point(stage1_drain, n1_cont.center().y)), "n1 does not reach the first stage's drain"
 
 
@@ -159,6 +252,7 @@ def test_rule_values_read_from_the_kit_json():
     assert (row.NW_D, row.NW_C, row.PSD_D1, row.PSD_J) == (0.31, 0.31, 0.03, 0.30)
     assert (row.M1_SPACE, row.CONT, row.ACT_SPACE) == (0.18, 0.16, 0.21)
     assert (row.M1_WIDE_SPACE, row.M1_WIDE_RUN, row.M1_END, row.POLY_ENC) == (0.22, 1.0, 0.05, 0.07)
+    assert (row.VIA1_SHORT, row.VIA1_LONG, row.phase_step(TPL), row.OUT_W) == (0.21, 0.29, 0.06, 0.27)
     assert row.RULES_JSON.name == "sg13g2_tech_default.json" and row.RULES_JSON.is_file()
 
 

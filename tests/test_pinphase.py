@@ -197,3 +197,29 @@ def test_missing_file_raises(tmp_path, read):
 def test_cli_fails_on_a_missing_def(tmp_path, capsys):
     assert pinphase.main([str(tmp_path / "none.def")]) == 1
     assert "file not found" in capsys.readouterr().err
+
+
+def test_track_pitches_read_from_the_platform():
+    """The block's tracks come from the platform's make_tracks.tcl: Metal1 y 0.48 um, Metal2 x 0.42 um."""
+    assert pinphase.track_pitches() == (0.48, 0.42)
+
+
+def test_track_pitches_garbled_or_missing_fail(tmp_path):
+    garbled = tmp_path / "make_tracks.tcl"
+    garbled.write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch\n")
+    with pytest.raises(pinphase.PinPhaseError, match="cannot read"):
+        pinphase.track_pitches(garbled)
+    only_m1 = tmp_path / "only_m1.tcl"
+    only_m1.write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48\n")
+    with pytest.raises(pinphase.PinPhaseError, match="no make_tracks line"):
+        pinphase.track_pitches(only_m1)
+    with pytest.raises(pinphase.PinPhaseError, match="file not found"):
+        pinphase.track_pitches(tmp_path / "nofile.tcl")
+
+
+def test_track_offset_fails(tmp_path):
+    shifted = tmp_path / "make_tracks.tcl"
+    shifted.write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.06 -y_pitch 0.48\n"
+                       "make_tracks Metal2 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42\n")
+    with pytest.raises(pinphase.PinPhaseError, match="offset"):
+        pinphase.track_pitches(shifted)

@@ -11,18 +11,18 @@ def draw(name, size, tpl):
     drawn = a1 + row.ACT_SPACE + a2
     cell = row.Cell(name, row.sites_for(tpl, drawn), tpl)
     cell.frame()
-    x1 = row.centred(cell, drawn)
-    first = row.stage(cell, x1, ng1, wn1, wp1)
-    second = row.stage(cell, x1 + a1 + row.ACT_SPACE, ng2, wn2, wp2, column=True)
+    x1 = row.centred(cell, drawn, a1 + row.ACT_SPACE)
+    first = row.stage(cell, x1, ng1, wn1, wp1, pad=True)
+    second = row.stage(cell, x1 + a1 + row.ACT_SPACE, ng2, wn2, wp2, output=True)
     # the input pad fills the first stage's gap window, from the cell's left side to M1.b short of its drain
-    g0, g1 = first["window"]
-    cell.pin("A", row.PAD_EDGE, g0, first["pad_right"], g1)
+    cell.pin("A", *first["pad"])
     row.draw_output(cell, first)
     # inner net n1: from the first stage's last drain riser to the output stage's input contact, in that stage's band
     b0, b1 = second["band"]
+    g0, g1 = first["pad"][1], first["pad"][3]
     if not (g0 <= b0 and b1 <= g1):
         raise ValueError(f"{name}: the output stage's band {b0:.3f} to {b1:.3f} um leaves the first stage's gap")
-    cell.rect("Metal1", first["drains"][-1][0], b0, second["pad_right"], b1)
+    cell.rect("Metal1", first["drains"][-1][0], b0, second["pad"][2], b1)
     row.draw_output(cell, second, "X")
     return cell
 

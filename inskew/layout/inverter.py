@@ -10,10 +10,9 @@ def draw(name, size, tpl):
     drawn = row.activ_width(ng)
     cell = row.Cell(name, row.sites_for(tpl, drawn), tpl)
     cell.frame()
-    io = row.stage(cell, row.centred(cell, drawn), ng, wn, wp, column=True)
+    io = row.stage(cell, row.centred(cell, drawn), ng, wn, wp, output=True, pad=True)
     # the input pad fills the gap's Metal1 window, from the cell's left side to M1.b short of the first drain
-    g0, g1 = io["window"]
-    cell.pin("A", row.PAD_EDGE, g0, io["pad_right"], g1)
+    cell.pin("A", *io["pad"])
     row.draw_output(cell, io, "Y")
     return cell
 

@@ -1,12 +1,13 @@
 """Row template drawing shared by the cell generators: rails, wells, taps, pins and device stages."""
 import json
+import math
 import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from inskew import sizing, template
+from inskew import pinphase, sizing, template
 
 ROOT = Path(__file__).resolve().parents[2]
 RULES_JSON = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
@@ -58,13 +59,36 @@ GATE_X0 = 0.34       # PCell: first gate starts 0.34 into Activ
 GATE_L = 0.13        # PCell gate length (every device is drawn at l = 0.13 um)
 ACT_END = 0.81       # PCell Activ width of one finger; each more finger adds SD_PITCH
 PCELL_PSD = 0.30     # PCell: the pmos draws pSD 0.30 past its Activ's ends
+# The platform's routing tracks (ORFS platforms/ihp-sg13g2/make_tracks.tcl: Metal1 y pitch, Metal2 x pitch, offsets 0)
+# and the single-cut Via1 Metal1 pads of the kit's tech LEF (the same in the platform's, inskew.pinphase checks).
+TRACK_Y, TRACK_X = pinphase.track_pitches()
+VIA1_PADS = pinphase.via1_pads(pinphase.KIT_TECH_LEF)[0]
+VIA1_SHORT = min(min(p[2] - p[0], p[3] - p[1]) for p in VIA1_PADS.values()) / 1000  # 0.21: a pad's narrow side
+VIA1_LONG = max(max(p[2] - p[0], p[3] - p[1]) for p in VIA1_PADS.values()) / 1000   # 0.29: its long side
 # Drawing choices (um), each derived from the facts and rules above.
 BAND_H = round(CONT + 2 * M1_END, 3)  # band holding a poly contact's Metal1, a drain bar or an inner wire
 RISER_W = 0.26       # inner drain riser through the gap, wide enough for a Via1 landing
-# An output drain column fills the space between the two gates beside the drain, so its Metal1 covers no gate
-# and keeps 0.24 um (M1.b 0.18) from the source strips on each side.
-DRAIN_W = round(SD_PITCH - GATE_L, 3)
 PAD_EDGE = 0.12      # an input pad starts this far in from the cell's left side (M1.b across an abutment)
+
+
+def um(value):
+    """Microns to database units (1 nm)."""
+    return int(round(value * 1000))
+
+
+def phase_step(tpl):
+    """The step (um) between the track offsets a row cell meets: gcd of row height and Metal1 y pitch, and of site
+    width and Metal2 x pitch (0.06 um each on this kit's rows and the platform's tracks)."""
+    y = math.gcd(um(tpl["site_height"]), um(TRACK_Y))
+    x = math.gcd(um(tpl["site_width"]), um(TRACK_X))
+    if x != y:
+        raise ValueError(f"track phase steps differ in x ({x} nm) and y ({y} nm)")
+    return y / 1000
+
+
+# An output drain is the PCell's strip plus a riser one phase step wider than a Via1 pad's narrow side, so that a
+# pad lands on it at two adjacent x offsets; it clears each gate beside it by (SD_PITCH - GATE_L - OUT_W) / 2.
+OUT_W = round(VIA1_SHORT + phase_step(template.load()), 3)
 
 
 def vertical(tpl):
@@ -77,11 +101,6 @@ def vertical(tpl):
     wp_max = tpl["ntap_activ_y"][0] - PSD_D1 - PCELL_PSD - p_bot  # the PCell's pSD stays clear of the ntap
     return {"n_top": round(n_top, 3), "p_bot": round(p_bot, 3), "wn_max": round(wn_max, 3),
             "wp_max": round(wp_max, 3)}
-
-
-def um(value):
-    """Microns to database units (1 nm)."""
-    return int(round(value * 1000))
 
 
 def box(x0, y0, x1, y1):
@@ -175,28 +194,132 @@ def activ_width(ng):
     return ACT_END + SD_PITCH * (ng - 1)
 
 
-def stage_rows(tpl, wn_f, wp_f):
-    """A stage's NMOS Activ top and PMOS Activ bottom (um): the NMOS as low and the PMOS as high as the row's widest
-    fingers reach, so that narrower fingers open the gap between them (for taller input pads and risers)."""
+def stage_rows(tpl, wn_f, wp_f, opening=(0, 0)):
+    """A stage's NMOS Activ top and PMOS Activ bottom (um): at the NWell edge's rule distances, the NMOS lowered and
+    the PMOS raised by opening (dn, dp) um to open the gap between them, within the room the row's widest fingers
+    leave."""
     v = vertical(tpl)
     if wn_f > v["wn_max"] + 1e-9 or wp_f > v["wp_max"] + 1e-9:
         raise ValueError(f"finger {wn_f:.2f}/{wp_f:.2f} um exceeds the row's {v['wn_max']:.2f}/{v['wp_max']:.2f} um")
-    return round(v["n_top"] - v["wn_max"] + wn_f, 3), round(v["p_bot"] + v["wp_max"] - wp_f, 3)
+    dn, dp = opening
+    if dn < 0 or dp < 0 or dn > v["wn_max"] - wn_f + 1e-9 or dp > v["wp_max"] - wp_f + 1e-9:
+        raise ValueError(f"opening {dn:.3f}/{dp:.3f} um leaves the row (fingers {wn_f:.2f}/{wp_f:.2f} um)")
+    return round(v["n_top"] - dn, 3), round(v["p_bot"] + dp, 3)
 
 
-def stage(cell, x0, ng, wn, wp, column=False):
+def first_drain_left(x0, output):
+    """Left edge (um) of a stage's first drain riser: an output's OUT_W riser or an inner RISER_W one."""
+    return x0 + SD_X0 + SD_PITCH + SD_W / 2 - (OUT_W if output else RISER_W) / 2
+
+
+def pad_box(x0, output, n_top, p_bot):
+    """The input pad (um): the gap's Metal1 window (M1.b from both devices' strips), from PAD_EDGE to M1.b short of
+    the first drain (M1.e where the window runs past M1.e's parallel run)."""
+    y0, y1 = round(n_top + M1_SPACE, 3), round(p_bot - M1_SPACE, 3)
+    space = M1_WIDE_SPACE if y1 - y0 > M1_WIDE_RUN + 1e-9 else M1_SPACE
+    return PAD_EDGE, y0, round(first_drain_left(x0, output) - space, 3), y1
+
+
+def riser_span(tpl, n_top, p_bot, n_bot, p_top):
+    """Bottom and top (um) of an output riser: the gap, reaching on (within the devices) until a Via1 pad's long side
+    fits at every track offset of a Metal1 pitch, its lowest pad centre on the phase grid."""
+    step = um(phase_step(tpl))
+    half = um(VIA1_LONG) // 2
+    low = (um(n_top) + half) // step * step - half
+    high = max(um(p_bot), low + 2 * half + um(TRACK_Y) - step)
+    if low < um(n_bot) or high > um(p_top):
+        raise ValueError(f"output riser {low / 1000:.3f} to {high / 1000:.3f} um leaves the devices")
+    return low / 1000, high / 1000
+
+
+def parities(tpl):
+    """The two placements a block's rows can give (pinphase.count's block tuples, nm): rows start on the phase grid,
+    their orientation alternating N, FS from a row on an even or on an odd track offset."""
+    step, py, px = um(phase_step(tpl)), um(TRACK_Y), um(TRACK_X)
+    out = []
+    for parity in (0, 1):
+        pairs = sorted((y, "N" if (y // step + parity) % 2 == 0 else "FS") for y in range(0, py, step))
+        out.append((pairs, list(range(0, px, step)), (py, px)))
+    return out
+
+
+def box_hits(rect, size, block):
+    """pinphase.count for a pin of one rectangle (nm), by arithmetic: placements where a Via1 pad centred on a track
+    crossing lies inside it, of the placements counted."""
+    (x0, y0, x1, y1), (w, h) = rect, size
+    pairs, xphase, (py, px) = block
+    on = lambda lo, hi, p: hi >= lo and hi // p * p >= lo  # a multiple of p in [lo, hi]
+    hits = total = 0
+    for dy, orient in pairs:
+        b, t = (h - y1, h - y0) if orient == "FS" else (y0, y1)
+        for dx in xphase:
+            for mirror in (False, True):
+                l, r = (w - x1, w - x0) if mirror else (x0, x1)
+                total += 1
+                hits += any(on(l + dx - p[0], r + dx - p[2], px) and on(b + dy - p[1], t + dy - p[3], py)
+                            for p in VIA1_PADS.values())
+    return hits, total
+
+
+_KIT = {}
+
+
+def kit_hits(tpl, cell, pin):
+    """pinphase.count of a kit cell's pin at each of the two row parities, read once from the kit's LEF."""
+    if (cell, pin) not in _KIT:
+        macros = pinphase.read_lef(pinphase.KIT_LEF)
+        region = pinphase.pin_region(macros, cell, pin, pinphase.KIT_LEF)
+        _KIT[(cell, pin)] = [pinphase.count(region, macros[cell]["size"], VIA1_PADS, b) for b in parities(tpl)]
+    return _KIT[(cell, pin)]
+
+
+def pad_opening(cell, x0, wn_f, wp_f, output):
+    """The least opening (dn, dp) um, on the 5 nm grid, at which the stage's input pad lands a Via1 pad at no fewer
+    placements than the nearest kit cell's A pin at each row parity; of equal openings, the most placements, then
+    the most even split. Where no opening the fingers leave reaches the kit's pin, the one with the most placements
+    at the parity where it falls shortest (the pin-phase tests then fail on the cell)."""
+    name = cell.top.name
+    kit = dict(pinphase.PAIRS).get(name)
+    if kit is None:
+        raise ValueError("no kit cell in inskew.pinphase.PAIRS to size the input pad against")
+    stage_rows(cell.tpl, wn_f, wp_f)  # the fingers fit the row
+    want = kit_hits(cell.tpl, kit, "A")
+    v = vertical(cell.tpl)
+    room_n, room_p = um(v["wn_max"] - wn_f), um(v["wp_max"] - wp_f)
+    size = (um(cell.width), um(cell.height))
+    best = None
+    for extra in range(0, room_n + room_p + 1, 5):
+        found = []
+        for dn in range(max(0, extra - room_p), min(extra, room_n) + 1, 5):
+            opening = (dn / 1000, (extra - dn) / 1000)
+            n_top, p_bot = stage_rows(cell.tpl, wn_f, wp_f, opening)
+            if p_bot - n_top - 2 * M1_SPACE < BAND_H - 1e-9:
+                continue
+            pad = tuple(um(c) for c in pad_box(x0, output, n_top, p_bot))
+            got = [box_hits(pad, size, b) for b in parities(cell.tpl)]
+            short = min(g[0] / g[1] - k[0] / k[1] for g, k in zip(got, want))
+            if best is None or short > best[0]:
+                best = (short, opening)
+            if all(g[0] * k[1] >= k[0] * g[1] for g, k in zip(got, want)):
+                found.append((sum(g[0] for g in got), -abs(2 * dn - extra), opening))
+        if found:
+            return max(found)[2]
+    return best[1] if best else (0, 0)
+
+
+def stage(cell, x0, ng, wn, wp, output=False, pad=False):
     """Draw one inverting stage with its Activ starting at x0; return its input and output geometry.
 
     Sources (even strips) run to the rails. Drains (odd strips) rise through the gap between NMOS and PMOS as
-    RISER_W risers, or with column as DRAIN_W columns from the NMOS Activ's bottom to the PMOS Activ's top (an
-    output pin). The poly comb is joined in the band, BAND_H tall at the gap's middle, with the input contact left
-    of the first drain, its Metal1 M1.b from that drain (M1.e where the gap window runs past M1.e's parallel run).
-    Returns the contact pad's right edge, the band, the gap's Metal1 window (M1.b from both devices' strips) and the
-    drain boxes, for the caller to wire the input and output.
+    RISER_W risers, or with output as the PCell's strip plus an OUT_W riser (riser_span) for the output pin. The gap
+    is the NWell rules' least, or with pad opened by pad_opening for the input pad. The poly comb is joined in the
+    band, BAND_H tall at the gap's middle, with the input contact left of the first drain in pad_box.
+    Returns the input pad, the band and the drain pieces, for the caller to wire the input and output.
     """
     wn_f, wp_f = wn / ng, wp / ng
     try:
-        n_top, p_bot = stage_rows(cell.tpl, wn_f, wp_f)
+        opening = pad_opening(cell, x0, wn_f, wp_f, output) if pad else (0, 0)
+        n_top, p_bot = stage_rows(cell.tpl, wn_f, wp_f, opening)
     except ValueError as err:
         raise ValueError(f"{cell.top.name}: {err}") from None
     n_bot, p_top = round(n_top - wn_f, 3), round(p_bot + wp_f, 3)
@@ -204,34 +327,32 @@ def stage(cell, x0, ng, wn, wp, column=False):
     cell.device("pmos", x0, p_bot, wp, ng)
     vss_top = cell.tpl["vss_rail"][1]
     vdd_bot = cell.tpl["vdd_rail"][0]
-    window = (round(n_top + M1_SPACE, 3), round(p_bot - M1_SPACE, 3))
-    if window[1] - window[0] < BAND_H - 1e-9:
+    if p_bot - n_top - 2 * M1_SPACE < BAND_H - 1e-9:
         raise ValueError(f"{cell.top.name}: gap {n_top:.2f} to {p_bot:.2f} um holds no {BAND_H} um band")
-    mid = round((n_top + p_bot) / 2, 3)
+    mid = (um(n_top) + um(p_bot)) // 10 * 5 / 1000  # the gap's middle, on the 5 nm drawing grid
     b0, b1 = round(mid - BAND_H / 2, 3), round(mid + BAND_H / 2, 3)
-    drains = []
+    span = riser_span(cell.tpl, n_top, p_bot, n_bot, p_top) if output else (n_top, p_bot)
+    width = OUT_W if output else RISER_W
+    drains, strips = [], []
     for k in range(ng + 1):
         sx = x0 + SD_X0 + SD_PITCH * k
         if k % 2 == 0:
             cell.rect("Metal1", sx, vss_top - 0.1, sx + SD_W, n_bot)
             cell.rect("Metal1", sx, p_top, sx + SD_W, vdd_bot + 0.1)
-        elif column:
-            half = DRAIN_W / 2
-            drains.append((sx + SD_W / 2 - half, n_bot, sx + SD_W / 2 + half, p_top))
-        else:
-            half = RISER_W / 2
-            drains.append((sx + SD_W / 2 - half, n_top, sx + SD_W / 2 + half, p_bot))
+            continue
+        drains.append((sx + SD_W / 2 - width / 2, span[0], sx + SD_W / 2 + width / 2, span[1]))
+        if output:
+            strips.append((sx, n_bot, sx + SD_W, p_top))
     for k in range(ng):
         gx = x0 + GATE_X0 + SD_PITCH * k
         cell.rect("GatPoly", gx, n_top, gx + GATE_L, p_bot)
-    # the input pad fills the gap window beside the first drain: M1.e from it where that run is long, else M1.b
-    space = M1_WIDE_SPACE if window[1] - window[0] > M1_WIDE_RUN + 1e-9 else M1_SPACE
-    cx1 = drains[0][0] - space - M1_END
+    pad_rect = pad_box(x0, output, n_top, p_bot)
+    cx1 = pad_rect[2] - M1_END
     cy0 = mid - CONT / 2
     cell.rect("Cont", cx1 - CONT, cy0, cx1, cy0 + CONT)
     poly_right = x0 + GATE_X0 + SD_PITCH * (ng - 1) + GATE_L
     cell.rect("GatPoly", cx1 - CONT - POLY_ENC, cy0 - POLY_ENC, poly_right, cy0 + CONT + POLY_ENC)
-    return {"pad_right": cx1 + M1_END, "band": (b0, b1), "window": window, "drains": drains}
+    return {"pad": pad_rect, "band": (b0, b1), "drains": drains, "strips": strips}
 
 
 def draw_output(cell, io, net=None):
@@ -240,6 +361,7 @@ def draw_output(cell, io, net=None):
     pieces = list(io["drains"])
     if len(pieces) > 1:
         pieces.append((pieces[0][2], b0, pieces[-1][0], b1))
+    pieces += io["strips"]
     for r in pieces:
         cell.rect("Metal1", *r)
         if net:
@@ -258,9 +380,15 @@ def sites_for(tpl, drawn):
     return -(-um(drawn + 2 * MARGIN) // site)
 
 
-def centred(cell, drawn):
-    """Left x (um, on the 5 nm grid) that centres a drawn width in the cell."""
-    return round((cell.width - drawn) / 2 / 0.005) * 0.005
+def centred(cell, drawn, output_x=0.0):
+    """Left x (um, on the 5 nm grid) that centres a drawn width in the cell, moved by at most half a phase step so
+    that the output stage (output_x past it) has its drain centres half a step off the phase grid, where an OUT_W
+    riser holds a Via1 pad at two adjacent x offsets."""
+    x = um(round((cell.width - drawn) / 2 / 0.005) * 0.005)
+    step = um(phase_step(cell.tpl))
+    centre = x + um(output_x + SD_X0 + SD_PITCH + SD_W / 2)
+    shift = min((d for d in range(-step // 2, step // 2 + 1, 5) if (centre + d - step // 2) % step == 0), key=abs)
+    return (x + shift) / 1000
 
 
 def load_inputs(sizing_path=None, template_path=None):

@@ -11,7 +11,7 @@ module isk_buf_4 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.157608, 0.152839);
+    (A => X) = (0.155787, 0.150732);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ module isk_clkbuf_4 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.168072, 0.147313);
+    (A => X) = (0.165985, 0.14484);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ module isk_inv_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.118784, 0.101822);
+    (A => Y) = (0.117733, 0.101031);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ module isk_inv_4 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.117266, 0.100731);
+    (A => Y) = (0.116773, 0.100359);
   endspecify
 endmodule
 `endcelldefine

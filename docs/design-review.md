@@ -33,12 +33,12 @@ part it needs.
 | id | finding, in short | shown by, in this repository |
 |---|---|---|
 | S1 | the direct sweep's least point is set by noise | docs/study/pn-ratio.md, section 4: the swept optimum is the vertex of a least-squares parabola over +-0.3 around the fitted beta; the delay resolution is stated from one point re-run with half the time step and reltol 1e-4 (0.0007 ps in the run it names); a point is a miss only where the fitted beta's delay cost exceeds it, and the report also gives the parabola's rms, the larger bound on reading a cost; the check set (tests/test_study_checkset.py) compares delays and the strength ratio, never a beta |
-| S2 | a cell-use test cannot see the clock tree | not yet: the central block (step 4) |
+| S2 | a cell-use test cannot see the clock tree | tests/block/test_central_block.py (the second pytest step, `make block-check`, after `make block`) traces the clock net in the block's final odb (`openroad -python`, inskew.block.clock_tree) from the port clk to every sg13g2_dfrbp_1 CLK pin, and requires at least one buffer level, every buffer an isk_clkbuf_4, all 32 CLK pins reached, nothing else hanging on the tree, no isk_clkbuf_4 instance in block/central/central.v and one in the final netlist. In the run that docs/block-central.md names: 2 levels, 5 isk_clkbuf_4 (1, then 4), 32 CLK pins. The first build of the block (2026-12-22, before bd84584) failed the last rule: CTS had hung two kit inverters (sg13g2_inv_1, sg13g2_inv_2) on leaf nets as dummy loads, which a cell-use check would not see; block/central/config.mk now passes -dont_use_dummy_load through CTS_ARGS (with the flow's own arguments and CTS_BUF_LIST) |
 | S3 | pin access counted on the LEF grid, not the block's tracks | not yet: the central block (step 4) |
-| S4 | block tests ran before the block was built | not yet: the central block (step 4) |
+| S4 | block tests ran before the block was built | the Makefile's pytest step ignores tests/block; `make test` runs it as `make block-check` after `make block`. tests/test_block.py::test_block_step_fails_on_a_missing_block_and_skips_nothing points that step at an empty folder and requires every test to fail, naming `make block`, with none passed or skipped. `bash .ci/run` on a clean clone at b527363 (8 cores, empty HOME) ran pytest (457 tests), the build, the block (48 s) and then the block's 12 tests |
 | S5 | one Liberty a corner for all cells breaks "central cells first" | signoff/central.toml's three [[corner]] lib entries name lib/central/inskew_central_CORNER.lib, written by inskew.characterise for the configuration's own cells ([library] cells) only; the library configuration naming both: not yet, step 5 |
 | S6 | the plan's kit FO4 figures were wrong | tests/test_fo4.py::test_kit_inv_1_reads_the_corrected_planning_figures runs inskew.fo4 on the kit's sg13g2_inv_1 schematic and holds 69.9 ps and -0.1 % (within 0.1 ps and 0.1 points) with input slews above 40 ps: the corrected planning bench's figures (architecture, section 6) |
-| S7 | a routing probe found three ORFS traps and thin pins | not yet: the central block (step 4) |
+| S7 | a routing probe found three ORFS traps and thin pins | block/central/config.mk gives the flow the four cells' LEF only (ADDITIONAL_LEFS, no site file) and their Liberty through the per-corner ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS (the flow's 5_2_route.log reads lib/central's slow and fast files beside the kit's, one per corner); ADDITIONAL_LIBS alone was not probed again. block/central/dont_touch.tcl, the PRE_FLOORPLAN_TCL, runs global_connect before set_dont_touch and before floorplan.tcl's remove_buffers; signoff's routed check passed its LVS of the block's GDS (supplies connected) in the CI run that docs/ci-times.md names. The block routes at 68.5 % utilisation (docs/block-central.md) against the probe's 33 to 41 %, with 0 router violations and 0 unreachable pins. Thin pins: S3 |
 
 ## Second review of the plan (cases found by reading, nothing simulated by the reviewer)
 
