@@ -34,7 +34,7 @@ part it needs.
 |---|---|---|
 | S1 | the direct sweep's least point is set by noise | docs/study/pn-ratio.md, section 4: the swept optimum is the vertex of a least-squares parabola over +-0.3 around the fitted beta; the delay resolution is stated from one point re-run with half the time step and reltol 1e-4 (0.0007 ps in the run it names); a point is a miss only where the fitted beta's delay cost exceeds it, and the report also gives the parabola's rms, the larger bound on reading a cost; the check set (tests/test_study_checkset.py) compares delays and the strength ratio, never a beta |
 | S2 | a cell-use test cannot see the clock tree | tests/block/test_central_block.py (the second pytest step, `make block-check`, after `make block`) traces the clock net in the block's final odb (`openroad -python`, inskew.block.clock_tree) from the port clk to every sg13g2_dfrbp_1 CLK pin, and requires at least one buffer level, every buffer an isk_clkbuf_4, all 32 CLK pins reached, nothing else hanging on the tree, no isk_clkbuf_4 instance in block/central/central.v and one in the final netlist. In the run that docs/block-central.md names: 2 levels, 5 isk_clkbuf_4 (1, then 4), 32 CLK pins. The first build of the block (2026-12-22, before bd84584) failed the last rule: CTS had hung two kit inverters (sg13g2_inv_1, sg13g2_inv_2) on leaf nets as dummy loads, which a cell-use check would not see; block/central/config.mk now passes -dont_use_dummy_load through CTS_ARGS (with the flow's own arguments and CTS_BUF_LIST) |
-| S3 | pin access counted on the LEF grid, not the block's tracks | not yet: the central block (step 4) |
+| S3 | pin access counted on the LEF grid, not the block's tracks | inskew/pinphase.py counts, for each signal pin, the placements (8 row phases with their orientation, 7 site phases, each plain and x-mirrored: 112) at which a whole single-cut Via1 pad of the tech LEF lands on a Metal1 x Metal2 track crossing (the platform's make_tracks.tcl) inside the pin; docs/pin-phase-central.md reads the rows and tracks of the block's DEF. Before the rework (cells at b08c7b3, on the first block's DEF) the Inskew A pins scored 10.7 to 14.3 % and isk_inv_1's Y 10.7 %, under the kit's inv_1 Y (14.3 %), inv_4 A (25.0 %) and buf_4 A (28.6 %). After it (docs/pin-phase-central.md, block built by `make block` at 32a1a31), no pin is below its kit cell's: the lowest margins are isk_buf_4 and isk_clkbuf_4 A at 28.6 % against the kit buf_4's 28.6 %; tests/test_layout.py also holds every pin at or above the kit's at the other row parity (tests/cases/pinphase_central_rows_shifted.def), and tests/block/test_block_pins.py at the built block's own rows and tracks. tests/test_pinphase.py's hand LEF holds a pin 1 nm short of a pad (no placement) and one exactly a pad. A first rework that opened every stage's gap fully and drew full-height 0.38 um output columns reached 42.9 to 89.3 % but slowed the C-only FO4 average by 3.8 to 7.9 % (docs/parasitics-central.md at 71fbc83); the gap opening only as far as the A pad needs and a 0.27 um riser clear of the gates keep it within 0.9 % of the cells before the rework (isk_inv_1 60.56 against 60.25 ps, isk_inv_4 55.63 against 55.12, isk_buf_4 71.42 against 70.96; docs/parasitics-central.md at 32a1a31 and b08c7b3); isk_clkbuf_4 was re-matched on the new layout by the extracted search |
 | S4 | block tests ran before the block was built | the Makefile's pytest step ignores tests/block; `make test` runs it as `make block-check` after `make block`. tests/test_block.py::test_block_step_fails_on_a_missing_block_and_skips_nothing points that step at an empty folder and requires every test to fail, naming `make block`, with none passed or skipped. `bash .ci/run` on a clean clone at b527363 (8 cores, empty HOME) ran pytest (457 tests), the build, the block (48 s) and then the block's 12 tests |
 | S5 | one Liberty a corner for all cells breaks "central cells first" | signoff/central.toml's three [[corner]] lib entries name lib/central/inskew_central_CORNER.lib, written by inskew.characterise for the configuration's own cells ([library] cells) only; the library configuration naming both: not yet, step 5 |
 | S6 | the plan's kit FO4 figures were wrong | tests/test_fo4.py::test_kit_inv_1_reads_the_corrected_planning_figures runs inskew.fo4 on the kit's sg13g2_inv_1 schematic and holds 69.9 ps and -0.1 % (within 0.1 ps and 0.1 points) with input slews above 40 ps: the corrected planning bench's figures (architecture, section 6) |
