@@ -11,7 +11,11 @@ Now drawn: isk_inv_1, isk_inv_4, isk_buf_4 and isk_clkbuf_4 (the central cells),
 klayout.db generator on the kit's SG13_dev PCells, sized by the P/N study (docs/study/pn-ratio.md) and, for
 isk_clkbuf_4, by an extracted three-corner search for matched edges (docs/clkbuf-search-extracted.md). They are
 characterised at the kit's three corners on the netlist that signoff extracts, with wire resistance: Liberty in
-lib/central/ and Verilog in verilog/central/ (docs/characterisation-central.md).
+lib/central/ and Verilog in verilog/central/ (docs/characterisation-central.md). They are placed and routed in
+the central block, a 32 flip-flop shift register whose data passes through isk_inv_1, isk_inv_4 and isk_buf_4 and
+whose clock tree OpenROAD's CTS builds from isk_clkbuf_4 alone (block/central/, docs/block-central.md); their pins
+are drawn for the platform's routing tracks (docs/pin-phase-central.md). `signoff run signoff/central.toml` ends
+SIGNOFF PASS: the central cells are signed off.
 Everything not built yet is listed in signoff/pending.
 
 ## Two commands

@@ -1,27 +1,33 @@
 # CI times
 
-Each step's time from `bash .ci/run` on a clean clone of main at commit f6d373e, with a copy of shared/ beside it
+Each step's time from `bash .ci/run` on a clean clone of main at commit 1a6a419, with a copy of shared/ beside it
 (as CI has it) and an empty HOME, on this machine, 2026-12-22: once on all 8 cores and once limited to 2 cores
 with `taskset -c 0,1` (nproc then reads 2; the project's parallel ngspice runs take their worker count from the
-process's CPU affinity, so they start 2 at once). Times are the steps' own printed seconds (`ci step`, `step`
-lines).
+process's CPU affinity, and `make block` gives ORFS NUM_CORES from nproc). Times are the steps' own printed seconds
+(`ci step`, `step` lines). Both runs ended SIGNOFF PASS.
 
 | step | 8 cores (s) | 2 cores (s) | serial (s) | parallel (core-s) |
 |---|---|---|---|---|
-| install (apt check, pip) | 4 | 4 | 4 | 0 |
+| install (apt check, pip) | 3 | 4 | 3 | 3 |
 | tool check | 0 | 0 | 0 | 0 |
-| pytest (375 tests; the study's check set and the views tests apart) | 25 | 23 | 25 | 0 |
-| study check set (tests/test_study_checkset.py, 10 tests) | 5 | 6 | 5 | 3 |
-| build: netlists, gds, lef, extraction (signoff extract, RC) and Verilog | 4 | 4 | 4 | 0 |
-| build: characterisation (`make lib`, 12 ngspice runs, 612 points) | 46 | 135 | 16 | 237 |
-| views tests (tests/test_views.py, 5 plain-deck second simulations) | 8 | 8 | 8 | 0 |
-| signoff central (every check but routed, with the three fault runs) | 43 | 67 | 35 | 64 |
-| whole run (wall, the ci steps' sum) | 136 | 248 | | |
+| pytest (479 tests; the study's check set, the views tests and the block's tests apart) | 28 | 31 | 27 | 8 |
+| study check set (tests/test_study_checkset.py, 10 tests) | 6 | 7 | 6 | 3 |
+| build: netlists, gds, lef, extraction (signoff extract, RC) and Verilog | 5 | 7 | 4 | 5 |
+| build: characterisation (`make lib`, 12 ngspice runs, 612 points) | 38 | 140 | 4 | 272 |
+| views tests (tests/test_views.py, 5 plain-deck second simulations) | 6 | 8 | 5 | 5 |
+| block: the central block, ORFS from Verilog to GDS (`make block`) | 44 | 75 | 34 | 83 |
+| block tests (tests/block, 12 tests: clock tree, router, STA at three corners, pin phases) | 1 | 2 | 1 | 3 |
+| signoff central (every check, routed included, with the three fault runs) | 31 | 79 | 15 | 128 |
+| whole run (wall, the ci steps' sum) | 164 | 353 | 101 | 504 |
 
 Serial and parallel parts are solved from the two runs, taking the parallel work to spread evenly:
 t8 = s + p / 8 and t2 = s + p / 2 give p = (t2 - t8) / 0.375 and s = t8 - p / 8, rounded to whole seconds
-(a step of under a second reads as 0). Where the 2-core run was as fast or faster (install, pytest, the views
-tests), the readings differ by noise, not by cores: p is taken as 0 and s as the slower reading.
+(a step of under a second reads as 0). Small steps differ by a second or two between the runs, which is as much
+noise as cores, so their split is rough; the build's first line is its step time less characterisation's.
+
+The block on its own: 44 s on 8 cores and 75 s on 2, so 34 s serial and 83 core-s parallel. The flow's steps that
+run on one thread (synthesis, floorplan, placement's legaliser, the final report) hold it above a quarter of the
+8-core time on 2 cores; its detailed router and global placement use the cores.
 
 ## Characterisation against its ideal
 
@@ -35,7 +41,9 @@ The ideal is one transient's time times the runs over the cores: 276.4 s / cores
 | 8 | 34.6 | 44.4 | +28 % |
 | 2 | 138.2 | 133.0 | -4 % |
 
-Measured: the characteriser's own figure (`characterise: 12 runs, 612 points in N s`) in the two CI runs above.
+Measured: the characteriser's own figure (`characterise: 12 runs, 612 points in N s`) in the two CI runs at f6d373e
+(this file's earlier table); in the runs at 1a6a419 above it read 37.0 s on 8 cores and 138.5 s on 2, on the reworked
+cells, whose serial time was not measured again.
 On 8 cores the loss is the processes' unequal lengths: in that serial run a buffer's table took 31 to 35 s, an inv_4's 20 to 23 s,
 an inv_1's 7 to 9 s (file times, to the second), so the longest runs start first (inskew.characterise orders them) and the tail is one buffer's
 run; the issue keeps one process a cell and corner, so the table is not split further. On 2 cores the work
@@ -57,16 +65,16 @@ issue's CI also timed on 2 cores.
 
 | item (plan, section 9) | state | serial (min) | parallel (core-min) |
 |---|---|---|---|
-| installs | built | 0.1 | 0 |
-| tests | built | 0.4 | 0 |
+| installs | built | 0.1 | 0.1 |
+| tests | built | 0.5 | 0.1 |
 | study check set | built | 0.1 | 0.1 |
-| cell build, extraction, characterisation | built (characterisation of the four central cells) | 0.3 | 4.0 |
+| cell build, extraction, characterisation | built (characterisation of the four central cells) | 0.1 | 4.6 |
 | kit cells for the datasheets | not built (step 6) | | |
-| two blocks and the select block | not built (steps 4, 5, 9) | | |
+| two blocks and the select block | the central block and its tests built; the library and select blocks not (steps 5, 9) | 0.6 | 1.4 |
 | structures and fill | not built (steps 7 to 9) | | |
-| views tests (second simulations of the Liberty) | built | 0.1 | 0 |
-| signoff central | built (no block yet) | 0.6 | 1.1 |
+| views tests (second simulations of the Liberty) | built | 0.1 | 0.1 |
+| signoff central | built, routed included | 0.3 | 2.1 |
 | signoff library, structures, chip | not built (steps 5, 7, 9) | | |
-| **total now** | | **1.6** | **5.2** |
+| **total now** | | **1.7** | **8.4** |
 
-Now: serial + parallel / 2 = 4.2 minutes, against 60 (the 2-core run above took 248 s, 4.1 minutes).
+Now: serial + parallel / 2 = 5.9 minutes, against 60 (the 2-core run above took 353 s, 5.9 minutes).
