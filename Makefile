@@ -27,8 +27,8 @@ ifeq ($(strip $(INVS)),)
 $(error cells/cells.toml gave no inverter: see python -m inskew.cells)
 endif
 TABLES := cells/sizing.toml cells/template.toml inskew/sizing.py inskew/template.py
-# the layout reads the pin-phase count (inskew/pinphase.py) and the platform tracks it counts on
-ROW := inskew/layout/row.py inskew/pinphase.py $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
+# the layout reads the kit's LEF, rules and pin-access count (inskew/kit.py) and the platform tracks it counts on
+ROW := inskew/layout/row.py inskew/kit.py $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -4,7 +4,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-CELLS = Path(__file__).resolve().parent.parent / "cells" / "cells.toml"
+from inskew.repo import ROOT
+
+CELLS = ROOT / "cells" / "cells.toml"
 KINDS = ("inv", "buf")
 SUPPLIES = ("VDD", "VSS")
 KEYS = ("kind", "drive", "ports", "output", "function", "footprint")
@@ -80,6 +82,19 @@ def inverting(rec):
     if len(ins) != 1 or rec["function"].replace(" ", "") not in (ins[0], f"!{ins[0]}", f"!({ins[0]})"):
         raise CellsError(f"function {rec['function']!r} is not a single input's buffer or inverter")
     return rec["function"].replace(" ", "") != ins[0]
+
+
+def subckt_ports(netlist, cell):
+    """The port names of .subckt cell in a netlist, in its order and spelling, or raise CellsError."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CellsError(f"{netlist}: netlist not found")
+    text = re.sub(r"\n\+", " ", netlist.read_text(errors="replace"))
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
+    raise CellsError(f"{netlist}: no .subckt {cell}")
 
 
 def main(argv=None):

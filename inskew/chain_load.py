@@ -8,8 +8,8 @@ import time
 from pathlib import Path
 
 from inskew import fo4, sizing, spice
+from inskew.repo import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("isk_clkbuf_4", "isk_buf_4", "sg13g2_buf_4")  # the last is the kit's, by .include
 KIT_CELLS = ("sg13g2_buf_4",)
 BEFORE, AFTER = ("s1", "s2", "s3"), ("s4", "s5")  # shaping stages before the measured stage, stages after it

@@ -10,11 +10,12 @@ import tomllib
 from pathlib import Path
 
 from inskew import cells, fo4, liberty, spice
+from inskew.repo import ROOT, commit, shown
 
-ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "central.toml"
 LIMITS = ROOT / "signoff" / "central.limits.toml"
 LIBRARY = "inskew_central"
+ENTRY = (1, 1)  # the table entry the Verilog models and the report read: index_1[1] (slew), index_2[1] (load)
 # The kit's index grid (its Liberty, every corner): input slew 20 % to 80 % in ns, and the X1 load grid in pF,
 # which the kit scales by drive for its larger cells, keeping the first point.
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -91,7 +92,7 @@ def deck(cell, rec, netlist, corner, slews=SLEWS, loads_pf=None):
     if span != th["slew_upper_threshold_pct_fall"] - th["slew_lower_threshold_pct_fall"]:
         raise CharError("the kit Liberty's rise and fall slew spans differ; one ramp cannot hold both")
     netlist = Path(netlist).resolve()
-    ports = fo4.cell_ports(netlist, cell)
+    ports = [p.upper() for p in cells.subckt_ports(netlist, cell)]
     if ports != rec["ports"].split():
         raise CharError(f"{netlist}: {cell} has ports {ports}, its record {rec['ports']}")
     slews = liberty.check_index(slews, "slew index")
@@ -276,7 +277,6 @@ def characterise(names=None, build=ROOT / "build", workers=None, command="python
     unknown = [n for n in names if n not in table]
     if unknown:
         raise CharError(f"cells {unknown} have no record in cells/cells.toml")
-    from inskew.study.run import commit
     at, version, day = commit(), spice.version(), time.strftime("%Y-%m-%d", time.gmtime())  # when the run starts
     jobs, meta = [], {}
     for corner in corners():
@@ -315,7 +315,7 @@ def characterise(names=None, build=ROOT / "build", workers=None, command="python
     (build / "char" / "runs.json").write_text(json.dumps(
         {"runs": len(jobs), "points": points, "seconds": round(elapsed, 1), "workers": workers or spice.cores(),
          "commit": at, "ngspice": version, "day": day, "command": command,
-         "libs": [str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p) for p in written],
+         "libs": [shown(p) for p in written],
          "measures": raw}, indent=1))
     print(f"characterise: {len(jobs)} runs, {points} points in {elapsed:.1f} s")
     return written
@@ -323,8 +323,7 @@ def characterise(names=None, build=ROOT / "build", workers=None, command="python
 
 def report(paths, runs, at, version, day, command):
     """The text of docs/characterisation-central.md from the written Liberty files and the run's record."""
-    from inskew import verilog
-    i, j = verilog.ENTRY
+    i, j = ENTRY
     rows = []
     for path in paths:
         lib = liberty.read(path)
@@ -396,7 +395,7 @@ def main(argv=None):
         print(f"characterise: no usable record of the last run (build/char/runs.json): {err}", file=sys.stderr)
         return 1
     for path in paths:
-        print(f"characterise: wrote {path.relative_to(ROOT)}")
+        print(f"characterise: wrote {shown(path)}")
     return 0
 
 

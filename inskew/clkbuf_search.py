@@ -11,8 +11,8 @@ from pathlib import Path
 
 from inskew import extract, fo4, sizing, spice, template
 from inskew.layout import row
+from inskew.repo import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 CELL, KIT_CELL, REFERENCE = "isk_clkbuf_4", "sg13g2_buf_4", "isk_buf_4"
 NG1, NG2 = 2, 4
 GRID_NM = 10

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from inskew import fo4, sizing, template
 from inskew.layout import buffer, inverter, row as layout_row
+from inskew.repo import ROOT, shown
 
-ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 FINGER_MIN = 0.15  # um: the kit's least device width
 GRID = 0.01  # um: every finger's width is on this grid
@@ -39,12 +39,6 @@ def check_row(name, cell, row, tpl):
                                    f"limits {FINGER_MIN} to {most:.2f} um")
 
 
-def _from_root(path):
-    """A path as signoff is given it: relative to the project root when inside it, else absolute."""
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
 def write_config(build, cells):
     """Write build/extract.toml, the signoff configuration every candidate's extraction reads; return its path."""
     names = ", ".join(f'"{cell}"' for cell in cells)
@@ -58,8 +52,8 @@ def write_config(build, cells):
 
 def _extract_one(exe, config, name, cell, folder):
     """Run signoff extract for one candidate whose files are in folder; return the extracted netlist's path."""
-    where = _from_root(folder)
-    command = [exe, "extract", _from_root(config), cell, "-D", f"dir={where}", "--out", f"{where}/log",
+    where = shown(folder)
+    command = [exe, "extract", shown(config), cell, "-D", f"dir={where}", "--out", f"{where}/log",
                "--to", f"{where}/ext", "-j", "1"]
     try:
         proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SAFETY_TIMEOUT,

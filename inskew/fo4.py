@@ -7,6 +7,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 
 from inskew import cells
+from inskew.repo import ROOT, shown
 
 PDK = "ihp-sg13g2"
 LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -94,23 +95,20 @@ def cell_ports(netlist, cell):
     if not netlist.is_file():
         raise FO4Error(f"{netlist}: netlist not found")
     rec = _record(cell)
-    text = re.sub(r"\n\+", " ", netlist.read_text(errors="replace"))
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
-            upper = [p.upper() for p in ports]
-            if rec is not None:
-                if sorted(upper) != sorted(rec["ports"].split()):
-                    raise FO4Error(f"{netlist}: .subckt {cell} has ports {ports}; "
-                                   f"its record in cells/cells.toml has {rec['ports']!r}")
-                return upper
-            outs = [p for p in KIT_OUTPUTS if p in upper]
-            if len(outs) != 1 or not all(p in upper for p in ("A", "VDD", "VSS")) or len(ports) != 4:
-                raise FO4Error(f"{netlist}: .subckt {cell} has ports {ports}; "
-                               "the bench needs A, VDD, VSS and one of Y, X")
-            return upper
-    raise FO4Error(f"{netlist}: no .subckt {cell}")
+    try:
+        ports = cells.subckt_ports(netlist, cell)
+    except cells.CellsError as err:
+        raise FO4Error(str(err)) from None
+    upper = [p.upper() for p in ports]
+    if rec is not None:
+        if sorted(upper) != sorted(rec["ports"].split()):
+            raise FO4Error(f"{netlist}: .subckt {cell} has ports {ports}; "
+                           f"its record in cells/cells.toml has {rec['ports']!r}")
+        return upper
+    outs = [p for p in KIT_OUTPUTS if p in upper]
+    if len(outs) != 1 or not all(p in upper for p in ("A", "VDD", "VSS")) or len(ports) != 4:
+        raise FO4Error(f"{netlist}: .subckt {cell} has ports {ports}; the bench needs A, VDD, VSS and one of Y, X")
+    return upper
 
 
 def _width(value):
@@ -306,21 +304,20 @@ def bench_text(cell, netlist):
 def main(argv=None):
     """Write benches/fo4_CELL.sp, the signoff FO4 bench, for each cell named (ports from build/netlist/CELL.spice)."""
     import sys
-    root = Path(__file__).resolve().parent.parent
     cells = sys.argv[1:] if argv is None else argv
     if not cells:
         print("usage: python -m inskew.fo4 CELL [CELL...]", file=sys.stderr)
         return 2
     for cell in cells:
         try:
-            text = bench_text(cell, root / "build" / "netlist" / f"{cell}.spice")
+            text = bench_text(cell, ROOT / "build" / "netlist" / f"{cell}.spice")
         except FO4Error as err:
             print(f"fo4: {err}", file=sys.stderr)
             return 1
-        out = root / "benches" / f"fo4_{cell}.sp"
+        out = ROOT / "benches" / f"fo4_{cell}.sp"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
-        print(f"fo4: wrote {out.relative_to(root)}")
+        print(f"fo4: wrote {shown(out)}")
     return 0
 
 

@@ -7,7 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from inskew.repo import ROOT, shown
+
 XSCHEM_DIR = ROOT / "xschem"
 RCFILE = XSCHEM_DIR / "xschemrc"
 OUT = ROOT / "build" / "netlist"
@@ -158,7 +159,7 @@ def main(argv=None):
         except NetlistError as err:
             print(f"netlists: {cell}: {err}", file=sys.stderr)
             return 1
-        print(f"{cell}: {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+        print(f"{cell}: {shown(path)}")
     return 0
 
 

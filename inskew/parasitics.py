@@ -8,10 +8,9 @@ import time
 from pathlib import Path
 
 from inskew import characterise, fo4, spice
-from inskew.extract import KIT, SAFETY_TIMEOUT, _from_root
-from inskew.study.run import commit
+from inskew.extract import KIT, SAFETY_TIMEOUT
+from inskew.repo import ROOT, commit, shown
 
-ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "parasitics"
 REPORT = ROOT / "docs" / "parasitics-central.md"
 MODES = {"c": "C only", "rc": "RC"}  # signoff's parasitics value -> name in the report
@@ -72,7 +71,7 @@ def extract(mode, build=BUILD, cells=None):
     if to.exists():
         shutil.rmtree(to)  # no netlist of an earlier run may stand in for this one's
     to.mkdir(parents=True)
-    command = [exe, "extract", _from_root(config), *cells, "--out", _from_root(log), "--to", _from_root(to),
+    command = [exe, "extract", shown(config), *cells, "--out", shown(log), "--to", shown(to),
                "-j", str(WORKERS)]
     try:
         proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SAFETY_TIMEOUT,
@@ -166,7 +165,7 @@ def main():
     text = report(found, resistors, runline)
     REPORT.write_text(text)
     print(text)
-    print(f"parasitics: wrote {REPORT.relative_to(ROOT)}")
+    print(f"parasitics: wrote {shown(REPORT)}")
     return 0
 
 

@@ -3,7 +3,9 @@ import re
 import tomllib
 from pathlib import Path
 
-SIZING = Path(__file__).resolve().parent.parent / "cells" / "sizing.toml"
+from inskew.repo import ROOT
+
+SIZING = ROOT / "cells" / "sizing.toml"
 KEYS = {"inv": ("ng", "wn", "wp"), "buf": ("ng1", "wn1", "wp1", "ng2", "wn2", "wp2")}
 
 

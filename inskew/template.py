@@ -9,7 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parent.parent
+from inskew.repo import ROOT
+
 TEMPLATE = ROOT / "cells" / "template.toml"
 KIT = "ihp-sg13g2"
 CELL = "sg13g2_inv_1"

@@ -2,13 +2,11 @@
 python -m inskew.verilog [CELL ...] writes build/verilog/central/CELL.v."""
 import re
 import sys
-from pathlib import Path
 
 from inskew import cells, characterise, liberty
+from inskew.repo import ROOT, shown
 
-ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "typ_1p20V_25C"
-ENTRY = (1, 1)  # the table entry each specify delay is: index_1[1] (input slew), index_2[1] (load)
 
 
 class VerilogError(Exception):
@@ -23,7 +21,7 @@ def expression(function):
     return function.replace("!", "~").strip()
 
 
-def delays(library, name, entry=ENTRY):
+def delays(library, name, entry=characterise.ENTRY):
     """(rise, fall, slew, load): cell_rise and cell_fall in ns at the entry, and that entry's slew and load."""
     tables = liberty.cell_tables(library, name)
     i, j = entry
@@ -39,7 +37,7 @@ def delays(library, name, entry=ENTRY):
     return rise, fall, slew, load
 
 
-def model(name, rec, library, lib_name, entry=ENTRY):
+def model(name, rec, library, lib_name, entry=characterise.ENTRY):
     """The Verilog text of one cell."""
     ins, out = cells.inputs(rec), rec["output"]
     rise, fall, slew, load = delays(library, name, entry)
@@ -91,7 +89,7 @@ def main(argv=None):
         print(f"verilog: {err}", file=sys.stderr)
         return 1
     for path in paths:
-        print(f"verilog: wrote {path.relative_to(ROOT)}")
+        print(f"verilog: wrote {shown(path)}")
     return 0
 
 

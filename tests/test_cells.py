@@ -139,3 +139,15 @@ def test_a_buffer_with_two_inputs_fails(tmp_path):
                     'footprint = "two"\n')
     with pytest.raises(cells.CellsError, match="has one input"):
         cells.load(path)
+
+
+def test_subckt_ports_keep_the_netlists_order_and_spelling(tmp_path):
+    path = CASES / "fo4_record_ports.spice"
+    assert cells.subckt_ports(path, "isk_inv_4") == ["A", "Y", "VSS", "VDD"]
+    assert cells.subckt_ports(path, "ISK_BUF_4") == ["X", "A", "VDD", "VSS", "B"]
+    (tmp_path / "lower.spice").write_text(".SUBCKT isk_inv_1 y a\n+ vdd vss params: w=1\n.ends\n")
+    assert cells.subckt_ports(tmp_path / "lower.spice", "isk_inv_1") == ["y", "a", "vdd", "vss"]
+    with pytest.raises(cells.CellsError, match="no .subckt isk_inv_9"):
+        cells.subckt_ports(path, "isk_inv_9")
+    with pytest.raises(cells.CellsError, match="none.spice: netlist not found"):
+        cells.subckt_ports(tmp_path / "none.spice", "isk_inv_1")

@@ -237,7 +237,7 @@ def test_deck_ports_other_than_the_record_fail():
     # isk_inv_4 there has its record's ports in another order; isk_inv_1 there has an output Z
     with pytest.raises(characterise.CharError, match=r"isk_inv_4 has ports \['A', 'Y', 'VSS', 'VDD'\], its record"):
         characterise.deck("isk_inv_4", cells.load()["isk_inv_4"], CASES / "fo4_record_ports.spice", CORNER)
-    with pytest.raises(fo4.FO4Error, match=r"isk_inv_1 has ports \['Z', 'A', 'VDD', 'VSS'\]"):
+    with pytest.raises(characterise.CharError, match=r"isk_inv_1 has ports \['Z', 'A', 'VDD', 'VSS'\]"):
         characterise.deck("isk_inv_1", cells.load()["isk_inv_1"], CASES / "fo4_record_ports.spice", CORNER)
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from inskew import lef, pinphase, sizing, template
+from inskew import kit, lef, pinphase, sizing, template
 from inskew.layout import buffer, inverter, row
 
 TPL = template.load()
@@ -253,16 +253,17 @@ def test_rule_values_read_from_the_kit_json():
     assert (row.M1_SPACE, row.CONT, row.ACT_SPACE) == (0.18, 0.16, 0.21)
     assert (row.M1_WIDE_SPACE, row.M1_WIDE_RUN, row.M1_END, row.POLY_ENC) == (0.22, 1.0, 0.05, 0.07)
     assert (row.VIA1_SHORT, row.VIA1_LONG, row.phase_step(TPL), row.OUT_W) == (0.21, 0.29, 0.06, 0.27)
-    assert row.RULES_JSON.name == "sg13g2_tech_default.json" and row.RULES_JSON.is_file()
+    assert kit.RULES_JSON.name == "sg13g2_tech_default.json" and kit.RULES_JSON.is_file()
 
 
 def test_missing_rule_file_or_name_raises(tmp_path):
-    with pytest.raises(row.RuleError, match="not there"):
-        row.kit_rules(tmp_path / "none.json")
+    with pytest.raises(kit.KitError, match="not there"):
+        kit.kit_rules(tmp_path / "none.json")
     (tmp_path / "rules.json").write_text('{"drc_rules": {"M1_b": 0.18}}')
-    assert row.rule("M1_b", path=tmp_path / "rules.json") == 0.18
-    with pytest.raises(row.RuleError, match="no rule NW_d"):
-        row.rule("NW_d", path=tmp_path / "rules.json")
+    assert kit.rule("M1_b", path=tmp_path / "rules.json") == 0.18
+    with pytest.raises(kit.KitError, match="no rule NW_d"):
+        kit.rule("NW_d", path=tmp_path / "rules.json")
     (tmp_path / "bad.json").write_text('{"rules": {}}')
-    with pytest.raises(row.RuleError, match="drc_rules"):
-        row.kit_rules(tmp_path / "bad.json")
+    with pytest.raises(kit.KitError, match="drc_rules"):
+        kit.kit_rules(tmp_path / "bad.json")
+

@@ -179,7 +179,7 @@ def test_main_writes_build_lef(tmp_path, monkeypatch, capsys):
 
 
 def test_header_names_repository_path():
-    assert lef._shown(lef.ROOT / "build" / "gds" / "isk_inv_1.gds") == "build/gds/isk_inv_1.gds"
+    assert lef.shown(lef.ROOT / "build" / "gds" / "isk_inv_1.gds") == "build/gds/isk_inv_1.gds"
 
 
 def kit_macro(name):

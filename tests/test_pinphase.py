@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from inskew import pinphase
+from inskew import kit, pinphase
 
 CASES = Path(__file__).parent / "cases"
 CELLS = CASES / "pinphase_cells.lef"
@@ -28,7 +28,7 @@ XX, YX = (-145, -105, 145, 105), (-105, -145, 105, 145)
 
 def pads():
     """The Metal1 pads of the hand tech LEF, checked against itself."""
-    return pinphase.same_via1(TECH, TECH)
+    return kit.same_via1(TECH, TECH)
 
 
 def hits(cell, pin):
@@ -50,7 +50,7 @@ def test_central_rows_give_eight_row_phases_and_seven_site_phases():
 
 def test_via1_pads_read_by_name():
     found = pads()
-    assert set(found) == set(pinphase.VIA1)
+    assert set(found) == set(kit.VIA1)
     assert found["Via1_XX"] == XX and found["Via1_YY"] == YX and found["Via1_s"] == (-145, -145, 145, 145)
 
 
@@ -76,7 +76,7 @@ def test_union_of_two_rects_holds_a_pad_that_neither_holds():
     assert hits("edge", "JOINED") == (1, 8)
     block = pinphase.phases(BLOCK)
     for half in ((275, 375, 420, 585), (420, 375, 565, 585)):
-        assert pinphase.count(db.Region(db.Box(*half)), (1440, 3780), pads(), block) == (0, 8)
+        assert kit.count(db.Region(db.Box(*half)), (1440, 3780), pads(), block) == (0, 8)
 
 
 def test_mirrored_placements_are_counted():
@@ -85,7 +85,7 @@ def test_mirrored_placements_are_counted():
     mirror image (1115..1405) sits on 1260 = 0 mod 420 and scores in the plain placement instead."""
     assert hits("edge", "MIRROR") == (1, 8)
     image = db.Region(db.Box(1440 - 325, 1815, 1440 - 35, 2025))
-    assert pinphase.count(image, (1440, 3780), pads(), pinphase.phases(BLOCK)) == (1, 8)
+    assert kit.count(image, (1440, 3780), pads(), pinphase.phases(BLOCK)) == (1, 8)
 
 
 def test_flipped_row_counts_its_own_tracks():
@@ -98,15 +98,15 @@ def test_flipped_row_counts_its_own_tracks():
 def test_either_pad_in_either_order(order):
     """lands stops at the first pad that fits; the answer is the same whichever pad comes first."""
     block = pinphase.phases(BLOCK)
-    macros = pinphase.read_lef(CELLS)
+    macros = kit.read_lef(CELLS)
     for pin in ("FITS", "UPRIGHT"):
-        region = pinphase.pin_region(macros, "edge", pin)
-        placed = pinphase.placed(region, (1440, 3780), "N", False, 0, 0)
-        assert pinphase.lands(placed, list(order), block[2])
+        region = kit.pin_region(macros, "edge", pin)
+        placed = kit.placed(region, (1440, 3780), "N", False, 0, 0)
+        assert kit.lands(placed, list(order), block[2])
 
 
 def test_power_pins_are_not_counted():
-    assert pinphase.signal_pins(pinphase.read_lef(CELLS), "edge") == ["FITS", "SHORT", "UPRIGHT", "JOINED", "MIRROR",
+    assert pinphase.signal_pins(kit.read_lef(CELLS), "edge") == ["FITS", "SHORT", "UPRIGHT", "JOINED", "MIRROR",
                                                                       "FLIPPED"]
 
 
@@ -124,15 +124,15 @@ def test_table_lists_the_pin_below_its_kit_pin_in_either_order(tmp_path, ours, k
 
 
 def test_kit_lef_parses_whole():
-    macros = pinphase.read_lef(pinphase.KIT_LEF)
+    macros = kit.read_lef(kit.KIT_LEF)
     assert len(macros) > 80
     for cell in ("sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_buf_4"):
         assert set(pinphase.signal_pins(macros, cell)) in ({"A", "Y"}, {"A", "X"})
-    assert pinphase.pin_region(macros, "sg13g2_inv_1", "A").bbox() == db.Box(310, 1520, 625, 1850)
+    assert kit.pin_region(macros, "sg13g2_inv_1", "A").bbox() == db.Box(310, 1520, 625, 1850)
 
 
 def test_platform_tech_lef_has_the_kits_via1():
-    pads_read = pinphase.same_via1(pinphase.TECH_LEF, pinphase.KIT_TECH_LEF)
+    pads_read = kit.same_via1(kit.TECH_LEF, kit.KIT_TECH_LEF)
     assert pads_read["Via1_XX"] == XX and pads_read["Via1_YX"] == YX
 
 
@@ -142,7 +142,7 @@ def test_missing_macro_raises():
 
 
 def test_missing_pin_raises():
-    with pytest.raises(pinphase.PinPhaseError, match="no pin Q"):
+    with pytest.raises(kit.KitError, match="no pin Q"):
         hits("edge", "Q")
 
 
@@ -150,20 +150,20 @@ def test_pin_without_metal1_raises(tmp_path):
     lef = tmp_path / "m2.lef"
     old = "LAYER Metal1 ;\n        RECT 0.695 1.815 0.985 2.025 ;"
     lef.write_text(CELLS.read_text().replace(old, old.replace("Metal1", "Metal2"), 1))
-    with pytest.raises(pinphase.PinPhaseError, match="no Metal1"):
+    with pytest.raises(kit.KitError, match="no Metal1"):
         pinphase.score(lef, "edge", "FITS", pads(), pinphase.phases(BLOCK))
 
 
 def test_garbled_lef_line_raises():
-    with pytest.raises(pinphase.PinPhaseError, match=r"pinphase_garbled.lef:39: line not parsed"):
-        pinphase.read_lef(CASES / "pinphase_garbled.lef")
+    with pytest.raises(kit.KitError, match=r"pinphase_garbled.lef:39: line not parsed"):
+        kit.read_lef(CASES / "pinphase_garbled.lef")
 
 
 def test_unknown_statement_in_a_port_raises(tmp_path):
     lef = tmp_path / "polygon.lef"
     lef.write_text(CELLS.read_text().replace("RECT 0.695 1.815 0.985 2.025 ;", "POLYGON 0 0 1 0 1 1 ;", 1))
-    with pytest.raises(pinphase.PinPhaseError, match="line not parsed in port"):
-        pinphase.read_lef(lef)
+    with pytest.raises(kit.KitError, match="line not parsed in port"):
+        kit.read_lef(lef)
 
 
 def test_def_without_tracks_raises():
@@ -177,20 +177,20 @@ def test_def_without_rows_raises():
 
 
 def test_missing_via1_definition_raises():
-    with pytest.raises(pinphase.PinPhaseError, match="no Via1 definition Via1_YY"):
-        pinphase.via1_pads(CASES / "pinphase_tech_no_yy.lef")
+    with pytest.raises(kit.KitError, match="no Via1 definition Via1_YY"):
+        kit.via1_pads(CASES / "pinphase_tech_no_yy.lef")
 
 
 def test_tech_lefs_that_differ_raise(tmp_path):
     other = tmp_path / "tech.lef"
     other.write_text(TECH.read_text().replace("RECT -0.105 -0.145 0.105 0.145 ;", "RECT -0.105 -0.15 0.105 0.15 ;", 1))
-    with pytest.raises(pinphase.PinPhaseError, match="differently"):
-        pinphase.same_via1(TECH, other)
+    with pytest.raises(kit.KitError, match="differently"):
+        kit.same_via1(TECH, other)
 
 
-@pytest.mark.parametrize("read", [pinphase.read_lef, pinphase.read_def, pinphase.via1_pads])
+@pytest.mark.parametrize("read", [kit.read_lef, pinphase.read_def, kit.via1_pads])
 def test_missing_file_raises(tmp_path, read):
-    with pytest.raises(pinphase.PinPhaseError, match="file not found"):
+    with pytest.raises(kit.KitError, match="file not found"):
         read(tmp_path / "none")
 
 
@@ -201,25 +201,25 @@ def test_cli_fails_on_a_missing_def(tmp_path, capsys):
 
 def test_track_pitches_read_from_the_platform():
     """The block's tracks come from the platform's make_tracks.tcl: Metal1 y 0.48 um, Metal2 x 0.42 um."""
-    assert pinphase.track_pitches() == (0.48, 0.42)
+    assert kit.track_pitches() == (0.48, 0.42)
 
 
 def test_track_pitches_garbled_or_missing_fail(tmp_path):
     garbled = tmp_path / "make_tracks.tcl"
     garbled.write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch\n")
-    with pytest.raises(pinphase.PinPhaseError, match="cannot read"):
-        pinphase.track_pitches(garbled)
+    with pytest.raises(kit.KitError, match="cannot read"):
+        kit.track_pitches(garbled)
     only_m1 = tmp_path / "only_m1.tcl"
     only_m1.write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48\n")
-    with pytest.raises(pinphase.PinPhaseError, match="no make_tracks line"):
-        pinphase.track_pitches(only_m1)
-    with pytest.raises(pinphase.PinPhaseError, match="file not found"):
-        pinphase.track_pitches(tmp_path / "nofile.tcl")
+    with pytest.raises(kit.KitError, match="no make_tracks line"):
+        kit.track_pitches(only_m1)
+    with pytest.raises(kit.KitError, match="file not found"):
+        kit.track_pitches(tmp_path / "nofile.tcl")
 
 
 def test_track_offset_fails(tmp_path):
     shifted = tmp_path / "make_tracks.tcl"
     shifted.write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.06 -y_pitch 0.48\n"
                        "make_tracks Metal2 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42\n")
-    with pytest.raises(pinphase.PinPhaseError, match="offset"):
-        pinphase.track_pitches(shifted)
+    with pytest.raises(kit.KitError, match="offset"):
+        kit.track_pitches(shifted)

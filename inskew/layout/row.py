@@ -1,5 +1,4 @@
 """Row template drawing shared by the cell generators: rails, wells, taps, pins and device stages."""
-import json
 import math
 import os
 import sys
@@ -7,34 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from inskew import pinphase, sizing, template
-
-ROOT = Path(__file__).resolve().parents[2]
-RULES_JSON = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
-              / "rule_decks" / "sg13g2_tech_default.json")
-
-
-class RuleError(Exception):
-    """The kit's rule file or a rule in it that is missing."""
-
-
-def kit_rules(path=None):
-    """The kit's DRC rule values (um) by name, the "drc_rules" of its KLayout tech JSON."""
-    path = Path(RULES_JSON if path is None else path)
-    if not path.is_file():
-        raise RuleError(f"{path}: the kit's rule values are not there (PDK_ROOT={os.environ.get('PDK_ROOT')})")
-    try:
-        return json.loads(path.read_text())["drc_rules"]
-    except (ValueError, KeyError, TypeError) as err:
-        raise RuleError(f"{path}: no \"drc_rules\" table read: {err}") from None
-
-
-def rule(name, rules=None, path=None):
-    """One rule value (um) by its name in the kit's tech JSON, or raise RuleError."""
-    rules = kit_rules(path) if rules is None else rules
-    if name not in rules:
-        raise RuleError(f"{path or RULES_JSON}: no rule {name} in drc_rules")
-    return float(rules[name])
+from inskew import kit, sizing, template
+from inskew.kit import PAIRS, kit_rules, rule
+from inskew.repo import ROOT
 
 
 # Rule values, read by name from the kit's tech JSON.
@@ -61,8 +35,8 @@ ACT_END = 0.81       # PCell Activ width of one finger; each more finger adds SD
 PCELL_PSD = 0.30     # PCell: the pmos draws pSD 0.30 past its Activ's ends
 # The platform's routing tracks (ORFS platforms/ihp-sg13g2/make_tracks.tcl: Metal1 y pitch, Metal2 x pitch, offsets 0)
 # and the single-cut Via1 Metal1 pads of the kit's tech LEF (the same in the platform's, inskew.pinphase checks).
-TRACK_Y, TRACK_X = pinphase.track_pitches()
-VIA1_PADS = pinphase.via1_pads(pinphase.KIT_TECH_LEF)[0]
+TRACK_Y, TRACK_X = kit.track_pitches()
+VIA1_PADS = kit.via1_pads(kit.KIT_TECH_LEF)[0]
 VIA1_SHORT = min(min(p[2] - p[0], p[3] - p[1]) for p in VIA1_PADS.values()) / 1000  # 0.21: a pad's narrow side
 VIA1_LONG = max(max(p[2] - p[0], p[3] - p[1]) for p in VIA1_PADS.values()) / 1000   # 0.29: its long side
 # Drawing choices (um), each derived from the facts and rules above.
@@ -233,7 +207,7 @@ def riser_span(tpl, n_top, p_bot, n_bot, p_top):
 
 
 def parities(tpl):
-    """The two placements a block's rows can give (pinphase.count's block tuples, nm): rows start on the phase grid,
+    """The two placements a block's rows can give (kit.count's block tuples, nm): rows start on the phase grid,
     their orientation alternating N, FS from a row on an even or on an odd track offset."""
     step, py, px = um(phase_step(tpl)), um(TRACK_Y), um(TRACK_X)
     out = []
@@ -244,7 +218,7 @@ def parities(tpl):
 
 
 def box_hits(rect, size, block):
-    """pinphase.count for a pin of one rectangle (nm), by arithmetic: placements where a Via1 pad centred on a track
+    """kit.count for a pin of one rectangle (nm), by arithmetic: placements where a Via1 pad centred on a track
     crossing lies inside it, of the placements counted."""
     (x0, y0, x1, y1), (w, h) = rect, size
     pairs, xphase, (py, px) = block
@@ -265,11 +239,11 @@ _KIT = {}
 
 
 def kit_hits(tpl, cell, pin):
-    """pinphase.count of a kit cell's pin at each of the two row parities, read once from the kit's LEF."""
+    """kit.count of a kit cell's pin at each of the two row parities, read once from the kit's LEF."""
     if (cell, pin) not in _KIT:
-        macros = pinphase.read_lef(pinphase.KIT_LEF)
-        region = pinphase.pin_region(macros, cell, pin, pinphase.KIT_LEF)
-        _KIT[(cell, pin)] = [pinphase.count(region, macros[cell]["size"], VIA1_PADS, b) for b in parities(tpl)]
+        macros = kit.read_lef(kit.KIT_LEF)
+        region = kit.pin_region(macros, cell, pin, kit.KIT_LEF)
+        _KIT[(cell, pin)] = [kit.count(region, macros[cell]["size"], VIA1_PADS, b) for b in parities(tpl)]
     return _KIT[(cell, pin)]
 
 
@@ -279,9 +253,9 @@ def pad_opening(cell, x0, wn_f, wp_f, output):
     the most even split. Where no opening the fingers leave reaches the kit's pin, the one with the most placements
     at the parity where it falls shortest (the pin-phase tests then fail on the cell)."""
     name = cell.top.name
-    kit = dict(pinphase.PAIRS).get(name)
+    kit = dict(PAIRS).get(name)
     if kit is None:
-        raise ValueError("no kit cell in inskew.pinphase.PAIRS to size the input pad against")
+        raise ValueError("no kit cell in inskew.kit.PAIRS to size the input pad against")
     stage_rows(cell.tpl, wn_f, wp_f)  # the fingers fit the row
     want = kit_hits(cell.tpl, kit, "A")
     v = vertical(cell.tpl)

@@ -1,6 +1,33 @@
-"""python -m inskew.study: the whole P/N study (make study)."""
+"""Run the whole P/N study (make study): simulations into build/study/, results.json, then the report."""
+import argparse
+import json
+import os
 import sys
 
-from inskew.study.run import main
+from inskew.study import report, run
 
-sys.exit(main())
+
+def main(argv=None):
+    """make study: simulate (unless --report-only), then write the report, plots and sizing."""
+    parser = argparse.ArgumentParser(prog="python -m inskew.study", description=__doc__)
+    parser.add_argument("--workers", type=int, default=min(run.MAX_WORKERS, os.cpu_count() or 1))
+    parser.add_argument("--report-only", action="store_true", help="re-write the report from build/study/results.json")
+    parser.add_argument("--write-sizing", action="store_true", help="write the recommendation into cells/sizing.toml")
+    args = parser.parse_args(argv)
+    if not 1 <= args.workers <= run.MAX_WORKERS:
+        parser.error(f"--workers must be 1 to {run.MAX_WORKERS}")
+    results = run.BUILD / "results.json"
+    if args.report_only:
+        if not results.is_file():
+            raise SystemExit(f"study: {results} not found; run the study first")
+        res = json.loads(results.read_text())
+    else:
+        res = run.simulate(args.workers)
+        run.BUILD.mkdir(parents=True, exist_ok=True)
+        results.write_text(json.dumps(res, indent=1))
+    report.write(res, write_sizing=args.write_sizing)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,10 +1,9 @@
 """The study's report (docs/study/pn-ratio.md), its per-point table, plots, and the sizing rows it recommends."""
-from pathlib import Path
-
 from inskew import fo4, sizing
+from inskew.repo import ROOT, shown
 from inskew.study import bench, model, run
 
-DOCS = run.ROOT / "docs" / "study"
+DOCS = ROOT / "docs" / "study"
 REPORT = DOCS / "pn-ratio.md"
 POINTS = DOCS / "pn-ratio-points.md"
 PLOTS = ("delay-vs-beta.png", "beta-opt-vs-gain.png")
@@ -120,7 +119,7 @@ def write_sizing_rows(rows, beta, runline):
     sizing.SIZING.write_text(text)
     sizing.load()
     for cell, row in rows.items():
-        sizing.write_schematic_widths(run.ROOT / "xschem" / f"{cell}.sch", row)
+        sizing.write_schematic_widths(ROOT / "xschem" / f"{cell}.sch", row)
 
 
 def check_set(res):
@@ -203,7 +202,7 @@ def write(res, write_sizing=False):
     if write_sizing:
         short = f"run {res['run']['date']}, commit {res['run']['commit']}, {res['run']['ngspice']}"
         write_sizing_rows(rows, beta_rec, short)
-    print(f"study: wrote {REPORT.relative_to(run.ROOT)}, {POINTS.relative_to(run.ROOT)} and "
+    print(f"study: wrote {shown(REPORT)}, {shown(POINTS)} and "
           f"{', '.join(PLOTS)}; beta_rec {beta_rec:.3f} ({an['rec_source']}); r {st['r']:.4f} "
           f"(second reading {st2['r']:.4f})")
 

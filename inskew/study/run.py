@@ -1,18 +1,12 @@
-"""Run the whole P/N study (make study): simulations into build/study/, results.json, then the report."""
-import argparse
+"""The P/N study's simulations: every sweep into build/study/ and the results that the report reads."""
 import datetime
-import json
-import math
 import os
-import subprocess
-import sys
 import time
-from pathlib import Path
 
 from inskew import fo4, spice
+from inskew.repo import ROOT, commit
 from inskew.study import bench, model, strength
 
-ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "study"
 SLEWS = (0.0186, 0.05, 0.0966, 0.13, 0.174, 0.25, 0.3294)  # ns, 20 % to 80 %
 GAINS = tuple(range(1, 11))
@@ -154,18 +148,6 @@ def fits(grid, slews):
     return out
 
 
-def commit():
-    """The commit the study ran at, with '+changes' when the work tree differs from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as err:
-        raise SystemExit(f"study: cannot read the commit: {err}")
-    return head + (" +changes" if dirty else "")
-
-
 def simulate(workers):
     """Every simulation of the study; returns the results dict that report.py reads."""
     build = BUILD
@@ -228,30 +210,3 @@ def simulate(workers):
                   "commit": at, "ngspice": spice.version(), "cores": os.cpu_count(), "workers": workers,
                   "runs": runs["count"], "transients": runs["transients"], "seconds": round(seconds)}
     return res
-
-
-def main(argv=None):
-    """make study: simulate (unless --report-only), then write the report, plots and sizing."""
-    from inskew.study import report
-    parser = argparse.ArgumentParser(prog="python -m inskew.study", description=__doc__)
-    parser.add_argument("--workers", type=int, default=min(MAX_WORKERS, os.cpu_count() or 1))
-    parser.add_argument("--report-only", action="store_true", help="re-write the report from build/study/results.json")
-    parser.add_argument("--write-sizing", action="store_true", help="write the recommendation into cells/sizing.toml")
-    args = parser.parse_args(argv)
-    if not 1 <= args.workers <= MAX_WORKERS:
-        parser.error(f"--workers must be 1 to {MAX_WORKERS}")
-    results = BUILD / "results.json"
-    if args.report_only:
-        if not results.is_file():
-            raise SystemExit(f"study: {results} not found; run the study first")
-        res = json.loads(results.read_text())
-    else:
-        res = simulate(args.workers)
-        BUILD.mkdir(parents=True, exist_ok=True)
-        results.write_text(json.dumps(res, indent=1))
-    report.write(res, write_sizing=args.write_sizing)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,0 +1,23 @@
+# Test case for tests/test_kit.py, written for it: the file ends inside PIN Y of MACRO cut, after its PORT's END.
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO cut
+  CLASS CORE ;
+  SIZE 0.96 BY 3.78 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.1 1.5 0.38 1.8 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.5 0.5 0.8 3.2 ;
+    END

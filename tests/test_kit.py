@@ -1,0 +1,28 @@
+"""The kit readers: a LEF cut off inside a macro or a pin fails and names the block it ends in."""
+from pathlib import Path
+
+import pytest
+
+from inskew import kit
+
+CASES = Path(__file__).parent / "cases"
+ENDS = {"kit_lef_ends_in_macro.lef": ("macro cut", "END cut\n"),
+        "kit_lef_ends_in_pin.lef": ("pin Y", "  END Y\nEND cut\n")}
+
+
+@pytest.mark.parametrize("case", sorted(ENDS))
+def test_lef_cut_off_inside_a_block_fails(case):
+    inside, _ = ENDS[case]
+    with pytest.raises(kit.KitError, match=rf"{case}: ends inside {inside}$"):
+        kit.read_lef(CASES / case)
+
+
+@pytest.mark.parametrize("case", sorted(ENDS))
+def test_the_same_lef_closed_reads_whole(tmp_path, case):
+    """Only the missing END lines make the cases fail: closed, each reads with its pins and size."""
+    _, closing = ENDS[case]
+    whole = tmp_path / case
+    whole.write_text((CASES / case).read_text() + closing + "\nEND LIBRARY\n")
+    macros = kit.read_lef(whole)
+    assert macros["cut"]["size"] == (960, 3780)
+    assert macros["cut"]["pins"]["Y"] == {"use": "SIGNAL", "rects": [(500, 500, 800, 3200)]}

@@ -1,0 +1,26 @@
+"""The repository's root and paths shown from it; a commit that cannot be read stops the run."""
+import subprocess
+
+import pytest
+
+from inskew import repo
+
+
+def test_root_holds_the_package():
+    assert (repo.ROOT / "inskew" / "repo.py").is_file()
+
+
+def test_paths_inside_are_shown_from_the_root_and_others_whole(tmp_path, monkeypatch):
+    assert repo.shown(repo.ROOT / "lef" / "isk_inv_1.lef") == "lef/isk_inv_1.lef"
+    assert repo.shown(repo.ROOT / "build" / ".." / "docs") == "docs"
+    assert repo.shown(tmp_path / "a.lef") == str(tmp_path.resolve() / "a.lef")
+    monkeypatch.chdir(repo.ROOT)
+    assert repo.shown("cells/cells.toml") == "cells/cells.toml"
+
+
+def test_unreadable_commit_stops_the_run(monkeypatch):
+    def fail(*args, **kwargs):
+        raise subprocess.CalledProcessError(128, args[0])
+    monkeypatch.setattr(repo.subprocess, "run", fail)
+    with pytest.raises(SystemExit, match="cannot read the commit"):
+        repo.commit()
