@@ -267,3 +267,65 @@ def test_missing_rule_file_or_name_raises(tmp_path):
     with pytest.raises(kit.KitError, match="drc_rules"):
         kit.kit_rules(tmp_path / "bad.json")
 
+
+# The kit cell of each kind that a drawn cell's GDS is compared with, layer by layer
+KIT_CELL = {"inv": "sg13g2_inv_1", "buf": "sg13g2_buf_4"}
+
+
+def contents(gds, name):
+    """What a GDS file holds for cell name: its cells, the (layer, datatype) pairs with shapes, the texts by layer
+    and the number of Metal1.pin polygons, each with the labels inside it."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(name)
+    assert top is not None, f"{gds}: no cell {name}"
+    used, texts = set(), {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        shapes = list(top.begin_shapes_rec(index))
+        if shapes:
+            used.add((info.layer, info.datatype))
+        found = [s.shape().text.string for s in shapes if s.shape().is_text()]
+        if found:
+            texts[(info.layer, info.datatype)] = sorted(found)
+    text = layout.layer(*TPL["layers"]["Metal1.text"])
+    points = [(s.text.string, db.Point(s.text.x, s.text.y)) for s in top.shapes(text).each() if s.is_text()]
+    pins = []
+    for polygon in top.shapes(layout.layer(*TPL["layers"]["Metal1.pin"])).each():
+        pins.append(sorted(label for label, point in points if polygon.polygon.inside(point)))
+    return {"cells": sorted(c.name for c in layout.each_cell()), "layers": used, "texts": texts,
+            "pins": sorted(pins)}
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_cell_gds_holds_what_the_kit_cell_holds(name, tmp_path):
+    """Written and read back, a cell's GDS is one flat cell on exactly the layers of the kit cell of its kind
+    (sg13g2_inv_1 or sg13g2_buf_4): no PCell sub-cell, text label, HeatTrans, Substrate box or pin-purpose shape on
+    a device terminal. Its pin shapes are one polygon for each port, each holding that port's label alone."""
+    cell = GENERATORS[SIZES[name]["kind"]].draw(name, SIZES[name], TPL)
+    gds = tmp_path / f"{name}.gds"
+    cell.write(gds)
+    kit_name = KIT_CELL[SIZES[name]["kind"]]
+    ours, kit = contents(gds, name), contents(template.kit_files()["gds"], kit_name)
+    assert ours["cells"] == [name]
+    assert ours["layers"] == kit["layers"], (f"layers not in {kit_name}: {ours['layers'] - kit['layers']}, "
+                                             f"missing: {kit['layers'] - ours['layers']}")
+    assert ours["texts"].keys() == kit["texts"].keys()
+    output = "Y" if SIZES[name]["kind"] == "inv" else "X"
+    assert ours["pins"] == sorted([["A"], [output], ["VDD"], ["VSS"]])
+    assert len(ours["pins"]) == len(kit["pins"])
+
+
+def test_gds_comparison_sees_an_instanced_pcell(tmp_path):
+    """The comparison is not blind: an SG13_dev nmos placed as an instance, as the generator once did, shows a
+    sub-cell and the PCell's extra layers (its TEXT label, HeatTrans and GatPoly pin shape)."""
+    cell = inverter.draw("isk_inv_1", SIZES["isk_inv_1"], TPL)
+    pcell = cell.layout.create_cell("nmos", "SG13_dev", {"w": "0.74u", "l": "0.13u", "ng": "1"})
+    cell.top.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+    gds = tmp_path / "instanced.gds"
+    cell.layout.write(str(gds))
+    ours, kit = contents(gds, "isk_inv_1"), contents(template.kit_files()["gds"], "sg13g2_inv_1")
+    assert "nmos" in ours["cells"]
+    assert {(63, 0), (51, 0), (5, 2)} <= ours["layers"] - kit["layers"]
+    with pytest.raises(RuntimeError, match="not one flat cell"):
+        cell.write(tmp_path / "refused.gds")

@@ -33,6 +33,8 @@ GATE_X0 = 0.34       # PCell: first gate starts 0.34 into Activ
 GATE_L = 0.13        # PCell gate length (every device is drawn at l = 0.13 um)
 ACT_END = 0.81       # PCell Activ width of one finger; each more finger adds SD_PITCH
 PCELL_PSD = 0.30     # PCell: the pmos draws pSD 0.30 past its Activ's ends
+# the PCell layers that a kit cell holds too
+DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
 # The platform's routing tracks (ORFS platforms/ihp-sg13g2/make_tracks.tcl: Metal1 y pitch, Metal2 x pitch, offsets 0)
 # and the single-cut Via1 Metal1 pads of the kit's tech LEF (the same in the platform's, inskew.pinphase checks).
 TRACK_Y, TRACK_X = kit.track_pitches()
@@ -149,15 +151,35 @@ class Cell:
                 x += t["cont_pitch"]
 
     def device(self, model, x, y, width, ng):
-        """Place an SG13_dev nmos or pmos PCell with its Activ's lower left at (x, y) um."""
+        """Draw an SG13_dev nmos or pmos PCell's device layers into the cell, its Activ's lower left at (x, y) um."""
         params = {"w": f"{width:.2f}u", "l": "0.13u", "ng": str(ng)}
         pcell = self.layout.create_cell(model, "SG13_dev", params)
         if pcell is None:
             raise RuntimeError(f"SG13_dev has no PCell {model}")
-        self.top.insert(db.CellInstArray(pcell.cell_index(), db.Trans(um(x), um(y))))
+
+        # copy the device layers flat and drop the variant, so that no sub-cell named "nmos" or "pmos" stays
+        # behind; the PCell's labels, HeatTrans, Substrate box and terminal pin shapes are not copied
+        move = db.Trans(um(x), um(y))
+        for name in DEVICE_LAYERS:
+            index = self.layer(name)
+            for shape in pcell.shapes(index).each():
+                self.top.shapes(index).insert(shape, move)
+        if pcell.child_cells():
+            raise RuntimeError(f"SG13_dev {model} drew sub-cells, which the flat copy would lose")
+        self.layout.delete_cell(pcell.cell_index())
 
     def write(self, path):
-        """Write the cell's GDS."""
+        """Write the cell's GDS: one flat cell, each port's pin shapes merged into one polygon."""
+        names = [c.name for c in self.layout.each_cell()]
+        if names != [self.top.name]:
+            raise RuntimeError(f"{self.top.name}: the layout holds cells {', '.join(names)}, not one flat cell")
+
+        # merge the pin shapes
+        pins = self.top.shapes(self.layer("Metal1.pin"))
+        merged = db.Region(pins).merged()
+        pins.clear()
+        pins.insert(merged)
+
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
