@@ -1,12 +1,67 @@
-"""The planted-fault patches still plant what they say on the committed files they touch."""
+"""The planted-fault patches still apply and plant what they say on the committed files they touch."""
+import re
 import shutil
 import subprocess
 from pathlib import Path
+
+import pytest
 
 from inskew import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "lib/central/inskew_central_typ_1p20V_25C.lib"
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+def targets(patch):
+    """The repository paths a patch changes, from its +++ lines."""
+    paths = re.findall(r"^\+\+\+ b/(\S+)", patch.read_text(), re.M)
+    assert paths, f"{patch.name}: no +++ b/PATH line"
+    return paths
+
+
+def dry_run(patch, root):
+    """patch's dry run on a tree, with the options signoff's faults check applies it with."""
+    return subprocess.run(["patch", "-p1", "--batch", "--forward", "--dry-run", "-i", str(patch)], cwd=root,
+                          capture_output=True, text=True)
+
+
+def test_every_fault_patch_is_found():
+    assert {p.name for p in PATCHES} >= {"buf4_inner_cut.patch", "clkbuf_tables_exchanged.patch"}
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[p.name for p in PATCHES])
+def test_fault_patch_applies_to_a_copy(patch, tmp_path):
+    """Each patch says first that it is a deliberate test bug, and applies cleanly (no fuzz) to a copy of the
+    committed files it changes, so a generator edited under it fails here before central's faults check."""
+    assert re.match(r"Deliberate test bug", patch.read_text()), f"{patch.name}: first line"
+    for path in targets(patch):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / path, tmp_path / path)
+    done = dry_run(patch, tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "fuzz" not in done.stdout and "FAILED" not in done.stdout, done.stdout
+
+
+def test_dry_run_refuses_a_patch_whose_lines_moved(tmp_path):
+    """The dry run fails where the generator no longer holds the lines the patch removes (the n1 wire rewritten)."""
+    patch = ROOT / "tests" / "faults" / "buf4_inner_cut.patch"
+    path = targets(patch)[0]
+    (tmp_path / path).parent.mkdir(parents=True)
+    text = (ROOT / path).read_text()
+    wire = 'cell.rect("Metal1", first["drains"][-1][0], b0, second["pad"][2], b1)'
+    assert wire in text
+    (tmp_path / path).write_text(text.replace(wire, 'cell.rect("Metal1", first["drains"][-1][0], b0, second["pad"][2], b1 )'))
+    assert dry_run(patch, tmp_path).returncode != 0
+
+
+def test_buf4_inner_cut_patch_cuts_only_the_n1_wire():
+    """The patch changes one drawing line of the buffer generator, the n1 wire, which then ends on the first
+    stage's drain riser instead of reaching the output stage's input contact."""
+    removed = [l[1:].strip() for l in (ROOT / "tests" / "faults" / "buf4_inner_cut.patch").read_text().splitlines()
+               if l.startswith("-") and not l.startswith("---")]
+    drawing = [l for l in removed if not l.startswith("#")]
+    assert drawing == ['cell.rect("Metal1", first["drains"][-1][0], b0, second["pad"][2], b1)']
 
 
 def test_clkbuf_tables_exchanged_patch_swaps_isk_clkbuf_4s_tables_only(tmp_path):
