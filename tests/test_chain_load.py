@@ -146,3 +146,56 @@ def test_verdict_names_other_buffers_past_and_within():
     assert "-2.01 ps for isk_buf_4, past 2 ps" in text and "+1.99 ps for sg13g2_buf_4, within 2 ps" in text
     text = chain_load.verdict(_found(0.5, others=(1.99, -2.01)))
     assert "-2.01 ps for sg13g2_buf_4, past 2 ps" in text and "+1.99 ps for isk_buf_4, within 2 ps" in text
+
+
+# canned readings per (bench, cell): t_LH, t_HL, input slew r and f (ps)
+CANNED = {("fo1", "isk_clkbuf_4"): (61.0, 58.0, 12.0, 11.0), ("fo4", "isk_clkbuf_4"): (70.0, 70.5, 25.0, 24.0),
+          ("fo1", "isk_buf_4"): (55.0, 54.0, 13.0, 12.0), ("fo4", "isk_buf_4"): (64.0, 61.5, 26.0, 25.0),
+          ("fo1", "sg13g2_buf_4"): (57.0, 55.5, 14.0, 13.0), ("fo4", "sg13g2_buf_4"): (66.0, 65.0, 27.0, 26.0)}
+
+
+def test_main_runs_the_six_decks_at_once_and_writes_its_report(tmp_path, monkeypatch, capsys):
+    """main with ngspice replaced: run_many gets the six jobs as a list of (name, deck, measure names), every name
+    measured in its deck, and the run folder as a path under --build; the report at --report, also printed, carries
+    the canned delays, skews and verdict, and the committed report is left alone."""
+    build, out = tmp_path / "build", tmp_path / "docs" / "case1.md"
+    committed = chain_load.ROOT / "docs" / "review-case1-fanout.md"
+    before = committed.read_bytes() if committed.is_file() else None
+    calls = []
+
+    def run_many(jobs, build_dir, workers=None, max_runs=spice.MAX_RUNS, **options):
+        assert isinstance(jobs, list) and isinstance(build_dir, Path)
+        assert build_dir == build / "runs" and workers == 1 and max_runs == chain_load.MAX_RUNS
+        found = {}
+        for name, deck, names in jobs:
+            assert isinstance(name, str) and isinstance(deck, str) and list(names) == NAMES, name
+            for measure in names:
+                assert re.search(rf"^\.measure tran {measure} ", deck, re.MULTILINE), (name, measure)
+            _, bench, cell = name.split("_", 2)
+            t_lh, t_hl, slew_r, slew_f = CANNED[(bench, cell)]
+            found[name] = dict(zip(NAMES, (t_lh * 1e-12, t_hl * 1e-12, slew_r * 1e-12, slew_f * 1e-12, 20e-12,
+                                           18e-12)))
+        calls.append(sorted(found))
+        return found
+
+    # run main on the fake
+    monkeypatch.setattr(spice, "run_many", run_many)
+    monkeypatch.setattr(spice, "version", lambda ngspice="ngspice": "ngspice-45")
+    assert chain_load.main(["--build", str(build), "--report", str(out), "--workers", "1"]) == 0
+    assert calls == [sorted(f"tt_{bench}_{cell}" for bench, cell in CANNED)]
+
+    # read the report
+    text = out.read_text()
+    assert text in capsys.readouterr().out
+    for line in ("| isk_clkbuf_4 | FO1 chain | 61.00 | 58.00 | +3.00 | 12.0 | 11.0 |",
+                 "| isk_clkbuf_4 | FO4 bench | 70.00 | 70.50 | -0.50 | 25.0 | 24.0 |",
+                 "| sg13g2_buf_4 | FO4 bench | 66.00 | 65.00 | +1.00 | 27.0 | 26.0 |",
+                 "| isk_clkbuf_4 | +3.00 | -0.50 | +3.50 | yes | yes |",
+                 "| isk_buf_4 | +1.00 | +2.50 | -1.50 | no | no |",
+                 "| sg13g2_buf_4 | +1.50 | +1.00 | +0.50 | no | no |"):
+        assert line in text.splitlines(), line
+    assert ("The case holds for isk_clkbuf_4 at the typical corner: it reads -0.50 ps on the FO4 bench and +3.00 ps "
+            "per stage at fan-out 1") in text
+    assert "ngspice-45, 6 runs (one deck per cell, bench and corner) on 1 workers" in text
+    assert (build / "netlists" / "isk_clkbuf_4.spice").is_file()
+    assert (committed.read_bytes() if committed.is_file() else None) == before

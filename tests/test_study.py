@@ -226,3 +226,24 @@ def test_a_failed_point_fails_the_whole_parallel_run_naming_it(tmp_path):
     with pytest.raises(spice.SpiceError, match=r"1 of 1 runs failed:[\s\S]*point bad: "):
         spice.run_many([("broken", head + 'echo "study point bad"' + tail, expected)], tmp_path, workers=1,
                        parse=bench.parse)
+
+
+def test_extracted_sweep_ratios_are_the_stated_grid_inside_the_row():
+    """run.EXT_BETAS is beta 1.0 to 2.0 in 0.1, a span that holds the committed recommendation (the report reads the
+    extracted sweep there), and isk_inv_1 at each ratio has NMOS and PMOS fingers inside the row's limits
+    (inskew.layout.row.vertical of the template), as inskew.extract checks before it draws; at 2.0 the PMOS finger
+    is at its limit."""
+    from inskew import extract, sizing, template
+    from inskew.layout import row as layout_row
+    assert run.EXT_BETAS == pytest.approx((1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2.0))
+    assert run.EXT_BETAS[0] <= sizing.load()["isk_inv_1"]["beta"] <= run.EXT_BETAS[-1]
+
+    # check the fingers against the row
+    tpl = template.load()
+    limits = layout_row.vertical(tpl)
+    for beta in run.EXT_BETAS:
+        row = run.inverter_row(beta)
+        assert extract.FINGER_MIN <= row["wn"] / row["ng"] <= limits["wn_max"] + 1e-9, beta
+        assert extract.FINGER_MIN <= row["wp"] / row["ng"] <= limits["wp_max"] + 1e-9, beta
+        extract.check_row(f"inv1_b{round(beta * 100):03d}", "isk_inv_1", row, tpl)
+    assert run.inverter_row(run.EXT_BETAS[-1])["wp"] == pytest.approx(limits["wp_max"])

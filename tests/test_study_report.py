@@ -1,12 +1,123 @@
-"""The committed study report: it names its run, its plots are small, and the sizing table takes its recommendation."""
+"""Tests of the study report: the committed one, and the render of a hand case."""
+import json
 import re
 
 import pytest
 
 from inskew import sizing
-from inskew.study import report
+from inskew.study import bench, model, report, run
 
 TEXT = report.REPORT.read_text() if report.REPORT.is_file() else ""
+
+# hand case, per slew (ns): t_HL's a0, t_LH's b1 and b3 (ps), the swept vertex's shift below the fitted beta per
+# unit of g, and the vertex delay at g 0 (ps); a1, a2, a3 = 8, 5, 2 and b2 = 5 at every slew
+HAND = {0.0186: (6.0, 15.68, 4.0, 0.001, 16.0),
+        0.0412: (8.0, 15.68, 4.5, 0.003, 18.0),
+        0.0966: (12.0, 16.0, 5.0, 0.006, 22.0),
+        0.3294: (30.0, 17.0, 6.0, 0.010, 40.0)}
+HAND_FO4 = 0.0412          # ns, the hand FO4 bench's mean input slew
+HAND_EDGE = (0.3294, 10)   # this point's vertex lies 0.40 below its fitted beta, past its window
+CURVE = 10.0               # ps per unit beta squared, every swept parabola
+RESOLUTION = 0.002         # ps, the fine re-run's shift
+SWEEP_ROWS = [
+    "| 0.0186 | 1.403 to 1.410 | 1.400 to 1.403 | 0 | 0.0010 | 0.0012 | 0 | 0.0257 | 0.0299 |",
+    "| 0.0412 (FO4) | 1.421 to 1.472 | 1.418 to 1.443 | 0 | 0.0090 | 0.0102 | 6 | 0.0111 | 0.0444 |",
+    "| 0.0966 | 1.449 to 1.535 | 1.443 to 1.481 | 0 | 0.0360 | 0.0391 | 8 | 0.0088 | 0.0138 |",
+    "| 0.3294 | 1.517 to 1.658 | 1.350 to 1.568 | 1 | 1.5159 | 1.3771 | 9 | 0.2867 | 0.2604 |",
+]
+
+
+def coefficients(slew):
+    """The hand t_HL and t_LH coefficients of one slew; b0 = a0 + 16.32 puts the equal edges near beta 2 at g 4."""
+    a0, b1, b3, _, _ = HAND[slew]
+    return [a0, 8.0, 5.0, 2.0], [a0 + 16.32, b1, 5.0, b3]
+
+
+def measures(average_ps, beta, slew):
+    """One slew-set point's measures (s) of an average delay, t_LH above t_HL below beta 2."""
+    half = 5.0 * (2.0 - beta)
+    return {"tpd_hl_y": (average_ps - half) * 1e-12, "tpd_lh_y": (average_ps + half) * 1e-12,
+            "slew_in_r": slew * 1e-9, "slew_in_f": slew * 1e-9}
+
+
+def chain(betas, beta_eq, delay, slew_r, slew_f):
+    """A self-driven or Liberty-style sweep whose edges are equal at beta_eq."""
+    return [{"beta": b, "t_lh_ps": delay + 6 * (beta_eq - b), "t_hl_ps": delay - 4 * (beta_eq - b),
+             "slew_in_r_ps": slew_r(b), "slew_in_f_ps": slew_f(b)} for b in betas]
+
+
+def hand_results(resolution=RESOLUTION):
+    """The results dict of run.simulate for the hand case, through JSON as --report-only reads it; the fine re-run
+    shifted by resolution (ps)."""
+    res = {"strength": {"idsat_n": 5.2e-4, "idsat_p": 2.6e-4, "ih_n": 4.72e-4, "il_n": 3.12e-4, "ieff_n": 3.92e-4,
+                        "ih_p": 2.4e-4, "il_p": 1.6e-4, "ieff_p": 2.0e-4, "r_idsat": 2.0, "r": 1.96,
+                        "beta_opt": 1.4, "beta_eq": 1.96},
+           "strength2": {"r_idsat": 2.002, "r": 1.962}, "s_fo4": HAND_FO4, "slews": list(HAND)}
+
+    # build the grid, fits and stationary points from the model
+    grid, fits, stationary = {}, {}, {}
+    for s in HAND:
+        a, b = coefficients(s)
+        fits[f"{s:.4f}/hl"] = {"coef": a, "avg_pct": 0.0, "worst": 0.0}
+        fits[f"{s:.4f}/lh"] = {"coef": b, "avg_pct": 0.0, "worst": 0.0}
+        for g in run.GAINS:
+            k = report.key(s, g)
+            grid[k] = {name: {"tpd_hl_y": model.delay("hl", a, beta, g) * 1e-12,
+                              "tpd_lh_y": model.delay("lh", b, beta, g) * 1e-12,
+                              "slew_in_r": s * 1e-9, "slew_in_f": s * 1e-9}
+                       for name, beta in bench.points(run.BETAS)}
+            stationary[k] = list(model.stationary(a, b, g))
+    beta_rec = stationary[report.key(HAND_FO4, run.REC_GAIN)][0]
+
+    # sweep exact parabolas, each vertex shift * g below its fitted beta
+    plan, sweeps = {}, {}
+    for s, (_, _, _, shift, delay) in HAND.items():
+        for g in run.GAINS:
+            k = report.key(s, g)
+            fitted = stationary[k][0]
+            top = fitted - (0.40 if (s, g) == HAND_EDGE else shift * g)
+            plan[k] = run.sweep_points(fitted, beta_rec, res["strength"]["beta_opt"])
+            sweeps[k] = {name: measures(delay + 7 * g + CURVE * (beta - top) ** 2, beta, s) for name, beta in plan[k]}
+    fine_key = report.key(HAND_FO4, run.REC_GAIN)
+    betas = dict(plan[fine_key])
+    fine = {fine_key: {name: measures(report.avg_ps(m) + resolution, betas[name], HAND_FO4)
+                       for name, m in sweeps[fine_key].items()}}
+
+    # sweep the benches, edges equal at 2.2 (chain), 1.96 (Liberty-style), 2.05 (own slews), 1.9 (extracted)
+    slew_r = lambda b: 48.0 - 5.0 * (b - 1.4)
+    slew_f = lambda b: 34.4 + 3.0 * (b - 1.4)
+    res.update(grid=grid, fits=fits, stationary=stationary, plan=plan, sweeps=sweeps, fine=fine,
+               beta_rec_fit=beta_rec, fo4=chain(run.FO4_BETAS, 2.2, 30.0, slew_r, slew_f),
+               lib=chain(run.FO4_BETAS, 1.96, 28.0, lambda b: 41.2, lambda b: 41.2),
+               own=chain(run.FO4_BETAS, 2.05, 29.0, slew_r, slew_f),
+               fo4_ext=chain(run.EXT_BETAS, 1.9, 27.0, lambda b: 44.0 - 4.0 * (b - 1.4),
+                             lambda b: 32.0 + 2.0 * (b - 1.4)))
+    res["run"] = {"date": "2000-01-01", "commit": "0000000", "ngspice": "ngspice-45", "cores": 2, "workers": 2,
+                  "runs": 157, "transients": 1929, "seconds": 600}
+    return json.loads(json.dumps(res))
+
+
+def hand_rows(beta):
+    """Sizing rows at beta without the kit: the two inverters, and a buffer of fixed widths."""
+    return {"isk_inv_1": run.inverter_row(beta), "isk_inv_4": run.inverter_row(beta, ng=4),
+            "isk_buf_4": {"kind": "buf", "ng1": 1, "wn1": 0.62, "wp1": 0.90, "ng2": 2, "wn2": 1.52, "wp2": 2.20}}
+
+
+@pytest.fixture(scope="module")
+def hand():
+    """The hand results, their analysis, run line and sizing rows."""
+    res = hand_results()
+    an = report.analyse(res)
+    return res, an, report.runline(res), hand_rows(an["beta_rec"])
+
+
+def section(text, start, end):
+    """The lines of text from the line starting with start up to the one starting with end."""
+    lines = text.splitlines()
+    first = next(k for k, line in enumerate(lines) if line.startswith(start))
+    last = next(k for k, line in enumerate(lines) if k > first and line.startswith(end))
+    return lines[first:last]
+
 
 
 def test_report_names_its_run():
@@ -41,3 +152,100 @@ def test_every_section_is_there():
                     "## 4. Direct sweep", "### Where the model misses", "## 5. Recommendation",
                     "## 6. The benches' edges", "### Why the ramp-driven", report.checkset_heading()):
         assert heading in TEXT, heading
+
+
+def test_sweep_section_has_a_row_per_slew_of_the_hand_case(hand):
+    """Section 4 of the hand case's report has one row per slew with the hand values: the fitted span from equation
+    10 on the hand coefficients, the swept span shift * g below it (the slowest slew's g 10 on the edge at its
+    window's 1.35), the worst fitted cost 10 ps * (shift * 10)^2, the misses above the 0.002 ps resolution."""
+    res, an, line, rows = hand
+    lines = section(report.report_text(res, an, line, rows), "## 4. Direct sweep", "### Where the model misses")
+    table = [row for row in lines if row.startswith("| 0.")]
+    assert table == SWEEP_ROWS
+    head = lines.index(SWEEP_ROWS[0]) - 2
+    assert lines[head].startswith("| slew (ns) | beta fit, lower to upper |") and lines[head + 1] == "|---" * 9 + "|"
+    assert [row for row in section(report.sweep_section(res, an), "## 4.", "Over all") if row.startswith("| 0.")] \
+        == SWEEP_ROWS
+    assert ("moved the average delay by at most **0.0020 ps** over its 15 ratios; its vertex moved from 1.439 to "
+            "1.439.") in "\n".join(lines)
+    assert any(row.startswith("Over all 40 points: the fitted beta lies between 1.403 and 1.658") and
+               row.endswith("at slew 0.3294 ns, g 10. Misses: 23 of 40.") for row in lines)
+
+
+def test_hand_report_and_points_key_lines(hand):
+    """The hand case's report names its run and recommendation, and its stationarity, recommendation and check-set
+    rows carry the hand values; the per-point table has one row per (slew, g), the edge point's as worked by hand."""
+    res, an, line, rows = hand
+    text = report.report_text(res, an, line, rows)
+    lines = text.splitlines()
+    assert lines[0] == "# P/N width ratio study for SG13G2"
+    assert ("from the run 2000-01-01 (UTC) at commit 0000000, `make study`, ngspice-45, 2 cores, 2 workers, 157 "
+            "ngspice runs (1929 transients), 600 s. Do not edit:") in text
+    assert ("In short: r = 1.960, so sqrt(r) = 1.400 and the equal-edge ratio is 1.960; the\nrecommended ratio is "
+            "**1.451**; 23 of\n40 (slew, g) points are model misses at a resolution of 0.0020 ps.") in text
+    for heading in ("## 1. Strength ratio", "## 2. Generalised delay model", "## 3. Stationarity",
+                    "## 4. Direct sweep", "### Where the model misses", "## 5. Recommendation",
+                    "## 6. The benches' edges", "### Why the ramp-driven", report.checkset_heading()):
+        assert sum(1 for row in lines if row.startswith(heading)) == 1, heading
+    for row in ("| 0.0412 | 1.421 | 1.434 | 1.444 | 1.451 | 1.456 | 1.461 | 1.464 | 1.467 | 1.470 | 1.472 |",
+                "| isk_inv_1 | 1 | 0.76 | 1.10 | 1.447 |",
+                "| strength r (Ieff n/p) | 1.9600 | - | 0.2 |",
+                "| grid s 0.0966 g 4 beta 2.0000 tpd_hl_y | 64.0000 | ps | 0.5 |",
+                "| grid s 0.0966 g 4 beta 2.0000 tpd_lh_y | 66.3200 | ps | 0.5 |"):
+        assert row in lines, row
+    assert "Recommended: **beta 1.451**, the fitted optimum (equation 10)" in text
+
+    # check the per-point table
+    points = report.points_text(res, an, line).splitlines()
+    assert points[0] == "# P/N study: every (slew, gain) point"
+    assert sum(1 for row in points if row.startswith("| 0.")) == len(HAND) * len(run.GAINS)
+    assert ("| 0.3294 | 10 | 1.658 | minimum | 1.35 to 1.95 | 1.350 | vertex 1.258 below 1.35 to 1.95 | 0.0000 | 1.35 "
+            "| 110.084 | 1.5159 | 1.3771 | 0.2867 | 0.2604 | yes |") in points
+
+
+def test_every_rendered_text_ends_in_one_newline(hand):
+    """The report, the per-point table, each section that joins its lines and a sizing block end in exactly one
+    newline, so the files written from them do too."""
+    res, an, line, rows = hand
+    texts = {"report_text": report.report_text(res, an, line, rows),
+             "points_text": report.points_text(res, an, line),
+             "fit_section": report.fit_section(res),
+             "stationarity_section": report.stationarity_section(res, an),
+             "sweep_section": report.sweep_section(res, an),
+             "recommendation_section": report.recommendation_section(res, an, rows),
+             "benches_section": report.benches_section(res, an)[0],
+             "checkset_section": report.checkset_section(res),
+             "sizing_block": report.sizing_block("isk_inv_1", rows["isk_inv_1"], an["beta_rec"], "hand run")}
+    for name, text in texts.items():
+        assert text.endswith("\n") and not text.endswith("\n\n"), name
+
+
+def test_write_puts_the_texts_and_plots_in_the_folder_given(hand, tmp_path, monkeypatch):
+    """report.write with its folder moved to tmp_path writes there the rendered report and per-point table and two
+    plots under the size limit, and leaves the committed report alone."""
+    res, an, line, _ = hand
+    docs = tmp_path / "docs" / "study"
+    committed = report.REPORT.read_bytes() if report.REPORT.is_file() else None
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    monkeypatch.setattr(report, "DOCS", docs)
+    monkeypatch.setattr(report, "REPORT", docs / "pn-ratio.md")
+    monkeypatch.setattr(report, "POINTS", docs / "pn-ratio-points.md")
+    report.write(res)
+    rows = report.rows_for(an["beta_rec"])
+    assert (docs / "pn-ratio.md").read_text() == report.report_text(res, an, line, rows)
+    assert (docs / "pn-ratio-points.md").read_text() == report.points_text(res, an, line)
+    for name in report.PLOTS:
+        assert 0 < (docs / name).stat().st_size < report.PLOT_LIMIT, name
+    monkeypatch.undo()
+    assert (report.REPORT.read_bytes() if report.REPORT.is_file() else None) == committed
+
+
+def test_report_renders_a_run_without_a_miss():
+    """A run whose resolution (5 ps) lies above every cost has no miss; the report still renders and says so, where
+    it once took the least and greatest beta of an empty list of misses after the whole study."""
+    res = hand_results(resolution=5.0)
+    an = report.analyse(res)
+    assert not any(p.get("miss") for p in an["points"].values())
+    text = report.report_text(res, an, report.runline(res), hand_rows(an["beta_rec"]))
+    assert "By the rule above, 0 of 40 points miss" in text
+    assert "lies below no cost" in text and "No miss costs more than the parabola's rms;" in text

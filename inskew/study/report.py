@@ -515,19 +515,26 @@ def misses_text(res, an):
     fs = [p["beta_fit"] for p in beyond]
     edges = [p for p in allp if p["vertex"]["edge"]]
     below = [p for p in edges if " below " in p["vertex"]["edge"]]
+
+    # a run with no miss above the rms has no range to give
+    lies = "nearly every" if misses else "no"
+    if beyond:
+        spread = f"""The misses above the parabola's rms lie where the input ramp is slow against
+  the DUT's own output edge: at the slow slews, and at small gains already at moderate slews ({where}). At those
+  points the swept optimum lies between {min(vs):.3f} and {max(vs):.3f} and the fitted one between {min(fs):.3f}
+  and {max(fs):.3f}; """
+    else:
+        spread = "No miss costs more than the parabola's rms; "
     return f"""### Where the model misses, and why
 
 By the rule above, {len(misses)} of {len(allp)} points miss: the re-run's resolution,
-{an['resolution']:.4f} ps, lies below nearly every cost. Many of those costs are also below the parabola's own fit
+{an['resolution']:.4f} ps, lies below {lies} cost. Many of those costs are also below the parabola's own fit
 error (its rms, {min(rms):.3f} to {max(rms):.3f} ps, in docs/study/pn-ratio-points.md), which bounds how well a cost
 can be read: {len(beyond)} of the {len(misses)} misses cost more than that rms too. The costs themselves are small:
 the worst is {worst['cost_fit_ps']:.3f} ps ({worst['cost_fit_pct']:.3f} %) at slew {worst['slew']:.4f} ns, g {worst['g']}.
 
 - Where: at the fastest slew the fitted and swept optima agree to within {agree:.3f} in beta and the worst cost is
-  {worst_fast['cost_fit_ps']:.4f} ps. The misses above the parabola's rms lie where the input ramp is slow against
-  the DUT's own output edge: at the slow slews, and at small gains already at moderate slews ({where}). At those
-  points the swept optimum lies between {min(vs):.3f} and {max(vs):.3f} and the fitted one between {min(fs):.3f}
-  and {max(fs):.3f}; {len(edges)} swept vertices fell outside their window, {len(below)} of them below it, where
+  {worst_fast['cost_fit_ps']:.4f} ps. {spread}{len(edges)} swept vertices fell outside their window, {len(below)} of them below it, where
   the true optimum lies lower still.
 - Why: equations 4 and 5 take each delay as charge over the driving device's current, linear in beta for t_HL
   and in 1/beta for t_LH (the paper's step-input model, equations 1 to 3). Under a slow ramp a large part of each
