@@ -9,7 +9,9 @@ review is docs/design-review.md.
 
 Now drawn: isk_inv_1, isk_inv_4, isk_buf_4 and isk_clkbuf_4 (the central cells), from xschem schematics and a
 klayout.db generator on the kit's SG13_dev PCells, sized by the P/N study (docs/study/pn-ratio.md) and, for
-isk_clkbuf_4, by an extracted three-corner search for matched edges (docs/clkbuf-search-extracted.md). They are
+isk_clkbuf_4, by an extracted three-corner search for matched edges (docs/clkbuf-search-extracted.md). Each cell's
+GDS is one flat cell on the layers that the kit's own cells use: the generator copies the devices that the PCells
+draw into the cell and leaves out the PCells' labels, HeatTrans, Substrate and terminal pin shapes. They are
 characterised at the kit's three corners on the netlist that signoff extracts, with wire resistance: Liberty in
 lib/central/ and Verilog in verilog/central/ (docs/characterisation-central.md). They are placed and routed in
 the central block, a 32 flip-flop shift register whose data passes through isk_inv_1, isk_inv_4 and isk_buf_4 and

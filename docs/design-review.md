@@ -48,6 +48,19 @@ part it needs.
 | 2 | no row checks that the ring's divider divides | nothing: the rings and dividers are not built (step 7). The rule is in the pending row structures:spec:ring_*.divide_ratio: ring cycles per cycle of the divider's second flip-flop equal 4, at every corner, in the extracted ring with its divider | not built yet; listed |
 | 3 | 30 minutes on 8 cores does not keep 2 cores under 60 | the arithmetic holds (s + p = 30 and s + 4p <= 60 give p <= 10). This issue's CI was run on 8 cores and under `taskset -c 0,1` on 2, both recorded in docs/ci-times.md with serial and parallel parts; the budget there is kept as serial minutes plus parallel core-minutes | holds for the plan; recorded in docs/ci-times.md |
 
+## Third review: the landed central path (the repairs before the library grows)
+
+The review of commit 5ec191d: a clean-clone run, both README commands tried as a new user would, the package
+drawn by its imports, and a seeded mutation draw. These rows are its findings on the cell GDS, the package and the
+untested code. The run that shows each is the clean-clone `bash .ci/run` that docs/ci-times.md names.
+
+| id | finding | failing case | severity | fix | shown by |
+|---|---|---|---|---|---|
+| T5 | PCell leftovers and same-named sub-cells in every cell GDS | isk_clkbuf_4 held TEXT (63/0), HeatTrans (51/0), Substrate (40/0), GatPoly pin shapes and 12 Metal1 pin shapes against buf_4's 4, in sub-cells "nmos", "pmos" whose content differs from cell to cell | high | The generator copies each PCell's Activ, GatPoly, Cont, Metal1, pSD and NWell into the cell and drops the variant; pin shapes are merged into one polygon a port | tests/test_layout.py::test_cell_gds_holds_what_the_kit_cell_holds compares each written cell with sg13g2_inv_1 or sg13g2_buf_4 layer by layer, and fails on the old generator. The extracted netlists, LEF, Liberty and central block report came out identical (signoff PASS on the rebuilt cells) |
+| T6 | Code that CI never runs was untested | 6 of 14 mutants survived (seed 20261223): the report's sweep rows dropped, its two text joins broken, EXT_BETAS step 0.2, chain_load's run_many arguments swapped, the LEF reader's "ends inside" guard dropped | medium | A test for each: the report rendered from a hand case, EXT_BETAS held to its grid inside the row, chain_load's main run with a faked ngspice runner, two cut-off LEF cases | tests/test_study_report.py, tests/test_study.py, tests/test_chain_load.py and tests/test_kit.py; each survivor, applied to its own copy of the tree at d2da41d, fails its test (probes run 2026-12-23; the other five text joins of report.py broken the same way fail too). A probe also found that the report died on a run with no miss; mended, and held by a hand case |
+| T9 | Import circles | layout/row.py imported the block report pinphase.py, which imported study.run for the commit; characterise and verilog imported each other, and so did study.run and study.report | medium | inskew/repo.py (root, paths, commit) and inskew/kit.py (the kit's readers) at the base; the study's command in inskew/study/__main__.py | tests/test_imports.py reads every module's imports with ast and finds no circle; README lists the modules in their layers |
+| R4 | A restyle breaks the BUF X4 fault patch | buf4_inner_cut.patch removes exact lines of buffer.py; after an edit it stops applying, and central's faults check fails only in the last signoff run | medium | Every patch is dry-run in pytest with signoff's patch options | tests/test_fault_patches.py::test_fault_patch_applies_to_a_copy on each patch; a moved n1 line is refused |
+
 ## Observations not in either review
 
 - The plan's first steering readings of kit cells on the FO4 bench (inv_1 47.9 ps and +8.8 %, inv_4 39.8 ps and
