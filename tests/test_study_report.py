@@ -174,7 +174,8 @@ def test_sweep_section_has_a_row_per_slew_of_the_hand_case(hand):
 
 def test_hand_report_and_points_key_lines(hand):
     """The hand case's report names its run and recommendation, and its stationarity, recommendation and check-set
-    rows carry the hand values; the per-point table has one row per (slew, g), the edge point's as worked by hand."""
+    rows carry the hand values; the per-point table has one row per (slew, g), the edge point's as the test's own
+    arithmetic gives it."""
     res, an, line, rows = hand
     text = report.report_text(res, an, line, rows)
     lines = text.splitlines()
@@ -226,7 +227,6 @@ def test_write_puts_the_texts_and_plots_in_the_folder_given(hand, tmp_path, monk
     res, an, line, _ = hand
     docs = tmp_path / "docs" / "study"
     committed = report.REPORT.read_bytes() if report.REPORT.is_file() else None
-    monkeypatch.setattr(run, "ROOT", tmp_path)
     monkeypatch.setattr(report, "DOCS", docs)
     monkeypatch.setattr(report, "REPORT", docs / "pn-ratio.md")
     monkeypatch.setattr(report, "POINTS", docs / "pn-ratio-points.md")
