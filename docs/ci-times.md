@@ -1,31 +1,39 @@
 # CI times
 
-Each step's time from `bash .ci/run` on a clean clone of main at commit 1a6a419, with a copy of shared/ beside it
-(as CI has it) and an empty HOME, on this machine, 2026-12-22: once on all 8 cores and once limited to 2 cores
+Each step's time from `bash .ci/run` on a clean clone of main at commit 91f5016, with a copy of shared/ beside it
+(as CI has it) and an empty HOME, on this machine, 2026-12-23: once on all 8 cores and once limited to 2 cores
 with `taskset -c 0,1` (nproc then reads 2; the project's parallel ngspice runs take their worker count from the
 process's CPU affinity, and `make block` gives ORFS NUM_CORES from nproc). Times are the steps' own printed seconds
 (`ci step`, `step` lines). Both runs ended SIGNOFF PASS.
 
 | step | 8 cores (s) | 2 cores (s) | serial (s) | parallel (core-s) |
 |---|---|---|---|---|
-| install (apt check, pip) | 3 | 4 | 3 | 3 |
-| tool check | 0 | 0 | 0 | 0 |
-| pytest (479 tests; the study's check set, the views tests and the block's tests apart) | 28 | 31 | 27 | 8 |
-| study check set (tests/test_study_checkset.py, 10 tests) | 6 | 7 | 6 | 3 |
-| build: netlists, gds, lef, extraction (signoff extract, RC) and Verilog | 5 | 7 | 4 | 5 |
-| build: characterisation (`make lib`, 12 ngspice runs, 612 points) | 38 | 140 | 4 | 272 |
-| views tests (tests/test_views.py, 5 plain-deck second simulations) | 6 | 8 | 5 | 5 |
-| block: the central block, ORFS from Verilog to GDS (`make block`) | 44 | 75 | 34 | 83 |
-| block tests (tests/block, 12 tests: clock tree, router, STA at three corners, pin phases) | 1 | 2 | 1 | 3 |
-| signoff central (every check, routed included, with the three fault runs) | 31 | 79 | 15 | 128 |
-| whole run (wall, the ci steps' sum) | 164 | 353 | 101 | 504 |
+| install (apt check, pip) | 5 | 4 | 4 | 0 |
+| tool check | 0 | 1 | 0 | 3 |
+| pytest (512 tests; the study's check set, the views tests and the block's tests apart) | 41 | 44 | 40 | 8 |
+| study check set (tests/test_study_checkset.py, 10 tests) | 7 | 7 | 7 | 0 |
+| build: netlists, gds, lef, extraction (signoff extract, RC) and Verilog | 8 | 6 | 7 | 0 |
+| build: characterisation (`make lib`, 12 ngspice runs, 612 points) | 45 | 150 | 10 | 280 |
+| views tests (tests/test_views.py, 5 plain-deck second simulations) | 6 | 6 | 6 | 0 |
+| block: the central block, ORFS from Verilog to GDS (`make block`) | 49 | 77 | 40 | 75 |
+| block tests (tests/block, 12 tests: clock tree, router, STA at three corners, pin phases) | 2 | 3 | 2 | 3 |
+| signoff central (every check, routed included, with the three fault runs) | 43 | 86 | 29 | 115 |
+| whole run (wall, the ci steps' sum) | 206 | 384 | 147 | 475 |
 
 Serial and parallel parts are solved from the two runs, taking the parallel work to spread evenly:
 t8 = s + p / 8 and t2 = s + p / 2 give p = (t2 - t8) / 0.375 and s = t8 - p / 8, rounded to whole seconds
 (a step of under a second reads as 0). Small steps differ by a second or two between the runs, which is as much
-noise as cores, so their split is rough; the build's first line is its step time less characterisation's.
+noise as cores, so their split is rough: where the 2-core run was the faster (install, the build's first line),
+the parallel part is written as 0 and the serial part as the mean of the two. The build's first line is its step
+time less characterisation's.
 
-The block on its own: 44 s on 8 cores and 75 s on 2, so 34 s serial and 83 core-s parallel. The flow's steps that
+Against the runs at 1a6a419 (164 s and 353 s), pytest grew from 479 to 512 tests (the cell GDS against the kit's,
+the import graph, the fault patches' dry runs, the study report's hand case, chain_load's main), and the machine
+read slower on unchanged work: characterisation took 45 s against 38 s on 8 cores for the same 612 points, and a
+clean-clone run at d2da41d the same day read 48 s there and 204 s whole. The cell GDS change leaves the extracted
+netlists, and with them characterisation and signoff's simulations, as they were.
+
+The block on its own: 49 s on 8 cores and 77 s on 2, so 40 s serial and 75 core-s parallel. The flow's steps that
 run on one thread (synthesis, floorplan, placement's legaliser, the final report) hold it above a quarter of the
 8-core time on 2 cores; its detailed router and global placement use the cores.
 
@@ -65,16 +73,17 @@ issue's CI also timed on 2 cores.
 
 | item (plan, section 9) | state | serial (min) | parallel (core-min) |
 |---|---|---|---|
-| installs | built | 0.1 | 0.1 |
-| tests | built | 0.5 | 0.1 |
-| study check set | built | 0.1 | 0.1 |
-| cell build, extraction, characterisation | built (characterisation of the four central cells) | 0.1 | 4.6 |
+| installs | built | 0.1 | 0.0 |
+| tests | built | 0.7 | 0.2 |
+| study check set | built | 0.1 | 0.0 |
+| cell build, extraction, characterisation | built (characterisation of the four central cells) | 0.3 | 4.7 |
 | kit cells for the datasheets | not built (step 6) | | |
-| two blocks and the select block | the central block and its tests built; the library and select blocks not (steps 5, 9) | 0.6 | 1.4 |
+| two blocks and the select block | the central block and its tests built; the library and select blocks not (steps 5, 9) | 0.7 | 1.3 |
 | structures and fill | not built (steps 7 to 9) | | |
-| views tests (second simulations of the Liberty) | built | 0.1 | 0.1 |
-| signoff central | built, routed included | 0.3 | 2.1 |
+| views tests (second simulations of the Liberty) | built | 0.1 | 0.0 |
+| signoff central | built, routed included | 0.5 | 1.9 |
 | signoff library, structures, chip | not built (steps 5, 7, 9) | | |
-| **total now** | | **1.7** | **8.4** |
+| **total now** | | **2.5** | **7.9** |
 
-Now: serial + parallel / 2 = 5.9 minutes, against 60 (the 2-core run above took 353 s, 5.9 minutes).
+Now: serial + parallel / 2 = 6.4 minutes, against 60 (the 2-core run above took 384 s, 6.4 minutes). The totals are
+the whole run's split (147 s and 475 core-s), not the sum of the rounded rows.
