@@ -99,8 +99,6 @@ def write(root, files):
 def test_the_package_has_no_import_circle():
     edges = graph(PACKAGE)
     found = circle(edges)
-    if found:
-        print("import circle: " + " -> ".join(found))
     assert found is None, "import circle: " + " -> ".join(found)
 
 

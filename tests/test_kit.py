@@ -1,4 +1,5 @@
-"""The kit readers: a LEF cut off inside a macro or a pin fails and names the block it ends in."""
+"""The kit readers: a LEF cut off inside a macro or a pin fails and names the block it ends in; a missing
+rule file or rule fails."""
 from pathlib import Path
 
 import pytest
@@ -26,3 +27,15 @@ def test_the_same_lef_closed_reads_whole(tmp_path, case):
     macros = kit.read_lef(whole)
     assert macros["cut"]["size"] == (960, 3780)
     assert macros["cut"]["pins"]["Y"] == {"use": "SIGNAL", "rects": [(500, 500, 800, 3200)]}
+
+
+def test_missing_rule_file_or_name_raises(tmp_path):
+    with pytest.raises(kit.KitError, match="not there"):
+        kit.kit_rules(tmp_path / "none.json")
+    (tmp_path / "rules.json").write_text('{"drc_rules": {"M1_b": 0.18}}')
+    assert kit.rule("M1_b", path=tmp_path / "rules.json") == 0.18
+    with pytest.raises(kit.KitError, match="no rule NW_d"):
+        kit.rule("NW_d", path=tmp_path / "rules.json")
+    (tmp_path / "bad.json").write_text('{"rules": {}}')
+    with pytest.raises(kit.KitError, match="drc_rules"):
+        kit.kit_rules(tmp_path / "bad.json")

@@ -256,18 +256,6 @@ def test_rule_values_read_from_the_kit_json():
     assert kit.RULES_JSON.name == "sg13g2_tech_default.json" and kit.RULES_JSON.is_file()
 
 
-def test_missing_rule_file_or_name_raises(tmp_path):
-    with pytest.raises(kit.KitError, match="not there"):
-        kit.kit_rules(tmp_path / "none.json")
-    (tmp_path / "rules.json").write_text('{"drc_rules": {"M1_b": 0.18}}')
-    assert kit.rule("M1_b", path=tmp_path / "rules.json") == 0.18
-    with pytest.raises(kit.KitError, match="no rule NW_d"):
-        kit.rule("NW_d", path=tmp_path / "rules.json")
-    (tmp_path / "bad.json").write_text('{"rules": {}}')
-    with pytest.raises(kit.KitError, match="drc_rules"):
-        kit.kit_rules(tmp_path / "bad.json")
-
-
 # The kit cell of each kind that a drawn cell's GDS is compared with, layer by layer
 KIT_CELL = {"inv": "sg13g2_inv_1", "buf": "sg13g2_buf_4"}
 
