@@ -4,12 +4,12 @@
 #   make test       every test (the study's check set its own step), the build, the tests of the built views,
 #                   and the sign-off of the central cells
 #   make views      copy the built LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/ (a deliberate
-#                   refresh; [[rebuilt]] compares them) and write docs/characterisation-central.md from that run
+#                   refresh; [[rebuilt]] compares them) and write doc/characterisation-central.md from that run
 #   make block      place and route the central block (block/central/, ORFS on ihp-sg13g2) on the committed views
 #                   into build/block/central/
 #   make template   re-read the kit's LEF and GDS into cells/template.toml (committed, generated)
 #   make benches    rewrite the committed signoff benches (benches/fo4_CELL.sp) from the netlists' ports
-#   make study      the whole P/N study: docs/study/ and the rows of cells/sizing.toml and xschem/ it sizes
+#   make study      the whole P/N study: doc/study/ and the rows of cells/sizing.toml and xschem/ it sizes
 #                   (about 4,000 transients; not in CI, which runs its tests and check set)
 SHELL := /bin/bash
 PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)

@@ -224,11 +224,11 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=MAX_WORKERS,
                         help=f"parallel ngspice runs (at most {MAX_WORKERS})")
     parser.add_argument("--build", default=str(ROOT / "build" / "chain_load"), help="run folders go here")
-    parser.add_argument("--report", help="default docs/review-case1-fanout.md, -extracted.md with --extracted")
+    parser.add_argument("--report", help="default doc/review-case1-fanout.md, -extracted.md with --extracted")
     parser.add_argument("--extracted", action="store_true", help="netlists from build/extracted/ (signoff extract)")
     parser.add_argument("--corners", nargs="+", choices=sorted(CORNERS), default=[CORNER])
     args = parser.parse_args(argv)
-    args.report = args.report or str(ROOT / "docs" / ("review-case1-fanout-extracted.md" if args.extracted
+    args.report = args.report or str(ROOT / "doc" / ("review-case1-fanout-extracted.md" if args.extracted
                                                       else "review-case1-fanout.md"))
     if not 1 <= args.workers <= MAX_WORKERS:
         parser.error(f"--workers must be 1 to {MAX_WORKERS}")

@@ -289,7 +289,7 @@ def characterise(names=None, build=ROOT / "build", workers=None, command="python
             jobs.append((run, text, expected))
             meta[run] = (name, corner, grid)
     # longest runs first, so that the short ones fill the cores at the end: a buffer's two stages and wider
-    # drives take longer (serial times in docs/ci-times.md)
+    # drives take longer (serial times in doc/ci-times.md)
     stages = {"inv": 1, "buf": 2}
     jobs.sort(key=lambda job: -stages[table[meta[job[0]][0]]["kind"]] * table[meta[job[0]][0]]["drive"])
     t0 = time.time()
@@ -322,7 +322,7 @@ def characterise(names=None, build=ROOT / "build", workers=None, command="python
 
 
 def report(paths, runs, at, version, day, command):
-    """The text of docs/characterisation-central.md from the written Liberty files and the run's record."""
+    """The text of doc/characterisation-central.md from the written Liberty files and the run's record."""
     i, j = ENTRY
     rows = []
     for path in paths:
@@ -347,7 +347,7 @@ points, {runs['seconds']} s.
 What the Liberty files in lib/central/ hold and how they were made (architecture, section 6):
 - Netlist: build/extracted/CELL.spice, written by `signoff extract signoff/central.toml` with wire resistance
   (parasitics = "rc"), the netlist that signoff's logic, arcs and spec checks simulate. The FO4 delays on the
-  C-only and the RC netlist are in docs/parasitics-central.md.
+  C-only and the RC netlist are in doc/parasitics-central.md.
 - Corners: the specification's three, from signoff/central.limits.toml; one Liberty file a corner for this
   configuration's cells only (design review, finding S5).
 - Tables: NLDM 7 x 7 on the kit's index grid, input slew 0.0186 to 2.5074 ns (20 % to 80 %, a straight ramp)
@@ -376,15 +376,15 @@ def main(argv=None):
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--workers", type=int, default=None)
     ap.add_argument("--report", action="store_true",
-                    help="write docs/characterisation-central.md from the last run's Liberty files, without simulating")
+                    help="write doc/characterisation-central.md from the last run's Liberty files, without simulating")
     args = ap.parse_args(argv)
     try:
         if args.report:
             runs = json.loads((ROOT / "build" / "char" / "runs.json").read_text())
             paths = [ROOT / p for p in runs["libs"]]
             text = report(paths, runs, runs["commit"], runs["ngspice"], runs["day"], runs["command"])
-            (ROOT / "docs" / "characterisation-central.md").write_text(text)
-            print("characterise: wrote docs/characterisation-central.md")
+            (ROOT / "doc" / "characterisation-central.md").write_text(text)
+            print("characterise: wrote doc/characterisation-central.md")
             return 0
         paths = characterise(args.cells or None, workers=args.workers,
                              command=" ".join(["python -m inskew.characterise"] + (argv or sys.argv[1:])))

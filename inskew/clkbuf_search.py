@@ -29,7 +29,7 @@ MAX_RUNS, MAX_WORKERS = 40, 4
 EXT_N1 = (0.53, 0.54, 0.55, 0.56, 0.57, 0.58)
 EXT_N2 = (0.92, 0.93, 0.94, 0.95, 0.96)
 EXT_MAX_RUNS = 120
-GRID_NOTE = ("The grid lies well below the schematic search's ratios (docs/clkbuf-search.md: first-stage NMOS "
+GRID_NOTE = ("The grid lies well below the schematic search's ratios (doc/clkbuf-search.md: first-stage NMOS "
              "finger 0.42 um, output stage 0.65 um): on the extracted netlist the spread of the mismatch over the "
              "corners narrows as both stages' ratios fall, so the least worst-corner point lies at lower ratios. "
              "Earlier runs of this search the same day (not kept) found their best point in the corner of a grid "
@@ -254,7 +254,7 @@ def sizing_block(chosen, run):
     """The comment and [isk_clkbuf_4] row for cells/sizing.toml."""
     r = chosen["row"]
     return (f"# isk_clkbuf_4: sized for matched edges by the CLKBUF X4 FO4 search (inskew.clkbuf_search),\n"
-            f"# report docs/clkbuf-search.md.\n# Run {run}.\n"
+            f"# report doc/clkbuf-search.md.\n# Run {run}.\n"
             f"# Least |mismatch| on the self-driven FO4 bench, schematic level: {chosen['mismatch_pct']:+.2f} % at "
             f"{chosen['avg_ps']:.1f} ps average.\n"
             f"# beta is the realised output-stage ratio wp2/wn2; the first stage's is {_ratio(r['wn1'], r['wp1']):.2f}.\n"
@@ -464,7 +464,7 @@ def extracted_report(found, chosen, runline):
 
 {runline}
 
-Bench: the self-driven FO4 bench of docs/clkbuf-search.md (inskew.fo4.deck: every stage, load and terminal copy \
+Bench: the self-driven FO4 bench of doc/clkbuf-search.md (inskew.fo4.deck: every stage, load and terminal copy \
 is the candidate cell; delays 50 % to 50 % named by the output edge, slews 20 % to 80 %), here on the netlist that \
 `signoff extract` writes from the layout drawn by inskew.layout.buffer (inskew.extract: one folder and one \
 extraction a candidate). The kit {KIT_CELL} is extracted by the same command from the kit's own layout. \
@@ -513,7 +513,7 @@ def extracted_block(chosen, run, order):
     r, c = chosen["row"], chosen["corners"]
     figures = ", ".join(f"{k} {c[k]['mismatch_pct']:+.2f} %" for k in order)
     return (f"# isk_clkbuf_4: sized for matched edges by the CLKBUF X4 FO4 search on extracted netlists\n"
-            f"# (inskew.clkbuf_search --extracted), report docs/clkbuf-search-extracted.md.\n# Run {run}.\n"
+            f"# (inskew.clkbuf_search --extracted), report doc/clkbuf-search-extracted.md.\n# Run {run}.\n"
             f"# Least worst-corner |mismatch| on the self-driven FO4 bench, extracted netlist (signoff extract),\n"
             f"# three corners: {chosen['worst_pct']:.2f} % ({figures}); {order[0]} average "
             f"{c[order[0]]['avg_ps']:.1f} ps.\n"
@@ -536,13 +536,13 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=MAX_WORKERS,
                         help=f"parallel ngspice runs and extractions (at most {MAX_WORKERS})")
     parser.add_argument("--build", default=str(ROOT / "build" / "clkbuf_search"), help="run folders go here")
-    parser.add_argument("--report", help="default docs/clkbuf-search.md (--extracted: docs/clkbuf-search-extracted.md)")
+    parser.add_argument("--report", help="default doc/clkbuf-search.md (--extracted: doc/clkbuf-search-extracted.md)")
     parser.add_argument("--write-sizing", action="store_true", help="write the chosen row to cells/sizing.toml"
                         " (with --extracted, also its widths to xschem/isk_clkbuf_4.sch)")
     args = parser.parse_args(argv)
     if not 1 <= args.workers <= MAX_WORKERS:
         parser.error(f"--workers must be 1 to {MAX_WORKERS}")
-    report_path = Path(args.report or ROOT / "docs" / ("clkbuf-search-extracted.md" if args.extracted
+    report_path = Path(args.report or ROOT / "doc" / ("clkbuf-search-extracted.md" if args.extracted
                                                        else "clkbuf-search.md"))
     build = Path(args.build).resolve()
     version = spice.version()

@@ -12,7 +12,7 @@ from inskew.extract import KIT, SAFETY_TIMEOUT
 from inskew.repo import ROOT, commit, shown
 
 BUILD = ROOT / "build" / "parasitics"
-REPORT = ROOT / "docs" / "parasitics-central.md"
+REPORT = ROOT / "doc" / "parasitics-central.md"
 MODES = {"c": "C only", "rc": "RC"}  # signoff's parasitics value -> name in the report
 CORNER, VDD, TEMP = "tt", 1.2, 25
 WORKERS = 3
@@ -144,7 +144,7 @@ def report(found, resistors, runline):
 
 
 def main():
-    """Extract the central cells C only and RC, run the FO4 bench on each netlist, write docs/parasitics-central.md."""
+    """Extract the central cells C only and RC, run the FO4 bench on each netlist, write doc/parasitics-central.md."""
     try:
         at, version = commit(), spice.version()  # the commit the run starts from (tracked files)
         day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")

@@ -18,7 +18,7 @@ from inskew.kit import (KIT_LEF, KIT_TECH_LEF, METAL1, METAL2, PAIRS, TECH_LEF, 
 from inskew.repo import ROOT, commit, shown
 
 DEF = ROOT / "build" / "block" / "central" / "results" / "ihp-sg13g2" / "central" / "base" / "6_final.def"
-REPORT = ROOT / "docs" / "pin-phase-central.md"
+REPORT = ROOT / "doc" / "pin-phase-central.md"
 
 
 class PinPhaseError(Exception):
@@ -163,7 +163,7 @@ def git_run():
 
 
 def main(argv=None):
-    """Print the pin-phase table of a DEF (with --report also write docs/pin-phase-central.md); 1 if a pin is low."""
+    """Print the pin-phase table of a DEF (with --report also write doc/pin-phase-central.md); 1 if a pin is low."""
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("def_path", metavar="DEF", nargs="?", default=str(DEF), help=f"default {shown(DEF)}")
     parser.add_argument("--report", action="store_true", help=f"write {shown(REPORT)}")

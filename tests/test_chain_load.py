@@ -158,8 +158,8 @@ def test_main_runs_the_six_decks_at_once_and_writes_its_report(tmp_path, monkeyp
     """main with ngspice replaced: run_many gets the six jobs as a list of (name, deck, measure names), every name
     measured in its deck, and the run folder as a path under --build; the report at --report, also printed, carries
     the canned delays, skews and verdict, and the committed report is left alone."""
-    build, out = tmp_path / "build", tmp_path / "docs" / "case1.md"
-    committed = chain_load.ROOT / "docs" / "review-case1-fanout.md"
+    build, out = tmp_path / "build", tmp_path / "doc" / "case1.md"
+    committed = chain_load.ROOT / "doc" / "review-case1-fanout.md"
     before = committed.read_bytes() if committed.is_file() else None
     calls = []
 

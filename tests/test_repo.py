@@ -12,7 +12,7 @@ def test_root_holds_the_package():
 
 def test_paths_inside_are_shown_from_the_root_and_others_whole(tmp_path, monkeypatch):
     assert repo.shown(repo.ROOT / "lef" / "isk_inv_1.lef") == "lef/isk_inv_1.lef"
-    assert repo.shown(repo.ROOT / "build" / ".." / "docs") == "docs"
+    assert repo.shown(repo.ROOT / "build" / ".." / "doc") == "doc"
     assert repo.shown(tmp_path / "a.lef") == str(tmp_path.resolve() / "a.lef")
     monkeypatch.chdir(repo.ROOT)
     assert repo.shown("cells/cells.toml") == "cells/cells.toml"

@@ -143,7 +143,7 @@ def test_sizing_table_takes_the_recommendation():
     text = sizing.SIZING.read_text()
     for cell in rows:
         head = text.split(f"[{cell}]")[0].rstrip().splitlines()[-2:]
-        assert "P/N study's recommendation" in head[0] and "docs/study/pn-ratio.md" in head[1], cell
+        assert "P/N study's recommendation" in head[0] and "doc/study/pn-ratio.md" in head[1], cell
     assert "PROVISIONAL" not in text.upper()
 
 
@@ -225,7 +225,7 @@ def test_write_puts_the_texts_and_plots_in_the_folder_given(hand, tmp_path, monk
     """report.write with its folder moved to tmp_path writes there the rendered report and per-point table and two
     plots under the size limit, and leaves the committed report alone."""
     res, an, line, _ = hand
-    docs = tmp_path / "docs" / "study"
+    docs = tmp_path / "doc" / "study"
     committed = report.REPORT.read_bytes() if report.REPORT.is_file() else None
     monkeypatch.setattr(report, "DOCS", docs)
     monkeypatch.setattr(report, "REPORT", docs / "pn-ratio.md")

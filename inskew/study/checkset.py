@@ -6,7 +6,7 @@ from inskew import spice
 from inskew.repo import ROOT
 from inskew.study import bench, strength
 
-REPORT = ROOT / "docs" / "study" / "pn-ratio.md"
+REPORT = ROOT / "doc" / "study" / "pn-ratio.md"
 HEADING = "## 7. Check set (CI)"
 ROW = re.compile(r"^\|\s*([^|]+?)\s*\|\s*([-+0-9.eE]+)\s*\|\s*([^|]+?)\s*\|\s*([0-9.]+)\s*\|$")
 DELAY = re.compile(r"^(rec|grid) s ([0-9.]+) g ([0-9]+) beta ([0-9.]+) (tpd_hl_y|tpd_lh_y)$")

@@ -7,7 +7,7 @@ points, 41.2 s.
 What the Liberty files in lib/central/ hold and how they were made (architecture, section 6):
 - Netlist: build/extracted/CELL.spice, written by `signoff extract signoff/central.toml` with wire resistance
   (parasitics = "rc"), the netlist that signoff's logic, arcs and spec checks simulate. The FO4 delays on the
-  C-only and the RC netlist are in docs/parasitics-central.md.
+  C-only and the RC netlist are in doc/parasitics-central.md.
 - Corners: the specification's three, from signoff/central.limits.toml; one Liberty file a corner for this
   configuration's cells only (design review, finding S5).
 - Tables: NLDM 7 x 7 on the kit's index grid, input slew 0.0186 to 2.5074 ns (20 % to 80 %, a straight ramp)

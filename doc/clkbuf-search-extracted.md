@@ -2,11 +2,11 @@
 
 Run: 2026-12-22 (UTC), `python -m inskew.clkbuf_search --extracted --workers 4 --write-sizing`, corners tt 1.2 V 25 C, ss 1.08 V 125 C, ff 1.32 V -40 C, ngspice-45, 93 runs (30 grid candidates, the kit cell at 3 corners each) after 31 extractions, on 4 workers, 350 s wall time.
 
-Bench: the self-driven FO4 bench of docs/clkbuf-search.md (inskew.fo4.deck: every stage, load and terminal copy is the candidate cell; delays 50 % to 50 % named by the output edge, slews 20 % to 80 %), here on the netlist that `signoff extract` writes from the layout drawn by inskew.layout.buffer (inskew.extract: one folder and one extraction a candidate). The kit sg13g2_buf_4 is extracted by the same command from the kit's own layout. Corners from signoff/central.limits.toml: tt 1.2 V 25 C (mos_tt), ss 1.08 V 125 C (mos_ss), ff 1.32 V -40 C (mos_ff).
+Bench: the self-driven FO4 bench of doc/clkbuf-search.md (inskew.fo4.deck: every stage, load and terminal copy is the candidate cell; delays 50 % to 50 % named by the output edge, slews 20 % to 80 %), here on the netlist that `signoff extract` writes from the layout drawn by inskew.layout.buffer (inskew.extract: one folder and one extraction a candidate). The kit sg13g2_buf_4 is extracted by the same command from the kit's own layout. Corners from signoff/central.limits.toml: tt 1.2 V 25 C (mos_tt), ss 1.08 V 125 C (mos_ss), ff 1.32 V -40 C (mos_ff).
 
 Sizes: the stage totals are the kit sg13g2_buf_4's, read from its netlist: first stage 2.42 um over 2 fingers, output stage 7.44 um over 4 fingers. Grid: first-stage NMOS finger 0.53 to 0.58 um, output-stage NMOS finger 0.92 to 0.96 um, in 10 nm steps (30 candidates); each PMOS finger takes the rest of its stage's finger total. 0.62 um is the least output-stage NMOS finger (PMOS finger 1.24 um, the row's widest).
 
-The grid lies well below the schematic search's ratios (docs/clkbuf-search.md: first-stage NMOS finger 0.42 um, output stage 0.65 um): on the extracted netlist the spread of the mismatch over the corners narrows as both stages' ratios fall, so the least worst-corner point lies at lower ratios. Earlier runs of this search the same day (not kept) found their best point in the corner of a grid around that row (0.44, 0.68 um), and then at an output-stage NMOS finger of 0.98 um, which the kit's DRC refused (pSD.j: the gate 0.28 um from the ptap's pSD); the row's NMOS limit now holds pSD.j, so the output-stage finger ends at the row's 0.96 um.
+The grid lies well below the schematic search's ratios (doc/clkbuf-search.md: first-stage NMOS finger 0.42 um, output stage 0.65 um): on the extracted netlist the spread of the mismatch over the corners narrows as both stages' ratios fall, so the least worst-corner point lies at lower ratios. Earlier runs of this search the same day (not kept) found their best point in the corner of a grid around that row (0.44, 0.68 um), and then at an output-stage NMOS finger of 0.98 um, which the kit's DRC refused (pSD.j: the gate 0.28 um from the ptap's pSD); the row's NMOS limit now holds pSD.j, so the output-stage finger ends at the row's 0.96 um.
 
 Chosen: least worst-corner |mismatch| among the candidates whose tt mismatch is within the specification's -5 to 5 %; ties go to the least tt average delay, then to the first. Ratios are the realised Wp/Wn; widths are totals over the fingers.
 

@@ -60,7 +60,7 @@ serial run of the same decks, before the leakage points also printed the input's
 
 The full P/N study is not in CI (architecture, section 9): `make study` took 851 s on 8 cores with 8 workers
 (run at commit 349a461, 237 ngspice runs, 3,769 transients) and 980 s at commit 6d148a6, the run that
-docs/study/pn-ratio.md names, while a 3-worker CLKBUF search shared the cores. It was not run on 2 cores; at
+doc/study/pn-ratio.md names, while a 3-worker CLKBUF search shared the cores. It was not run on 2 cores; at
 its transient count that would be about four times the 8-core time (an estimate, not a run).
 
 ## The plan's budget, as serial plus parallel
