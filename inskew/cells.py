@@ -1,4 +1,4 @@
-"""Read and check cells/cells.toml, the one record of each cell's kind, drive, ports, function and footprint."""
+"""Cell record table."""
 import re
 import sys
 import tomllib
@@ -18,7 +18,7 @@ class CellsError(Exception):
 
 
 def _check(path, name, rec):
-    """Raise CellsError naming the record when it lacks a key or its values do not fit together."""
+    """Raise CellsError naming the record when a key is missing or values disagree."""
     where = f"{path}: [{name}]"
     if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
         raise CellsError(f"{where}: a cell name is lower-case letters, digits and _")
@@ -54,7 +54,7 @@ def _check(path, name, rec):
 
 
 def load(path=None):
-    """Return {cell: record} in file order, or raise CellsError saying what is wrong."""
+    """{cell: record} of cells/cells.toml in file order, or raise CellsError."""
     path = Path(path or CELLS)
     if not path.is_file():
         raise CellsError(f"{path}: cell record table not found")
@@ -77,7 +77,7 @@ def inputs(rec):
 
 
 def inverting(rec):
-    """True when the single-input cell's output is the complement of its input (function '!A')."""
+    """True when the output is the complement of the single input."""
     ins = inputs(rec)
     if len(ins) != 1 or rec["function"].replace(" ", "") not in (ins[0], f"!{ins[0]}", f"!({ins[0]})"):
         raise CellsError(f"function {rec['function']!r} is not a single input's buffer or inverter")
@@ -85,7 +85,7 @@ def inverting(rec):
 
 
 def subckt_ports(netlist, cell):
-    """The port names of .subckt cell in a netlist, in its order and spelling, or raise CellsError."""
+    """The ports of .subckt cell in a netlist, in its order and spelling."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CellsError(f"{netlist}: netlist not found")
@@ -98,7 +98,7 @@ def subckt_ports(netlist, cell):
 
 
 def main(argv=None):
-    """Print the cell names, all or of one kind (for the Makefile): python -m inskew.cells [KIND]."""
+    """Print the cell names, all or of one kind, for the Makefile."""
     args = sys.argv[1:] if argv is None else argv
     if len(args) > 1 or (args and args[0] not in KINDS):
         print(f"usage: python -m inskew.cells [{'|'.join(KINDS)}]", file=sys.stderr)

@@ -1,4 +1,4 @@
-"""Per-stage skew of a buffer inside a fan-out-1 chain against the FO4 bench: python -m inskew.chain_load."""
+"""Buffer skew at fan-out 1 against fan-out 4."""
 import argparse
 import datetime
 import re
@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from inskew import fo4, sizing, spice
-from inskew.repo import ROOT
+from inskew import extract, fo4, sizing, spice
+from inskew.repo import ROOT, commit, shown
 
 CELLS = ("isk_clkbuf_4", "isk_buf_4", "sg13g2_buf_4")  # the last is the kit's, by .include
 KIT_CELLS = ("sg13g2_buf_4",)
@@ -16,7 +16,7 @@ BEFORE, AFTER = ("s1", "s2", "s3"), ("s4", "s5")  # shaping stages before the me
 SECTIONS = ("models", "supplies", "stimulus", "device", "loads", "analysis and measures")
 CORNER, VDD, TEMP = "tt", 1.2, 25
 CORNERS = {"tt": (1.2, 25), "ss": (1.08, 125), "ff": (1.32, -40)}  # the kit's three: typ, slow, fast
-LIMIT_PS = 2.0  # the duty-cycle chain's recovery limit (Inskew architecture, section 1, A9)
+LIMIT_PS = 2.0  # how far a fan-out-1 chain may misread a stage's FO4 skew
 MAX_RUNS, MAX_WORKERS = 6 * len(CORNERS), 3
 
 
@@ -25,7 +25,7 @@ class ChainError(Exception):
 
 
 def sections(text):
-    """The FO4 deck split at its '* --- name' lines: (head lines, [(name, lines)]), names in the house order."""
+    """The FO4 deck split at its '* --- name' lines: (head lines, [(name, lines)])."""
     head, found = [], []
     for line in text.splitlines():
         mark = re.match(r"^\* --- ([a-z ]+?)(?::|$)", line)
@@ -42,7 +42,7 @@ def sections(text):
 
 
 def fo1_deck(cell, netlist, corner=CORNER, vdd=VDD, temp=TEMP):
-    """The FO1 chain deck: the FO4 bench's deck with its loads replaced by a chain of one input per stage."""
+    """The FO4 bench's deck with its loads replaced by a chain of one input per stage."""
     text, names = fo4.deck(cell, netlist, corner=corner, vdd=vdd, temp=temp)
     ports = fo4.cell_ports(netlist, cell)
     inp, out, _ = fo4.cell_pins(cell, ports)
@@ -53,6 +53,7 @@ def fo1_deck(cell, netlist, corner=CORNER, vdd=VDD, temp=TEMP):
         pins = {inp: a, out: y, "VDD": "vdd", "VSS": "0"}
         return f"X{name.upper()} {' '.join(pins[p] for p in ports)} {cell}"
 
+    # chain the stages
     nodes = ["in"] + [f"n_{s}" for s in BEFORE[:-1]] + ["a"]
     loads = ["* --- loads: a fan-out-1 chain, each stage drives only the next; the last drives nothing"]
     for stage, a, y in zip(BEFORE, nodes, nodes[1:]):
@@ -61,9 +62,11 @@ def fo1_deck(cell, netlist, corner=CORNER, vdd=VDD, temp=TEMP):
     for k, (stage, a, y) in enumerate(zip(AFTER, after, after[1:])):
         drives = "drives one cell input" if k < len(AFTER) - 1 else "drives nothing (end of the chain)"
         loads += [f"* {stage}: input {a}, output {y}, {drives}", inst(stage, a, y)]
+
+    # write the deck
     chain = " -> ".join(["ideal ramp"] + [s.upper() for s in BEFORE] + ["DUT"] + [s.upper() for s in AFTER])
     head = [f"FO1 chain bench: {cell}, corner {corner}, {vdd} V, {temp} C",
-            f"* Measures the DUT {cell} inside a self-driven fan-out-1 chain (second review of the plan, case 1):",
+            f"* Measures the DUT {cell} inside a self-driven fan-out-1 chain:",
             f"* the FO4 bench's delays ({names[0]}: output {out} rises, {names[1]}: output {out} falls, 50 % to 50 %),",
             "* DUT input slews (slew_in_r, slew_in_f) and output slews, 20 % to 80 %, thresholds from the kit Liberty.",
             f"* Chain: {chain}.",
@@ -79,7 +82,7 @@ def fo1_deck(cell, netlist, corner=CORNER, vdd=VDD, temp=TEMP):
 
 
 def skew_ps(t_lh, t_hl):
-    """Per-stage skew t_LH - t_HL in ps from delays in seconds (t_LH: the output rises)."""
+    """Per-stage skew t_LH - t_HL in ps from delays in seconds."""
     for name, t in (("t_LH", t_lh), ("t_HL", t_hl)):
         if isinstance(t, bool) or not isinstance(t, (int, float)) or not t > 0:
             raise ChainError(f"{name} = {t!r}: a delay must be a positive number of seconds")
@@ -87,7 +90,7 @@ def skew_ps(t_lh, t_hl):
 
 
 def figures(measures, names, where):
-    """t_LH, t_HL, skew and slews in ps from one run's measures; a measure not there raises spice.SpiceError."""
+    """t_LH, t_HL, skew and slews in ps from one run's measures; a missing measure raises spice.SpiceError."""
     missing = [n for n in names if n not in measures]
     if missing:
         raise spice.SpiceError(f"{where}: measure missing from the output: {', '.join(missing)}")
@@ -97,13 +100,14 @@ def figures(measures, names, where):
 
 
 def netlists(build, extracted=False):
-    """{cell: netlist path}: Inskew cells written from their sizing rows, the kit's cell from the kit netlist;
-    with extracted, every cell's netlist from `signoff extract` in build/extracted/."""
+    """{cell: netlist path} and the sizing rows: schematic netlists, or with extracted those of build/extracted/."""
     folder = build / "netlists"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     rows, paths = sizing.load(), {}
+
+    # take the extracted netlists
     if extracted:
         for cell in CELLS:
             paths[cell] = ROOT / "build" / "extracted" / f"{cell}.spice"
@@ -111,6 +115,8 @@ def netlists(build, extracted=False):
                 raise ChainError(f"{paths[cell]}: not extracted; run make extract and "
                                  f"signoff extract signoff/central.toml {' '.join(KIT_CELLS)}")
         return paths, rows
+
+    # write the schematic netlists
     kit = fo4.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
     for cell in CELLS:
         if cell in KIT_CELLS:
@@ -124,8 +130,7 @@ def netlists(build, extracted=False):
 
 
 def measure(build, workers, extracted=False, corners=(CORNER,)):
-    """Run the FO1 and FO4 deck of every cell at each corner;
-    return ({corner: {(cell, bench): figures}}, sizing rows, run count)."""
+    """Run the FO1 and FO4 deck of every cell at each corner; return figures, sizing rows, netlists, run count."""
     paths, rows = netlists(build, extracted)
     jobs = []
     for corner in corners:
@@ -134,15 +139,16 @@ def measure(build, workers, extracted=False, corners=(CORNER,)):
             for bench, write in (("fo1", fo1_deck), ("fo4", fo4.deck)):
                 text, names = write(cell, paths[cell], corner=corner, vdd=vdd, temp=temp)
                 jobs.append((f"{corner}_{bench}_{cell}", text, names))
-    results = spice.run_many(jobs, build / "runs", workers=workers, max_runs=MAX_RUNS)
+    progress = extract.Progress("chain_load", len(jobs))
+    results = spice.run_many(jobs, build / "runs", workers=workers, max_runs=MAX_RUNS, done=progress.ran)
     found = {corner: {} for corner in corners}
     for name, _, names in jobs:
         corner, bench, cell = name.split("_", 2)
         found[corner][(cell, bench)] = figures(results[name], names, str(build / "runs" / name))
-    return found, rows, len(jobs)
+    return found, rows, paths, len(jobs)
 
 
-def verdict(found, cell="isk_clkbuf_4", corner="the typical corner", level="schematic-level"):
+def verdict(found, cell="isk_clkbuf_4", corner="the typical corner", extracted=False):
     """Two or three sentences saying whether the case holds for the CLKBUF, and what the other buffers read."""
     fo1, fo4_ = found[(cell, "fo1")]["skew_ps"], found[(cell, "fo4")]["skew_ps"]
     shift = fo1 - fo4_
@@ -160,10 +166,9 @@ def verdict(found, cell="isk_clkbuf_4", corner="the typical corner", level="sche
                  f"the FO4 bench's skew within {LIMIT_PS:g} ps.")
     if within:
         text += f" skew_FO1 - skew_FO4 is {' and '.join(within)}, within {LIMIT_PS:g} ps."
-    if level == "schematic-level":
-        return text + (" These are schematic-level readings at one corner, not extracted: the extracted cells and "
-                       "the other corners are not run here.")
-    return text + f" These are {level} readings."
+    if extracted:
+        return text + " These are readings on the extracted netlists listed above."
+    return text + " These are schematic-level readings, not extracted ones."
 
 
 def tables(found):
@@ -188,38 +193,70 @@ skew_FO1 - skew_FO4 past +-{LIMIT_PS:g} ps |
 {chr(10).join(diff)}"""
 
 
-def report(found, rows, runline, extracted=False):
-    """The markdown report: the tables and the verdict of each corner."""
-    level = "extracted (`signoff extract`, Magic, C only)" if extracted else "schematic-level"
+def netlist_table(paths, extracted):
+    """The markdown table of the netlist each cell ran on, and a sentence on their parasitics."""
+    lines = ["| cell | netlist | parasitics |", "|---|---|---|"]
+    kinds = {}
+    for cell in CELLS:
+        if extracted:
+            kinds[cell] = extract.wiring(paths[cell])
+            source = f"{extract.WIRING[kinds[cell]]}, {extract.resistors(paths[cell])} resistors"
+        elif cell in KIT_CELLS:
+            source = "none (the kit's schematic netlist, by .include)"
+        else:
+            source = "none (schematic, written from its sizing row)"
+        lines.append(f"| {cell} | {shown(paths[cell])} | {source} |")
+    if not extracted:
+        note = "These netlists carry no parasitics, so the extracted cells may read differently."
+    elif len(set(kinds.values())) == 1:
+        note = "Every netlist is written by `signoff extract` and carries the same kind of parasitics."
+    else:
+        note = ("Every netlist is written by `signoff extract`, but they do not all carry the same kind of "
+                "parasitics, so part of a difference between cells of unlike netlists is the extraction's.")
+    return "\n".join(lines) + "\n\n" + note
+
+
+def report(found, rows, paths, runline, command, extracted=False):
+    """The markdown report: the sizes, the netlists, and the tables and verdict of each corner."""
     parts = []
     for corner, figs in found.items():
         vdd, temp = CORNERS[corner]
         label = "the typical corner" if corner == "tt" else f"corner {corner}"
         if extracted or len(found) > 1:
             parts.append(f"## Corner {corner}, {vdd} V, {temp} C\n")
-        parts.append(tables(figs) + "\n\n" + verdict(figs, corner=label, level=level) + "\n")
-    sizes = "; ".join(f"{c} wn1 {rows[c]['wn1']:.2f}, wp1 {rows[c]['wp1']:.2f} (ng {rows[c]['ng1']}), "
-                      f"wn2 {rows[c]['wn2']:.2f}, wp2 {rows[c]['wp2']:.2f} (ng {rows[c]['ng2']}) um"
-                      for c in CELLS if c not in KIT_CELLS)
-    source = ("Netlists: every cell's, the kit's included, as `signoff extract` writes it (build/extracted/), so "
-              "both sides carry the same parasitics." if extracted else
-              f"{', '.join(KIT_CELLS)} is the kit's schematic netlist by .include. These are schematic-level "
-              "readings (no parasitics), not extracted ones; the extracted cells may read differently.")
-    return f"""# Second review of the plan, case 1: buffer skew at fan-out 1 against fan-out 4
+        parts.append(tables(figs) + "\n\n" + verdict(figs, corner=label, extracted=extracted) + "\n")
+    sizes = "\n".join(f"| {c} | {rows[c]['ng1']} | {rows[c]['wn1']:.2f} | {rows[c]['wp1']:.2f} | {rows[c]['ng2']} "
+                      f"| {rows[c]['wn2']:.2f} | {rows[c]['wp2']:.2f} |" for c in CELLS if c not in KIT_CELLS)
+    return f"""# Buffer skew at fan-out 1 against fan-out 4
+
+Generated by `{command}` (inskew/chain_load.py); do not edit.
 
 {runline}
 
-Benches: the FO1 chain is an ideal ramp, three shaping stages, the measured stage and two more, every stage the \
-cell itself and each driving only the next stage's input; the FO4 bench is the one of the Inskew architecture, \
-section 1 (inskew.fo4), self-driven. Both decks share the models, supplies, stimulus, DUT line and measures: \
-delays 50 % to 50 % named by the output edge (t_LH: the output rises), input slews 20 % to 80 % at the kit \
-Liberty's thresholds; skew = t_LH - t_HL. Sizes from the sizing table: {sizes}. {source}
+The case tested here is that a chain of buffers at fan-out 1 misreads the per-stage skew that the cell has at \
+fan-out 4 by more than {LIMIT_PS:g} ps. Each buffer is measured on two benches. The fan-out-1 chain bench of the \
+user guide (doc/guide.md), section 3.4, drives the cell from an ideal ramp through three shaping stages and loads \
+it with two more stages. Every stage is the cell itself and drives only the next stage's input. The FO4 bench is \
+the self-driven one of section 3.1 (inskew.fo4). Both decks share the models, supplies, stimulus, DUT line and \
+measures, and only the loads differ. Delays are taken from 50 % to 50 % and named by the output edge (t_LH: the \
+output rises), input slews from 20 % to 80 % at the kit Liberty's thresholds, as section 2 defines them. The skew \
+is t_LH - t_HL. The corners are those of section 4.
+
+The Inskew buffers have the sizes of the sizing table (cells/sizing.toml):
+
+| cell | ng1 | wn1 (um) | wp1 (um) | ng2 | wn2 (um) | wp2 (um) |
+|---|---|---|---|---|---|---|
+{sizes}
+
+Each cell ran on this netlist:
+
+{netlist_table(paths, extracted)}
 
 {chr(10).join(parts)}"""
 
 
 def main(argv=None):
-    """Run the six decks, print and write the report."""
+    """Run the decks, print and write the report."""
     parser = argparse.ArgumentParser(prog="python -m inskew.chain_load", description=__doc__)
     parser.add_argument("--workers", type=int, default=MAX_WORKERS,
                         help=f"parallel ngspice runs (at most {MAX_WORKERS})")
@@ -232,16 +269,23 @@ def main(argv=None):
                                                       else "review-case1-fanout.md"))
     if not 1 <= args.workers <= MAX_WORKERS:
         parser.error(f"--workers must be 1 to {MAX_WORKERS}")
-    version = spice.version()
+
+    # run the decks
+    at, version = commit(), spice.version()
     start = time.monotonic()
-    found, rows, runs = measure(Path(args.build).resolve(), args.workers, args.extracted, args.corners)
+    try:
+        found, rows, paths, runs = measure(Path(args.build).resolve(), args.workers, args.extracted, args.corners)
+    except sizing.SizingError as err:
+        raise SystemExit(f"chain_load: {err}") from None
     seconds = time.monotonic() - start
+
+    # write the report
     day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     command = "python -m inskew.chain_load" + (" " + " ".join(argv if argv is not None else sys.argv[1:])).rstrip()
     where = ", ".join(f"{c} (mos_{c}, {CORNERS[c][0]} V, {CORNERS[c][1]} C)" for c in args.corners)
-    runline = (f"Run: {day} (UTC), `{command}`, corners {where}, {version}, {runs} runs "
+    runline = (f"Run: {day} (UTC), commit {at}, `{command}`, corners {where}, {version}, {runs} runs "
                f"(one deck per cell, bench and corner) on {args.workers} workers, {seconds:.0f} s wall time.")
-    text = report(found, rows, runline, args.extracted)
+    text = report(found, rows, paths, runline, command, args.extracted)
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(text)
     print(text)

@@ -1,6 +1,4 @@
-"""NLDM characterisation of the central cells on the netlist that signoff extracts, at the specification's
-corners: one ngspice process per cell and corner runs its whole 7 x 7 table from a .control loop
-(architecture, section 6; design review, finding L6). python -m inskew.characterise [--workers N] [CELL ...]"""
+"""Characterisation of the central cells."""
 import argparse
 import json
 import re
@@ -15,26 +13,29 @@ from inskew.repo import ROOT, commit, shown
 CONFIG = ROOT / "signoff" / "central.toml"
 LIMITS = ROOT / "signoff" / "central.limits.toml"
 LIBRARY = "inskew_central"
-ENTRY = (1, 1)  # the table entry the Verilog models and the report read: index_1[1] (slew), index_2[1] (load)
-# The kit's index grid (its Liberty, every corner): input slew 20 % to 80 % in ns, and the X1 load grid in pF,
-# which the kit scales by drive for its larger cells, keeping the first point.
+COMMAND = "python -m inskew.characterise"
+REPORT_COMMAND = COMMAND + " --report"
+RUNS = ROOT / "build" / "char" / "runs.json"
+ENTRY = (1, 1)  # the (slew, load) table entry that the Verilog models and the report read
+# the kit Liberty's index grid, at every corner
+# Slews are 20 % to 80 % in ns. The kit scales the X1 loads (pF) by drive for its larger cells, keeping the first.
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_X1 = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-R_DRIVE = 8.0e3     # ohm: an X1 output's resistance, taken above the slow corner's so that every stop time is long
+R_DRIVE = 8.0e3     # ohm: an X1 output's resistance, above the slow corner's so that every stop time is long enough
 C_SELF = 4e-15      # F: an X1 cell's own output capacitance in the same estimate
-SETTLE_TAUS = 8     # output time constants after the input ramp ends before the next edge
-SETTLED = 0.02      # share of VDD from its rail the output must lie at each edge's end, or the point fails
+SETTLE_TAUS = 8     # output time constants from the end of the input ramp to the next edge
+SETTLED = 0.02      # largest distance from the rail, as a share of VDD, of the output at each edge's end
 MEASURES = ("tpd_in_r", "tpd_in_f", "tran_in_r", "tran_in_f", "q_in_r", "q_in_f", "e_vdd_r", "e_vdd_f",
             "v_end_r", "v_end_f")
 VALUE = re.compile(r"^char ([A-Za-z_][A-Za-z0-9_]*) = (\S*)\s*$")
 
 
 class CharError(spice.SpiceError):
-    """A characterisation run that did not give every measure of every point as a number, or a bad input."""
+    """A characterisation run that lacks a measure of some point, or a bad input."""
 
 
 def corners(path=LIMITS):
-    """The specification's corners [{name, process, vdd, temp}] from its limits file, or raise CharError."""
+    """The corners [{name, process, vdd, temp}] of the limits file."""
     path = Path(path)
     if not path.is_file():
         raise CharError(f"{path}: limits file not found")
@@ -51,7 +52,7 @@ def corners(path=LIMITS):
 
 
 def config_cells(path=CONFIG):
-    """The cells that the configuration signs off ([library] cells), in its order."""
+    """The cells of the configuration's [library], in its order."""
     path = Path(path)
     if not path.is_file():
         raise CharError(f"{path}: configuration not found")
@@ -65,7 +66,7 @@ def config_cells(path=CONFIG):
 
 
 def loads(drive):
-    """The load index in pF of a cell of this drive: the X1 grid times drive, first point kept."""
+    """The load index in pF of a cell of this drive, the X1 grid scaled with the first point kept."""
     return [LOADS_X1[0]] + [round(c * drive, 6) for c in LOADS_X1[1:]]
 
 
@@ -75,8 +76,7 @@ def point_name(i, j):
 
 
 def timing(slew, load, drive, span):
-    """(ramp, settle, tmax) in ns for one point: the 0-100 % ramp, the time the input stays put after it, and the
-    largest transient step; the settle time grows with the load's time constant."""
+    """(0 % to 100 % ramp, hold after it, largest time step) in ns for one point."""
     ramp = slew / span
     tau = R_DRIVE / drive * (load * 1e-12 + C_SELF * drive) * 1e9
     settle = 0.5 * ramp + SETTLE_TAUS * tau + 0.05
@@ -85,8 +85,8 @@ def timing(slew, load, drive, span):
 
 
 def deck(cell, rec, netlist, corner, slews=SLEWS, loads_pf=None):
-    """The deck for one cell and corner running every grid point; returns (text, {point: [measure names]},
-    {point: (slew, load)})."""
+    """(deck text, {point: measure names}, {point: (slew, load, windows)}) for one cell and corner."""
+    # check the thresholds and ports
     th = fo4.liberty_thresholds()
     span = th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]
     if span != th["slew_upper_threshold_pct_fall"] - th["slew_lower_threshold_pct_fall"]:
@@ -97,19 +97,23 @@ def deck(cell, rec, netlist, corner, slews=SLEWS, loads_pf=None):
         raise CharError(f"{netlist}: {cell} has ports {ports}, its record {rec['ports']}")
     slews = liberty.check_index(slews, "slew index")
     loads_pf = liberty.check_index(loads_pf or loads(rec["drive"]), "load index")
+
+    # set the thresholds for each input edge
     vdd, a, out = corner["vdd"], cells.inputs(rec)[0], rec["output"]
     inv = cells.inverting(rec)
     v = lambda key: f"{th[key] * vdd:.6g}"
     o = out.lower()
-    # input rise: the output falls if the cell inverts; names say the input edge (r, f)
+    # Measure names say the input edge (r, f). The output falls on the input's rise when the cell inverts.
     out_r, out_f = ("FALL", "RISE") if inv else ("RISE", "FALL")
     th_out_r = v("output_threshold_pct_fall") if inv else v("output_threshold_pct_rise")
     th_out_f = v("output_threshold_pct_rise") if inv else v("output_threshold_pct_fall")
     lo_r, hi_r = v("slew_lower_threshold_pct_rise"), v("slew_upper_threshold_pct_rise")
     lo_f, hi_f = v("slew_lower_threshold_pct_fall"), v("slew_upper_threshold_pct_fall")
-    # (lower, upper) crossing order for the output transition after each input edge
+    # the output transition's trigger and target after each input edge
     tran_r = (f"VAL={hi_f} FALL=1", f"VAL={lo_f} FALL=1") if inv else (f"VAL={lo_r} RISE=1", f"VAL={hi_r} RISE=1")
     tran_f = (f"VAL={lo_r} RISE=1", f"VAL={hi_r} RISE=1") if inv else (f"VAL={hi_f} FALL=1", f"VAL={lo_f} FALL=1")
+
+    # write one block a grid point
     start = 0.05
     blocks, expected, grid = [], {}, {}
     for i, slew in enumerate(slews):
@@ -137,6 +141,8 @@ meas tran v_end_f FIND v({o}) AT={stop:.6g}n
 """ + "\n".join(f'echo "char {m} = $&{m}"' for m in MEASURES) + "\ndestroy all")
             expected[p] = list(MEASURES)
             grid[p] = (slew, load, t_f - start, stop - t_f)
+
+    # write the deck
     pins = {a: "a", out: o, "VDD": "vdd", "VSS": "0"}
     text = f"""Characterisation: {cell} at {corner['name']} ({corner['process']}, {vdd} V, {corner['temp']} C), {len(grid)} points
 * Measures, at each point of the grid (input slew 20 % to 80 % by the kit Liberty's thresholds, load CL on
@@ -194,26 +200,27 @@ quit
 
 
 def parse(text, expected, where):
-    """{point: {measure: float}} from a run's output; raise CharError naming the first point that lacks a number
-    (ngspice exits 0 on a failed measure: design review, finding L6)."""
+    """{point: {measure: float}} from a run's output, or raise CharError naming the first point that lacks one."""
     return spice.parse_points(text, expected, where, "char", VALUE, CharError)
 
 
 def reduce(rec, corner, grid, found, where):
-    """Liberty quantities from one run's measures: tables (ns), energies (pJ), leakage [(when, pW)], caps (pF)."""
+    """(tables in ns, energies in pJ, leakage [(when, pW)], caps in pF) from one run's measures."""
     vdd, inv = corner["vdd"], cells.inverting(rec)
     a, out = cells.inputs(rec)[0], rec["output"]
     slews = sorted({g[0] for g in grid.values()})
     loads_pf = sorted({g[1] for g in grid.values()})
     # the input's rising edge moves the output low when the cell inverts
     fall_edge, rise_edge = ("r", "f") if inv else ("f", "r")
-    # leakage power from every source (pW): VDD, and the input source where it holds the input high
+    # sum the leakage power in pW from VDD, and from the input source where it holds the input high
     leak = {state: -(found[f"leak{state}"]["i_vdd"] + state * found[f"leak{state}"]["i_vin"]) * vdd * 1e12
             for state in (0, 1)}
     leak_vdd = {state: -found[f"leak{state}"]["i_vdd"] * vdd * 1e12 for state in (0, 1)}
     for state, p in leak.items():
         if not p > 0:
             raise CharError(f"{where}: leakage at {a}={state} is {p:.4g} pW, not positive")
+
+    # read the tables point by point
     tables = {"index_1": slews, "index_2": loads_pf}
     keys = {"cell_rise": f"tpd_in_{rise_edge}", "cell_fall": f"tpd_in_{fall_edge}",
             "rise_transition": f"tran_in_{rise_edge}", "fall_transition": f"tran_in_{fall_edge}"}
@@ -238,14 +245,16 @@ def reduce(rec, corner, grid, found, where):
                 tables[kind][i].append(m[key] * 1e9)
             for edge in ("r", "f"):
                 q[edge].append(-m[f"q_in_{edge}"] * (1 if edge == "r" else -1) / vdd * 1e12)
-            # energy from VDD over each edge's window (pJ), less VDD's leakage at the input state after the edge
-            # over the window and the load's C V^2 where the output rises
+            # Take the energy from VDD over each edge's window (pJ), less VDD's leakage in the state after the edge
+            # and, where the output rises, the load's C VDD^2.
             windows = {"r": (grid[p][2], leak_vdd[1]), "f": (grid[p][3], leak_vdd[0])}
             e = {edge: -m[f"e_vdd_{edge}"] * vdd * 1e12 - t_ns * 1e-9 * p_pw for edge, (t_ns, p_pw) in windows.items()}
             e_rise = e[rise_edge] - load * vdd * vdd
             e_fall = e[fall_edge]
             energy["rise_power"][i].append(e_rise)
             energy["fall_power"][i].append(e_fall)
+
+    # average the input capacitance
     caps = {}
     for edge, name in (("r", "rise"), ("f", "fall")):
         values = q[edge]
@@ -260,7 +269,7 @@ def reduce(rec, corner, grid, found, where):
 
 
 def lef_area(path):
-    """The cell's area in um2 from the SIZE line of its LEF, or raise CharError."""
+    """The cell's area in um2 from the SIZE line of its LEF."""
     path = Path(path)
     if not path.is_file():
         raise CharError(f"{path}: LEF not found (make lef)")
@@ -270,15 +279,34 @@ def lef_area(path):
     return round(float(m.group(1)) * float(m.group(2)), 6)
 
 
-def characterise(names=None, build=ROOT / "build", workers=None, command="python -m inskew.characterise"):
+def label(name, corner):
+    """A run's name in progress lines, such as 'isk_inv_4 slow'."""
+    return f"{name} {corner['name'].split('_')[0]}"
+
+
+def progress(labels, total, clock=time.monotonic):
+    """A run_many done callback that prints 'lib: CELL CORNER k/n done, t s' as each run finishes."""
+    start, finished = clock(), []
+
+    def done(run, outcome):
+        finished.append(run)
+        state = "failed" if isinstance(outcome, Exception) else "done"
+        print(f"lib: {labels[run]} {len(finished)}/{total} {state}, {clock() - start:.0f} s", flush=True)
+
+    return done
+
+
+def characterise(names=None, build=ROOT / "build", workers=None, command=COMMAND):
     """Run every cell at every corner and write build/lib/central/inskew_central_CORNER.lib; return the paths."""
     table = cells.load()
     names = names or config_cells()
     unknown = [n for n in names if n not in table]
     if unknown:
         raise CharError(f"cells {unknown} have no record in cells/cells.toml")
-    at, version, day = commit(), spice.version(), time.strftime("%Y-%m-%d", time.gmtime())  # when the run starts
-    jobs, meta = [], {}
+    at, version, day = commit(), spice.version(), time.strftime("%Y-%m-%d", time.gmtime())
+
+    # write one deck a cell and corner
+    jobs, meta, labels = [], {}, {}
     for corner in corners():
         for name in names:
             netlist = build / "extracted" / f"{name}.spice"
@@ -288,13 +316,18 @@ def characterise(names=None, build=ROOT / "build", workers=None, command="python
             run = f"{name}.{corner['name']}"
             jobs.append((run, text, expected))
             meta[run] = (name, corner, grid)
-    # longest runs first, so that the short ones fill the cores at the end: a buffer's two stages and wider
-    # drives take longer (serial times in doc/ci-times.md)
+            labels[run] = label(name, corner)
+
+    # run the longest first
+    # Buffers (two stages) and wider drives take longest, so the short runs fill the cores at the end.
     stages = {"inv": 1, "buf": 2}
     jobs.sort(key=lambda job: -stages[table[meta[job[0]][0]]["kind"]] * table[meta[job[0]][0]]["drive"])
     t0 = time.time()
-    results = spice.run_many(jobs, build / "char" / "runs", workers=workers, parse=parse)
+    results = spice.run_many(jobs, build / "char" / "runs", workers=workers, parse=parse,
+                             done=progress(labels, len(jobs)))
     elapsed = time.time() - t0
+
+    # write one Liberty file a corner
     out_dir = build / "lib" / "central"
     out_dir.mkdir(parents=True, exist_ok=True)
     th = fo4.liberty_thresholds()
@@ -311,6 +344,8 @@ def characterise(names=None, build=ROOT / "build", workers=None, command="python
         path = out_dir / f"{LIBRARY}_{corner['name']}.lib"
         path.write_text(liberty.text(lib))
         written.append(path)
+
+    # record the run for the report
     points = sum(len(e) for _, _, e in jobs)
     (build / "char" / "runs.json").write_text(json.dumps(
         {"runs": len(jobs), "points": points, "seconds": round(elapsed, 1), "workers": workers or spice.cores(),
@@ -321,8 +356,13 @@ def characterise(names=None, build=ROOT / "build", workers=None, command="python
     return written
 
 
-def report(paths, runs, at, version, day, command):
-    """The text of doc/characterisation-central.md from the written Liberty files and the run's record."""
+def made_by(command):
+    """The command that wrote the Liberty files, with its make target when it is the plain one."""
+    return f"`make lib` (`{command}`)" if command == COMMAND else f"`{command}`"
+
+
+def report(paths, runs):
+    """The text of doc/characterisation-central.md from the Liberty files and the record of their run."""
     i, j = ENTRY
     rows = []
     for path in paths:
@@ -332,67 +372,89 @@ def report(paths, runs, at, version, day, command):
             name = cell.args[0]
             t = liberty.cell_tables(lib, name)
             pin = [p for p in cell.get_groups("pin") if p["direction"] == "input"][0]
-            i1, i2, _ = t["cell_rise"]
             rows.append(f"| {name} | {corner} | {float(cell['area']):.4g} | "
                         f"{float(pin['rise_capacitance']) * 1e3:.3f} | {float(pin['fall_capacitance']) * 1e3:.3f} | "
                         f"{float(cell['cell_leakage_power']):.4g} | {t['cell_rise'][2][i][j] * 1e3:.1f} | "
                         f"{t['cell_fall'][2][i][j] * 1e3:.1f} | {t['rise_transition'][2][i][j] * 1e3:.1f} | "
                         f"{t['fall_transition'][2][i][j] * 1e3:.1f} |")
+    size, points, settled = f"{len(SLEWS)} x {len(LOADS_X1)}", len(SLEWS) * len(LOADS_X1), f"{SETTLED * 100:g} %"
     return f"""# Characterisation of the central cells
 
-Generated by `{command}` (inskew/characterise.py); do not edit. Run: {day} (UTC), commit {at}, {version},
-{runs['runs']} ngspice runs (one a cell and corner, one thread each, {runs['workers']} at once), {runs['points']}
-points, {runs['seconds']} s.
+Generated by `make views` (`{REPORT_COMMAND}`, inskew/characterise.py). Do not edit this file.
 
-What the Liberty files in lib/central/ hold and how they were made (architecture, section 6):
-- Netlist: build/extracted/CELL.spice, written by `signoff extract signoff/central.toml` with wire resistance
-  (parasitics = "rc"), the netlist that signoff's logic, arcs and spec checks simulate. The FO4 delays on the
-  C-only and the RC netlist are in doc/parasitics-central.md.
-- Corners: the specification's three, from signoff/central.limits.toml; one Liberty file a corner for this
-  configuration's cells only (design review, finding S5).
-- Tables: NLDM 7 x 7 on the kit's index grid, input slew 0.0186 to 2.5074 ns (20 % to 80 %, a straight ramp)
-  and load 0.001 to 0.3 pF for X1, times the drive for X4 (first point kept), as the kit's Liberty does; the kit's
-  thresholds (50 % delay, 20 % and 80 % slew), read from its typical Liberty through liberty-parser.
-- Each point: the input rises and then falls; the delay, output transition, charge into A and charge from VDD
-  of each edge; the output must lie within 2 % of its rail at each edge's end, and every measure of every point
-  must be present, or the run fails naming the point (design review, finding L6).
-- Input capacitance: charge into A over each edge and its settling, over VDD; the mean over the 49 points, with
-  their range. Leakage: an operating point at A low and A high, power from VDD and from the input source.
-- Internal energy (rise_power, fall_power, pJ): energy from VDD over the edge's window, less VDD's leakage over it,
-  less the load's C VDD^2 on the edge where the output rises. On an inverter's falling output this can be
-  negative at fast slews: the PMOS gate's coupling returns charge to VDD as A rises.
+The Liberty files in lib/central/ were written by {made_by(runs['command'])}
+on {runs['day']} (UTC) at commit {runs['commit']} with {runs['ngspice']}. That run started {runs['runs']} ngspice
+processes, one for each cell and corner, each on one thread and {runs['workers']} at a time. They simulated
+{runs['points']} points in {runs['seconds']} s.
 
-Figures at the Verilog models' table entry (input slew index_1[{i}], load index_2[{j}]: 0.0966 ns and 0.0234 pF
-times the drive):
+## Method
+
+The method is described in the user guide (doc/guide.md), section 7. The corners are those of section 4, and
+rise, fall, delay and slew are defined in section 2.
+
+- The netlist is build/extracted/CELL.spice, which `signoff extract signoff/central.toml` writes with wire
+  resistance (parasitics = "rc"). Signoff's logic, arc and spec checks simulate the same netlist. The FO4 delays
+  on the C-only and the RC netlists are compared in doc/parasitics-central.md.
+- The corners are read from signoff/central.limits.toml. Each corner has its own Liberty file, which holds
+  the cells of this configuration only.
+- The tables are NLDM {size} tables on the kit's index grid. The input slew runs from {SLEWS[0]:g} to {SLEWS[-1]:g} ns
+  (20 % to 80 %, a straight ramp) and the load from {LOADS_X1[0]:g} to {LOADS_X1[-1]:g} pF for X1. For larger
+  drives the loads are multiplied by the drive, keeping the first point, as in the kit's Liberty.
+  The thresholds are the kit's (50 % for delays, 20 % and 80 % for slews), read from its typical Liberty through
+  liberty-parser.
+- At each point the input rises and then falls. The delay, the output transition, the charge into A and the
+  charge from VDD are measured for each edge. The output must lie within {settled} of its rail at the end of each
+  edge, and every measure of every point must be present, or the run fails and names the point. This matters
+  because ngspice exits 0 when a measure fails.
+- The input capacitance is the charge into A over each edge and its settling, divided by VDD. The Liberty files
+  give the mean over the {points} points and their range. Leakage is taken from an operating point with A low
+  and one with A high, as the power from VDD and from the input source.
+- The internal energy (rise_power and fall_power, in pJ) is the energy from VDD over the edge's window, less the
+  leakage of VDD over that window, less the load's C VDD^2 on the edge where the output rises. On an inverter's
+  falling output it can be negative at fast slews, because the coupling of the PMOS gate returns charge to VDD as A
+  rises.
+
+## Figures
+
+The table gives each cell's figures at the table entry that the Verilog models use, index_1[{i}] and index_2[{j}]
+(an input slew of {SLEWS[i]:g} ns and a load of {LOADS_X1[j]:g} pF times the drive).
 
 | cell | corner | area (um2) | A rise cap (fF) | A fall cap (fF) | leakage mean (pW) | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) |
 |---|---|---|---|---|---|---|---|---|---|
 """ + "\n".join(rows) + "\n"
 
 
+def write_report():
+    """Write doc/characterisation-central.md from the record of the last run."""
+    try:
+        runs = json.loads(RUNS.read_text())
+        text = report([ROOT / p for p in runs["libs"]], runs)
+    except liberty.LibertyError as err:
+        print(f"characterise: {err}", file=sys.stderr)
+        return 1
+    except (OSError, KeyError, TypeError, ValueError) as err:
+        print(f"characterise: no usable record of the last run ({shown(RUNS)}): {err}", file=sys.stderr)
+        return 1
+    (ROOT / "doc" / "characterisation-central.md").write_text(text)
+    print("characterise: wrote doc/characterisation-central.md")
+    return 0
+
+
 def main(argv=None):
-    """Characterise the configuration's cells (or those named) and write the three Liberty files."""
+    """Characterise the configuration's cells, or those named, or write the report of the last run."""
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--workers", type=int, default=None)
     ap.add_argument("--report", action="store_true",
                     help="write doc/characterisation-central.md from the last run's Liberty files, without simulating")
     args = ap.parse_args(argv)
+    if args.report:
+        return write_report()
     try:
-        if args.report:
-            runs = json.loads((ROOT / "build" / "char" / "runs.json").read_text())
-            paths = [ROOT / p for p in runs["libs"]]
-            text = report(paths, runs, runs["commit"], runs["ngspice"], runs["day"], runs["command"])
-            (ROOT / "doc" / "characterisation-central.md").write_text(text)
-            print("characterise: wrote doc/characterisation-central.md")
-            return 0
         paths = characterise(args.cells or None, workers=args.workers,
-                             command=" ".join(["python -m inskew.characterise"] + (argv or sys.argv[1:])))
+                             command=" ".join([COMMAND] + (sys.argv[1:] if argv is None else argv)))
     except (CharError, spice.SpiceError, cells.CellsError, liberty.LibertyError, fo4.FO4Error) as err:
         print(f"characterise: {err}", file=sys.stderr)
-        return 1
-    except (OSError, KeyError, ValueError) as err:
-        print(f"characterise: no usable record of the last run (build/char/runs.json): {err}", file=sys.stderr)
         return 1
     for path in paths:
         print(f"characterise: wrote {shown(path)}")

@@ -1,4 +1,4 @@
-"""A small FO4 search that sizes isk_clkbuf_4 for matched edges: python -m inskew.clkbuf_search [--extracted]."""
+"""FO4 search that sizes isk_clkbuf_4 for matched edges."""
 import argparse
 import datetime
 import math
@@ -11,7 +11,7 @@ from pathlib import Path
 
 from inskew import extract, fo4, sizing, spice, template
 from inskew.layout import row
-from inskew.repo import ROOT
+from inskew.repo import ROOT, commit
 
 CELL, KIT_CELL, REFERENCE = "isk_clkbuf_4", "sg13g2_buf_4", "isk_buf_4"
 NG1, NG2 = 2, 4
@@ -24,21 +24,25 @@ SPAN = 0.25  # phase 2: stage-2 ratios within this of the phase-1 point, every f
 REFINED = 2  # phase 2 refines stage 2 at the stage-1 ratio of this many best phase-1 points
 CORNER, VDD, TEMP = "tt", 1.2, 25
 MAX_RUNS, MAX_WORKERS = 40, 4
-# The extracted search (--extracted): a fixed grid of NMOS finger widths (um), first stage and output stage; each
-# PMOS finger takes the rest of its stage's finger total. GRID_NOTE says why the grid lies where it does.
+
+# the extracted search's grid of NMOS fingers (um); each PMOS finger takes the rest of its stage's total
 EXT_N1 = (0.53, 0.54, 0.55, 0.56, 0.57, 0.58)
 EXT_N2 = (0.92, 0.93, 0.94, 0.95, 0.96)
 EXT_MAX_RUNS = 120
-GRID_NOTE = ("The grid lies well below the schematic search's ratios (doc/clkbuf-search.md: first-stage NMOS "
-             "finger 0.42 um, output stage 0.65 um): on the extracted netlist the spread of the mismatch over the "
-             "corners narrows as both stages' ratios fall, so the least worst-corner point lies at lower ratios. "
-             "Earlier runs of this search the same day (not kept) found their best point in the corner of a grid "
-             "around that row (0.44, 0.68 um), and then at an output-stage NMOS finger of 0.98 um, which the kit's "
-             "DRC refused (pSD.j: the gate 0.28 um from the ptap's pSD); the row's NMOS limit now holds pSD.j, so "
-             "the output-stage finger ends at the row's 0.96 um.")
+GRID_NOTE = ("The grid lies at much lower ratios than the schematic search's choice (doc/clkbuf-search.md, a "
+             "first-stage NMOS finger of 0.42 um and an output-stage one of 0.65 um). On the extracted netlist the "
+             "spread of the mismatch over the corners narrows as both stages' ratios fall, so the least worst-corner "
+             "point lies at lower ratios. Earlier runs of this search (not kept) found their best point in the "
+             "corner of a grid around that row (0.44 and 0.68 um), and then at an output-stage NMOS finger of "
+             "0.98 um, which the kit's DRC refused (rule pSD.j, the gate 0.28 um from the ptap's pSD). The row's "
+             "NMOS limit now holds pSD.j, so the output-stage finger ends at the row's 0.96 um.")
 LIMITS = ROOT / "signoff" / "central.limits.toml"
+SIGNOFF = ROOT / "signoff" / "central.toml"
 SPEC = "fo4_isk_clkbuf_4.mismatch_pct"
 SCHEMATIC = ROOT / "xschem" / f"{CELL}.sch"
+GUIDE = "the user guide (doc/guide.md)"
+NETLIST = {"c": "C-only", "rc": "RC"}  # an extraction's name in the text, by signoff's parasitics value
+HOLDS = {"c": "wire capacitance but no wire resistance", "rc": "wire resistance and wire capacitance"}
 
 
 class SearchError(Exception):
@@ -121,12 +125,13 @@ def _candidate(name, phase, stage1, stage2, netlists):
     return {"name": name, "phase": phase, "row": row, "deck": text, "names": names, "netlist": str(path)}
 
 
-def _run(points, build, workers, used):
+def _run(points, build, workers, used, start=None):
     """Run the points' decks and put their FO4 figures into them; return the new run count."""
     if used + len(points) > MAX_RUNS:
         raise SearchError(f"the search would make {used + len(points)} runs, over its limit of {MAX_RUNS}")
+    progress = extract.Progress("clkbuf_search", len(points), start)
     results = spice.run_many([(p["name"], p["deck"], p["names"]) for p in points], build / "runs",
-                             workers=workers, max_runs=MAX_RUNS)
+                             workers=workers, max_runs=MAX_RUNS, done=progress.ran)
     for p in points:
         p.update(fo4.figures(results[p["name"]], p["names"][0][-1]))
     return used + len(points)
@@ -139,15 +144,20 @@ def _ratio(wn, wp):
 
 def search(build, workers):
     """Run phase 1, phase 2 and the comparisons; return (search points, comparisons, run count, stage totals)."""
+    start = time.monotonic()
     for old in (build / "netlists", build / "runs"):
         if old.exists():
             shutil.rmtree(old)
     netlists = build / "netlists"
     netlists.mkdir(parents=True)
+
+    # read the kit buffer's stage totals
     kit = fo4.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
     if not kit.is_file():
         raise SearchError(f"{kit}: kit standard-cell netlist not found")
     total1, total2 = kit_stage_totals(kit)
+
+    # run phase 1 and the comparisons
     phase1 = []
     for beta in COMMON:
         s1, s2 = split(NG1, total1, beta), split(NG2, total2, beta)
@@ -162,7 +172,9 @@ def search(build, workers):
         text, names = fo4.deck(cell, path, corner=CORNER, vdd=VDD, temp=TEMP)
         compare.append({"name": f"cmp_{cell}", "cell": cell, "netlist": label, "deck": text, "names": names,
                         "row": reference if cell == REFERENCE else None})
-    used = _run(phase1 + compare, build, workers, 0)
+    used = _run(phase1 + compare, build, workers, 0, start)
+
+    # refine stage 2 of the best phase-1 points
     seen = {tuple(p["row"][k] for k in ("wn1", "wp1", "wn2", "wp2")) for p in phase1}
     phase2, refined = [], []
     for best in sorted(phase1, key=lambda p: (abs(p["mismatch_pct"]), p["avg_ps"])):
@@ -179,7 +191,7 @@ def search(build, workers):
                 phase2.append(_candidate(name, "2: stage 2 alone", stage1, (wn2, wp2), netlists))
         if len(refined) == REFINED:
             break
-    used = _run(phase2, build, workers, used)
+    used = _run(phase2, build, workers, used, start)
     return phase1 + phase2, compare, used, (total1, total2)
 
 
@@ -192,8 +204,8 @@ def _fmt(p):
             f"| {p['slew_in_r_ps']:.1f} | {p['slew_in_f_ps']:.1f} |")
 
 
-def report(points, compare, chosen, runline, totals):
-    """The markdown report of the search."""
+def report(points, compare, chosen, runline, totals, command, signoff="rc"):
+    """The markdown report of the search; signoff is the parasitics that sign-off reads."""
     head = ("| run | phase | beta1 (Wp/Wn) | beta2 (Wp/Wn) | wn1 (um) | wp1 (um) | wn2 (um) | wp2 (um) "
             "| t_LH (ps) | t_HL (ps) | average (ps) | mismatch (%) | slew in r (ps) | slew in f (ps) |\n"
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
@@ -208,22 +220,25 @@ def report(points, compare, chosen, runline, totals):
     r = chosen["row"]
     return f"""# isk_clkbuf_4 FO4 search
 
+Generated by `{command}` (inskew/clkbuf_search.py); do not edit.
+
 {runline}
 
-Bench: the FO4 bench of the Inskew architecture, section 1, self-driven: every stage of the chain, its \
-loads and their terminal copies are the candidate cell itself; delays 50 % to 50 % named by the output edge, \
-slews 20 % to 80 % at the kit Liberty's thresholds; schematic netlists (sg13_lv_nmos, sg13_lv_pmos, l 0.13 um, \
-w the total of ng fingers). Schematic level only: the extracted cell will read differently, and the acceptance \
-figure is taken on the extracted netlist (Inskew architecture, section 6).
+Every point runs on the self-driven FO4 bench of {GUIDE}, section 3.1, in which every stage of the chain, its \
+loads and their terminal copies are the candidate cell itself. Delays are taken from 50 % to 50 % and named by \
+the output edge, slews from 20 % to 80 % at the kit Liberty's thresholds, and the mismatch is as section 2 \
+defines it. The netlists are schematic ones (sg13_lv_nmos and sg13_lv_pmos, l 0.13 um, w the total of ng fingers) \
+without parasitics, so the extracted cell will read differently. Sign-off judges the cell on its \
+{NETLIST[signoff]} extracted netlist (user guide, section 9).
 
-Sizes: the stage totals are the kit {KIT_CELL}'s, read from its netlist: first stage {totals[0]:.2f} um over \
-{NG1} fingers, output stage {totals[1]:.2f} um over {NG2} fingers. Finger widths are on the 10 nm grid, NMOS \
-finger at most {N_FINGER_MAX} um, PMOS finger at most {P_FINGER_MAX} um, so beta2 is at most \
-{P_FINGER_MAX / (totals[1] / NG2 - P_FINGER_MAX):.2f}.
+The stage totals are those of the kit's {KIT_CELL}, read from its netlist: {totals[0]:.2f} um over {NG1} fingers \
+in the first stage and {totals[1]:.2f} um over {NG2} fingers in the output stage. Finger widths are on the 10 nm \
+grid, with an NMOS finger of at most {N_FINGER_MAX} um and a PMOS finger of at most {P_FINGER_MAX} um, so beta2 is \
+at most {P_FINGER_MAX / (totals[1] / NG2 - P_FINGER_MAX):.2f}.
 
-Search: phase 1 sets one ratio for both stages, {COMMON[0]} to {COMMON[-1]} in steps of 0.1; phase 2 keeps the \
-first stage of the {REFINED} best phase-1 points and runs every output-stage finger width on the grid whose \
-ratio is within {SPAN} of that point's. Chosen: least |mismatch|. Ratios in the tables are the realised Wp/Wn.
+Phase 1 sets one ratio for both stages, from {COMMON[0]} to {COMMON[-1]} in steps of 0.1. Phase 2 keeps the first \
+stage of the {REFINED} best phase-1 points and runs every output-stage finger width on the grid whose ratio is \
+within {SPAN} of that point's. The point of least |mismatch| is chosen. Ratios in the tables are the realised Wp/Wn.
 
 ## Points run
 
@@ -234,7 +249,8 @@ ratio is within {SPAN} of that point's. Chosen: least |mismatch|. Ratios in the 
 
 | cell | ng1 | wn1 (um) | wp1 (um) | ng2 | wn2 (um) | wp2 (um) | beta2 (Wp/Wn) | average (ps) | mismatch (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| {CELL} | {r['ng1']} | {r['wn1']:.2f} | {r['wp1']:.2f} | {r['ng2']} | {r['wn2']:.2f} | {r['wp2']:.2f} | {_ratio(r['wn2'], r['wp2']):.2f} | {chosen['avg_ps']:.2f} | {chosen['mismatch_pct']:+.2f} |
+| {CELL} | {r['ng1']} | {r['wn1']:.2f} | {r['wp1']:.2f} | {r['ng2']} | {r['wn2']:.2f} | {r['wp2']:.2f} \
+| {_ratio(r['wn2'], r['wp2']):.2f} | {chosen['avg_ps']:.2f} | {chosen['mismatch_pct']:+.2f} |
 
 ## The same bench, other buffers
 
@@ -242,11 +258,9 @@ ratio is within {SPAN} of that point's. Chosen: least |mismatch|. Ratios in the 
 |---|---|---|---|---|---|---|---|
 {chr(10).join(cmp_rows)}
 
-Kit {KIT_CELL}: the plan's steering reading on this bench is 70.5 ps average, +16 % mismatch; this run \
-reads {kit['avg_ps']:.1f} ps ({100 * (kit['avg_ps'] / 70.5 - 1):+.1f} % against it), {kit['mismatch_pct']:+.1f} % \
-({kit['mismatch_pct'] - 16:+.1f} points). The chosen {CELL}: {chosen['mismatch_pct']:+.2f} % at \
-{chosen['avg_ps']:.1f} ps, {100 * (chosen['avg_ps'] / kit['avg_ps'] - 1):+.1f} % in average delay against the kit \
-cell.
+The kit's {KIT_CELL} reads {kit['avg_ps']:.1f} ps average and {kit['mismatch_pct']:+.1f} % mismatch on this \
+bench. The chosen {CELL} reads {chosen['mismatch_pct']:+.2f} % at {chosen['avg_ps']:.1f} ps, \
+{100 * (chosen['avg_ps'] / kit['avg_ps'] - 1):+.1f} % in average delay against the kit cell.
 """
 
 
@@ -257,8 +271,8 @@ def sizing_block(chosen, run):
             f"# report doc/clkbuf-search.md.\n# Run {run}.\n"
             f"# Least |mismatch| on the self-driven FO4 bench, schematic level: {chosen['mismatch_pct']:+.2f} % at "
             f"{chosen['avg_ps']:.1f} ps average.\n"
-            f"# beta is the realised output-stage ratio wp2/wn2; the first stage's is {_ratio(r['wn1'], r['wp1']):.2f}.\n"
-            f"[{CELL}]\nkind = \"buf\"\nbeta = {_ratio(r['wn2'], r['wp2']):.2f}\n"
+            f"# beta is the realised output-stage ratio wp2/wn2; the first stage's is "
+            f"{_ratio(r['wn1'], r['wp1']):.2f}.\n[{CELL}]\nkind = \"buf\"\nbeta = {_ratio(r['wn2'], r['wp2']):.2f}\n"
             f"ng1 = {r['ng1']}\nwn1 = {r['wn1']:.2f}\nwp1 = {r['wp1']:.2f}\n"
             f"ng2 = {r['ng2']}\nwn2 = {r['wn2']:.2f}\nwp2 = {r['wp2']:.2f}\n")
 
@@ -289,7 +303,7 @@ def write_sizing(block, path=sizing.SIZING):
         raise
 
 
-# The extracted search: the grid drawn, extracted by signoff and run at the sign-off's three corners.
+# the extracted search
 
 def limits(path=LIMITS):
     """The sign-off's corners [(process, vdd, temp)] and the mismatch spec row (min, max, process)."""
@@ -302,6 +316,11 @@ def limits(path=LIMITS):
         raise SearchError(f"{path}: expected one spec row {SPEC} at one of its corners")
     spec = specs[0]
     return list(corners.values()), (spec["min"], spec["max"], corners[spec["corners"][0]][0])
+
+
+def signoff_parasitics(path=SIGNOFF):
+    """The parasitics that sign-off's extraction asks for: "c" (signoff's default) or "rc"."""
+    return tomllib.loads(Path(path).read_text()).get("library", {}).get("parasitics", "c")
 
 
 def extracted_grid(total1, total2):
@@ -346,12 +365,14 @@ def corner_figures(points, results):
 
 
 def run_corners(points, build, workers):
-    """Run every point's deck at each corner (a run folder and thread each), take its figures; return the run count."""
+    """Run every point's deck at each corner and take its figures; return the run count."""
     jobs = [(f"{p['name']}_{corner}", text, names) for p in points for corner, (text, names) in p["decks"].items()]
     if len(jobs) > EXT_MAX_RUNS:
         raise SearchError(f"the extracted search would make {len(jobs)} runs, over its limit of {EXT_MAX_RUNS}")
+    progress = extract.Progress("clkbuf_search", len(jobs))
     try:
-        results = spice.run_many(jobs, build / "runs", workers=workers, max_runs=EXT_MAX_RUNS)
+        results = spice.run_many(jobs, build / "runs", workers=workers, max_runs=EXT_MAX_RUNS,
+                                 done=progress.ran)
     except spice.SpiceError as err:
         raise SearchError(f"extracted search: {err}") from None
     corner_figures(points, results)
@@ -382,6 +403,8 @@ def search_extracted(build, workers):
         raise SearchError(f"{kit}: kit standard-cell netlist not found")
     totals = kit_stage_totals(kit)
     corners, spec = limits()
+
+    # list the candidates
     grid = extracted_grid(*totals)
     old_row = sizing.load()[CELL]
     current = next((name for name, r in grid if _sizes(r) == _sizes(old_row)), None)
@@ -390,6 +413,8 @@ def search_extracted(build, workers):
         current = "current"
         candidates.append((current, CELL, buffer_row(*_sizes(old_row))))
     candidates.append((f"kit_{KIT_CELL}", KIT_CELL, None))
+
+    # extract and run them
     netlists = extract.extract(candidates, build / "extract", workers)
     points = []
     for name, cell, r in candidates:
@@ -400,6 +425,28 @@ def search_extracted(build, workers):
     return {"points": [by_name[name] for name, _ in grid], "current": by_name[current],
             "kit": by_name[f"kit_{KIT_CELL}"], "runs": runs, "extractions": len(candidates), "totals": totals,
             "corners": corners, "spec": spec}
+
+
+def netlists_used(found):
+    """The parasitics of the candidates' netlists and of the kit cell's, as signoff names them ("c" or "rc")."""
+    candidates = found["points"] + ([] if found["current"] in found["points"] else [found["current"]])
+    kinds = {extract.wiring(p["netlist"]) for p in candidates}
+    if len(kinds) != 1:
+        raise SearchError(f"the candidates' netlists are not all extracted alike: {sorted(kinds)}")
+    return kinds.pop(), extract.wiring(found["kit"]["netlist"])
+
+
+def netlist_text(found, signoff):
+    """Two sentences naming the netlists the search ran on and the one that sign-off reads."""
+    used, kit = netlists_used(found)
+    if kit == used:
+        text = f"Every netlist of this search, the kit cell's included, holds {HOLDS[used]}."
+    else:
+        text = f"Every candidate's netlist holds {HOLDS[used]}, and the kit cell's holds {HOLDS[kit]}."
+    if signoff == used:
+        return text + f' Sign-off reads the same kind of netlist (parasitics "{signoff}" in signoff/central.toml).'
+    return text + (f' Sign-off reads the {NETLIST[signoff]} netlist instead (parasitics "{signoff}" in '
+                   "signoff/central.toml), so its figures for the chosen row differ from this search's.")
 
 
 def _stage_ratios(r):
@@ -416,8 +463,9 @@ def _edge(value, grid, limits=()):
     return "at the grid's edge"
 
 
-def extracted_report(found, chosen, runline):
-    """The markdown report of the extracted search."""
+def extracted_report(found, chosen, runline, command, signoff):
+    """The markdown report of the extracted search; signoff is the parasitics that sign-off reads."""
+    used, _ = netlists_used(found)
     order = [c for c, _, _ in found["corners"]]
     low, high, spec_corner = found["spec"]
     total1, total2 = found["totals"]
@@ -460,27 +508,33 @@ def extracted_report(found, chosen, runline):
         details.append(detail(current, f"{current['name']}: the row before this run, {sizes_of(current)}"))
     f1, f2 = round(r["wn1"] / NG1, 4), round(r["wn2"] / NG2, 4)
     spec_ok = low <= chosen["corners"][spec_corner]["mismatch_pct"] <= high
-    return f"""# isk_clkbuf_4 FO4 search, extracted netlists, three corners
+    return f"""# isk_clkbuf_4 FO4 search on {NETLIST[used]} extracted netlists at three corners
+
+Generated by `{command}` (inskew/clkbuf_search.py); do not edit.
 
 {runline}
 
-Bench: the self-driven FO4 bench of doc/clkbuf-search.md (inskew.fo4.deck: every stage, load and terminal copy \
-is the candidate cell; delays 50 % to 50 % named by the output edge, slews 20 % to 80 %), here on the netlist that \
-`signoff extract` writes from the layout drawn by inskew.layout.buffer (inskew.extract: one folder and one \
-extraction a candidate). The kit {KIT_CELL} is extracted by the same command from the kit's own layout. \
-Corners from signoff/central.limits.toml: {corner_text}.
+Every candidate runs on the self-driven FO4 bench of {GUIDE}, section 3.1, in which every stage, load and \
+terminal copy is the candidate cell. Delays are taken from 50 % to 50 % and named by the output edge, slews from \
+20 % to 80 %, and the mismatch is as section 2 defines it. Each candidate's layout is drawn by \
+inskew.layout.buffer and extracted by `signoff extract` in its own folder (inskew.extract), and the kit \
+{KIT_CELL} is extracted by the same command from the kit's own layout. The corners are those of \
+signoff/central.limits.toml (user guide, section 4): {corner_text}.
 
-Sizes: the stage totals are the kit {KIT_CELL}'s, read from its netlist: first stage {total1:.2f} um over {NG1} \
-fingers, output stage {total2:.2f} um over {NG2} fingers. Grid: first-stage NMOS finger {EXT_N1[0]:.2f} to \
-{EXT_N1[-1]:.2f} um, output-stage NMOS finger {EXT_N2[0]:.2f} to {EXT_N2[-1]:.2f} um, in 10 nm steps \
-({len(found['points'])} candidates); each PMOS finger takes the rest of its stage's finger total. \
-{least2:.2f} um is the least output-stage NMOS finger (PMOS finger {P_FINGER_MAX} um, the row's widest).
+{netlist_text(found, signoff)}
+
+The stage totals are those of the kit's {KIT_CELL}, read from its netlist: {total1:.2f} um over {NG1} fingers in \
+the first stage and {total2:.2f} um over {NG2} fingers in the output stage. The grid runs the first-stage NMOS \
+finger from {EXT_N1[0]:.2f} to {EXT_N1[-1]:.2f} um and the output-stage NMOS finger from {EXT_N2[0]:.2f} to \
+{EXT_N2[-1]:.2f} um in 10 nm steps ({len(found['points'])} candidates), and each PMOS finger takes the rest of its \
+stage's finger total. The least output-stage NMOS finger is {least2:.2f} um, with the row's widest PMOS finger of \
+{P_FINGER_MAX} um.
 
 {GRID_NOTE}
 
-Chosen: least worst-corner |mismatch| among the candidates whose {spec_corner} mismatch is within the \
-specification's {low} to {high} %; ties go to the least {spec_corner} average delay, then to the first. \
-Ratios are the realised Wp/Wn; widths are totals over the fingers.
+The chosen candidate has the least worst-corner |mismatch| among those whose {spec_corner} mismatch is within the \
+specification's {low} to {high} %. A tie goes to the least {spec_corner} average delay, then to the first \
+candidate. Ratios are the realised Wp/Wn, and widths are totals over the fingers.
 
 ## Candidates
 
@@ -489,14 +543,17 @@ Ratios are the realised Wp/Wn; widths are totals over the fingers.
 
 ## Chosen sizes
 
-| cell | ng1 | wn1 (um) | wp1 (um) | ng2 | wn2 (um) | wp2 (um) | beta1 (Wp/Wn) | beta2 (Wp/Wn) | worst \\|mismatch\\| (%) |
+| cell | ng1 | wn1 (um) | wp1 (um) | ng2 | wn2 (um) | wp2 (um) | beta1 (Wp/Wn) | beta2 (Wp/Wn) \
+| worst \\|mismatch\\| (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| {CELL} | {r['ng1']} | {r['wn1']:.2f} | {r['wp1']:.2f} | {r['ng2']} | {r['wn2']:.2f} | {r['wp2']:.2f} | {_ratio(r['wn1'], r['wp1']):.2f} | {_ratio(r['wn2'], r['wp2']):.2f} | {chosen['worst_pct']:.2f} |
+| {CELL} | {r['ng1']} | {r['wn1']:.2f} | {r['wp1']:.2f} | {r['ng2']} | {r['wn2']:.2f} | {r['wp2']:.2f} \
+| {_ratio(r['wn1'], r['wp1']):.2f} | {_ratio(r['wn2'], r['wp2']):.2f} | {chosen['worst_pct']:.2f} |
 
-Run {chosen['name']}. First-stage NMOS finger {f1:.2f} um: {_edge(f1, EXT_N1, (least1, N_FINGER_MAX))}; output-stage NMOS \
-finger {f2:.2f} um: {_edge(f2, EXT_N2, (least2, N_FINGER_MAX))}. \
-Its {spec_corner} mismatch, {chosen['corners'][spec_corner]['mismatch_pct']:+.2f} %, is \
-{"within" if spec_ok else "OUTSIDE"} the specification's {low} to {high} %.
+The chosen run is {chosen['name']}. Its first-stage NMOS finger of {f1:.2f} um lies \
+{_edge(f1, EXT_N1, (least1, N_FINGER_MAX))}, and its output-stage NMOS finger of {f2:.2f} um lies \
+{_edge(f2, EXT_N2, (least2, N_FINGER_MAX))}. Its {spec_corner} mismatch, \
+{chosen['corners'][spec_corner]['mismatch_pct']:+.2f} %, is {"within" if spec_ok else "OUTSIDE"} the \
+specification's {low} to {high} %.
 
 ## Against the row before this run and the kit cell
 
@@ -508,17 +565,19 @@ Its {spec_corner} mismatch, {chosen['corners'][spec_corner]['mismatch_pct']:+.2f
 {chr(10).join(details)}"""
 
 
-def extracted_block(chosen, run, order):
+def extracted_block(chosen, run, order, used, signoff):
     """The comment and [isk_clkbuf_4] row for cells/sizing.toml, from the extracted search."""
     r, c = chosen["row"], chosen["corners"]
     figures = ", ".join(f"{k} {c[k]['mismatch_pct']:+.2f} %" for k in order)
-    return (f"# isk_clkbuf_4: sized for matched edges by the CLKBUF X4 FO4 search on extracted netlists\n"
-            f"# (inskew.clkbuf_search --extracted), report doc/clkbuf-search-extracted.md.\n# Run {run}.\n"
-            f"# Least worst-corner |mismatch| on the self-driven FO4 bench, extracted netlist (signoff extract),\n"
-            f"# three corners: {chosen['worst_pct']:.2f} % ({figures}); {order[0]} average "
-            f"{c[order[0]]['avg_ps']:.1f} ps.\n"
-            f"# beta is the realised output-stage ratio wp2/wn2; the first stage's is {_ratio(r['wn1'], r['wp1']):.2f}."
-            f"\n[{CELL}]\nkind = \"buf\"\nbeta = {_ratio(r['wn2'], r['wp2']):.2f}\n"
+    same = ("Sign-off reads the same kind of netlist." if signoff == used else
+            f"Sign-off reads the {NETLIST[signoff]} netlist, so its figures for this row differ.")
+    return (f"# isk_clkbuf_4: sized for matched edges by the CLKBUF X4 FO4 search on {NETLIST[used]} extracted\n"
+            f"# netlists (inskew.clkbuf_search --extracted), report doc/clkbuf-search-extracted.md.\n# Run {run}.\n"
+            f"# Least worst-corner |mismatch| on the self-driven FO4 bench, {NETLIST[used]} extracted netlist "
+            f"(signoff extract,\n# {HOLDS[used]}), three corners: {chosen['worst_pct']:.2f} % ({figures});\n"
+            f"# {order[0]} average {c[order[0]]['avg_ps']:.1f} ps. {same}\n"
+            f"# beta is the realised output-stage ratio wp2/wn2; the first stage's is "
+            f"{_ratio(r['wn1'], r['wp1']):.2f}.\n[{CELL}]\nkind = \"buf\"\nbeta = {_ratio(r['wn2'], r['wp2']):.2f}\n"
             f"ng1 = {r['ng1']}\nwn1 = {r['wn1']:.2f}\nwp1 = {r['wp1']:.2f}\n"
             f"ng2 = {r['ng2']}\nwn2 = {r['wn2']:.2f}\nwp2 = {r['wp2']:.2f}\n")
 
@@ -536,7 +595,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=MAX_WORKERS,
                         help=f"parallel ngspice runs and extractions (at most {MAX_WORKERS})")
     parser.add_argument("--build", default=str(ROOT / "build" / "clkbuf_search"), help="run folders go here")
-    parser.add_argument("--report", help="default doc/clkbuf-search.md (--extracted: doc/clkbuf-search-extracted.md)")
+    parser.add_argument("--report",
+                        help="default doc/clkbuf-search.md (--extracted: doc/clkbuf-search-extracted.md)")
     parser.add_argument("--write-sizing", action="store_true", help="write the chosen row to cells/sizing.toml"
                         " (with --extracted, also its widths to xschem/isk_clkbuf_4.sch)")
     args = parser.parse_args(argv)
@@ -545,34 +605,47 @@ def main(argv=None):
     report_path = Path(args.report or ROOT / "doc" / ("clkbuf-search-extracted.md" if args.extracted
                                                        else "clkbuf-search.md"))
     build = Path(args.build).resolve()
-    version = spice.version()
+    at, version = commit(), spice.version()
     start = time.monotonic()
     day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     command = "python -m inskew.clkbuf_search" + (" " + " ".join(argv if argv is not None else sys.argv[1:])).rstrip()
+
+    # run the extracted search
     if args.extracted:
-        found = search_extracted(build, args.workers)
+        try:
+            found = search_extracted(build, args.workers)
+        except sizing.SizingError as err:
+            raise SystemExit(f"clkbuf_search: {err}") from None
         seconds = time.monotonic() - start
         chosen = least_worst(found["points"], found["spec"])
         order = [c for c, _, _ in found["corners"]]
         corners = ", ".join(f"{c} {v} V {t} C" for c, v, t in found["corners"])
-        short = f"{day}: `{command}`, extracted, corners {'/'.join(order)}, {version}, {found['runs']} runs"
-        runline = (f"Run: {day} (UTC), `{command}`, corners {corners}, {version}, {found['runs']} runs "
+        short = f"{day}, commit {at}: `{command}`, corners {'/'.join(order)}, {version}, {found['runs']} runs"
+        runline = (f"Run: {day} (UTC), commit {at}, `{command}`, corners {corners}, {version}, {found['runs']} runs "
                    f"({len(found['points'])} grid candidates, the kit cell"
                    f"{'' if found['current'] in found['points'] else ' and the row before this run'} at "
                    f"{len(order)} corners each) after {found['extractions']} extractions, on {args.workers} workers, "
                    f"{seconds:.0f} s wall time.")
-        text = extracted_report(found, chosen, runline)
-        block = extracted_block(chosen, short, order)
+        signoff = signoff_parasitics()
+        text = extracted_report(found, chosen, runline, command, signoff)
+        block = extracted_block(chosen, short, order, netlists_used(found)[0], signoff)
+
+    # run the schematic search
     else:
-        points, compare, runs, totals = search(build, args.workers)
+        try:
+            points, compare, runs, totals = search(build, args.workers)
+        except sizing.SizingError as err:
+            raise SystemExit(f"clkbuf_search: {err}") from None
         seconds = time.monotonic() - start
         chosen = least(points)
-        short = f"{day}: `{command}`, tt {VDD} V {TEMP} C, {version}, {runs} runs"
-        runline = (f"Run: {day} (UTC), `{command}`, corner tt (mos_tt), {VDD} V, {TEMP} C, {version}, {runs} runs "
-                   f"({len(points)} search points and {len(compare)} comparison runs) on {args.workers} workers, "
-                   f"{seconds:.0f} s wall time.")
-        text = report(points, compare, chosen, runline, totals)
+        short = f"{day}, commit {at}: `{command}`, tt {VDD} V {TEMP} C, {version}, {runs} runs"
+        runline = (f"Run: {day} (UTC), commit {at}, `{command}`, corner tt (mos_tt), {VDD} V, {TEMP} C, {version}, "
+                   f"{runs} runs ({len(points)} search points and {len(compare)} comparison runs) on {args.workers} "
+                   f"workers, {seconds:.0f} s wall time.")
+        text = report(points, compare, chosen, runline, totals, command, signoff_parasitics())
         block = sizing_block(chosen, short)
+
+    # write the report and the row
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(text)
     print(text)

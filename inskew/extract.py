@@ -1,8 +1,10 @@
-"""Draw sized cells and extract them with `signoff extract`, one run folder a candidate, over a few threads."""
+"""Candidate extraction by signoff extract."""
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from inskew import fo4, sizing, template
@@ -15,10 +17,41 @@ GRID = 0.01  # um: every finger's width is on this grid
 MAX_CANDIDATES = 100  # candidates one call may extract; more raises before anything runs
 SAFETY_TIMEOUT = 600  # seconds; an extraction this long is a hung one and raises, never a pass
 DRAW = {"inv": inverter.draw, "buf": buffer.draw}
+WIRING = {"c": "C only (wire capacitance, no wire resistance)", "rc": "RC (wire resistance and capacitance)"}
 
 
 class ExtractError(Exception):
     """A candidate that could not be drawn or extracted, named in the message."""
+
+
+class Progress:
+    """Print a line as each unit of work finishes, with the count and the time since the start."""
+
+    def __init__(self, label, total, start=None):
+        self.label, self.total, self.count = label, total, 0
+        self.start = time.monotonic() if start is None else start
+        self.lock = threading.Lock()
+
+    def done(self, name, failed=False):
+        """Count one unit as finished and print its line."""
+        with self.lock:
+            self.count += 1
+            print(f"{self.label}: {name} {self.count}/{self.total} {'failed' if failed else 'done'}, "
+                  f"{time.monotonic() - self.start:.0f} s", flush=True)
+
+    def ran(self, name, outcome):
+        """Count one finished run, as spice.run_many's done hook: its parsed result, or the error it raised."""
+        self.done(name, isinstance(outcome, Exception))
+
+
+def resistors(netlist):
+    """The resistor lines of an extracted netlist."""
+    return sum(1 for line in Path(netlist).read_text(errors="replace").splitlines() if line[:1] in ("R", "r"))
+
+
+def wiring(netlist):
+    """The parasitics an extracted netlist holds, as signoff names them: "rc" with resistor lines, else "c"."""
+    return "rc" if resistors(netlist) else "c"
 
 
 def check_row(name, cell, row, tpl):
@@ -40,7 +73,9 @@ def check_row(name, cell, row, tpl):
 
 
 def write_config(build, cells):
-    """Write build/extract.toml, the signoff configuration every candidate's extraction reads; return its path."""
+    """Write build/extract.toml, the configuration that every candidate's extraction reads."""
+    # Write no parasitics line, so signoff extracts wire capacitance only (its default "c"). Sign-off reads the RC
+    # netlists of signoff/central.toml, so its figures differ from those taken on these.
     names = ", ".join(f'"{cell}"' for cell in cells)
     text = (f'# Written by inskew.extract: each candidate\'s own folder is given as -D dir=...\n'
             f'kind = "cells"\nkit = "{KIT}"\n\n[vars]\ndir = "."\n\n[library]\ncells = [{names}]\n'
@@ -51,7 +86,7 @@ def write_config(build, cells):
 
 
 def _extract_one(exe, config, name, cell, folder):
-    """Run signoff extract for one candidate whose files are in folder; return the extracted netlist's path."""
+    """Extract one candidate from its folder; return the netlist's path."""
     where = shown(folder)
     command = [exe, "extract", shown(config), cell, "-D", f"dir={where}", "--out", f"{where}/log",
                "--to", f"{where}/ext", "-j", "1"]
@@ -75,7 +110,7 @@ def _extract_one(exe, config, name, cell, folder):
 
 
 def extract(candidates, build, workers):
-    """Draw and extract [(name, cell, row)] into build/NAME/ (row None: a kit cell); return {name: netlist path}."""
+    """Draw and extract [(name, cell, row)] into build/NAME/ (row None: a kit cell); return {name: netlist}."""
     candidates = list(candidates)
     names = [c[0] for c in candidates]
     if len(candidates) > MAX_CANDIDATES:
@@ -97,8 +132,10 @@ def extract(candidates, build, workers):
     build = Path(build).resolve()
     build.mkdir(parents=True, exist_ok=True)
     config = write_config(build, sorted({cell for _, cell, row in candidates if row is not None}))
+
+    # Draw the candidates one after another, because the kit's PCells are not drawn in threads.
     folders = {}
-    for name, cell, row in candidates:  # drawn one after another: the kit's PCells are not drawn in threads
+    for name, cell, row in candidates:
         folder = build / name
         if folder.exists():
             shutil.rmtree(folder)
@@ -110,15 +147,22 @@ def extract(candidates, build, workers):
             except (ValueError, RuntimeError, fo4.FO4Error) as err:
                 raise ExtractError(f"{name}: {cell}: cannot draw or write its netlist: {err}") from err
         folders[name] = folder
-    results, failures = {}, []
+
+    # extract over the threads
+    results, failures = {}, {}
+    progress = Progress("extract", len(candidates))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(_extract_one, exe, config, name, cell, folders[name])
+        futures = {pool.submit(_extract_one, exe, config, name, cell, folders[name]): name
                    for name, cell, _ in candidates}
-        for name, future in futures.items():
+        for future in as_completed(futures):
+            name = futures[future]
             try:
                 results[name] = future.result()
+                progress.done(name)
             except (ExtractError, OSError) as err:
-                failures.append(str(err) if isinstance(err, ExtractError) else f"{name}: {err}")
+                failures[name] = str(err) if isinstance(err, ExtractError) else f"{name}: {err}"
+                progress.done(name, failed=True)
     if failures:
-        raise ExtractError(f"{len(failures)} of {len(candidates)} extractions failed:\n" + "\n".join(failures))
-    return results
+        raise ExtractError(f"{len(failures)} of {len(candidates)} extractions failed:\n"
+                           + "\n".join(failures[name] for name in names if name in failures))
+    return {name: results[name] for name in names}

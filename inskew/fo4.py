@@ -1,6 +1,8 @@
-"""The FO4 bench deck (Inskew architecture, section 1), schematic netlists of sized cells, and mismatch."""
+"""FO4 bench decks."""
 import os
 import re
+import sys
+import textwrap
 from functools import lru_cache
 from pathlib import Path
 
@@ -17,7 +19,7 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
-KIT_OUTPUTS = {"Y": True, "X": False}  # a cell outside cells/cells.toml (a kit cell): output pin -> inverting
+KIT_OUTPUTS = {"Y": True, "X": False}  # a kit cell's output pin, and whether it inverts
 
 
 class FO4Error(Exception):
@@ -25,7 +27,7 @@ class FO4Error(Exception):
 
 
 def kit_path(*parts, pdk=PDK):
-    """A path inside the kit, from $PDK_ROOT, or raise FO4Error if PDK_ROOT is unset."""
+    """A path inside the kit under $PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise FO4Error("PDK_ROOT is not set; it must name the folder that holds the kit")
@@ -33,7 +35,7 @@ def kit_path(*parts, pdk=PDK):
 
 
 def liberty_thresholds(lib=None):
-    """The Liberty's delay and slew thresholds as fractions of VDD, {attribute: fraction}, or raise FO4Error."""
+    """The kit Liberty's delay and slew thresholds, {attribute: fraction of VDD}."""
     lib = Path(lib) if lib else kit_path("libs.ref", "sg13g2_stdcell", "lib", LIBERTY)
     if not lib.is_file():
         raise FO4Error(f"{lib}: Liberty file not found")
@@ -42,7 +44,7 @@ def liberty_thresholds(lib=None):
 
 @lru_cache(maxsize=None)
 def _thresholds(path):
-    """The thresholds of the Liberty file at path (resolved), parsed by liberty-parser once per process."""
+    """The thresholds of a Liberty file, parsed once a process."""
     try:
         top = parse_liberty(Path(path).read_text(errors="replace"))
     except LibertyParserError as err:
@@ -67,7 +69,7 @@ def _thresholds(path):
 
 
 def _record(cell):
-    """The record of cell in cells/cells.toml, or None for a cell outside it (a kit cell); or raise FO4Error."""
+    """The cell's record in cells/cells.toml, or None for a kit cell."""
     try:
         return cells.load().get(cell.lower())
     except cells.CellsError as err:
@@ -75,7 +77,7 @@ def _record(cell):
 
 
 def cell_pins(cell, ports):
-    """(input, output, inverting) of cell with these .subckt ports: from its record, or for a kit cell A and Y or X."""
+    """(input, output, inverting) of a cell, from its record or, for a kit cell, its ports."""
     rec = _record(cell)
     if rec is None:
         outs = [p for p in KIT_OUTPUTS if p in ports]
@@ -90,7 +92,7 @@ def cell_pins(cell, ports):
 
 
 def cell_ports(netlist, cell):
-    """Port names of .subckt cell in the netlist, in its order: its record's ports if it has one; or raise FO4Error."""
+    """Port names of the cell's .subckt in the netlist, in the netlist's order."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FO4Error(f"{netlist}: netlist not found")
@@ -112,21 +114,19 @@ def cell_ports(netlist, cell):
 
 
 def _width(value):
-    """A width in um as a netlist value, or raise FO4Error if it is off the 10 nm grid."""
+    """A width in um as a netlist value on the 10 nm grid."""
     if abs(value * 100 - round(value * 100)) > 1e-6 or value <= 0:
         raise FO4Error(f"width {value} um is not a positive multiple of 0.01 um")
     return f"{value:.2f}u"
 
 
 def schematic_netlist(cell, row):
-    """A schematic .subckt for an inverter or two-stage buffer row of the sizing table (w total over ng fingers).
-
-    The ports, in order, are the cell's record's in cells/cells.toml; a cell outside it (a study's) takes
-    Y A VDD VSS (inv) or X A VDD VSS (buf).
-    """
+    """A schematic .subckt of an inverter or buffer sizing row."""
     length = _width(row.get("l", 0.13))
     if row["kind"] not in ("inv", "buf"):
         raise FO4Error(f"{cell}: kind {row['kind']!r} is neither inv nor buf")
+
+    # take the record's ports, or a study cell's by its kind
     rec = _record(cell)
     if rec is None:
         inp, out = "A", "Y" if row["kind"] == "inv" else "X"
@@ -137,6 +137,8 @@ def schematic_netlist(cell, row):
             raise FO4Error(f"{cell}: the sizing row's kind {row['kind']!r} does not fit its record in cells/cells.toml "
                            f"(kind {rec['kind']!r}, function {rec['function']!r})")
         ports = rec["ports"]
+
+    # write a stage's devices, w the total of its fingers
     if row["kind"] == "inv":
         stages, nodes = [(row["ng"], row["wn"], row["wp"])], [(inp, out)]
     else:
@@ -155,17 +157,15 @@ def measure_names(out):
     return [f"tpd_lh_{o}", f"tpd_hl_{o}", "slew_in_r", "slew_in_f", f"slew_lh_{o}", f"slew_hl_{o}"]
 
 
+def comment(text, width=110):
+    """Text as SPICE comment lines, wrapped, a percent sign kept with its number."""
+    lines = textwrap.wrap(text.replace(" %", "\0%"), width - 2, break_long_words=False, break_on_hyphens=False)
+    return [f"* {line}".replace("\0", " ") for line in lines]
+
+
 def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, lib=None, signoff=False, slew=None):
-    """The FO4 bench deck for cell from its netlist file (ramp, step in ns); returns (deck text, measure names).
-
-    With slew (ns), the deck is the Liberty-style bench instead (architecture, section 1): no shaping stages; an
-    ideal ramp whose slew, between the Liberty's slew thresholds, is slew on both edges drives the DUT, which
-    carries the FO4 bench's load (the stage after it and three loads, as on the FO4 bench).
-
-    With signoff, the deck is a signoff bench: no models, temperature or cell netlist of its own (signoff
-    supplies the corner's and the extracted cell), the supply and thresholds follow the corner's {vdd}, and it
-    also prints mismatch_pct; the netlist then only gives the cell's ports.
-    """
+    """(deck text, measure names) of the FO4 bench, or with slew (ns) the Liberty-style bench."""
+    # check the corner and the numbers
     corners = kit_path("libs.tech", "ngspice", "models", "cornerMOSlv.lib")
     if not corners.is_file():
         raise FO4Error(f"{corners}: model corner file not found")
@@ -173,11 +173,16 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
         raise FO4Error(f"corner {corner!r}: no '.lib mos_{corner}' in {corners}")
     if not vdd > 0 or not ramp > 0 or not step > 0:
         raise FO4Error(f"vdd {vdd} V, ramp {ramp} ns and step {step} ns must be positive")
+
+    # read the ports and thresholds
     netlist = Path(netlist).resolve()
     ports = cell_ports(netlist, cell)
     inp, out, inverting = cell_pins(cell, ports)
     th = liberty_thresholds(lib)
     o = out.lower()
+
+    # Drive the Liberty-style bench's DUT straight from an ideal ramp, its slew between the Liberty's slew
+    # thresholds on both edges. Its load stays the FO4 bench's.
     if slew is not None:
         span = th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]
         if signoff or not slew > 0:
@@ -188,6 +193,7 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
     stages = CHAIN if slew is None else CHAIN[2:]
     source = "in" if slew is None else "a"
 
+    # build the chain and its loads
     def inst(name, a, y, vdd_node="vdd", vss_node="0"):
         pins = {inp: a, out: y, "VDD": vdd_node, "VSS": vss_node}
         return f"X{name} {' '.join(pins[p] for p in ports)} {cell}"
@@ -208,9 +214,12 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
             for j in range(1, FANOUT + 1):
                 loads.append(inst(f"T_{stage}_{k}_{j}", f"l_{stage}_{k}", f"t_{stage}_{k}_{j}"))
 
+    # set the stimulus and the measure thresholds
     start, width = 0.1, 1.0
     fall = start + ramp + width
     tstop = fall + ramp + width
+
+    # follow the corner's {vdd} on a signoff bench
     v = (lambda key: f"'{th[key]:.6g}*vdd'") if signoff else (lambda key: f"{th[key] * vdd:.6g}")
     supply = "{vdd}" if signoff else f"{vdd}"
     in_r, in_f = v("input_threshold_pct_rise"), v("input_threshold_pct_fall")
@@ -221,29 +230,45 @@ def deck(cell, netlist, corner="tt", vdd=1.2, temp=25, ramp=0.08, step=0.002, li
     val_lh = in_f if inverting else in_r
     val_hl = in_r if inverting else in_f
     names = measure_names(out)
-    if slew is None:
-        chain_text = ("* Chain: ideal ramp -> S1 -> S2 -> DUT -> S3. S1, S2 and the DUT each drive the next chain stage and\n"
-                      "* three loads; S3 drives four loads; each load drives four terminal copies (Design review of the plan, O1).")
-    else:
-        chain_text = (f"* Ideal ramp of {slew:.6g} ns between the slew thresholds, both edges -> DUT -> S3. The DUT drives S3 and\n"
-                      "* three loads; S3 drives four loads; each load drives four terminal copies (the FO4 bench's load).")
+
+    # write the header
     lib_name = Path(lib).name if lib else LIBERTY
+    if slew is None:
+        intro = (f"The DUT {cell} is measured on a true FO4 chain, the FO4 bench of the user guide (doc/guide.md), "
+                 "section 3.1.")
+        chain = ("An ideal ramp drives S1, S1 drives S2, and S2 drives the DUT, which drives S3. S1, S2 and the DUT "
+                 "each drive the next chain stage and three loads, S3 drives four loads, and each load drives four "
+                 "terminal copies. The shaping stages carry this load because an unloaded one would give the DUT a "
+                 "fan-out-of-one input slew.")
+    else:
+        intro = (f"The DUT {cell} is measured on an ideal ramp with the FO4 chain's load, the Liberty-style bench of "
+                 "the user guide (doc/guide.md), section 3.2.")
+        chain = (f"An ideal ramp of {slew:.6g} ns between the slew thresholds, on both edges, drives the DUT. The DUT "
+                 "drives S3 and three loads, S3 drives four loads, and each load drives four terminal copies, as on "
+                 "the FO4 bench.")
+    header = comment(f"{intro} Delays are taken 50 % to 50 % and named by the output edge ({names[0]} as output "
+                     f"{out} rises, {names[1]} as it falls). Slews are taken 20 % to 80 % at the DUT input (slew_in_r "
+                     f"rising, slew_in_f falling) and output ({names[4]}, {names[5]}). The thresholds are the kit "
+                     f"Liberty's ({lib_name}).")
+    header += comment(chain)
+    header.append("* The DUT supplies come through zero-volt sources VDUT_VDD and VDUT_VSS.")
+
+    # leave the models, temperature and cell to signoff, which also reads mismatch_pct
     if signoff:
+        header.append("* mismatch_pct = (t_LH - t_HL) / ((t_LH + t_HL) / 2), in %.")
         models = (f"* signoff supplies the corner's models and temperature and the extracted {cell}\n"
                   f"* (its ports, in order: {' '.join(ports)})")
         title, extra = f"FO4 bench: {cell}, signoff's corners", f"""
 .measure tran mismatch_pct param='200*({names[0]}-{names[1]})/({names[0]}+{names[1]})'"""
     else:
+        header.append(f"* Cell netlist: {netlist}")
         models = f'.lib cornerMOSlv.lib mos_{corner}\n.include "{netlist}"\n.temp {temp}'
         bench = "FO4 bench" if slew is None else f"Liberty-style bench at {slew:.6g} ns slew"
         title, extra = f"{bench}: {cell}, corner {corner}, {vdd} V, {temp} C", ""
+
+    # write the deck
     text = f"""{title}
-* Measures the DUT {cell} on {"a true FO4 chain" if slew is None else "an ideal ramp with the FO4 chain's load"} (Inskew architecture, section 1): delays 50 % to 50 % named by the
-* output edge ({names[0]}: output {out} rises, {names[1]}: output {out} falls), the DUT input slews
-* (slew_in_r rising, slew_in_f falling) and the output slews ({names[4]}, {names[5]}), 20 % to 80 %,
-* thresholds from the kit Liberty {lib_name}.
-{chain_text}
-* The DUT supplies come through zero-volt sources VDUT_VDD and VDUT_VSS.{"" if signoff else chr(10) + "* Cell netlist: " + str(netlist)}{chr(10) + "* mismatch_pct = (t_LH - t_HL) / ((t_LH + t_HL) / 2), in %." if signoff else ""}
+{chr(10).join(header)}
 
 * --- models
 {models}
@@ -295,20 +320,19 @@ def figures(measures, out):
 
 
 def bench_text(cell, netlist):
-    """The committed signoff bench for cell: the signoff FO4 deck under a line saying how it was generated."""
+    """The committed signoff bench: the signoff deck with a line saying how it was generated."""
     text, _ = deck(cell, netlist, signoff=True)
     title, rest = text.split("\n", 1)
     return f"{title}\n* Generated by `python -m inskew.fo4 {cell}` (inskew/fo4.py); do not edit.\n{rest}"
 
 
 def main(argv=None):
-    """Write benches/fo4_CELL.sp, the signoff FO4 bench, for each cell named (ports from build/netlist/CELL.spice)."""
-    import sys
-    cells = sys.argv[1:] if argv is None else argv
-    if not cells:
+    """Write benches/fo4_CELL.sp for each cell named, its ports from build/netlist/CELL.spice."""
+    names = sys.argv[1:] if argv is None else argv
+    if not names:
         print("usage: python -m inskew.fo4 CELL [CELL...]", file=sys.stderr)
         return 2
-    for cell in cells:
+    for cell in names:
         try:
             text = bench_text(cell, ROOT / "build" / "netlist" / f"{cell}.spice")
         except FO4Error as err:

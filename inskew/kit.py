@@ -1,4 +1,4 @@
-"""Kit readers (LEF pins, Via1 pads, tracks, rule values) and the count of Via1 access to a pin."""
+"""Kit readers and pin access counts."""
 import json
 import os
 import re
@@ -11,11 +11,13 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 KIT_TECH_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 TECH_LEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_tech.lef"
-MAKE_TRACKS = TECH_LEF.parents[1] / "make_tracks.tcl"  # the platform's routing tracks, which the block uses
+# the block's routing tracks
+MAKE_TRACKS = TECH_LEF.parents[1] / "make_tracks.tcl"
 RULES_JSON = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
-# the tech LEF's DEFAULT Via1 vias with a single cut (the double-cut Via1_DC* are left out)
+# the single-cut Via1 vias (not Via1_DC*)
 VIA1 = ("Via1_XX", "Via1_XX_s", "Via1_XY", "Via1_XY_s", "Via1_YX", "Via1_YX_s", "Via1_YY", "Via1_YY_s", "Via1_s")
-# each Inskew cell and the kit cell nearest to it (the kit has no clock buffer; buf_4 is its nearest cell)
+# each cell's nearest kit cell
+# The kit has no clock buffer, so isk_clkbuf_4 is paired with sg13g2_buf_4.
 PAIRS = (("isk_inv_1", "sg13g2_inv_1"), ("isk_inv_4", "sg13g2_inv_4"), ("isk_buf_4", "sg13g2_buf_4"),
          ("isk_clkbuf_4", "sg13g2_buf_4"))
 METAL1, METAL2 = "Metal1", "Metal2"
@@ -27,7 +29,7 @@ class KitError(Exception):
 
 # read the rule values
 def kit_rules(path=None):
-    """The kit's DRC rule values (um) by name, the "drc_rules" of its KLayout tech JSON."""
+    """The kit's DRC rule values in um by name, from its KLayout tech JSON."""
     path = Path(RULES_JSON if path is None else path)
     if not path.is_file():
         raise KitError(f"{path}: the kit's rule values are not there (PDK_ROOT={os.environ.get('PDK_ROOT')})")
@@ -38,7 +40,7 @@ def kit_rules(path=None):
 
 
 def rule(name, rules=None, path=None):
-    """One rule value (um) by its name in the kit's tech JSON, or raise KitError."""
+    """One rule value in um, or raise KitError."""
     rules = kit_rules(path) if rules is None else rules
     if name not in rules:
         raise KitError(f"{path or RULES_JSON}: no rule {name} in drc_rules")
@@ -47,7 +49,7 @@ def rule(name, rules=None, path=None):
 
 # read the LEF and track files
 def nm(text, where):
-    """A length in um (LEF text) as integer nm, or raise if it is not a number on the 1 nm grid."""
+    """A LEF length in um as whole nm, or raise KitError if off the 1 nm grid."""
     try:
         value = Decimal(text) * 1000
     except InvalidOperation:
@@ -58,7 +60,7 @@ def nm(text, where):
 
 
 def lines(path):
-    """(line number, text without comment, stripped) of each non-blank line of a file, or raise if missing."""
+    """(line number, text) of each non-blank line, comments stripped."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: file not found")
@@ -72,7 +74,8 @@ def lines(path):
 
 NUM = r"-?\d+(?:\.\d+)?"
 RECT = re.compile(rf"RECT\s+({NUM})\s+({NUM})\s+({NUM})\s+({NUM})\s*;")
-# the statements each LEF block holds, by block; a line that matches none of its block's is an error
+# the statements of each LEF block
+# A line that matches none of its block's statements is an error rather than skipped.
 STATEMENTS = {
     "top": [r"VERSION\s+\S+\s*;", r"BUSBITCHARS\s+\"..\"\s*;", r"DIVIDERCHAR\s+\".\"\s*;", r"END\s+LIBRARY"],
     "propertydefinitions": [r"(LIBRARY|MACRO|PIN|LAYER|VIA|SITE)\s+\S+\s+(STRING|INTEGER|REAL)(\s+\S+)*\s*;"],
@@ -88,7 +91,7 @@ STATEMENTS = {
 
 
 def read_lef(path):
-    """{macro: {"size": (w, h) nm, "pins": {pin: {"use": USE, "rects": [(x0, y0, x1, y1) nm on Metal1]}}}}."""
+    """{macro: {"size": (w, h), "pins": {pin: {"use", "rects"}}}} in nm, Metal1 rects only."""
     macros, stack = {}, [("top", None)]
     macro = pin = layer = None
     for number, text in lines(path):
@@ -138,7 +141,7 @@ def read_lef(path):
 
 
 def track_pitches(path=MAKE_TRACKS):
-    """(Metal1 y pitch, Metal2 x pitch) in um from the platform's make_tracks.tcl, each with offset 0, or raise."""
+    """(Metal1 y pitch, Metal2 x pitch) in um from make_tracks.tcl, each at offset 0."""
     found = {}
     for _, line in lines(path):
         m = re.fullmatch(r"make_tracks\s+(\S+)\s+-x_offset\s+(\S+)\s+-x_pitch\s+(\S+)\s+-y_offset\s+(\S+)"
@@ -154,7 +157,7 @@ def track_pitches(path=MAKE_TRACKS):
 
 
 def via1_pads(tech):
-    """{via name: Metal1 pad (x0, y0, x1, y1) nm} of the single-cut Via1 vias VIA1 in a tech LEF, each required."""
+    """({via: Metal1 pad in nm}, {via: {layer: rects}}) of every via in VIA1."""
     text = lines(tech)
     defs = {}
     for i, (number, line) in enumerate(text):
@@ -184,7 +187,7 @@ def via1_pads(tech):
 
 
 def same_via1(tech, kit_tech):
-    """The Via1 pads of tech, after checking that kit_tech defines the same single-cut Via1 vias."""
+    """The Via1 pads of tech, checked to be the same in kit_tech."""
     pads, defs = via1_pads(tech)
     _, kit = via1_pads(kit_tech)
     differ = [v for v in VIA1 if defs[v] != kit[v]]
@@ -194,7 +197,7 @@ def same_via1(tech, kit_tech):
 
 
 def pin_region(macros, cell, pin, lef="LEF"):
-    """The merged Metal1 region of a signal pin, or raise if the macro, the pin or its Metal1 is missing."""
+    """The merged Metal1 region of a signal pin, or raise KitError."""
     if cell not in macros:
         raise KitError(f"{lef}: no macro {cell}")
     pins = macros[cell]["pins"]
@@ -207,7 +210,7 @@ def pin_region(macros, cell, pin, lef="LEF"):
 
 # count Via1 access on the tracks
 def placed(region, size, orient, mirror, dx, dy):
-    """The pin region of a cell of size (w, h) placed with its lower left at (dx, dy) in orient, x-mirrored or not."""
+    """The pin region of a cell placed at (dx, dy) in orient, x-mirrored or not."""
     w, h = size
     t = db.Trans(dx, dy)
     if orient == "FS":
@@ -218,7 +221,7 @@ def placed(region, size, orient, mirror, dx, dy):
 
 
 def lands(region, pads, pitch):
-    """True if a pad centred on some track crossing (x on a multiple of pitch x, y of pitch y) lies inside region."""
+    """True if a pad centred on some track crossing lies inside region."""
     py, px = pitch
     box = region.bbox()
     for x in range(-(-box.left // px) * px, box.right + 1, px):
@@ -230,7 +233,7 @@ def lands(region, pads, pitch):
 
 
 def count(region, size, pads, block):
-    """(placements with a pad on a track crossing, placements counted) of one pin over the block's phases."""
+    """(placements with access, placements) of one pin over the block's phases."""
     pairs, xphase, pitch = block
     pads = sorted(set(pads.values()))
     hits = total = 0

@@ -1,4 +1,4 @@
-"""Export a cell's xschem schematic as its SPICE netlist (the LVS reference) and read it back."""
+"""Schematic netlists."""
 import os
 import re
 import shutil
@@ -16,7 +16,8 @@ KIT = "ihp-sg13g2"
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PARAMS = ("w", "l", "ng", "m")
 SCALE = {"": 1e6, "f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
-# xschem's log lines that make an export fail even when it exits 0.
+# log lines that fail an export
+# xschem exits 0 on some of these, so its log is read as well as its exit code.
 BAD_LOG = re.compile(r"^(?:error|warning)\b|\berror:|symbol not found|unable to open|can not execute", re.IGNORECASE)
 
 
@@ -25,26 +26,33 @@ class NetlistError(Exception):
 
 
 def run_xschem(sch, out_dir, name):
-    """Netlist schematic sch with xschem in batch into out_dir/name; return that path or raise NetlistError."""
+    """Netlist schematic sch with xschem in batch into out_dir/name; return that path."""
     sch, out_dir = Path(sch).resolve(), Path(out_dir).resolve()
     if not sch.is_file():
-        raise NetlistError(f"{sch}: schematic not found")
+        raise NetlistError(f"{shown(sch)} not found")
+
+    # find xschem and the kit's settings
     xschem = shutil.which("xschem")
     if xschem is None:
         raise NetlistError("xschem not found on PATH")
     kit_rc = Path(os.environ.get("PDK_ROOT") or "/nonexistent") / KIT / "libs.tech" / "xschem" / "xschemrc"
     if not kit_rc.is_file():
         raise NetlistError(f"kit xschemrc not found at {kit_rc}: set PDK_ROOT to the folder holding {KIT}")
+
+    # export in batch
     out_dir.mkdir(parents=True, exist_ok=True)
     target = out_dir / name
     target.unlink(missing_ok=True)
     cmd = [xschem, "--rcfile", str(RCFILE), "-n", "-s", "-q", "-x", "-r", "--tcl", "set undo_type memory",
            "-o", str(out_dir), "-N", name, str(sch)]
-    # xschem needs a writable HOME with a .xschem folder: a fresh one keeps user settings out of the export.
+    # Give xschem a fresh HOME with a .xschem folder. It needs a writable one, and a fresh one keeps user
+    # settings out of the export.
     with tempfile.TemporaryDirectory(prefix="inskew-xschem-home-") as home:
         (Path(home) / ".xschem").mkdir()
         env = dict(os.environ, HOME=home, PWD=str(ROOT))
         run = subprocess.run(cmd, cwd=ROOT, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+
+    # fail on a bad exit or log
     log = (run.stdout + run.stderr).strip()
     bad = [line for line in log.splitlines() if BAD_LOG.search(line)]
     if run.returncode != 0:
@@ -57,13 +65,13 @@ def run_xschem(sch, out_dir, name):
 
 
 def _fail(target, message):
-    """Remove a netlist that must not be used (so make cannot take it as up to date) and raise."""
+    """Remove a netlist that make must not take as up to date, and raise."""
     target.unlink(missing_ok=True)
     raise NetlistError(message)
 
 
 def export(cell, out_dir=OUT, sch_dir=XSCHEM_DIR):
-    """Write out_dir/CELL.spice from sch_dir/CELL.sch and check it is one .subckt CELL of kit MOS devices."""
+    """Write out_dir/CELL.spice from sch_dir/CELL.sch and check it is one .subckt CELL."""
     path = run_xschem(Path(sch_dir) / f"{cell}.sch", out_dir, f"{cell}.spice")
     try:
         name, _, _ = read(path)
@@ -75,7 +83,7 @@ def export(cell, out_dir=OUT, sch_dir=XSCHEM_DIR):
 
 
 def _um(text, where):
-    """A length such as 0.78u, 780n or 7.8e-7 in um."""
+    """A length such as 0.78u, 780n or 7.8e-7, in um."""
     match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.lower())
     if not match:
         raise NetlistError(f"{where}: {text!r} is not a length")
@@ -108,7 +116,7 @@ def _device(line, where):
 
 
 def read(path):
-    """Return (subckt name, ports, devices) of a netlist holding one .subckt of kit MOS devices, or raise."""
+    """(subckt name, ports, devices) of a netlist of one .subckt of kit MOS devices."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: netlist not found")
@@ -143,7 +151,7 @@ def read(path):
 
 
 def parse(path):
-    """Return {device: {"model", "w", "l", "ng", "m", "nodes"}} of a netlist, w and l in um."""
+    """{device: {"model", "w", "l", "ng", "m", "nodes"}} of a netlist, w and l in um."""
     return read(path)[2]
 
 

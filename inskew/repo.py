@@ -1,4 +1,4 @@
-"""The repository's root, paths shown from it, and the commit of its tracked files."""
+"""Repository root and commit."""
 import subprocess
 from pathlib import Path
 
@@ -12,7 +12,7 @@ def shown(path):
 
 
 def commit():
-    """The commit of the tracked files, with ' +changes' when the working tree differs from it."""
+    """The short commit of HEAD, with ' +changes' when tracked files differ from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()

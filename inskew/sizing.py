@@ -1,9 +1,10 @@
-"""Read and check cells/sizing.toml, the one source of every cell's gate widths."""
+"""Sizing table."""
+import math
 import re
 import tomllib
 from pathlib import Path
 
-from inskew.repo import ROOT
+from inskew.repo import ROOT, shown
 
 SIZING = ROOT / "cells" / "sizing.toml"
 KEYS = {"inv": ("ng", "wn", "wp"), "buf": ("ng1", "wn1", "wp1", "ng2", "wn2", "wp2")}
@@ -13,55 +14,65 @@ class SizingError(Exception):
     """A sizing table that is missing, garbled or off the width grid."""
 
 
+def _positive(value):
+    """True for a finite number above zero (not a bool)."""
+    return (not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+            and value > 0)
+
+
 def _on_grid(value, grid):
-    """True when value is a whole multiple of grid (to 1e-6 um)."""
+    """True when value is a whole multiple of grid, to 1e-6."""
     return abs(value / grid - round(value / grid)) < 1e-6
 
 
 def stages(row):
-    """The cell's stages as (ng, wn, wp) tuples, input stage first."""
+    """The cell's stages as (ng, wn, wp), input stage first."""
     if row["kind"] == "inv":
         return [(row["ng"], row["wn"], row["wp"])]
     return [(row["ng1"], row["wn1"], row["wp1"]), (row["ng2"], row["wn2"], row["wp2"])]
 
 
-def load(path=SIZING):
-    """Return {cell: row} from the sizing table, or raise SizingError saying what is wrong."""
-    path = Path(path)
+def load(path=None):
+    """{cell: row} of the sizing table, or raise SizingError with a one-line message."""
+    path = Path(path or SIZING)
+    where = shown(path)
     if not path.is_file():
-        raise SizingError(f"{path}: sizing table not found")
+        raise SizingError(f"{where}: sizing table not found")
     try:
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as err:
-        raise SizingError(f"{path}: not valid TOML: {err}") from err
+        raise SizingError(f"{where}: not valid TOML: {err}") from err
+
+    # check the grid and length
     grid, length = table.get("grid"), table.get("l")
-    if not isinstance(grid, float) or not isinstance(length, float):
-        raise SizingError(f"{path}: needs numbers 'grid' and 'l' at the top")
-    cells = {}
+    if not isinstance(grid, float) or not isinstance(length, float) or not (_positive(grid) and _positive(length)):
+        raise SizingError(f"{where}: needs positive numbers 'grid' and 'l' at the top")
+
+    # check each row
+    rows = {}
     for name, row in table.items():
         if not isinstance(row, dict):
             continue
         kind = row.get("kind")
         if kind not in KEYS:
-            raise SizingError(f"{path}: [{name}] kind must be one of {sorted(KEYS)}, not {kind!r}")
+            raise SizingError(f"{where}: [{name}] kind must be one of {sorted(KEYS)}, not {kind!r}")
         for key in KEYS[kind]:
-            value = row.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-                raise SizingError(f"{path}: [{name}] {key} must be a positive number, not {value!r}")
+            if not _positive(row.get(key)):
+                raise SizingError(f"{where}: [{name}] {key} must be a positive number, not {row.get(key)!r}")
         for ng, wn, wp in stages(row):
             if not isinstance(ng, int):
-                raise SizingError(f"{path}: [{name}] finger count must be a whole number, not {ng!r}")
+                raise SizingError(f"{where}: [{name}] finger count must be a whole number, not {ng!r}")
             for width in (wn, wp):
                 if not _on_grid(width / ng, grid):
-                    raise SizingError(f"{path}: [{name}] finger width {width}/{ng} um is off the {grid} um grid")
-        cells[name] = dict(row, l=length)
-    if not cells:
-        raise SizingError(f"{path}: no cell rows")
-    return cells
+                    raise SizingError(f"{where}: [{name}] finger width {width}/{ng} um is off the {grid} um grid")
+        rows[name] = dict(row, l=length)
+    if not rows:
+        raise SizingError(f"{where}: no cell rows")
+    return rows
 
 
 def schematic_widths(row):
-    """Each device of a row by its name in the xschem sheet (MN, MP or MN1 ... MP2): (fingers, total width in um)."""
+    """{device in the xschem sheet: (fingers, total width in um)}."""
     if row["kind"] == "inv":
         return {"MN": (row["ng"], row["wn"]), "MP": (row["ng"], row["wp"])}
     return {"MN1": (row["ng1"], row["wn1"]), "MP1": (row["ng1"], row["wp1"]),
@@ -69,7 +80,7 @@ def schematic_widths(row):
 
 
 def set_schematic_widths(text, row):
-    """xschem sheet text with each device's w= set to its row's total width; its ng must already be the row's."""
+    """xschem sheet text with each device's w= set to its row's total width; its ng must already match."""
     want, seen = schematic_widths(row), []
 
     def fix(match):

@@ -1,15 +1,15 @@
-"""Run folders, a batch ngspice runner, strict .measure parsing and a parallel runner over many decks."""
+"""ngspice runner."""
 import math
 import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 PDK = "ihp-sg13g2"
-SAFETY_TIMEOUT = 1800  # seconds; a run this long is a hung run and raises, never a pass
-MAX_RUNS = 200  # runs one call of run_many may start; more raises before anything runs
+SAFETY_TIMEOUT = 1800  # s: a run this long has hung, so it raises
+MAX_RUNS = 200  # runs one call of run_many may start; more raise before any starts
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 FAILED_LINE = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+([A-Za-z_][A-Za-z0-9_]*)\b.*\bfailed!", re.IGNORECASE)
@@ -20,7 +20,7 @@ class SpiceError(Exception):
 
 
 def spiceinit(pdk=PDK, pdk_root=None):
-    """Path of the kit's .spiceinit, or raise SpiceError if the kit or the file is missing."""
+    """Path of the kit's .spiceinit, or raise SpiceError."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SpiceError("PDK_ROOT is not set; it must name the folder that holds the kit")
@@ -39,7 +39,7 @@ def ngspice_path(ngspice="ngspice", env=None):
 
 
 def run_folder(build_dir, name):
-    """A fresh, empty run folder build_dir/name (an old one of that name is cleared)."""
+    """A fresh, empty run folder build_dir/name, cleared if it exists."""
     if not re.fullmatch(r"[A-Za-z0-9_.+-]+", name) or name in (".", ".."):
         raise SpiceError(f"run name {name!r}: use letters, digits and _ . + - only")
     folder = Path(build_dir).resolve() / name
@@ -50,7 +50,9 @@ def run_folder(build_dir, name):
 
 
 def parse_measures(text, expected, where):
-    """Return {name: float} for every expected measure in ngspice output text, or raise SpiceError naming it."""
+    """{name: float} of every expected measure in ngspice output, or raise SpiceError naming it."""
+
+    # read failures, errors and values
     failed, errors, values = set(), [], {}
     wanted = {name.lower(): name for name in expected}
     for line in text.splitlines():
@@ -77,6 +79,9 @@ def parse_measures(text, expected, where):
         if name in values and values[name] != value:
             raise SpiceError(f"{where}: measure {name} given twice ({values[name]!r}, {value!r})")
         values[name] = value
+
+    # require every expected measure
+    # ngspice exits 0 when a .measure fails, so a failed or missing measure must raise here.
     bad = sorted(wanted.get(n, n) for n in failed)
     if bad:
         raise SpiceError(f"{where}: measure failed: {', '.join(bad)}")
@@ -92,10 +97,9 @@ POINT_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(
 
 
 def parse_points(text, expected, where, prefix, value, error=SpiceError):
-    """{point: {name: float}} from the output of a .control loop whose points each print a line 'PREFIX point NAME'
-    and then lines that the value pattern reads as (name, number); raise error naming the first point not run,
-    printed twice or not asked for, holding an ngspice error line, or lacking a name's number (ngspice exits 0 on
-    a failed measure)."""
+    """{point: {name: float}} from a .control loop that prints 'PREFIX point NAME' before each point's values."""
+
+    # split the output at the point lines
     marker = re.compile(rf"^{re.escape(prefix)} point (\S+)\s*$")
     blocks, current = {}, None
     for line in text.splitlines():
@@ -107,6 +111,9 @@ def parse_points(text, expected, where, prefix, value, error=SpiceError):
             blocks[current] = []
         elif current is not None:
             blocks[current].append(line)
+
+    # require every expected value of every point
+    # ngspice exits 0 when a measure fails, so a point that lacks a number raises here.
     found = {}
     for point, names in expected.items():
         if point not in blocks:
@@ -136,14 +143,17 @@ def parse_points(text, expected, where, prefix, value, error=SpiceError):
 
 
 def run(deck, expected, build_dir, name, pdk=PDK, ngspice="ngspice", timeout=SAFETY_TIMEOUT, parse=parse_measures):
-    """Run one deck (text) with ngspice -b in build_dir/name; return parse(output, expected, folder), by default
-    {measure: float}, or raise SpiceError."""
+    """Run one deck with ngspice -b in build_dir/name; return parse(output, expected, folder)."""
     env = dict(os.environ, PDK=pdk)
     exe = ngspice_path(ngspice, env)
     init = spiceinit(pdk)
     folder = run_folder(build_dir, name)
+
+    # write the deck beside the kit's settings, one thread a run
     (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     (folder / "deck.cir").write_text(deck)
+
+    # run and keep the output
     try:
         proc = subprocess.run([exe, "-b", "deck.cir"], cwd=folder, env=env, capture_output=True,
                               text=True, timeout=timeout, stdin=subprocess.DEVNULL)
@@ -152,6 +162,8 @@ def run(deck, expected, build_dir, name, pdk=PDK, ngspice="ngspice", timeout=SAF
     (folder / "ngspice.out").write_text(proc.stdout)
     (folder / "ngspice.err").write_text(proc.stderr)
     text = proc.stdout + "\n" + proc.stderr
+
+    # fail on a bad exit, else parse
     if proc.returncode != 0:
         errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
         first = errors[0] if errors else "no error line"
@@ -165,8 +177,12 @@ def cores():
     return len(os.sched_getaffinity(0)) or 1
 
 
-def run_many(jobs, build_dir, workers=None, max_runs=MAX_RUNS, pdk=PDK, ngspice="ngspice", parse=parse_measures):
-    """Run [(name, deck, expected)] over workers threads; return {name: parsed} or raise naming each failure."""
+def run_many(jobs, build_dir, workers=None, max_runs=MAX_RUNS, pdk=PDK, ngspice="ngspice", parse=parse_measures,
+             done=None):
+    """{name: parsed} of [(name, deck, expected)] run on workers threads; raise naming each failure.
+
+    done(name, outcome), if given, is called in the caller's thread as each run finishes, in the order they finish,
+    with the run's parsed result or its SpiceError."""
     jobs = list(jobs)
     if len(jobs) > max_runs:
         raise SpiceError(f"{len(jobs)} runs asked for, more than the limit of {max_runs}")
@@ -175,19 +191,26 @@ def run_many(jobs, build_dir, workers=None, max_runs=MAX_RUNS, pdk=PDK, ngspice=
         raise SpiceError("run names must be unique within one call")
     workers = workers or cores()
     ngspice_path(ngspice, dict(os.environ))
-    results, failures = {}, []
+
+    # run, reporting each run as it finishes
+    outcomes = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run, deck, expected, build_dir, name, pdk, ngspice,
-                                           SAFETY_TIMEOUT, parse)
+        futures = {pool.submit(run, deck, expected, build_dir, name, pdk, ngspice, SAFETY_TIMEOUT, parse): name
                    for name, deck, expected in jobs}
-        for name, future in futures.items():
+        for future in as_completed(futures):
+            name = futures[future]
             try:
-                results[name] = future.result()
+                outcomes[name] = future.result()
             except SpiceError as err:
-                failures.append(str(err))
+                outcomes[name] = err
+            if done:
+                done(name, outcomes[name])
+
+    # gather in job order
+    failures = [str(outcomes[name]) for name in names if isinstance(outcomes[name], SpiceError)]
     if failures:
         raise SpiceError(f"{len(failures)} of {len(jobs)} runs failed:\n" + "\n".join(failures))
-    return results
+    return {name: outcomes[name] for name in names}
 
 
 def version(ngspice="ngspice"):

@@ -1,4 +1,4 @@
-"""Read the row template from the kit's sg13g2_stdcell LEF and GDS into cells/template.toml."""
+"""Row template from the kit."""
 import argparse
 import os
 import re
@@ -21,7 +21,7 @@ FILES = {
     "lyp": "libs.tech/klayout/tech/sg13g2.lyp",
 }
 NOTES = {"versions": "versions.txt", "release": "libs.ref/sg13g2_stdcell/doc/ReleaseNotes.txt"}
-# Inskew's layer name -> the kit's layer-properties entry it is read from.
+# each drawn layer's kit entry
 LAYERS = {
     "Activ": "Activ.drawing", "GatPoly": "GatPoly.drawing", "Cont": "Cont.drawing",
     "Metal1": "Metal1.drawing", "Metal1.pin": "Metal1.pin", "Metal1.text": "Metal1.text",
@@ -40,7 +40,7 @@ class TemplateError(Exception):
 
 
 def kit_files(pdk_root=None, kit=KIT):
-    """Return {key: path} of the kit files read, failing clearly when the kit or a file is missing."""
+    """{key: path} of the kit files read, or raise TemplateError naming the one missing."""
     root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
     if not root:
         raise TemplateError("PDK_ROOT is not set; it must name the folder that holds the ihp-sg13g2 kit")
@@ -57,7 +57,7 @@ def kit_files(pdk_root=None, kit=KIT):
 
 
 def read_layers(lyp):
-    """Return {Inskew layer name: (layer, datatype)} from the kit's .lyp file."""
+    """{layer name: (layer, datatype)} from the kit's .lyp file."""
     try:
         tree = ET.parse(lyp)
     except ET.ParseError as err:
@@ -77,7 +77,7 @@ def read_layers(lyp):
 
 
 def _block(text, start, end, what, path):
-    """The lines between a start line and its END line, or raise naming what is missing."""
+    """The text between a start line and its END line."""
     match = re.search(rf"^\s*{start}\s*$(.*?)^\s*END\s+{end}\s*$", text, re.M | re.S)
     if not match:
         raise TemplateError(f"{path}: no {what}")
@@ -85,7 +85,7 @@ def _block(text, start, end, what, path):
 
 
 def _number(text, pattern, what, path):
-    """The number after a LEF keyword pattern, or raise naming what is missing."""
+    """The number a LEF keyword pattern captures."""
     match = re.search(pattern, text)
     if not match:
         raise TemplateError(f"{path}: no {what}")
@@ -93,8 +93,10 @@ def _number(text, pattern, what, path):
 
 
 def read_lef(path, cell=CELL):
-    """Return the site name and size and the full-width rail rectangles of cell from the kit's cell LEF."""
+    """The site, the cell size and the full-width rails of cell in the kit's LEF."""
     text = Path(path).read_text()
+
+    # read the site and cell size
     site = _block(text, r"SITE\s+CoreSite", "CoreSite", "SITE CoreSite", path)
     size = re.search(r"SIZE\s+([-\d.]+)\s+BY\s+([-\d.]+)\s*;", site)
     if not size:
@@ -106,6 +108,8 @@ def read_lef(path, cell=CELL):
     width = float(cell_size.group(1))
     values = {"site_name": "CoreSite", "site_width": float(size.group(1)), "site_height": float(size.group(2)),
               "cell_width": width, "cell_height": float(cell_size.group(2))}
+
+    # read the full-width rails
     for pin, key in (("VSS", "vss_rail"), ("VDD", "vdd_rail")):
         body = _block(macro, rf"PIN\s+{pin}", pin, f"PIN {pin} in MACRO {cell}", path)
         rails = []
@@ -121,7 +125,7 @@ def read_lef(path, cell=CELL):
 
 
 def read_tech(path):
-    """Return the routing grid pitches: x from Metal2 PITCH, y from Metal1 PITCH."""
+    """The routing grid: x from the Metal2 PITCH, y from the Metal1 PITCH."""
     text = Path(path).read_text()
     pitch = r"^\s*PITCH\s+([\d.]+)\s*;"
     grid_x = _number(_block(text, r"LAYER\s+Metal2", "Metal2", "LAYER Metal2", path), re.compile(pitch, re.M),
@@ -132,7 +136,7 @@ def read_tech(path):
 
 
 def _boxes(layout, cell, layer):
-    """The merged shapes of one layer of cell (flat) as um boxes, failing on a non-rectangle."""
+    """The merged shapes of one layer of cell, flat, as boxes in um."""
     index = layout.find_layer(*layer)
     region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
     boxes = []
@@ -145,7 +149,7 @@ def _boxes(layout, cell, layer):
 
 
 def _overhang(boxes, width, what, name):
-    """The x overhang of boxes past both cell sides, failing unless it is one value on both sides."""
+    """The x overhang of boxes past the cell sides, one value on both sides."""
     sides = {round(-b[0], 4) for b in boxes} | {round(b[2] - width, 4) for b in boxes}
     if len(sides) != 1:
         raise TemplateError(f"{name}: {what} overhangs the cell sides by {sorted(sides)} um, not one value")
@@ -153,7 +157,7 @@ def _overhang(boxes, width, what, name):
 
 
 def read_gds(path, layers, width, height, rails, cell=CELL):
-    """Return the NWell, pSD, tap Activ and tap Cont figures of cell in the kit's GDS, in um."""
+    """The NWell, pSD, tap Activ and tap Cont figures of cell in the kit's GDS, in um."""
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -163,12 +167,16 @@ def read_gds(path, layers, width, height, rails, cell=CELL):
     if top is None:
         raise TemplateError(f"{path}: no cell {cell}")
     name = f"{path}: {cell}"
+
+    # check the boundary
     bound = _boxes(layout, top, layers["prBoundary"])
     if len(bound) != 1 or bound[0][0] != 0 or bound[0][1] != 0:
         raise TemplateError(f"{name}: needs one prBoundary box at the origin, has {bound}")
     if bound[0][2:] != [width, height]:
         raise TemplateError(f"{name}: prBoundary {bound[0][2]} x {bound[0][3]} differs from the LEF SIZE "
                             f"{width} BY {height}")
+
+    # read the NWell and pSD
     nwell = _boxes(layout, top, layers["NWell"])
     if len(nwell) != 1:
         raise TemplateError(f"{name}: needs one NWell box, has {len(nwell)}")
@@ -178,6 +186,8 @@ def read_gds(path, layers, width, height, rails, cell=CELL):
     values = {"nwell_y": nwell[0][1::2], "nwell_overhang": _overhang(nwell, width, "NWell", name),
               "psd_tap_y": psd[0][1::2], "psd_pmos_y": psd[1][1::2],
               "psd_overhang": _overhang(psd, width, "pSD", name)}
+
+    # read each tap and its contact row
     activ = _boxes(layout, top, layers["Activ"])
     conts = _boxes(layout, top, layers["Cont"])
     sizes, xs = set(), set()
@@ -198,6 +208,8 @@ def read_gds(path, layers, width, height, rails, cell=CELL):
         xs.add(tuple(sorted(c[0] for c in inside)))
         values[f"{tap}_activ_y"] = box[1::2]
         values[f"{tap}_cont_y"] = list(ys.pop())
+
+    # check the contacts share size and pitch
     if len(sizes) != 1 or len(set(next(iter(sizes)))) != 1:
         raise TemplateError(f"{name}: tap contacts are not squares of one size: {sorted(sizes)}")
     if len(xs) != 1:
@@ -211,7 +223,7 @@ def read_gds(path, layers, width, height, rails, cell=CELL):
 
 
 def _kit_version(paths):
-    """The kit version line of versions.txt and the stdcell revision of its release notes, where stated."""
+    """The kit version and stdcell revision, where the kit states them."""
     notes = []
     versions = paths["versions"]
     kit_line = None
@@ -230,7 +242,7 @@ def _kit_version(paths):
 
 
 def read(pdk_root=None, kit=KIT):
-    """Return (values, header notes) read from the kit's LEF, tech LEF, GDS and layer properties."""
+    """(values, header notes) read from the kit."""
     paths = kit_files(pdk_root, kit)
     layers = read_layers(paths["lyp"])
     values = read_lef(paths["lef"])
@@ -248,7 +260,7 @@ def _num(value):
 
 
 def render(values, notes):
-    """The text of cells/template.toml, each value under a comment saying where it came from."""
+    """The text of cells/template.toml, each value under its source."""
     lef, tech, gds, lyp = (FILES[k] for k in ("lef", "tech", "gds", "lyp"))
     inv = f"{gds} cell {CELL}"
     rows = [
@@ -290,7 +302,7 @@ def render(values, notes):
 
 
 def write(path=TEMPLATE, pdk_root=None, kit=KIT):
-    """Read the kit and write the template file; return the values written."""
+    """Read the kit, write the template file and return it loaded."""
     values, notes = read(pdk_root, kit)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(render(values, notes))
@@ -298,7 +310,7 @@ def write(path=TEMPLATE, pdk_root=None, kit=KIT):
 
 
 def load(path=TEMPLATE):
-    """Return the template as a dict, or raise TemplateError saying what is missing or garbled."""
+    """The template as a dict, or raise TemplateError."""
     path = Path(path)
     if not path.is_file():
         raise TemplateError(f"{path}: template file not found (run make template)")

@@ -1,5 +1,4 @@
-"""Behavioural Verilog of each cell, its specify delays read from the typical Liberty through liberty-parser:
-python -m inskew.verilog [CELL ...] writes build/verilog/central/CELL.v."""
+"""Behavioural Verilog models."""
 import re
 import sys
 
@@ -10,7 +9,7 @@ TYPICAL = "typ_1p20V_25C"
 
 
 class VerilogError(Exception):
-    """A model that cannot be written: no record, no Liberty cell or table, or a function it cannot translate."""
+    """A model that cannot be written."""
 
 
 def expression(function):
@@ -22,7 +21,7 @@ def expression(function):
 
 
 def delays(library, name, entry=characterise.ENTRY):
-    """(rise, fall, slew, load): cell_rise and cell_fall in ns at the entry, and that entry's slew and load."""
+    """(cell_rise, cell_fall, slew, load) at a table entry, in ns and pF."""
     tables = liberty.cell_tables(library, name)
     i, j = entry
     found = []
@@ -38,7 +37,7 @@ def delays(library, name, entry=characterise.ENTRY):
 
 
 def model(name, rec, library, lib_name, entry=characterise.ENTRY):
-    """The Verilog text of one cell."""
+    """The Verilog text of one cell, its delays from the typical Liberty."""
     ins, out = cells.inputs(rec), rec["output"]
     rise, fall, slew, load = delays(library, name, entry)
     paths = "\n".join(f"    ({a} => {out}) = ({rise:.6g}, {fall:.6g});" for a in ins)

@@ -1,4 +1,5 @@
 """Tests of inskew.block on hand logs, hand OpenSTA output and hand clock-tree JSON (no block needed)."""
+import datetime
 import json
 import os
 import subprocess
@@ -331,3 +332,40 @@ def test_block_step_fails_on_a_missing_block_and_skips_nothing(tmp_path):
     assert done.returncode == 1, out
     assert "make block" in out
     assert "skipped" not in out and "passed" not in out, out
+
+
+# the commit the block was built from
+
+def test_built_commit_read_from_the_file_make_block_writes(tmp_path):
+    (tmp_path / "commit").write_text("abc1234 +changes\n")
+    assert block.built_commit(tmp_path) == "abc1234 +changes"
+    (tmp_path / "commit").write_text("\n")
+    with pytest.raises(block.BlockError, match=r"expected one line naming a commit, found ''"):
+        block.built_commit(tmp_path)
+    (tmp_path / "commit").write_text("abc1234\ndef5678\n")
+    with pytest.raises(block.BlockError, match=r"expected one line naming a commit"):
+        block.built_commit(tmp_path)
+    (tmp_path / "commit").unlink()
+    with pytest.raises(block.BlockError, match=r"commit: not found \(`make block` makes it\)"):
+        block.built_commit(tmp_path)
+
+
+def test_report_without_the_commit_file_fails_in_one_line(tmp_path):
+    """A block folder without its commit file: one line on stderr naming `make block`, and no report written."""
+    before = block.REPORT.read_bytes() if block.REPORT.is_file() else None
+    env = dict(os.environ, INSKEW_BLOCK_WORK=str(tmp_path))
+    done = subprocess.run([sys.executable, "-m", "inskew.block", "--report"], cwd=block.ROOT, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr == f"block: {tmp_path / 'commit'}: not found (`make block` makes it)\n"
+    assert (block.REPORT.read_bytes() if block.REPORT.is_file() else None) == before
+
+
+def test_run_lines_name_the_block_commit_and_the_report_commit():
+    built = datetime.datetime(2026, 12, 23, 1, 2, tzinfo=datetime.timezone.utc)
+    text = block.run_lines("abc1234", built, "2026-12-23", "def5678 +changes", "26Q2", 0.3, 0.4)
+    first, second = text.split("\n\n")
+    assert first == (f"Block: built by `make block` from commit abc1234 in {block.shown(block.WORK)}/ (6_final.odb "
+                     "written 2026-12-23 01:02 UTC).")
+    assert second.startswith("Report: 2026-12-23 (UTC), commit def5678 +changes, `python -m inskew.block --report`, "
+                             "OpenROAD 26Q2. It ran the STA script (build/block/check/sta.tcl, 0.3 s)")

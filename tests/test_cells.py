@@ -1,4 +1,4 @@
-"""The cell record table cells/cells.toml: it loads, bad tables fail, and signoff, xschem and sizing agree with it."""
+"""Tests of inskew.cells."""
 import re
 import tomllib
 from pathlib import Path

@@ -1,10 +1,10 @@
-"""Tests of the CLKBUF X4 search's candidates, its extracted three-corner pick, and inskew.extract."""
+"""Tests of the CLKBUF X4 search's candidates, its extracted three-corner pick and report, and inskew.extract."""
 import re
 from pathlib import Path
 
 import pytest
 
-from inskew import clkbuf_search, extract, fo4, sizing
+from inskew import clkbuf_search, extract, fo4, sizing, spice
 
 CASES = Path(__file__).parent / "cases"
 NAMES = fo4.measure_names("X")
@@ -191,9 +191,12 @@ def test_extract_signoff_that_writes_nothing_fails(tmp_path, monkeypatch):
         extract.extract([("inv_a", "isk_inv_1", INV)], tmp_path / "build", 1)
 
 
-def test_extract_a_small_inverter_and_a_kit_cell(tmp_path):
+def test_extract_a_small_inverter_and_a_kit_cell(tmp_path, capsys):
     """One real extraction: the .subckt has the candidate's widths; a kit cell is extracted by its name."""
     found = extract.extract([("inv_a", "isk_inv_1", INV), ("kit_inv", "sg13g2_inv_1", None)], tmp_path, 2)
+    done = re.findall(r"^extract: (\S+) (\d)/2 done, \d+ s$", capsys.readouterr().out, re.MULTILINE)
+    assert sorted(name for name, _ in done) == ["inv_a", "kit_inv"] and [k for _, k in done] == ["1", "2"]
+    assert extract.wiring(found["inv_a"]) == extract.wiring(found["kit_inv"]) == "c"  # no parasitics line
     assert found == {"inv_a": tmp_path / "inv_a" / "ext" / "isk_inv_1.spice",
                      "kit_inv": tmp_path / "kit_inv" / "ext" / "sg13g2_inv_1.spice"}
     text = found["inv_a"].read_text()
@@ -209,6 +212,121 @@ def test_extract_a_small_inverter_and_a_kit_cell(tmp_path):
     assert 'cells = ["isk_inv_1"]' in (tmp_path / "extract.toml").read_text()
 
 
-def test_extract_failure_names_the_candidate(tmp_path):
+def test_extract_failure_names_the_candidate(tmp_path, capsys):
     with pytest.raises(extract.ExtractError, match=r"1 of 1 extractions failed:\nno_cell: signoff extract exited 1"):
         extract.extract([("no_cell", "sg13g2_nosuch_1", None)], tmp_path, 1)
+    assert re.fullmatch(r"extract: no_cell 1/1 failed, \d+ s\n", capsys.readouterr().out)
+
+
+def test_progress_counts_each_unit_and_each_run(capsys):
+    progress = extract.Progress("search", 4)
+    progress.done("a")
+    progress.ran("tt_b", {"value": 2.5})
+    progress.ran("tt_c", spice.SpiceError("tt_c: measure failed: value"))
+    progress.done("d", failed=True)
+    assert re.fullmatch(r"search: a 1/4 done, 0 s\nsearch: tt_b 2/4 done, 0 s\nsearch: tt_c 3/4 failed, 0 s\n"
+                        r"search: d 4/4 failed, 0 s\n", capsys.readouterr().out)
+
+
+def test_wiring_read_from_the_resistor_lines():
+    assert extract.resistors(CASES / "parasitics_rc_good.spice") == 1
+    assert extract.wiring(CASES / "parasitics_rc_good.spice") == "rc"
+    assert extract.resistors(CASES / "parasitics_c_good.spice") == 0
+    assert extract.wiring(CASES / "parasitics_c_good.spice") == "c"
+
+
+# the netlists the extracted search names
+
+def hand_netlist(path, cell, wires):
+    """A hand extracted netlist, with resistor lines when wires."""
+    path.write_text(f"* {cell}\n.subckt {cell} X A VDD VSS\n" + ("R0 X X__1 12.5\n" if wires else "")
+                    + "C0 X VSS 1f\n.ends\n")
+    return str(path)
+
+
+def hand_found(tmp_path, wires=False, kit_wires=False):
+    """A finished extracted search of two candidates, the first chosen, on hand netlists."""
+    points = points_of({"x_wn1_1.10_wn2_3.72": {"tt": (101, 99), "ss": (102, 98), "ff": (100.5, 99.5)},
+                        "x_wn1_1.12_wn2_3.76": {"tt": (103, 97), "ss": (104, 96), "ff": (103, 97)},
+                        f"kit_{clkbuf_search.KIT_CELL}": {"tt": (110, 90), "ss": (111, 89), "ff": (110, 90)}})
+    grid = [points["x_wn1_1.10_wn2_3.72"], points["x_wn1_1.12_wn2_3.76"]]
+    for p in grid:
+        wn1, wn2 = float(p["name"].split("_")[2]), float(p["name"].split("_")[4])
+        p["row"] = clkbuf_search.buffer_row(wn1, round(2.42 - wn1, 2), wn2, round(7.44 - wn2, 2))
+        p["netlist"] = hand_netlist(tmp_path / f"{p['name']}.spice", clkbuf_search.CELL, wires)
+    kit = points[f"kit_{clkbuf_search.KIT_CELL}"]
+    kit["row"], kit["netlist"] = None, hand_netlist(tmp_path / "kit.spice", clkbuf_search.KIT_CELL, kit_wires)
+    return {"points": grid, "current": grid[1], "kit": kit, "runs": 9, "extractions": 3, "totals": (2.42, 7.44),
+            "corners": [("tt", 1.2, 25), ("ss", 1.08, 125), ("ff", 1.32, -40)], "spec": (-5, 5, "tt")}
+
+
+def test_extracted_report_names_the_c_only_netlists_and_signoffs(tmp_path):
+    found = hand_found(tmp_path)
+    chosen = clkbuf_search.least_worst(found["points"], found["spec"])
+    assert clkbuf_search.netlists_used(found) == ("c", "c")
+    text = clkbuf_search.extracted_report(found, chosen, "Run: hand.", "python -m inskew.clkbuf_search -x", "rc")
+    lines = text.splitlines()
+    assert lines[0] == "# isk_clkbuf_4 FO4 search on C-only extracted netlists at three corners"
+    assert lines[2] == "Generated by `python -m inskew.clkbuf_search -x` (inskew/clkbuf_search.py); do not edit."
+    assert ("Every netlist of this search, the kit cell's included, holds wire capacitance but no wire resistance. "
+            "Sign-off reads the RC netlist instead (parasitics \"rc\" in signoff/central.toml), so its figures for "
+            "the chosen row differ from this search's.") in lines
+    assert "section 3.1" in text and "architecture" not in text and "same day" not in text
+    assert "| isk_clkbuf_4 | 2 | 1.10 | 1.32 | 4 | 3.72 | 3.72 | 1.20 | 1.00 | 4.00 |" in lines
+    block = clkbuf_search.extracted_block(chosen, "2026-12-23, commit abc1234: `hand`", ["tt", "ss", "ff"], "c", "rc")
+    comments = [line for line in block.splitlines() if line.startswith("#")]
+    assert comments[0].endswith("FO4 search on C-only extracted")
+    assert "# Run 2026-12-23, commit abc1234: `hand`." in comments
+    assert ("# wire capacitance but no wire resistance), three corners: 4.00 % (tt +2.00 %, ss +4.00 %, "
+            "ff +1.00 %);") in comments
+    assert comments[-2].endswith("Sign-off reads the RC netlist, so its figures for this row differ.")
+    assert all(len(line) <= 120 for line in comments if not line.startswith("# Run "))
+
+
+def test_extracted_report_names_unlike_netlists(tmp_path):
+    found = hand_found(tmp_path, wires=True)
+    assert clkbuf_search.netlist_text(found, "rc") == (
+        "Every candidate's netlist holds wire resistance and wire capacitance, and the kit cell's holds wire "
+        "capacitance but no wire resistance. Sign-off reads the same kind of netlist (parasitics \"rc\" in "
+        "signoff/central.toml).")
+    found["points"][0]["netlist"] = hand_netlist(tmp_path / "odd.spice", "isk_clkbuf_4", False)
+    with pytest.raises(clkbuf_search.SearchError, match=r"not all extracted alike: \['c', 'rc'\]"):
+        clkbuf_search.netlists_used(found)
+
+
+def test_signoff_parasitics_read_from_its_configuration(tmp_path):
+    assert clkbuf_search.signoff_parasitics() == "rc"
+    plain = tmp_path / "plain.toml"
+    plain.write_text('kind = "cells"\n[library]\ncells = ["isk_inv_1"]\n')
+    assert clkbuf_search.signoff_parasitics(plain) == "c"
+
+
+def test_schematic_report_names_its_command_and_the_kit_reading():
+    def point(name, t_lh, t_hl, **fields):
+        found = {"name": name, "phase": "1: common ratio", "row": clkbuf_search.buffer_row(0.84, 1.58, 2.60, 4.84)}
+        found.update(fo4.figures(dict(zip(NAMES, (t_lh * 1e-12, t_hl * 1e-12, 25e-12, 25e-12, 20e-12, 20e-12))),
+                                 "x"))
+        return dict(found, **fields)
+
+    chosen = point("p1_b1.90", 75.0, 75.0)
+    compare = [point("cmp_sg13g2_buf_4", 84.0, 70.0, cell="sg13g2_buf_4", netlist="kit schematic netlist")]
+    text = clkbuf_search.report([chosen], compare, chosen, "Run: hand.", (2.42, 7.44), "python -m inskew.clkbuf_search")
+    lines = text.splitlines()
+    assert lines[2] == "Generated by `python -m inskew.clkbuf_search` (inskew/clkbuf_search.py); do not edit."
+    assert "Sign-off judges the cell on its RC extracted netlist (user guide, section 9)." in text
+    assert lines[-1] == ("The kit's sg13g2_buf_4 reads 77.0 ps average and +18.2 % mismatch on this bench. The chosen "
+                         "isk_clkbuf_4 reads +0.00 % at 75.0 ps, -2.6 % in average delay against the kit cell.")
+    assert "plan" not in text and "architecture" not in text
+
+
+@pytest.mark.parametrize("extracted", [False, True])
+def test_main_stops_on_a_garbled_width_with_the_message_alone(tmp_path, monkeypatch, extracted):
+    garbled = tmp_path / "sizing.toml"
+    garbled.write_text(sizing.SIZING.read_text().replace("wn = 0.77", 'wn = "0.7x"', 1))
+    monkeypatch.setattr(sizing, "SIZING", garbled)
+    monkeypatch.setattr(spice, "version", lambda ngspice="ngspice": "ngspice-45")
+    argv = ["--build", str(tmp_path / "build"), "--report", str(tmp_path / "search.md")] + ["--extracted"] * extracted
+    with pytest.raises(SystemExit) as stop:
+        clkbuf_search.main(argv)
+    assert str(stop.value).startswith("clkbuf_search: ") and "not '0.7x'" in str(stop.value)
+    assert "\n" not in str(stop.value) and not (tmp_path / "search.md").exists()

@@ -1,12 +1,15 @@
-"""The planted-fault patches still apply and plant what they say on the committed files they touch."""
+"""Fault patch tests."""
+import importlib.util
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from inskew import liberty
+from inskew import liberty, sizing, template
+from inskew.layout import buffer, row
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "lib/central/inskew_central_typ_1p20V_25C.lib"
@@ -62,6 +65,38 @@ def test_buf4_inner_cut_patch_cuts_only_the_n1_wire():
                if l.startswith("-") and not l.startswith("---")]
     drawing = [l for l in removed if not l.startswith("#")]
     assert drawing == ['cell.rect("Metal1", first["drains"][-1][0], b0, second["pad"][2], b1)']
+
+
+def n1_joined(cell):
+    """Whether one Metal1 piece covers both the first stage's drain and the output stage's input contact."""
+    layer = lambda name: cell.layout.layer(*cell.tpl["layers"][name])
+    region = lambda name: db.Region(cell.top.begin_shapes_rec(layer(name)))
+    metal = region("Metal1").merged()
+    contacts = region("Cont") & (region("GatPoly") - region("Activ"))
+    n1_contact = sorted((c.bbox() for c in contacts.each()), key=lambda b: b.left)[1]
+    devices = [p.bbox() for p in region("Activ").merged().each()
+               if p.bbox().bottom > 0 and p.bbox().top < row.um(cell.tpl["ntap_activ_y"][0])]
+    drain = db.Point(min(b.left for b in devices) + row.um(row.SD_X0 + row.SD_PITCH + row.SD_W / 2),
+                     n1_contact.center().y)
+    return any(p.inside(n1_contact.center()) and p.inside(drain) for p in metal.each())
+
+
+def test_buf4_inner_cut_patch_leaves_the_output_stage_open(tmp_path):
+    """Applied to a copy of the buffer generator, the patch draws isk_buf_4 with n1 cut between the first stage's
+    drain and the output stage's input contact."""
+    patch = ROOT / "tests" / "faults" / "buf4_inner_cut.patch"
+    path = targets(patch)[0]
+    (tmp_path / path).parent.mkdir(parents=True)
+    shutil.copy(ROOT / path, tmp_path / path)
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location("cut_buffer", tmp_path / path)
+    cut = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cut)
+    size, tpl = sizing.load()["isk_buf_4"], template.load()
+    assert n1_joined(buffer.draw("isk_buf_4", size, tpl))
+    assert not n1_joined(cut.draw("isk_buf_4", size, tpl))
 
 
 def test_clkbuf_tables_exchanged_patch_swaps_isk_clkbuf_4s_tables_only(tmp_path):

@@ -1,4 +1,4 @@
-"""Tests of the FO4 bench deck (Design review of the plan, finding O1), schematic netlists, CLKBUF X4 search."""
+"""FO4 bench, schematic netlist and CLKBUF X4 search tests."""
 import re
 from pathlib import Path
 
@@ -52,7 +52,7 @@ def test_fo4_deck_fanout_supplies_and_measures(cell, out, tmp_path):
     assert loads_of(instances, ramp) == ["XS1"]
     for before, after in zip(CHAIN, CHAIN[1:]):
         assert after in loads_of(instances, instances[before][0][out])
-    # O1: every shaping stage, the DUT and the stage after it drive four cell inputs, each of which drives four
+    # check every chain stage drives four cell inputs, each of which drives four
     for stage in CHAIN:
         loads = loads_of(instances, instances[stage][0][out])
         assert len(loads) == 4, (stage, loads)
@@ -77,11 +77,28 @@ def test_fo4_deck_fanout_supplies_and_measures(cell, out, tmp_path):
     assert measures["slew_in_f"] == "TRIG v(a) VAL=0.96 FALL=1 TARG v(a) VAL=0.24 FALL=1"
     assert measures[f"slew_lh_{o}"] == f"TRIG v({o}) VAL=0.24 RISE=1 TARG v({o}) VAL=0.96 RISE=1"
     assert dut["A"] == "a" and dut[out] == o
-    # house style: title line, then a header and the sections
+    # check the title line and the sections
     assert text.splitlines()[0].startswith(f"FO4 bench: {cell}")
     for section in ("models", "supplies", "stimulus", "device", "loads"):
         assert f"* --- {section}" in text
     assert ".lib cornerMOSlv.lib mos_tt" in text and ".temp 25" in text
+
+
+def test_deck_header_names_the_bench_and_its_load(tmp_path):
+    """Each deck names its bench's section of the user guide and why the shaping stages are loaded."""
+    path = netlist_for("isk_inv_1", tmp_path)
+    fo4_text, _ = fo4.deck("isk_inv_1", path)
+    liberty_text, _ = fo4.deck("isk_inv_1", path, slew=0.0966)
+    header = lambda text: " ".join(line[2:] for line in text.split("\n* --- models")[0].splitlines()[1:])
+    assert "the FO4 bench of the user guide (doc/guide.md), section 3.1." in header(fo4_text)
+    assert "an unloaded one would give the DUT a fan-out-of-one input slew." in header(fo4_text)
+    assert "the Liberty-style bench of the user guide (doc/guide.md), section 3.2." in header(liberty_text)
+    assert "as on the FO4 bench." in header(liberty_text)
+
+
+def test_comment_keeps_a_percentage_and_a_hyphenated_word_whole():
+    assert fo4.comment("a" * 94 + " 50 % b", width=100) == ["* " + "a" * 94, "* 50 % b"]
+    assert fo4.comment("b" * 90 + " fan-out-of-one", width=100) == ["* " + "b" * 90, "* fan-out-of-one"]
 
 
 def test_deck_arguments(tmp_path):
@@ -296,7 +313,7 @@ def test_fo4_runs_give_fo4_slews_and_agree_with_a_second_bench(tmp_path):
     buf, buf_names = fo4.deck("sg13g2_buf_4", kit)
     results = spice.run_many([("inv", inv, inv_names), ("buf", buf, buf_names)], tmp_path, workers=2)
     inv_fig, buf_fig = fo4.figures(results["inv"], "Y"), fo4.figures(results["buf"], "X")
-    # a shaping stage left unloaded gives 16 to 24 ps (Design review of the plan, finding O1); FO4 is well above that
+    # an unloaded shaping stage would give 16 to 24 ps, so an FO4 slew is well above that
     assert inv_fig["slew_in_r_ps"] > 40 and inv_fig["slew_in_f_ps"] > 40
     assert 20 < inv_fig["avg_ps"] < 200
     # second bench form: an ideal ramp of the FO4 input slews straight into the DUT with the same FO4 load
@@ -366,7 +383,7 @@ def test_committed_signoff_bench_is_the_generators(tmp_path):
 
 
 def test_signoff_bench_fanout_supply_and_mismatch(tmp_path):
-    """The signoff deck keeps O1's loading, follows the corner's {vdd}, and has no models, cells or temperature."""
+    """The signoff deck keeps the FO4 load, follows the corner's {vdd}, and has no models, cells or temperature."""
     text = fo4.bench_text("isk_clkbuf_4", netlist_for("isk_clkbuf_4", tmp_path))
     instances, sources = parse_deck(text, ["X", "A", "VDD", "VSS"], "X")
     for stage in CHAIN:
@@ -392,9 +409,8 @@ def test_signoff_bench_mismatch_sign_and_scale(tmp_path):
     assert m["mismatch_pct"] == pytest.approx(fo4.mismatch_pct(m["tpd_lh_x"], m["tpd_hl_x"]), rel=1e-4)
 
 
-def test_kit_inv_1_reads_the_corrected_planning_figures(tmp_path):
-    """Second turn of the review, S6: the plan's first kit figures (47.9 ps, +8.8 %) came from a fan-out-1 input
-    slew; the corrected planning bench and this FO4 bench read the kit inv_1 schematic at 69.9 ps and -0.1 %."""
+def test_kit_inv_1_reads_its_fo4_figures(tmp_path):
+    """The kit inv_1 schematic reads 69.9 ps and -0.1 % on the FO4 bench, with a true FO4 input slew."""
     kit = fo4.kit_path(*KIT_SPICE)
     text, names = fo4.deck("sg13g2_inv_1", kit)
     fig = fo4.figures(spice.run(text, names, tmp_path, "kit_inv_1"), "Y")

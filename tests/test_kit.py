@@ -1,5 +1,4 @@
-"""The kit readers: a LEF cut off inside a macro or a pin fails and names the block it ends in; a missing
-rule file or rule fails."""
+"""Tests of inskew.kit."""
 from pathlib import Path
 
 import pytest

@@ -1,5 +1,7 @@
-"""Layout generators: whole sites, rails and pins on Metal1, signal pins against the block's tracks at both row
-parities, finger limits, the gaps and output risers, rule values from the kit's tech JSON."""
+"""Layout generator tests."""
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -14,7 +16,7 @@ GENERATORS = {"inv": inverter, "buf": buffer}
 
 
 def drawn(name, size=None):
-    """Draw a cell from the committed tables (or a given row) and return its layout and top cell."""
+    """Draw a cell from its committed or a given row; return its layout and top cell."""
     size = size or SIZES[name]
     cell = GENERATORS[size["kind"]].draw(name, size, TPL)
     return cell.layout, cell.top
@@ -49,11 +51,9 @@ def test_pins_on_metal1_and_labelled(name):
         assert len([p for p in pins.merged().each() if p.inside(found[net])]) == 1, f"{net}: label not on a pin shape"
 
 
-# The central block's rows and tracks (tests/cases/pinphase_central_rows.def, from its 6_final.def): the platform's
-# tracks (make_tracks.tcl: Metal1 y pitch 0.48, Metal2 x pitch 0.42 um), not the LEF pitches, against 3.78 um rows
-# and 0.48 um sites: 8 row phases x 7 site phases, each plain and x-mirrored.
-# The same rows started one row higher (pinphase_central_rows_shifted.def): N and FS swap row phases, the other
-# placement a block can give.
+# the central block's rows, and the same rows one row higher
+# The counts take the platform's tracks (make_tracks.tcl), not the LEF pitches, against the block's rows: 8 row
+# phases and 7 site phases, each plain and mirrored.
 CENTRAL_ROWS = Path(__file__).parent / "cases" / "pinphase_central_rows.def"
 SHIFTED_ROWS = Path(__file__).parent / "cases" / "pinphase_central_rows_shifted.def"
 KIT_PAIR = dict(pinphase.PAIRS)
@@ -62,9 +62,7 @@ KIT_PAIR = dict(pinphase.PAIRS)
 @pytest.mark.parametrize("rows_def", [CENTRAL_ROWS, SHIFTED_ROWS], ids=["block", "shifted"])
 @pytest.mark.parametrize("name", sorted(SIZES))
 def test_signal_pins_score_at_least_the_kit_cells_pins(name, rows_def, tmp_path):
-    """Each drawn signal pin holds a whole Via1 pad on a track crossing at no smaller a share of the central block's
-    phases (and of the shifted rows' phases) than the same pin of its nearest kit cell (isk_clkbuf_4 against
-    sg13g2_buf_4)."""
+    """Each signal pin lands a Via1 pad at no smaller a share of placements than its kit cell's pin."""
     layout, top = drawn(name)
     gds = tmp_path / f"{name}.gds"
     layout.write(str(gds))
@@ -89,15 +87,13 @@ V = row.vertical(TPL)
 
 
 def test_row_limits_from_the_template():
-    """NWell edge 1.75 um less NW.d and plus NW.c; the NMOS gate pSD.j (0.30) above the ptap's pSD strip (top 0.18),
-    which binds before the rail's top 0.22 + M1.b; ntap 3.63 - pSD.d1 - the PCell's pSD."""
+    """The NMOS limit comes from pSD.j above the ptap's pSD, which binds before M1.b above the rail."""
     assert V == {"n_top": 1.44, "p_bot": 2.06, "wn_max": 0.96, "wp_max": 1.24}
 
 
 @pytest.mark.parametrize("cell", ["isk_inv_1", "isk_buf_4"])
 def test_nmos_gates_at_the_row_limit_keep_psd_j(cell):
-    """pSD.j: every NFET gate (GatPoly over Activ outside pSD) lies at least 0.30 um from pSD, with the NMOS fingers
-    at the row's widest (a first limit of 1.04 um, from the rail alone, put the gate 0.22 um from the ptap's pSD)."""
+    """At the row's widest NMOS fingers every NFET gate keeps exactly pSD.j from pSD."""
     size = dict(SIZES[cell])
     for ng, wn, wp, keys in ((size.get("ng"), size.get("wn"), size.get("wp"), ("wn", "wp")),
                              (size.get("ng2"), size.get("wn2"), size.get("wp2"), ("wn2", "wp2"))):
@@ -129,8 +125,7 @@ def test_finger_at_the_row_limit_draws():
 
 
 def test_parities_are_the_two_row_starts():
-    """row.parities (from the template's row height and site and the platform's track pitches) gives the phases that
-    pinphase reads from the block's DEF and from the DEF with its rows one row higher."""
+    """row.parities gives the phases that pinphase reads from both row placements."""
     got = row.parities(TPL)
     for rows_def in (CENTRAL_ROWS, SHIFTED_ROWS):
         pairs, xs, pitch = pinphase.phases(rows_def)
@@ -146,8 +141,7 @@ def pin_box(layout, top, net):
 
 @pytest.mark.parametrize("name", sorted(SIZES))
 def test_box_hits_is_pinphase_count(name):
-    """The generator's arithmetic count of a rectangular pin equals inskew.pinphase.count, on the drawn A pad and on
-    it moved by a few nm."""
+    """row.box_hits equals pinphase.count on the A pad and on it moved a few nm."""
     layout, top = drawn(name)
     pad = pin_box(layout, top, "A")
     assert pad.count() == 1 and pad.is_box()
@@ -180,8 +174,7 @@ def test_stage_without_the_input_pad_keeps_the_least_gap(name):
 
 @pytest.mark.parametrize("name", sorted(SIZES))
 def test_input_stage_gap_is_the_least_that_reaches_the_kit(name):
-    """The stage holding A opens its gap just enough: the drawn pad reaches the kit cell's A pin at both row
-    parities, and no gap 5 nm smaller (any split between NMOS and PMOS) would."""
+    """The input stage's gap is the least, on the 5 nm grid, at which the A pad reaches the kit cell's pin."""
     layout, top = drawn(name)
     n_top, p_bot = stage_gaps(layout, top)[0]
     pad = pin_box(layout, top, "A").bbox()
@@ -201,8 +194,7 @@ def test_input_stage_gap_is_the_least_that_reaches_the_kit(name):
 
 @pytest.mark.parametrize("name", sorted(SIZES))
 def test_output_metal1_clears_every_gate(name):
-    """The output pin's Metal1 (the PCell's drain strips, OUT_W risers, the bar in the band) covers no transistor
-    gate and no gate edge: it keeps (SD_PITCH - GATE_L - OUT_W) / 2 = 0.055 um from every gate over Activ."""
+    """The output pin's Metal1 keeps (SD_PITCH - GATE_L - OUT_W) / 2 from every gate."""
     layout, top = drawn(name)
     out = pin_box(layout, top, "Y" if SIZES[name]["kind"] == "inv" else "X")
     region = lambda layer: db.Region(top.begin_shapes_rec(layout.layer(*TPL["layers"][layer]))).merged()
@@ -215,8 +207,7 @@ def test_output_metal1_clears_every_gate(name):
 
 @pytest.mark.parametrize("name", sorted(SIZES))
 def test_output_risers_take_a_via1_pad_at_every_track_offset(name):
-    """Each output riser is OUT_W (0.27 um) wide, its centre half a phase step (0.03 um) off the 0.06 um grid, and at
-    least 0.29 + 7 x 0.06 = 0.71 um tall with its lowest pad centre on the grid."""
+    """Each output riser is OUT_W wide, half a step off the grid and tall enough for a pad at every offset."""
     layout, top = drawn(name)
     out = pin_box(layout, top, "Y" if SIZES[name]["kind"] == "inv" else "X")
     risers = [p.bbox() for p in out.decompose_trapezoids_to_region().each() if p.bbox().width() == row.um(row.OUT_W)]
@@ -248,7 +239,7 @@ def test_buffer_inner_net_joins_the_stages():
 
 
 def test_rule_values_read_from_the_kit_json():
-    """The rule values that row.py used to type, now read by name from the kit's sg13g2_tech_default.json."""
+    """The rule values come by name from the kit's sg13g2_tech_default.json."""
     assert (row.NW_D, row.NW_C, row.PSD_D1, row.PSD_J) == (0.31, 0.31, 0.03, 0.30)
     assert (row.M1_SPACE, row.CONT, row.ACT_SPACE) == (0.18, 0.16, 0.21)
     assert (row.M1_WIDE_SPACE, row.M1_WIDE_RUN, row.M1_END, row.POLY_ENC) == (0.22, 1.0, 0.05, 0.07)
@@ -256,13 +247,12 @@ def test_rule_values_read_from_the_kit_json():
     assert kit.RULES_JSON.name == "sg13g2_tech_default.json" and kit.RULES_JSON.is_file()
 
 
-# The kit cell of each kind that a drawn cell's GDS is compared with, layer by layer
+# the kit cell each kind is compared with
 KIT_CELL = {"inv": "sg13g2_inv_1", "buf": "sg13g2_buf_4"}
 
 
 def contents(gds, name):
-    """What a GDS file holds for cell name: its cells, the (layer, datatype) pairs with shapes, the texts by layer
-    and the number of Metal1.pin polygons, each with the labels inside it."""
+    """The cells, used layers, texts and pin polygons' labels of a cell in a GDS file."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell(name)
@@ -287,9 +277,7 @@ def contents(gds, name):
 
 @pytest.mark.parametrize("name", sorted(SIZES))
 def test_cell_gds_holds_what_the_kit_cell_holds(name, tmp_path):
-    """Written and read back, a cell's GDS is one flat cell on exactly the layers of the kit cell of its kind
-    (sg13g2_inv_1 or sg13g2_buf_4): no PCell sub-cell, text label, HeatTrans, Substrate box or pin-purpose shape on
-    a device terminal. Its pin shapes are one polygon for each port, each holding that port's label alone."""
+    """A written cell is one flat cell on its kit cell's layers, with one labelled pin polygon a port."""
     cell = GENERATORS[SIZES[name]["kind"]].draw(name, SIZES[name], TPL)
     gds = tmp_path / f"{name}.gds"
     cell.write(gds)
@@ -305,8 +293,7 @@ def test_cell_gds_holds_what_the_kit_cell_holds(name, tmp_path):
 
 
 def test_gds_comparison_sees_an_instanced_pcell(tmp_path):
-    """The comparison is not blind: an SG13_dev nmos placed as an instance, as the generator once did, shows a
-    sub-cell and the PCell's extra layers (its TEXT label, HeatTrans and GatPoly pin shape)."""
+    """The comparison sees an instanced SG13_dev nmos: its sub-cell, TEXT label, HeatTrans and GatPoly pin."""
     cell = inverter.draw("isk_inv_1", SIZES["isk_inv_1"], TPL)
     pcell = cell.layout.create_cell("nmos", "SG13_dev", {"w": "0.74u", "l": "0.13u", "ng": "1"})
     cell.top.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
@@ -317,3 +304,46 @@ def test_gds_comparison_sees_an_instanced_pcell(tmp_path):
     assert {(63, 0), (51, 0), (5, 2)} <= ours["layers"] - kit["layers"]
     with pytest.raises(RuntimeError, match="not one flat cell"):
         cell.write(tmp_path / "refused.gds")
+
+
+def test_main_writes_the_gds_and_reports_its_time(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(row, "ROOT", tmp_path)
+    assert row.main("inv", inverter.draw, ["isk_inv_1"]) == 0
+    assert (tmp_path / "build" / "gds" / "isk_inv_1.gds").is_file()
+    assert re.fullmatch(r"gds: wrote \S+/build/gds/isk_inv_1\.gds, \d+\.\d s\n", capsys.readouterr().out)
+
+
+def test_main_reports_a_garbled_width_alone(tmp_path, monkeypatch, capsys):
+    """A garbled width in the sizing table stops the generator with the sizing message and status 1."""
+    table = tmp_path / "sizing.toml"
+    text = sizing.SIZING.read_text()
+    assert text.count("\nwn = 0.77\n") == 1
+    table.write_text(text.replace("\nwn = 0.77\n", '\nwn = "0.77 um"\n'))
+    load = row.load_inputs
+    monkeypatch.setattr(row, "load_inputs", lambda: load(table))
+    monkeypatch.setattr(row, "ROOT", tmp_path)
+    assert row.main("inv", inverter.draw, ["isk_inv_1"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and err.count("\n") == 1
+    assert err.startswith(str(table)) and err.endswith(": [isk_inv_1] wn must be a positive number, not '0.77 um'\n")
+
+
+def test_main_reports_a_finger_past_the_row_alone(tmp_path, monkeypatch, capsys):
+    sizes, tpl = row.load_inputs()
+    sizes["isk_buf_4"] = dict(sizes["isk_buf_4"], wn2=4.0)
+    monkeypatch.setattr(row, "load_inputs", lambda: (sizes, tpl))
+    monkeypatch.setattr(row, "ROOT", tmp_path)
+    assert row.main("buf", buffer.draw, ["isk_buf_4"]) == 1
+    assert capsys.readouterr().err == "isk_buf_4: finger 1.00/1.09 um exceeds the row's 0.96/1.24 um\n"
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("generator", ["inverter", "buffer"])
+def test_generator_command_fails_without_a_traceback(generator):
+    """Run as make runs it, a generator given a cell of the other kind prints one line and exits 1."""
+    other = "isk_buf_4" if generator == "inverter" else "isk_inv_1"
+    kind = "inv" if generator == "inverter" else "buf"
+    done = subprocess.run([sys.executable, "-m", f"inskew.layout.{generator}", other], cwd=row.ROOT,
+                          capture_output=True, text=True)
+    assert (done.returncode, done.stdout) == (1, "")
+    assert done.stderr == f"{other}: no row of kind {kind} in cells/sizing.toml\n"

@@ -1,4 +1,4 @@
-"""Tests of the LEF abstract writer on a tiny built cell and on the kit's sg13g2_inv_1."""
+"""LEF writer tests."""
 import os
 import re
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Tests of inskew.liberty: the table and cell writers on hand numbers, a round trip, and bad tables and files."""
+"""Tests of inskew.liberty."""
 import math
 from pathlib import Path
 
@@ -56,9 +56,9 @@ def test_table_text():
 
 
 def test_hand_cells_text():
-    """tests/cases/liberty_hand_cell.lib was written once by liberty.text from hand_library() and read line by line
-    against its inputs: units, thresholds in percent, leakage means 40 and 17.5 pW, capacitances 0.0025 and
-    0.0045 pF, min/max_capacitance from each cell's load index, negative_unate inverter, positive_unate buffer."""
+    """The hand library's text is the golden file, written once by liberty.text and checked against its inputs."""
+    # The file holds leakage means of 40 and 17.5 pW, capacitances of 0.0025 and 0.0045 pF, min and max
+    # capacitance from each cell's load index, a negative_unate inverter and a positive_unate buffer.
     assert liberty.text(hand_library()) == (CASES / "liberty_hand_cell.lib").read_text()
 
 

@@ -1,4 +1,7 @@
-"""xschem batch netlists of the central cells: sizes held to the sizing table, ports, inner node, failures."""
+"""Tests of inskew.netlists."""
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -156,7 +159,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_missing_schematic_fails(tmp_path):
-    with pytest.raises(netlists.NetlistError, match="schematic not found"):
+    with pytest.raises(netlists.NetlistError, match=r"^xschem/isk_nosuch\.sch not found$"):
         netlists.export("isk_nosuch", out_dir=tmp_path)
     assert not (tmp_path / "isk_nosuch.spice").exists()
 
@@ -196,8 +199,18 @@ def test_another_pdk_in_the_environment_still_reads_the_kit(tmp_path, monkeypatc
 
 def test_main_fails_on_a_missing_cell_and_without_cells(capsys):
     assert netlists.main(["isk_nosuch"]) == 1
-    assert "schematic not found" in capsys.readouterr().err
+    assert capsys.readouterr().err == "netlists: isk_nosuch: xschem/isk_nosuch.sch not found\n"
     assert netlists.main([]) == 2
+
+
+def test_command_on_a_cell_without_schematic_prints_one_line(tmp_path):
+    """python -m inskew.netlists on a cell with no xschem/CELL.sch fails with one line and no traceback."""
+    env = dict(os.environ, PYTHONPATH=str(netlists.ROOT))
+    run = subprocess.run([sys.executable, "-m", "inskew.netlists", "isk_nosuch"], cwd=tmp_path, env=env,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1
+    assert run.stderr == "netlists: isk_nosuch: xschem/isk_nosuch.sch not found\n"
+    assert run.stdout == ""
 
 
 @pytest.mark.parametrize("home", ["empty", "unset"])

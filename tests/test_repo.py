@@ -1,4 +1,4 @@
-"""The repository's root and paths shown from it; a commit that cannot be read stops the run."""
+"""Tests of inskew.repo."""
 import subprocess
 
 import pytest

@@ -1,4 +1,4 @@
-"""The project's sign-off files: signed rows carry both bounds; every plan cell is drawn or pending."""
+"""Tests of the sign-off files"""
 import tomllib
 from pathlib import Path
 
@@ -24,7 +24,7 @@ def pending_rows(text):
 
 
 def signed_rows_without_both_bounds(limits):
-    """Names of spec rows whose figure is signed but that lack a min or a max (design review O4/L2)."""
+    """Names of spec rows whose figure is signed but that lack a min or a max."""
     return [row["name"] for row in limits.get("spec", [])
             if any(word in row["figure"] for word in SIGNED) and not ("min" in row and "max" in row)]
 

@@ -1,5 +1,6 @@
-"""Tests of the ngspice runner, its strict .measure parser and the mismatch figure."""
+"""Tests of inskew.spice and the mismatch figure."""
 import math
+import threading
 from pathlib import Path
 
 import pytest
@@ -8,7 +9,8 @@ from inskew import fo4, spice
 
 CASES = Path(__file__).parent / "cases"
 RC = ("tpd_lh_out", "tpd_hl_out")
-TAU, RISE, FALL = 10e3 * 10e-15, 50e-12, 400e-12  # the RC ramp case: R 10 kohm, C 10 fF; ramp times
+# the RC ramp case: R 10 kohm, C 10 fF, and its two ramp times
+TAU, RISE, FALL = 10e3 * 10e-15, 50e-12, 400e-12
 
 
 def deck(name):
@@ -17,7 +19,7 @@ def deck(name):
 
 
 def rc_delay(ramp, tau=TAU, frac=0.5):
-    """50 % delay of an RC low-pass driven by an ideal ramp of 0-100 % time ramp, by bisection on its response."""
+    """50 % delay of an RC low-pass after an ideal 0 % to 100 % ramp, by bisection."""
     def v(t):
         if t <= ramp:
             return (t - tau * (1 - math.exp(-t / tau))) / ramp
@@ -129,6 +131,29 @@ def test_run_many_names_each_failure(tmp_path):
             ("bad", deck("spice_failing_measure.cir"), ("tpd_lh_out", "never_out"))]
     with pytest.raises(spice.SpiceError, match=r"1 of 2 runs failed:\n.*bad: measure failed: never_out"):
         spice.run_many(jobs, tmp_path, workers=2)
+
+
+def test_run_many_reports_each_run_once_as_it_finishes(tmp_path):
+    """done gets every run once, in the caller's thread, with its result or its error; results keep job order."""
+    jobs = [(f"rc{k}", deck("spice_rc_ramp.cir"), RC) for k in range(3)]
+    jobs.insert(1, ("bad", deck("spice_failing_measure.cir"), ("tpd_lh_out", "never_out")))
+    calls = []
+
+    def done(name, outcome):
+        calls.append((name, outcome, threading.current_thread() is threading.main_thread()))
+
+    with pytest.raises(spice.SpiceError, match=r"1 of 4 runs failed"):
+        spice.run_many(jobs, tmp_path, workers=2, done=done)
+    assert sorted(name for name, _, _ in calls) == ["bad", "rc0", "rc1", "rc2"]
+    assert all(in_main for _, _, in_main in calls)
+    outcomes = {name: outcome for name, outcome, _ in calls}
+    assert isinstance(outcomes["bad"], spice.SpiceError) and "never_out" in str(outcomes["bad"])
+    assert all(set(outcomes[f"rc{k}"]) == set(RC) for k in range(3))
+
+    calls.clear()
+    results = spice.run_many([job for job in jobs if job[0] != "bad"], tmp_path, workers=2, done=done)
+    assert list(results) == ["rc0", "rc1", "rc2"]
+    assert {name: outcome for name, outcome, _ in calls} == results
 
 
 def test_run_many_limit_by_count(tmp_path):

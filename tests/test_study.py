@@ -1,4 +1,4 @@
-"""Tests of the P/N study: the fit, the stationarity solve, the sweep's picks, the bench deck and its parser."""
+"""P/N study tests."""
 import math
 import re
 from pathlib import Path
@@ -25,8 +25,7 @@ def test_fit_recovers_known_coefficients_exactly(edge, coef):
 
 
 def test_fit_error_figures_on_a_hand_case():
-    """Each corner of beta 1, 2 by g 1, 2 twice, at 10 + beta + 1 and 10 + beta - 1 ps: four coefficients fit the
-    four corners' means exactly, so every error is 1 ps."""
+    # place each corner twice, 1 ps above and below 10 + beta, so that the fit meets the means and every error is 1 ps
     corners = [(1.0, 1.0), (2.0, 1.0), (1.0, 2.0), (2.0, 2.0)]
     pts = [(b, g, 10 + b + d) for b, g in corners for d in (1.0, -1.0)]
     found = model.fit("hl", pts)
@@ -48,10 +47,10 @@ def test_fit_refuses_too_few_or_bad_points():
 
 
 def test_stationarity_on_hand_numbers():
-    """(b1 + b3 g) / (a1 + a3 g) = (14 + 3.1 * 4) / (9 + 2.2 * 4) = 26.4 / 17.8 at g 4."""
+    # (b1 + b3 g) / (a1 + a3 g) = (14 + 3.1 * 4) / (9 + 2.2 * 4) = 26.4 / 17.8 at g 4
     beta, kind = model.stationary(A, B, 4)
     assert beta == pytest.approx(math.sqrt(26.4 / 17.8)) and kind == "minimum"
-    # and it is where the model's average delay is least
+    # check that the model's average delay is least there
     avg = lambda b: model.delay("hl", A, b, 4) + model.delay("lh", B, b, 4)
     assert avg(beta) < avg(beta * 1.01) and avg(beta) < avg(beta * 0.99)
 
@@ -170,8 +169,7 @@ def test_inverter_rows_keep_the_kit_total_on_the_grid():
 
 
 def test_strength_ratio_agrees_with_a_second_simulation(tmp_path):
-    """Operating points of 1 um devices against DC sweeps of 2 x 1 um devices read per um: a per-um slip (a factor
-    of 2) or the devices exchanged in one deck would put them far apart."""
+    # compare 1 um devices with 2 x 1 um devices read per um, so that a per-um slip or exchanged devices show
     from inskew.study import strength
     first, second = strength.measure(tmp_path), strength.measure(tmp_path, second=True)
     for key in ("idsat_n", "idsat_p", "ieff_n", "ieff_p", "r", "r_idsat"):
@@ -190,7 +188,7 @@ def test_strength_ratios_refuse_missing_or_bad_currents():
 
 
 def test_slew_set_delay_agrees_with_the_liberty_style_bench(tmp_path):
-    """One slew-set point (g 4) against inskew.fo4's Liberty-style bench (ramp of the same slew, the FO4 load)."""
+    """One slew-set point at g 4 against the Liberty-style bench at the same slew."""
     from inskew import fo4, spice
     row = run.inverter_row(1.4)
     beta = row["wp"] / row["wn"]
@@ -208,7 +206,7 @@ def test_slew_set_delay_agrees_with_the_liberty_style_bench(tmp_path):
 
 
 def test_unequal_ramp_slews_land_on_their_own_edges(tmp_path):
-    """A ramp with 60 ps rising and 30 ps falling: each measured input slew is its own, not the other's."""
+    """A ramp of 60 ps rising and 30 ps falling measures each slew on its own edge."""
     from inskew import spice
     text, expected = bench.deck(0.06, 1, [("p", 1.4)], slew_f_ns=0.03)
     found = spice.run(text, expected, tmp_path, "unequal", parse=bench.parse)["p"]
@@ -217,28 +215,28 @@ def test_unequal_ramp_slews_land_on_their_own_edges(tmp_path):
 
 
 def test_a_failed_point_fails_the_whole_parallel_run_naming_it(tmp_path):
-    """A slew-set deck whose measure cannot be taken (the output never crosses a threshold above VDD) fails through
-    run_many, naming the run and the point."""
     from inskew import spice
+
+    # move one point's threshold above VDD, where the output never crosses
     text, expected = bench.deck(0.05, 1, [("good", 1.4), ("bad", 1.5)])
     head, tail = text.split('echo "study point bad"', 1)
     tail = tail.replace("TARG v(y) VAL=0.6 FALL=1", "TARG v(y) VAL=1.5 FALL=1", 1)
+
+    # run it
     with pytest.raises(spice.SpiceError, match=r"1 of 1 runs failed:[\s\S]*point bad: "):
         spice.run_many([("broken", head + 'echo "study point bad"' + tail, expected)], tmp_path, workers=1,
                        parse=bench.parse)
 
 
 def test_extracted_sweep_ratios_are_the_stated_grid_inside_the_row():
-    """run.EXT_BETAS is beta 1.0 to 2.0 in 0.1, a span that holds the committed recommendation (the report reads the
-    extracted sweep there), and isk_inv_1 at each ratio has NMOS and PMOS fingers inside the row's limits
-    (inskew.layout.row.vertical of the template), as inskew.extract checks before it draws; at 2.0 the PMOS finger
-    is at its limit."""
     from inskew import extract, sizing, template
     from inskew.layout import row as layout_row
+
+    # hold the committed recommendation, where the report reads the extracted sweep
     assert run.EXT_BETAS == pytest.approx((1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2.0))
     assert run.EXT_BETAS[0] <= sizing.load()["isk_inv_1"]["beta"] <= run.EXT_BETAS[-1]
 
-    # check the fingers against the row
+    # check the fingers against the row, the PMOS one at its limit at 2.0
     tpl = template.load()
     limits = layout_row.vertical(tpl)
     for beta in run.EXT_BETAS:
@@ -247,3 +245,33 @@ def test_extracted_sweep_ratios_are_the_stated_grid_inside_the_row():
         assert extract.FINGER_MIN <= row["wp"] / row["ng"] <= limits["wp_max"] + 1e-9, beta
         extract.check_row(f"inv1_b{round(beta * 100):03d}", "isk_inv_1", row, tpl)
     assert run.inverter_row(run.EXT_BETAS[-1])["wp"] == pytest.approx(limits["wp_max"])
+
+
+def test_progress_names_each_run_as_it_finishes(capsys):
+    progress = run.Progress(3)
+    hook = progress.hook({"grid_s0p0500_g04": "grid slew 50.0 ps g 4", "fine_s0p0606_g04": "fine slew 60.6 ps g 4"})
+
+    # finish one run, then fail one with the total set anew, as run_many reports them
+    hook("grid_s0p0500_g04", {"b140": {}})
+    progress.total = 2
+    hook("fine_s0p0606_g04", bench.StudyError("here: point b140: not run"))
+    lines = capsys.readouterr().out.splitlines()
+    assert progress.count == 2 and len(lines) == 2
+    assert re.fullmatch(r"study: grid slew 50\.0 ps g 4 done, 1/3, \d+ s", lines[0])
+    assert re.fullmatch(r"study: fine slew 60\.6 ps g 4 failed, 2/2, \d+ s", lines[1])
+
+
+def test_progress_lines_come_from_a_parallel_run(tmp_path, capsys):
+    from inskew import spice
+    progress = run.Progress(2)
+    jobs = [(f"p{k}", *bench.deck(0.05, 1, [("p", beta)])) for k, beta in enumerate((1.2, 1.6))]
+    spice.run_many(jobs, tmp_path, workers=2, parse=bench.parse,
+                   done=progress.hook({"p0": "beta 1.2", "p1": "beta 1.6"}))
+    lines = sorted(capsys.readouterr().out.splitlines())
+    assert [line.split(" done, ")[0] for line in lines] == ["study: beta 1.2", "study: beta 1.6"]
+    assert sorted(line.split(", ")[1] for line in lines) == ["1/2", "2/2"]
+
+
+def test_planned_runs_of_a_study_over_eight_slews():
+    # strength 2, FO4 21, grid 80, sweeps 80, fine 1, Liberty-style 21, own slews 21, extracted 11
+    assert run.planned_runs(len(run.SLEWS) + 1) == 2 + 21 + 80 + 80 + 1 + 21 + 21 + 11 == 237

@@ -1,4 +1,4 @@
-"""The study's CI check set (architecture, section 9): re-simulated figures against the committed report."""
+"""Study check-set tests."""
 from pathlib import Path
 
 import pytest
@@ -9,9 +9,11 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_check_set_matches_the_committed_report(tmp_path):
-    """The strength ratio, the recommendation point's delays and three fixed grid points' delays."""
+    # read the recommendation point's two delays and three grid points' six
     rows = checkset.committed()
     assert sum(1 for n, *_ in rows if n.startswith("grid ")) == 6 and sum(1 for n, *_ in rows if n.startswith("rec ")) == 2
+
+    # re-simulate and compare
     got = checkset.simulate(rows, tmp_path)
     assert checkset.compare(rows, got)
 

@@ -1,4 +1,4 @@
-"""Tests of the study report: the committed one, and the render of a hand case."""
+"""Study report tests."""
 import json
 import re
 
@@ -28,7 +28,9 @@ SWEEP_ROWS = [
 
 
 def coefficients(slew):
-    """The hand t_HL and t_LH coefficients of one slew; b0 = a0 + 16.32 puts the equal edges near beta 2 at g 4."""
+    """The hand t_HL and t_LH coefficients of one slew."""
+
+    # b0 = a0 + 16.32 puts the equal edges near beta 2 at g 4
     a0, b1, b3, _, _ = HAND[slew]
     return [a0, 8.0, 5.0, 2.0], [a0 + 16.32, b1, 5.0, b3]
 
@@ -47,8 +49,7 @@ def chain(betas, beta_eq, delay, slew_r, slew_f):
 
 
 def hand_results(resolution=RESOLUTION):
-    """The results dict of run.simulate for the hand case, through JSON as --report-only reads it; the fine re-run
-    shifted by resolution (ps)."""
+    """The hand case's results through JSON, the fine re-run shifted by resolution (ps)."""
     res = {"strength": {"idsat_n": 5.2e-4, "idsat_p": 2.6e-4, "ih_n": 4.72e-4, "il_n": 3.12e-4, "ieff_n": 3.92e-4,
                         "ih_p": 2.4e-4, "il_p": 1.6e-4, "ieff_p": 2.0e-4, "r_idsat": 2.0, "r": 1.96,
                         "beta_opt": 1.4, "beta_eq": 1.96},
@@ -119,7 +120,6 @@ def section(text, start, end):
     return lines[first:last]
 
 
-
 def test_report_names_its_run():
     line = re.search(r"from the run (\d{4}-\d\d-\d\d) \(UTC\) at commit (\w+)[^,]*, `make study`, (ngspice-\S+), "
                      r"(\d+) cores", TEXT)
@@ -155,10 +155,10 @@ def test_every_section_is_there():
 
 
 def test_sweep_section_has_a_row_per_slew_of_the_hand_case(hand):
-    """Section 4 of the hand case's report has one row per slew with the hand values: the fitted span from equation
-    10 on the hand coefficients, the swept span shift * g below it (the slowest slew's g 10 on the edge at its
-    window's 1.35), the worst fitted cost 10 ps * (shift * 10)^2, the misses above the 0.002 ps resolution."""
     res, an, line, rows = hand
+
+    # expect the fitted span from equation 10, the swept span shift * g below it (the slowest slew's g 10 on the
+    # edge at its window's 1.35), the worst fitted cost 10 ps * (shift * 10)^2, the misses above 0.002 ps
     lines = section(report.report_text(res, an, line, rows), "## 4. Direct sweep", "### Where the model misses")
     table = [row for row in lines if row.startswith("| 0.")]
     assert table == SWEEP_ROWS
@@ -173,9 +173,7 @@ def test_sweep_section_has_a_row_per_slew_of_the_hand_case(hand):
 
 
 def test_hand_report_and_points_key_lines(hand):
-    """The hand case's report names its run and recommendation, and its stationarity, recommendation and check-set
-    rows carry the hand values; the per-point table has one row per (slew, g), the edge point's as the test's own
-    arithmetic gives it."""
+    """The hand case's run line, recommendation and key rows, and its per-point table."""
     res, an, line, rows = hand
     text = report.report_text(res, an, line, rows)
     lines = text.splitlines()
@@ -196,7 +194,7 @@ def test_hand_report_and_points_key_lines(hand):
         assert row in lines, row
     assert "Recommended: **beta 1.451**, the fitted optimum (equation 10)" in text
 
-    # check the per-point table
+    # check the per-point table, the edge point's row as the test's own arithmetic gives it
     points = report.points_text(res, an, line).splitlines()
     assert points[0] == "# P/N study: every (slew, gain) point"
     assert sum(1 for row in points if row.startswith("| 0.")) == len(HAND) * len(run.GAINS)
@@ -205,8 +203,6 @@ def test_hand_report_and_points_key_lines(hand):
 
 
 def test_every_rendered_text_ends_in_one_newline(hand):
-    """The report, the per-point table, each section that joins its lines and a sizing block end in exactly one
-    newline, so the files written from them do too."""
     res, an, line, rows = hand
     texts = {"report_text": report.report_text(res, an, line, rows),
              "points_text": report.points_text(res, an, line),
@@ -222,14 +218,16 @@ def test_every_rendered_text_ends_in_one_newline(hand):
 
 
 def test_write_puts_the_texts_and_plots_in_the_folder_given(hand, tmp_path, monkeypatch):
-    """report.write with its folder moved to tmp_path writes there the rendered report and per-point table and two
-    plots under the size limit, and leaves the committed report alone."""
     res, an, line, _ = hand
+
+    # move the report's folder to tmp_path
     docs = tmp_path / "doc" / "study"
     committed = report.REPORT.read_bytes() if report.REPORT.is_file() else None
     monkeypatch.setattr(report, "DOCS", docs)
     monkeypatch.setattr(report, "REPORT", docs / "pn-ratio.md")
     monkeypatch.setattr(report, "POINTS", docs / "pn-ratio-points.md")
+
+    # write there and leave the committed report alone
     report.write(res)
     rows = report.rows_for(an["beta_rec"])
     assert (docs / "pn-ratio.md").read_text() == report.report_text(res, an, line, rows)
@@ -241,11 +239,35 @@ def test_write_puts_the_texts_and_plots_in_the_folder_given(hand, tmp_path, monk
 
 
 def test_report_renders_a_run_without_a_miss():
-    """A run whose resolution (5 ps) lies above every cost has no miss; the report still renders and says so, where
-    it once took the least and greatest beta of an empty list of misses after the whole study."""
+    # a resolution of 5 ps lies above every cost, and the report must not take the range of an empty list of misses
     res = hand_results(resolution=5.0)
     an = report.analyse(res)
     assert not any(p.get("miss") for p in an["points"].values())
     text = report.report_text(res, an, report.runline(res), hand_rows(an["beta_rec"]))
     assert "By the rule above, 0 of 40 points miss" in text
     assert "lies below no cost" in text and "No miss costs more than the parabola's rms;" in text
+
+
+def test_counts_in_the_text_come_from_the_results(hand):
+    res, an, line, rows = hand
+    text = report.report_text(res, an, line, rows)
+
+    # expect the hand case's 31 ratios a run, 10 gains, 13 window ratios and three slews besides the FO4 one
+    for phrase in ("running all 31 ratios", "added to the three.", "per slew and edge, 310 points",
+                   "nearest grid point (13 ratios)", "| (%) | misses of 10 |"):
+        assert phrase in text, phrase
+
+    # drop a ratio from one grid run and one window
+    less = json.loads(json.dumps(res))
+    first = report.key(HAND_FO4, 1)
+    del less["grid"][first]["b400"]
+    lowest = min(name for name, _ in less["plan"][first] if name.startswith("b"))
+    less["plan"][first] = [p for p in less["plan"][first] if p[0] != lowest]
+    text = report.fit_section(less) + report.sweep_section(less, an)
+    assert "running all 30 to 31 ratios" in text and "per slew and edge, 309 to 310 points" in text
+    assert "nearest grid point (12 to 13 ratios)" in text
+
+
+def test_count_words_and_spans():
+    assert report.number_word(7) == "seven" and report.number_word(0) == "no" and report.number_word(20) == "20"
+    assert report.count_text([31, 31]) == "31" and report.count_text([13, 15, 13]) == "13 to 15"

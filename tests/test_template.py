@@ -1,4 +1,4 @@
-"""Tests of the row-template reader against the kit and against broken inputs."""
+"""Tests of inskew.template."""
 import os
 from pathlib import Path
 
@@ -9,8 +9,8 @@ from inskew import template
 from inskew.template import TemplateError
 
 CASES = Path(__file__).resolve().parent / "cases"
-# One reading of the kit's files, written here as literals and never read by the code under test (Inskew
-# architecture, section 4, and the kit's inv_1 GDS and tech LEF): design review of the plan, finding O3.
+# One reading of the kit's cell LEF, tech LEF, inv_1 GDS and layer properties, written as literals. The code under
+# test never reads these literals, so a fault of the reader cannot hide in them.
 EXPECTED = {
     "site_name": "CoreSite", "site_width": 0.48, "site_height": 3.78,
     "vss_rail": [-0.22, 0.22], "vdd_rail": [3.56, 4.00],
@@ -28,19 +28,19 @@ LAYERS = {
 }
 
 
-def held_to_plan(table):
-    """Assert a loaded template equals the hand-entered reading."""
+def held_to_literals(table):
+    """Assert a loaded template equals the literal reading."""
     for key, value in EXPECTED.items():
         assert table[key] == value, key
     assert table["layers"] == LAYERS
 
 
-def test_kit_reading_matches_plan(tmp_path):
-    held_to_plan(template.write(tmp_path / "template.toml"))
+def test_kit_reading_matches_the_literal_reading(tmp_path):
+    held_to_literals(template.write(tmp_path / "template.toml"))
 
 
-def test_committed_template_matches_plan_and_a_fresh_reading(tmp_path):
-    held_to_plan(template.load())
+def test_committed_template_matches_the_literal_reading_and_a_fresh_one(tmp_path):
+    held_to_literals(template.load())
     template.write(tmp_path / "template.toml")
     assert template.TEMPLATE.read_text() == (tmp_path / "template.toml").read_text()
 

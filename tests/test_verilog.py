@@ -1,4 +1,4 @@
-"""Tests of inskew.verilog: models of hand Liberty cells, the function translation, and the committed models."""
+"""Tests of inskew.verilog."""
 import re
 from pathlib import Path
 

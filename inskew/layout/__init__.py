@@ -1,1 +1,1 @@
-"""klayout.db cell generators for the Inskew row cells."""
+"""Row cell layout generators."""

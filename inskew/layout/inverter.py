@@ -1,21 +1,24 @@
-"""Inverter generator: one stage of ng fingers between the row template's rails."""
+"""Inverter layout generator."""
 import sys
 
 from inskew.layout import row
 
 
 def draw(name, size, tpl):
-    """Draw inverter name from its sizing row; return the row.Cell."""
+    """Draw an inverter from its sizing row."""
     ng, wn, wp = size["ng"], size["wn"], size["wp"]
+
+    # place the stage
     drawn = row.activ_width(ng)
     cell = row.Cell(name, row.sites_for(tpl, drawn), tpl)
     cell.frame()
     io = row.stage(cell, row.centred(cell, drawn), ng, wn, wp, output=True, pad=True)
-    # the input pad fills the gap's Metal1 window, from the cell's left side to M1.b short of the first drain
+
+    # draw the pins
     cell.pin("A", *io["pad"])
     row.draw_output(cell, io, "Y")
     return cell
 
 
 if __name__ == "__main__":
-    row.main("inv", draw, sys.argv[1:])
+    sys.exit(row.main("inv", draw, sys.argv[1:]))

@@ -1,50 +1,56 @@
-"""Row template drawing shared by the cell generators: rails, wells, taps, pins and device stages."""
+"""Row cell drawing."""
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 import klayout.db as db
 
 from inskew import kit, sizing, template
 from inskew.kit import PAIRS, kit_rules, rule
-from inskew.repo import ROOT
+from inskew.repo import ROOT, shown
 
 
-# Rule values, read by name from the kit's tech JSON.
+# read the kit's rule values
 _RULES = kit_rules()
 NW_D = rule("NW_d", _RULES)          # NW.d: NWell space to N+Activ
 NW_C = rule("NW_c", _RULES)          # NW.c: NWell enclosure of P+Activ
-PSD_D1 = rule("pSD_d1", _RULES)      # pSD.d1: pSD space to N+Activ in NWell (the ntap)
-PSD_J = rule("pSD_j", _RULES)        # pSD.j: pSD space to an NFET gate (the ptap's pSD strip below the NMOS)
+PSD_D1 = rule("pSD_d1", _RULES)      # pSD.d1: pSD space to N+Activ in NWell
+PSD_J = rule("pSD_j", _RULES)        # pSD.j: pSD space to an NFET gate
 M1_SPACE = rule("M1_b", _RULES)      # M1.b: Metal1 space
-M1_WIDE_SPACE = rule("M1_e", _RULES)  # M1.e: Metal1 space where a line is wide and the parallel run is long
-M1_WIDE_RUN = rule("M1_e_cr", _RULES)  # M1.e: the parallel run past which M1.e applies
-M1_END = rule("M1_c1", _RULES)       # M1.c1: Metal1 endcap enclosure of Cont
+M1_WIDE_SPACE = rule("M1_e", _RULES)  # M1.e: Metal1 space of a long parallel run
+M1_WIDE_RUN = rule("M1_e_cr", _RULES)  # M1.e: parallel run where it applies
+M1_END = rule("M1_c1", _RULES)       # M1.c1: Metal1 endcap over Cont
 CONT = rule("Cnt_a", _RULES)         # Cnt.a: Cont size
 POLY_ENC = rule("Cnt_d", _RULES)     # Cnt.d: GatPoly enclosure of Cont
-ACT_SPACE = rule("Act_b", _RULES)    # Act.b: Activ to Activ between stages
+ACT_SPACE = rule("Act_b", _RULES)    # Act.b: Activ space between stages
 
-# Device stage geometry (um), fixed by the SG13_dev nmos/pmos PCells (facts of the PCell, not rules).
-SD_PITCH = 0.51      # PCell finger pitch: source/drain strip to strip
-SD_X0 = 0.07         # PCell: first source/drain Metal1 strip starts 0.07 into Activ
-SD_W = 0.16          # PCell source/drain Metal1 strip width
-GATE_X0 = 0.34       # PCell: first gate starts 0.34 into Activ
-GATE_L = 0.13        # PCell gate length (every device is drawn at l = 0.13 um)
-ACT_END = 0.81       # PCell Activ width of one finger; each more finger adds SD_PITCH
-PCELL_PSD = 0.30     # PCell: the pmos draws pSD 0.30 past its Activ's ends
-# the PCell layers that a kit cell holds too
+# SG13_dev nmos and pmos PCell geometry (um)
+SD_PITCH = 0.51      # source/drain strip pitch
+SD_X0 = 0.07         # first source/drain strip, into Activ
+SD_W = 0.16          # source/drain strip width
+GATE_X0 = 0.34       # first gate, into Activ
+GATE_L = 0.13        # gate length of every device
+ACT_END = 0.81       # Activ width of one finger
+PCELL_PSD = 0.30     # pmos pSD past its Activ's ends
 DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
-# The platform's routing tracks (ORFS platforms/ihp-sg13g2/make_tracks.tcl: Metal1 y pitch, Metal2 x pitch, offsets 0)
-# and the single-cut Via1 Metal1 pads of the kit's tech LEF (the same in the platform's, inskew.pinphase checks).
+
+# read the platform's tracks and the kit's Via1 pads
 TRACK_Y, TRACK_X = kit.track_pitches()
 VIA1_PADS = kit.via1_pads(kit.KIT_TECH_LEF)[0]
 VIA1_SHORT = min(min(p[2] - p[0], p[3] - p[1]) for p in VIA1_PADS.values()) / 1000  # 0.21: a pad's narrow side
 VIA1_LONG = max(max(p[2] - p[0], p[3] - p[1]) for p in VIA1_PADS.values()) / 1000   # 0.29: its long side
-# Drawing choices (um), each derived from the facts and rules above.
-BAND_H = round(CONT + 2 * M1_END, 3)  # band holding a poly contact's Metal1, a drain bar or an inner wire
-RISER_W = 0.26       # inner drain riser through the gap, wide enough for a Via1 landing
-PAD_EDGE = 0.12      # an input pad starts this far in from the cell's left side (M1.b across an abutment)
+
+# drawing choices (um)
+BAND_H = round(CONT + 2 * M1_END, 3)  # band of a poly contact's Metal1, a drain bar or an inner wire
+RISER_W = 0.26       # inner drain riser, wide enough for a Via1 landing
+PAD_EDGE = 0.12      # input pad inset from the left side, for M1.b across an abutment
+MARGIN = 0.2         # least Activ to cell side: half of Act.b across an abutment, and room for the pad
+
+
+class LayoutError(ValueError):
+    """A cell that cannot be drawn from its sizing row."""
 
 
 def um(value):
@@ -53,28 +59,26 @@ def um(value):
 
 
 def phase_step(tpl):
-    """The step (um) between the track offsets a row cell meets: gcd of row height and Metal1 y pitch, and of site
-    width and Metal2 x pitch (0.06 um each on this kit's rows and the platform's tracks)."""
+    """Step (um) between the track offsets a row cell can meet."""
     y = math.gcd(um(tpl["site_height"]), um(TRACK_Y))
     x = math.gcd(um(tpl["site_width"]), um(TRACK_X))
     if x != y:
-        raise ValueError(f"track phase steps differ in x ({x} nm) and y ({y} nm)")
+        raise LayoutError(f"track phase steps differ in x ({x} nm) and y ({y} nm)")
     return y / 1000
 
 
-# An output drain is the PCell's strip plus a riser one phase step wider than a Via1 pad's narrow side, so that a
-# pad lands on it at two adjacent x offsets; it clears each gate beside it by (SD_PITCH - GATE_L - OUT_W) / 2.
+# An output riser is one phase step wider than a Via1 pad's narrow side, so that a pad lands on it at two
+# adjacent x offsets.
 OUT_W = round(VIA1_SHORT + phase_step(template.load()), 3)
 
 
 def vertical(tpl):
-    """The device rows from the template: NMOS Activ top and PMOS Activ bottom (um) at the NWell edge's rule
-    distances, and the widest NMOS and PMOS finger that the rails, the ptap's pSD and the ntap leave."""
+    """NMOS Activ top, PMOS Activ bottom and the widest fingers (um) that the row leaves."""
     edge = tpl["nwell_y"][0]
     n_top, p_bot = edge - NW_D, edge + NW_C
-    wn_max = min(n_top - (tpl["vss_rail"][1] + M1_SPACE),  # the drain strip stays M1.b above the VSS rail
-                 n_top - (tpl["psd_tap_y"][1] + PSD_J))    # the gate stays pSD.j above the ptap's pSD strip
-    wp_max = tpl["ntap_activ_y"][0] - PSD_D1 - PCELL_PSD - p_bot  # the PCell's pSD stays clear of the ntap
+    wn_max = min(n_top - (tpl["vss_rail"][1] + M1_SPACE),  # drain strip M1.b above the VSS rail
+                 n_top - (tpl["psd_tap_y"][1] + PSD_J))    # gate pSD.j above the ptap's pSD
+    wp_max = tpl["ntap_activ_y"][0] - PSD_D1 - PCELL_PSD - p_bot  # PCell's pSD clear of the ntap
     return {"n_top": round(n_top, 3), "p_bot": round(p_bot, 3), "wn_max": round(wn_max, 3),
             "wp_max": round(wp_max, 3)}
 
@@ -89,10 +93,10 @@ def pcell_library():
     lib = db.Library.library_by_name("SG13_dev")
     if lib is not None:
         return lib
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-    if not kit.is_dir():
-        raise RuntimeError(f"kit KLayout python folder not found: {kit}")
-    sys.path += [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    if not folder.is_dir():
+        raise RuntimeError(f"kit KLayout python folder not found: {folder}")
+    sys.path += [str(folder), str(folder / "pycell4klayout-api" / "source" / "python")]
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     lib = db.Library.library_by_name("SG13_dev")
     if lib is None:
@@ -101,7 +105,7 @@ def pcell_library():
 
 
 class Cell:
-    """One row cell being drawn: the layout, its top cell and the template."""
+    """One row cell being drawn."""
 
     def __init__(self, name, sites, tpl):
         pcell_library()
@@ -114,7 +118,7 @@ class Cell:
         self.height = tpl["site_height"]
 
     def layer(self, name):
-        """Layer index of a kit layer by its template name (Metal1.pin and the like)."""
+        """Layer index of a kit layer by its template name."""
         number, datatype = self.tpl["layers"][name]
         return self.layout.layer(number, datatype)
 
@@ -123,17 +127,17 @@ class Cell:
         self.top.shapes(self.layer(name)).insert(box(x0, y0, x1, y1))
 
     def label(self, name, x, y):
-        """A pin label on the kit's Metal1 text purpose."""
+        """Place a pin label on the Metal1 text purpose."""
         self.top.shapes(self.layer("Metal1.text")).insert(db.Text(name, um(x), um(y)))
 
     def pin(self, net, x0, y0, x1, y1):
-        """Metal1 with the kit's pin purpose over it and its label at the centre."""
+        """Draw a labelled Metal1 pin rectangle."""
         self.rect("Metal1", x0, y0, x1, y1)
         self.rect("Metal1.pin", x0, y0, x1, y1)
         self.label(net, (x0 + x1) / 2, (y0 + y1) / 2)
 
     def frame(self):
-        """Boundary, rails, NWell, the two pSD strips and the tap rows, as the kit ties them."""
+        """Draw the boundary, rails, NWell, pSD strips and taps."""
         t, w = self.tpl, self.width
         self.rect("prBoundary", 0, 0, w, self.height)
         for net in ("VSS", "VDD"):
@@ -142,6 +146,8 @@ class Cell:
         self.rect("NWell", -t["nwell_overhang"], t["nwell_y"][0], w + t["nwell_overhang"], t["nwell_y"][1])
         for strip in (t["psd_tap_y"], t["psd_pmos_y"]):
             self.rect("pSD", -t["psd_overhang"], strip[0], w + t["psd_overhang"], strip[1])
+
+        # draw the tap rows
         for tap in ("ptap", "ntap"):
             self.rect("Activ", 0, t[f"{tap}_activ_y"][0], w, t[f"{tap}_activ_y"][1])
             cy0, cy1 = t[f"{tap}_cont_y"]
@@ -151,14 +157,14 @@ class Cell:
                 x += t["cont_pitch"]
 
     def device(self, model, x, y, width, ng):
-        """Draw an SG13_dev nmos or pmos PCell's device layers into the cell, its Activ's lower left at (x, y) um."""
+        """Draw an SG13_dev nmos or pmos with its Activ's lower left at (x, y) um."""
         params = {"w": f"{width:.2f}u", "l": "0.13u", "ng": str(ng)}
         pcell = self.layout.create_cell(model, "SG13_dev", params)
         if pcell is None:
             raise RuntimeError(f"SG13_dev has no PCell {model}")
 
-        # copy the device layers flat and drop the variant, so that no sub-cell named "nmos" or "pmos" stays
-        # behind; the PCell's labels, HeatTrans, Substrate box and terminal pin shapes are not copied
+        # Copy the device layers flat and delete the PCell variant, so that no sub-cell stays behind. The PCell's
+        # labels, HeatTrans, Substrate box and terminal pin shapes are left out, as a kit cell has none.
         move = db.Trans(um(x), um(y))
         for name in DEVICE_LAYERS:
             index = self.layer(name)
@@ -169,7 +175,7 @@ class Cell:
         self.layout.delete_cell(pcell.cell_index())
 
     def write(self, path):
-        """Write the cell's GDS: one flat cell, each port's pin shapes merged into one polygon."""
+        """Write the cell's GDS as one flat cell."""
         names = [c.name for c in self.layout.each_cell()]
         if names != [self.top.name]:
             raise RuntimeError(f"{self.top.name}: the layout holds cells {', '.join(names)}, not one flat cell")
@@ -180,59 +186,61 @@ class Cell:
         pins.clear()
         pins.insert(merged)
 
+        # write the file
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
 
 
 def activ_width(ng):
-    """Activ width of an ng-finger PCell device, in um."""
+    """Activ width (um) of an ng-finger device."""
     return ACT_END + SD_PITCH * (ng - 1)
 
 
 def stage_rows(tpl, wn_f, wp_f, opening=(0, 0)):
-    """A stage's NMOS Activ top and PMOS Activ bottom (um): at the NWell edge's rule distances, the NMOS lowered and
-    the PMOS raised by opening (dn, dp) um to open the gap between them, within the room the row's widest fingers
-    leave."""
+    """NMOS Activ top and PMOS Activ bottom (um) of a stage, its gap opened by (dn, dp) um."""
     v = vertical(tpl)
     if wn_f > v["wn_max"] + 1e-9 or wp_f > v["wp_max"] + 1e-9:
-        raise ValueError(f"finger {wn_f:.2f}/{wp_f:.2f} um exceeds the row's {v['wn_max']:.2f}/{v['wp_max']:.2f} um")
+        raise LayoutError(f"finger {wn_f:.2f}/{wp_f:.2f} um exceeds the row's {v['wn_max']:.2f}/{v['wp_max']:.2f} um")
     dn, dp = opening
     if dn < 0 or dp < 0 or dn > v["wn_max"] - wn_f + 1e-9 or dp > v["wp_max"] - wp_f + 1e-9:
-        raise ValueError(f"opening {dn:.3f}/{dp:.3f} um leaves the row (fingers {wn_f:.2f}/{wp_f:.2f} um)")
+        raise LayoutError(f"opening {dn:.3f}/{dp:.3f} um leaves the row (fingers {wn_f:.2f}/{wp_f:.2f} um)")
     return round(v["n_top"] - dn, 3), round(v["p_bot"] + dp, 3)
 
 
 def first_drain_left(x0, output):
-    """Left edge (um) of a stage's first drain riser: an output's OUT_W riser or an inner RISER_W one."""
+    """Left edge (um) of a stage's first drain riser."""
     return x0 + SD_X0 + SD_PITCH + SD_W / 2 - (OUT_W if output else RISER_W) / 2
 
 
 def pad_box(x0, output, n_top, p_bot):
-    """The input pad (um): the gap's Metal1 window (M1.b from both devices' strips), from PAD_EDGE to M1.b short of
-    the first drain (M1.e where the window runs past M1.e's parallel run)."""
+    """The input pad (um): the gap's Metal1 window, up to the first drain."""
     y0, y1 = round(n_top + M1_SPACE, 3), round(p_bot - M1_SPACE, 3)
+
+    # keep M1.e from the drain where the run is long
     space = M1_WIDE_SPACE if y1 - y0 > M1_WIDE_RUN + 1e-9 else M1_SPACE
     return PAD_EDGE, y0, round(first_drain_left(x0, output) - space, 3), y1
 
 
 def riser_span(tpl, n_top, p_bot, n_bot, p_top):
-    """Bottom and top (um) of an output riser: the gap, reaching on (within the devices) until a Via1 pad's long side
-    fits at every track offset of a Metal1 pitch, its lowest pad centre on the phase grid."""
+    """Bottom and top (um) of an output riser that holds a Via1 pad at every track offset."""
     step = um(phase_step(tpl))
     half = um(VIA1_LONG) // 2
+
+    # start at the gap with the lowest pad centre on the phase grid, and reach up one Metal1 pitch
     low = (um(n_top) + half) // step * step - half
     high = max(um(p_bot), low + 2 * half + um(TRACK_Y) - step)
     if low < um(n_bot) or high > um(p_top):
-        raise ValueError(f"output riser {low / 1000:.3f} to {high / 1000:.3f} um leaves the devices")
+        raise LayoutError(f"output riser {low / 1000:.3f} to {high / 1000:.3f} um leaves the devices")
     return low / 1000, high / 1000
 
 
 def parities(tpl):
-    """The two placements a block's rows can give (kit.count's block tuples, nm): rows start on the phase grid,
-    their orientation alternating N, FS from a row on an even or on an odd track offset."""
+    """The two row placements a block can give, as kit.count's block tuples (nm)."""
     step, py, px = um(phase_step(tpl)), um(TRACK_Y), um(TRACK_X)
     out = []
+
+    # alternate N and FS from a row on an even or an odd track offset
     for parity in (0, 1):
         pairs = sorted((y, "N" if (y // step + parity) % 2 == 0 else "FS") for y in range(0, py, step))
         out.append((pairs, list(range(0, px, step)), (py, px)))
@@ -240,28 +248,28 @@ def parities(tpl):
 
 
 def box_hits(rect, size, block):
-    """kit.count for a pin of one rectangle (nm), by arithmetic: placements where a Via1 pad centred on a track
-    crossing lies inside it, of the placements counted."""
+    """kit.count of a one-rectangle pin (nm), by arithmetic: (placements that land a Via1 pad, placements)."""
     (x0, y0, x1, y1), (w, h) = rect, size
     pairs, xphase, (py, px) = block
     on = lambda lo, hi, p: hi >= lo and hi // p * p >= lo  # a multiple of p in [lo, hi]
     hits = total = 0
     for dy, orient in pairs:
-        b, t = (h - y1, h - y0) if orient == "FS" else (y0, y1)
+        bottom, top = (h - y1, h - y0) if orient == "FS" else (y0, y1)
         for dx in xphase:
             for mirror in (False, True):
-                l, r = (w - x1, w - x0) if mirror else (x0, x1)
+                left, right = (w - x1, w - x0) if mirror else (x0, x1)
                 total += 1
-                hits += any(on(l + dx - p[0], r + dx - p[2], px) and on(b + dy - p[1], t + dy - p[3], py)
+                hits += any(on(left + dx - p[0], right + dx - p[2], px) and on(bottom + dy - p[1], top + dy - p[3], py)
                             for p in VIA1_PADS.values())
     return hits, total
 
 
+# kit pin counts, read once a process
 _KIT = {}
 
 
 def kit_hits(tpl, cell, pin):
-    """kit.count of a kit cell's pin at each of the two row parities, read once from the kit's LEF."""
+    """kit.count of a kit cell's pin at each row parity."""
     if (cell, pin) not in _KIT:
         macros = kit.read_lef(kit.KIT_LEF)
         region = kit.pin_region(macros, cell, pin, kit.KIT_LEF)
@@ -270,16 +278,16 @@ def kit_hits(tpl, cell, pin):
 
 
 def pad_opening(cell, x0, wn_f, wp_f, output):
-    """The least opening (dn, dp) um, on the 5 nm grid, at which the stage's input pad lands a Via1 pad at no fewer
-    placements than the nearest kit cell's A pin at each row parity; of equal openings, the most placements, then
-    the most even split. Where no opening the fingers leave reaches the kit's pin, the one with the most placements
-    at the parity where it falls shortest (the pin-phase tests then fail on the cell)."""
-    name = cell.top.name
-    kit = dict(PAIRS).get(name)
-    if kit is None:
-        raise ValueError("no kit cell in inskew.kit.PAIRS to size the input pad against")
-    stage_rows(cell.tpl, wn_f, wp_f)  # the fingers fit the row
-    want = kit_hits(cell.tpl, kit, "A")
+    """The least opening (dn, dp) um at which the input pad lands as often as the kit cell's A pin."""
+    kit_cell = dict(PAIRS).get(cell.top.name)
+    if kit_cell is None:
+        raise LayoutError("no kit cell in inskew.kit.PAIRS to size the input pad against")
+
+    # check the fingers fit the row
+    stage_rows(cell.tpl, wn_f, wp_f)
+
+    # search the openings on the 5 nm grid, least first
+    want = kit_hits(cell.tpl, kit_cell, "A")
     v = vertical(cell.tpl)
     room_n, room_p = um(v["wn_max"] - wn_f), um(v["wp_max"] - wp_f)
     size = (um(cell.width), um(cell.height))
@@ -298,35 +306,39 @@ def pad_opening(cell, x0, wn_f, wp_f, output):
                 best = (short, opening)
             if all(g[0] * k[1] >= k[0] * g[1] for g, k in zip(got, want)):
                 found.append((sum(g[0] for g in got), -abs(2 * dn - extra), opening))
+
+        # take the most placements, then the most even split
         if found:
             return max(found)[2]
+
+    # Where no opening reaches the kit's pin, take the one that falls least short. The pin-phase tests then fail
+    # on the cell.
     return best[1] if best else (0, 0)
 
 
 def stage(cell, x0, ng, wn, wp, output=False, pad=False):
-    """Draw one inverting stage with its Activ starting at x0; return its input and output geometry.
-
-    Sources (even strips) run to the rails. Drains (odd strips) rise through the gap between NMOS and PMOS as
-    RISER_W risers, or with output as the PCell's strip plus an OUT_W riser (riser_span) for the output pin. The gap
-    is the NWell rules' least, or with pad opened by pad_opening for the input pad. The poly comb is joined in the
-    band, BAND_H tall at the gap's middle, with the input contact left of the first drain in pad_box.
-    Returns the input pad, the band and the drain pieces, for the caller to wire the input and output.
-    """
+    """Draw one inverting stage from x0 (um); return its input pad, band and drain pieces."""
     wn_f, wp_f = wn / ng, wp / ng
+
+    # place the devices, the gap opened for an input pad
     try:
         opening = pad_opening(cell, x0, wn_f, wp_f, output) if pad else (0, 0)
         n_top, p_bot = stage_rows(cell.tpl, wn_f, wp_f, opening)
-    except ValueError as err:
-        raise ValueError(f"{cell.top.name}: {err}") from None
+    except LayoutError as err:
+        raise LayoutError(f"{cell.top.name}: {err}") from None
     n_bot, p_top = round(n_top - wn_f, 3), round(p_bot + wp_f, 3)
     cell.device("nmos", x0, n_bot, wn, ng)
     cell.device("pmos", x0, p_bot, wp, ng)
     vss_top = cell.tpl["vss_rail"][1]
     vdd_bot = cell.tpl["vdd_rail"][0]
+
+    # find the band in the gap
     if p_bot - n_top - 2 * M1_SPACE < BAND_H - 1e-9:
-        raise ValueError(f"{cell.top.name}: gap {n_top:.2f} to {p_bot:.2f} um holds no {BAND_H} um band")
+        raise LayoutError(f"{cell.top.name}: gap {n_top:.2f} to {p_bot:.2f} um holds no {BAND_H} um band")
     mid = (um(n_top) + um(p_bot)) // 10 * 5 / 1000  # the gap's middle, on the 5 nm drawing grid
     b0, b1 = round(mid - BAND_H / 2, 3), round(mid + BAND_H / 2, 3)
+
+    # run the sources to the rails and collect the drains
     span = riser_span(cell.tpl, n_top, p_bot, n_bot, p_top) if output else (n_top, p_bot)
     width = OUT_W if output else RISER_W
     drains, strips = [], []
@@ -339,9 +351,13 @@ def stage(cell, x0, ng, wn, wp, output=False, pad=False):
         drains.append((sx + SD_W / 2 - width / 2, span[0], sx + SD_W / 2 + width / 2, span[1]))
         if output:
             strips.append((sx, n_bot, sx + SD_W, p_top))
+
+    # join the gates across the gap
     for k in range(ng):
         gx = x0 + GATE_X0 + SD_PITCH * k
         cell.rect("GatPoly", gx, n_top, gx + GATE_L, p_bot)
+
+    # draw the input contact and poly bar
     pad_rect = pad_box(x0, output, n_top, p_bot)
     cx1 = pad_rect[2] - M1_END
     cy0 = mid - CONT / 2
@@ -352,7 +368,7 @@ def stage(cell, x0, ng, wn, wp, output=False, pad=False):
 
 
 def draw_output(cell, io, net=None):
-    """Draw a stage's drains and the bar joining them in the band; with a net name, as that pin, labelled once."""
+    """Draw a stage's drains and the bar joining them, as pin net when one is named."""
     b0, b1 = io["band"]
     pieces = list(io["drains"])
     if len(pieces) > 1:
@@ -367,20 +383,18 @@ def draw_output(cell, io, net=None):
         cell.label(net, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
-MARGIN = 0.2         # least Activ to cell side: half of Act.b across an abutment, and room for the pad
-
-
 def sites_for(tpl, drawn):
-    """Whole sites holding a drawn Activ width (um) with MARGIN at both sides."""
+    """Whole sites that hold a drawn Activ width (um) with MARGIN at both sides."""
     site = um(tpl["site_width"])
     return -(-um(drawn + 2 * MARGIN) // site)
 
 
 def centred(cell, drawn, output_x=0.0):
-    """Left x (um, on the 5 nm grid) that centres a drawn width in the cell, moved by at most half a phase step so
-    that the output stage (output_x past it) has its drain centres half a step off the phase grid, where an OUT_W
-    riser holds a Via1 pad at two adjacent x offsets."""
+    """Left x (um) that centres a drawn width in the cell, on the 5 nm grid."""
     x = um(round((cell.width - drawn) / 2 / 0.005) * 0.005)
+
+    # Shift by at most half a phase step to put the output stage's drain centres (output_x past x) half a step off
+    # the phase grid, where an OUT_W riser holds a Via1 pad at two adjacent x offsets.
     step = um(phase_step(cell.tpl))
     centre = x + um(output_x + SD_X0 + SD_PITCH + SD_W / 2)
     shift = min((d for d in range(-step // 2, step // 2 + 1, 5) if (centre + d - step // 2) % step == 0), key=abs)
@@ -395,9 +409,21 @@ def load_inputs(sizing_path=None, template_path=None):
 
 
 def main(kind, draw, names):
-    """Write build/gds/CELL.gds for each cell named, each of the kind its generator draws."""
-    sizes, tpl = load_inputs()
-    for name in names:
-        if sizes.get(name, {}).get("kind") != kind:
-            raise SystemExit(f"{name}: no row of kind {kind} in cells/sizing.toml")
-        draw(name, sizes[name], tpl).write(ROOT / "build" / "gds" / f"{name}.gds")
+    """Write build/gds/CELL.gds for each cell named; return the exit status."""
+    if not names:
+        print(f"usage: python -m inskew.layout.{'inverter' if kind == 'inv' else 'buffer'} CELL [CELL...]",
+              file=sys.stderr)
+        return 2
+    try:
+        sizes, tpl = load_inputs()
+        for name in names:
+            if sizes.get(name, {}).get("kind") != kind:
+                raise LayoutError(f"{name}: no row of kind {kind} in cells/sizing.toml")
+            start = time.monotonic()
+            path = ROOT / "build" / "gds" / f"{name}.gds"
+            draw(name, sizes[name], tpl).write(path)
+            print(f"gds: wrote {shown(path)}, {time.monotonic() - start:.1f} s")
+    except (LayoutError, sizing.SizingError, template.TemplateError) as err:
+        print(err, file=sys.stderr)
+        return 1
+    return 0

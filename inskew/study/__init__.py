@@ -1,1 +1,1 @@
-"""The P/N study (Inskew architecture, section 5): strength ratio, delay-model fit, stationarity, direct sweep."""
+"""P/N width ratio study."""

@@ -1,4 +1,4 @@
-"""Run the whole P/N study (make study): simulations into build/study/, results.json, then the report."""
+"""Run the P/N study."""
 import argparse
 import json
 import os
@@ -8,14 +8,18 @@ from inskew.study import report, run
 
 
 def main(argv=None):
-    """make study: simulate (unless --report-only), then write the report, plots and sizing."""
+    """Simulate unless --report-only, then write the report."""
     parser = argparse.ArgumentParser(prog="python -m inskew.study", description=__doc__)
     parser.add_argument("--workers", type=int, default=min(run.MAX_WORKERS, os.cpu_count() or 1))
     parser.add_argument("--report-only", action="store_true", help="re-write the report from build/study/results.json")
     parser.add_argument("--write-sizing", action="store_true", help="write the recommendation into cells/sizing.toml")
     args = parser.parse_args(argv)
+
+    # check the workers
     if not 1 <= args.workers <= run.MAX_WORKERS:
         parser.error(f"--workers must be 1 to {run.MAX_WORKERS}")
+
+    # simulate or read the last run
     results = run.BUILD / "results.json"
     if args.report_only:
         if not results.is_file():
@@ -25,6 +29,8 @@ def main(argv=None):
         res = run.simulate(args.workers)
         run.BUILD.mkdir(parents=True, exist_ok=True)
         results.write_text(json.dumps(res, indent=1))
+
+    # write the report
     report.write(res, write_sizing=args.write_sizing)
     return 0
 

@@ -1,5 +1,4 @@
-"""The slew-set bench (design review, finding O6): an ideal ramp of slew s into the DUT inverter, which drives g
-copies of itself, each loaded by four copies; all ratios of one (s, g) from one .control loop."""
+"""Slew-set bench."""
 import re
 
 from inskew import fo4, spice
@@ -14,13 +13,13 @@ MAX_POINTS = 64    # ratios one deck may run
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 
 
+# derive from SpiceError so that run_many gathers it with the other runs' failures
 class StudyError(spice.SpiceError):
-    """A study run that did not give every measure of every point as a number (a SpiceError, so that run_many
-    gathers it with the other runs' failures)."""
+    """A study run that did not give every measure of every point as a number."""
 
 
 def points(betas):
-    """Named points [(name, beta)] for a list of ratios: b140 for beta 1.40."""
+    """Named points [(name, beta)]: b140 for beta 1.40."""
     named = []
     for beta in betas:
         if not 0.2 <= beta <= 9.99:
@@ -30,19 +29,21 @@ def points(betas):
 
 
 def timing(slew_ns, g, slew_f_ns=None):
-    """(start, rising edge, falling edge, width, stop) in ns: a ramp's 0-100 % time is its slew / (upper - lower
-    slew threshold); the output settles for a time that grows with the load before the opposite edge."""
+    """Ramp timing in ns: (start, rise, fall, width, stop)."""
+    # stretch each slew to its ramp's 0 % to 100 % time
     th = fo4.liberty_thresholds()
     span = th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]
     rise, fall = slew_ns / span, (slew_f_ns or slew_ns) / span
+
+    # let the output settle before the opposite edge, longer under a larger load
     start = 0.05
     width = max(rise, fall) + 0.3 + 0.06 * g
     return start, rise, fall, width, start + rise + fall + 2 * width
 
 
 def deck(slew_ns, g, named, vdd=VDD, temp=TEMP, corner=CORNER, step_ps=STEP_PS, reltol=None, slew_f_ns=None):
-    """The deck for one (slew, g) running every named point [(name, beta)]; returns (text, {name: [measures]}).
-    With slew_f_ns the falling input edge has that slew instead (a ramp with a bench's own unequal slews)."""
+    """The deck of one (slew, g) over named points [(name, beta)]; returns (text, {name: [measures]})."""
+    # check the arguments
     if slew_f_ns is not None and not slew_f_ns > 0:
         raise StudyError(f"falling slew {slew_f_ns!r} ns must be positive")
     if not slew_ns > 0 or not (isinstance(g, int) and 1 <= g <= 20):
@@ -54,17 +55,25 @@ def deck(slew_ns, g, named, vdd=VDD, temp=TEMP, corner=CORNER, step_ps=STEP_PS, 
         raise StudyError(f"point names {names} repeat or are not lower-case letters and digits")
     if not all(0.2 <= beta <= 9.99 for _, beta in named):
         raise StudyError(f"a ratio of {named} lies outside 0.2 to 9.99")
+
+    # read the kit's thresholds
     th = fo4.liberty_thresholds()
     if th["slew_upper_threshold_pct_rise"] != th["slew_upper_threshold_pct_fall"] or \
             th["slew_lower_threshold_pct_rise"] != th["slew_lower_threshold_pct_fall"]:
         raise StudyError("the kit Liberty's rise and fall slew thresholds differ; one ramp cannot meet both")
+
+    # time the ramp, with slew_f_ns a falling edge of its own
     start, rise, fall, width, stop = timing(slew_ns, g, slew_f_ns)
     slews = f"{slew_ns:.6g} ns" + (f" rising, {slew_f_ns:.6g} ns falling" if slew_f_ns else "")
     v = lambda key: f"{th[key] * vdd:.6g}"
+
+    # place the loads
     loads = []
     for k in range(1, g + 1):
         loads.append(f"XL{k} y l{k} vdd 0 inv")
         loads += [f"XT{k}_{j} l{k} t{k}_{j} vdd 0 inv" for j in range(1, LOAD_FANOUT + 1)]
+
+    # run every point in one .control loop
     blocks = []
     for point, beta in named:
         blocks.append(f"""echo "study point {point}"
@@ -76,13 +85,15 @@ meas tran tpd_lh_y TRIG v(a) VAL={v('input_threshold_pct_fall')} FALL=1 TARG v(y
 meas tran slew_in_r TRIG v(a) VAL={v('slew_lower_threshold_pct_rise')} RISE=1 TARG v(a) VAL={v('slew_upper_threshold_pct_rise')} RISE=1
 meas tran slew_in_f TRIG v(a) VAL={v('slew_upper_threshold_pct_fall')} FALL=1 TARG v(a) VAL={v('slew_lower_threshold_pct_fall')} FALL=1
 """ + "\n".join(f'echo "{m}_{point} = $&{m}"' for m in MEASURES) + "\ndestroy all")
+
+    # write the deck
     options = f".options reltol={reltol:.6g}\n" if reltol else ""
     text = f"""Slew-set bench: DUT inverter at slew {slews}, gain {g}, {len(named)} ratios
 * Measures, for each beta = Wp/Wn with Wn + Wp = {WTOT} um (the DUT and every copy), tpd_hl_y (output Y falls,
 * input rising) and tpd_lh_y (output Y rises, input falling), 50 % to 50 % at the kit Liberty's thresholds, and
 * the input slews slew_in_r and slew_in_f (20 % to 80 %) as set. An ideal ramp of that 20 % to 80 % slew drives
-* the DUT, which drives {g} copies of itself, each loaded by {LOAD_FANOUT} copies (Inskew architecture, section 5;
-* design review, finding O6). Corner {corner}, {vdd} V, {temp} C; step {step_ps:.6g} ps{'; reltol ' + f'{reltol:.6g}' if reltol else ''}.
+* the DUT, which drives {g} copies of itself, each loaded by {LOAD_FANOUT} copies. Corner {corner}, {vdd} V, {temp} C;
+* step {step_ps:.6g} ps{'; reltol ' + f'{reltol:.6g}' if reltol else ''}.
 * Each point prints "study point POINT" and then its four measures as NAME_POINT = value.
 
 * --- models
@@ -118,8 +129,7 @@ quit
 
 
 def parse(text, expected, where):
-    """{point: {measure: float}} from a run's output; raise StudyError naming the first point that lacks a positive
-    number."""
+    """{point: {measure: float}} from a run's output, every value positive."""
     found = spice.parse_points(text, expected, where, "study", VALUE, StudyError)
     for point, values in found.items():
         for name, value in values.items():

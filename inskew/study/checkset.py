@@ -1,4 +1,4 @@
-"""The study's CI check set: re-simulate the strength ratio and a few delays, compare with the committed report."""
+"""Study check set."""
 import re
 from pathlib import Path
 
@@ -18,7 +18,8 @@ class CheckError(Exception):
 
 
 def committed(report=REPORT):
-    """[(name, value, unit, tolerance %)] from the report's check-set table, or raise CheckError."""
+    """[(name, value, unit, tolerance %)] from the report's check-set table."""
+    # find the table
     path = Path(report)
     if not path.is_file():
         raise CheckError(f"{path}: study report not found")
@@ -29,6 +30,8 @@ def committed(report=REPORT):
     table = [line for line in lines if line.startswith("|")]
     if len(table) < 3:
         raise CheckError(f"{path}: the check-set table has no rows")
+
+    # read and check each row
     rows = []
     for line in table[2:]:
         m = ROW.match(line.strip())
@@ -46,17 +49,22 @@ def committed(report=REPORT):
 
 
 def simulate(rows, build, workers=4):
-    """Re-simulate every check of rows; return {name: value} (delays in ps)."""
+    """Re-simulate every check of rows: {name: value}, delays in ps."""
+    # measure the strength ratio
     got = {}
     if any(n in STRENGTH for n, *_ in rows):
         found = strength.measure(build)
         got.update({n: found[k] for n, k in STRENGTH.items()})
+
+    # gather the delay points by (slew, g)
     points = {}  # (slew, g) -> {beta: [row names]}
     for name, *_ in rows:
         m = DELAY.match(name)
         if m:
             s, g, beta = float(m.group(2)), int(m.group(3)), float(m.group(4))
             points.setdefault((s, g), {}).setdefault(beta, []).append(name)
+
+    # run one slew-set deck per (slew, g)
     jobs = []
     for (s, g), betas in sorted(points.items()):
         text, expected = bench.deck(s, g, [(f"p{k}", b) for k, b in enumerate(sorted(betas))])
@@ -71,7 +79,7 @@ def simulate(rows, build, workers=4):
 
 
 def compare(rows, got):
-    """Raise CheckError listing every check whose new value lies outside its tolerance or is missing."""
+    """Raise CheckError listing every check that is missing or outside its tolerance."""
     bad = []
     for name, value, _, tol in rows:
         if name not in got:

@@ -1,5 +1,4 @@
-"""The generalised delay model (the reference paper's equations 4 and 5), its fit, the stationarity solve
-(equation 10), and the direct sweep's parabola vertex and least point."""
+"""Generalised delay model and its optimum."""
 import math
 
 import numpy as np
@@ -9,6 +8,7 @@ class ModelError(Exception):
     """A fit or solve that has too few or bad points."""
 
 
+# from the reference paper, "Optimal P/N Width Ratio Selection for Standard Cell Libraries", equations 4, 5 and 10
 def _columns(edge, beta, g):
     """Design-matrix columns: t_HL = a0 + a1 beta + a2 g + a3 beta g; t_LH = b0 + b1/beta + b2 g + b3 g/beta."""
     if edge == "hl":
@@ -19,13 +19,15 @@ def _columns(edge, beta, g):
 
 
 def fit(edge, points):
-    """Least-squares coefficients (c0..c3) of one edge from [(beta, g, delay)], with the average |error| in %
-    and the worst |error| in the delay's unit: {'coef', 'avg_pct', 'worst'}."""
+    """Least-squares fit of one edge to [(beta, g, delay)]: {'coef', 'avg_pct', 'worst'}."""
+    # check the points
     if len(points) < 4:
         raise ModelError(f"{len(points)} points cannot fit four coefficients")
     data = np.array(points, dtype=float)
     if not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0) or np.any(data[:, 2] <= 0):
         raise ModelError("every beta and delay must be a positive number")
+
+    # solve and measure the errors
     beta, g, t = data[:, 0], data[:, 1], data[:, 2]
     matrix = np.column_stack(_columns(edge, beta, g))
     coef, _, rank, _ = np.linalg.lstsq(matrix, t, rcond=None)
@@ -42,7 +44,7 @@ def delay(edge, coef, beta, g):
 
 
 def stationary(a, b, g):
-    """Equation 10: beta = sqrt((b1 + b3 g) / (a1 + a3 g)); returns (beta or None, what the point is)."""
+    """Equation 10, beta = sqrt((b1 + b3 g) / (a1 + a3 g)); returns (beta or None, what the point is)."""
     num, den = b[1] + b[3] * g, a[1] + a[3] * g
     if den == 0:
         return None, "zero denominator (a1 + a3 g = 0)"
@@ -64,14 +66,16 @@ def least(betas, delays):
 
 
 def vertex(betas, delays):
-    """The least-squares parabola through the points: {'beta', 'delay', 'edge', 'rms'}; 'edge' says whether
-    the optimum fell on the window's edge (the vertex outside it, or no minimum), where the least point stands."""
+    """Vertex of the least-squares parabola: {'beta', 'delay', 'edge', 'rms', 'poly'}."""
+    # fit the parabola
     if len(betas) < 3 or len(betas) != len(delays):
         raise ModelError(f"{len(betas)} points cannot fit a parabola")
     x, y = np.array(betas, dtype=float), np.array(delays, dtype=float)
     c2, c1, c0 = np.polyfit(x, y, 2)
     rms = float(np.sqrt(np.mean((np.polyval([c2, c1, c0], x) - y) ** 2)))
     lo, hi = float(x.min()), float(x.max())
+
+    # fall back to the least grid point
     if c2 <= 0:
         beta, value = least(list(x), list(y))
         return {"beta": beta, "delay": value, "edge": "no minimum (parabola opens down)", "rms": rms,
@@ -86,8 +90,7 @@ def vertex(betas, delays):
 
 
 def equal_edge(betas, t_lh, t_hl):
-    """The beta where t_LH = t_HL, by linear interpolation between the grid points around the first sign change;
-    None when the difference keeps one sign."""
+    """The beta where t_LH = t_HL, interpolated at the first sign change; None without one."""
     diff = [lh - hl for lh, hl in zip(t_lh, t_hl)]
     pairs = sorted(zip(betas, diff))
     for (b0, d0), (b1, d1) in zip(pairs, pairs[1:]):

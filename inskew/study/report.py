@@ -1,4 +1,4 @@
-"""The study's report (doc/study/pn-ratio.md), its per-point table, plots, and the sizing rows it recommends."""
+"""P/N study report."""
 from inskew import fo4, sizing
 from inskew.repo import ROOT, shown
 from inskew.study import bench, model, run
@@ -12,6 +12,7 @@ INV_TOTAL = bench.WTOT  # um per finger, Wn + Wp of the kit inv_1
 CHECK_SLEW_GAIN_BETA = ((0.0186, 1, 1.4), (0.0966, 4, 2.0), (0.3294, 10, 3.0))  # three fixed sweep points
 CHECK_TOL_PCT = 0.5  # a check-set delay may move this much (%) against the committed report
 CHECK_TOL_R_PCT = 0.2  # the strength ratio's tolerance (%)
+NUMBER_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten", "eleven", "twelve")
 
 
 def key(s, g):
@@ -25,11 +26,15 @@ def avg_ps(m):
 
 
 def analyse(res):
-    """Per (slew, g): fitted beta, swept optimum, costs; the resolution; the recommendation."""
+    """Fitted and swept optimum and costs per (slew, g), the resolution and the recommendation."""
     slews, s_fo4 = res["slews"], res["s_fo4"]
+
+    # take the resolution from the finer re-run
     fine_key = key(s_fo4, run.REC_GAIN)
     coarse, fine = res["sweeps"][fine_key], res["fine"][fine_key]
     resolution = max(abs(avg_ps(coarse[p]) - avg_ps(fine[p])) for p in fine)
+
+    # cost the fitted and recommended beta at every point
     points = {}
     for s in slews:
         for g in run.GAINS:
@@ -49,6 +54,8 @@ def analyse(res):
             row["cost_rec_ps"] = avg_ps(sw["rec"]) - top["delay"]
             row["cost_rec_pct"] = 100 * row["cost_rec_ps"] / top["delay"]
             points[k] = row
+
+    # recommend the fitted optimum unless it misses
     rec_point = points[fine_key]
     fine_top = model.vertex(*zip(*sorted((b, avg_ps(fine[n])) for n, b in res["plan"][fine_key] if n.startswith("b"))))
     if rec_point.get("miss"):
@@ -84,7 +91,7 @@ def equal_edges(res):
 
 
 def rows_for(beta):
-    """Sizing rows of isk_inv_1, isk_inv_4 and isk_buf_4 at beta (both buffer stages at it, kit buf_4 totals)."""
+    """Sizing rows of isk_inv_1, isk_inv_4 and isk_buf_4 at beta, the buffer at the kit buf_4's stage totals."""
     from inskew import clkbuf_search
     inv1 = run.inverter_row(beta)
     inv4 = run.inverter_row(beta, ng=4)
@@ -123,8 +130,7 @@ def write_sizing_rows(rows, beta, runline):
 
 
 def check_set(res):
-    """The CI check set: (name, value, unit, tolerance in %): strength ratio, the recommendation point's and three
-    fixed grid points' delays."""
+    """The CI check set as [(name, value, unit, tolerance %)]."""
     checks = [("strength r (Ieff n/p)", res["strength"]["r"], "", CHECK_TOL_R_PCT),
               ("strength r_idsat (Idsat n/p)", res["strength"]["r_idsat"], "", CHECK_TOL_R_PCT)]
     rec = res["sweeps"][key(res["s_fo4"], run.REC_GAIN)]["rec"]
@@ -138,6 +144,17 @@ def check_set(res):
     return checks
 
 
+def number_word(n):
+    """A small count in words: seven."""
+    return NUMBER_WORDS[n] if 0 <= n < len(NUMBER_WORDS) else str(n)
+
+
+def count_text(counts):
+    """One count, or the span of counts that differ between runs: 31, or 13 to 15."""
+    counts = list(counts)
+    return str(min(counts)) if min(counts) == max(counts) else f"{min(counts)} to {max(counts)}"
+
+
 def fmt(value, spec=".3f", none="-"):
     """A number for a table, or a dash."""
     return none if value is None else format(value, spec)
@@ -148,6 +165,8 @@ def plots(res, an):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+
+    # plot the delay against beta
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=80)
     for s in res["slews"]:
         pts = res["grid"][key(s, run.REC_GAIN)]
@@ -161,6 +180,8 @@ def plots(res, an):
     fig.tight_layout()
     fig.savefig(DOCS / PLOTS[0])
     plt.close(fig)
+
+    # plot the optimum against g
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=80)
     for s in res["slews"]:
         fitted = [(g, an["points"][key(s, g)]["beta_fit"]) for g in run.GAINS]
@@ -174,6 +195,8 @@ def plots(res, an):
     fig.tight_layout()
     fig.savefig(DOCS / PLOTS[1])
     plt.close(fig)
+
+    # check the plots' sizes
     for name in PLOTS:
         size = (DOCS / name).stat().st_size
         if size > PLOT_LIMIT:
@@ -196,16 +219,19 @@ def write(res, write_sizing=False):
     st, st2 = res["strength"], res["strength2"]
     beta_rec = an["beta_rec"]
     rows = rows_for(beta_rec)
+
+    # write the plots and texts
     plots(res, an)
     POINTS.write_text(points_text(res, an, line))
     REPORT.write_text(report_text(res, an, line, rows))
+
+    # write the sizing rows
     if write_sizing:
         short = f"run {res['run']['date']}, commit {res['run']['commit']}, {res['run']['ngspice']}"
         write_sizing_rows(rows, beta_rec, short)
     print(f"study: wrote {shown(REPORT)}, {shown(POINTS)} and "
           f"{', '.join(PLOTS)}; beta_rec {beta_rec:.3f} ({an['rec_source']}); r {st['r']:.4f} "
           f"(second reading {st2['r']:.4f})")
-
 
 
 def points_text(res, an, line):
@@ -232,9 +258,9 @@ def points_text(res, an, line):
 
 
 def strength_section(st, st2):
-    """Step 1's table."""
+    """The strength-ratio section."""
     ua = lambda a: f"{a * 1e6:.2f}"
-    return f"""## 1. Strength ratio (architecture, section 5, steps 1 and 2)
+    return f"""## 1. Strength ratio (user guide, section 5, steps 1 and 2)
 
 sg13_lv_nmos and sg13_lv_pmos at W 1 um, L 0.13 um, one finger, tt, 1.2 V, 25 C; operating points, each current
 through the device's own drain source (inskew/study/strength.py). Ieff = (I(Vgs=VDD, Vds=VDD/2) +
@@ -258,15 +284,21 @@ Second reading (DC sweeps of Vds on two-finger devices of 2 um, read per um; `st
 
 
 def fit_section(res):
-    """Step 3's table, as the reference paper's Table 1, with each slew's input as set and as measured."""
+    """The model-fit section, as the reference paper's Table 1."""
+    # count the ratios, points and slews
+    ratios = count_text(len(points) for points in res["grid"].values())
+    fitted = count_text(sum(len(res["grid"][key(s, g)]) for g in run.GAINS) for s in res["slews"])
+    others = number_word(sum(1 for s in res["slews"] if s != res["s_fo4"]))
+
+    # write the section
     out = ["## 2. Generalised delay model, fitted (the reference paper's equations 4 and 5, Table 1)", "",
-           f"The slew-set bench (inskew/study/bench.py; design review, finding O6): an ideal ramp whose 20 % to 80 % "
+           f"The slew-set bench (inskew/study/bench.py; user guide, section 3.3): an ideal ramp whose 20 % to 80 % "
            f"time is the slew drives the DUT inverter (Wn + Wp = {bench.WTOT} um, beta = Wp/Wn), which drives g "
            f"copies of itself, each loaded by {bench.LOAD_FANOUT} copies; tt, 1.2 V, 25 C; {bench.STEP_PS:g} ps "
-           f"step. Gains 1 to 10, beta 1.0 to 4.0 in 0.1, one ngspice process per (slew, g) running all 31 ratios "
-           f"from one .control loop (alterparam and reset). The slew {res['s_fo4']:.4f} ns is the FO4 bench's mean "
-           f"input slew (section 5), added to the seven. Coefficients in ps; per slew and edge, 310 points; errors "
-           f"are |model - simulation|.", "",
+           f"step. Gains 1 to 10, beta 1.0 to 4.0 in 0.1, one ngspice process per (slew, g) running all {ratios} "
+           f"ratios from one .control loop (alterparam and reset). The slew {res['s_fo4']:.4f} ns is the FO4 bench's "
+           f"mean input slew (section 5), added to the {others}. Coefficients in ps; per slew and edge, {fitted} "
+           f"points; errors are |model - simulation|.", "",
            "t_HL = a0 + a1 beta + a2 g + a3 beta g;  t_LH = b0 + b1/beta + b2 g + b3 g/beta", "",
            "| slew set (ns) | slew measured, r / f (ps) | a0 | a1 | a2 | a3 | t_HL avg error (%) | t_HL worst (ps) "
            "| b0 | b1 | b2 | b3 | t_LH avg error (%) | t_LH worst (ps) |",
@@ -284,7 +316,7 @@ def fit_section(res):
 
 
 def stationarity_section(res, an):
-    """Step 4's table: the fitted optimum at every (slew, g)."""
+    """The stationarity section: the fitted optimum at every (slew, g)."""
     head = "| slew (ns) | " + " | ".join(f"g {g}" for g in run.GAINS) + " |"
     out = ["## 3. Stationarity (the reference paper's equation 10)", "",
            "beta(g, s) = sqrt((b1 + b3 g) / (a1 + a3 g)) from each slew's coefficients. A negative or zero radicand, "
@@ -304,12 +336,13 @@ def stationarity_section(res, an):
 
 
 def sweep_section(res, an):
-    """Step 5: the direct sweep against the fit, per slew, as the reference paper's Table 2 columns."""
+    """The direct-sweep section, as the reference paper's Table 2 columns."""
     fk = key(res["s_fo4"], run.REC_GAIN)
     coarse = an["points"][fk]["vertex"]
+    window = count_text(sum(1 for name, _ in named if name.startswith("b")) for named in res["plan"].values())
     out = ["## 4. Direct sweep against the fitted optimum (the reference paper's Table 2 columns)", "",
            f"At every (slew, g) ngspice ran the 0.05 grid from {run.WINDOW} below to {run.WINDOW} above the fitted "
-           f"beta's nearest grid point (13 ratios), the fitted beta itself and the recommended beta "
+           f"beta's nearest grid point ({window} ratios), the fitted beta itself and the recommended beta "
            f"({res['beta_rec_fit']:.3f}), on the slew-set bench. The swept optimum is the vertex of a least-squares "
            f"parabola through the grid's average delays; a vertex outside the window is reported as on the edge. "
            f"Cost: the simulated average delay at a beta minus the parabola's least value.", "",
@@ -319,7 +352,7 @@ def sweep_section(res, an):
            f"{coarse['beta']:.3f} to {an['fine_vertex']['beta']:.3f}. A point is a miss only where the fitted "
            f"beta's cost exceeds that resolution. The per-point table is doc/study/pn-ratio-points.md.", "",
            "| slew (ns) | beta fit, lower to upper | swept vertex, lower to upper | on the edge | worst cost of the "
-           "fitted beta (ps) | (%) | misses of 10 | worst cost of the recommended beta (ps) | (%) |",
+           f"fitted beta (ps) | (%) | misses of {len(run.GAINS)} | worst cost of the recommended beta (ps) | (%) |",
            "|---|---|---|---|---|---|---|---|---|"]
     for s in res["slews"]:
         pts = [an["points"][key(s, g)] for g in run.GAINS]
@@ -347,9 +380,9 @@ def sweep_section(res, an):
 
 
 def recommendation_section(res, an, rows):
-    """Step 6: the recommendation and the sizes it gives."""
+    """The recommendation section and the sizes it gives."""
     p = an["points"][key(res["s_fo4"], run.REC_GAIN)]
-    out = [f"## 5. Recommendation (architecture, section 5, step 6)", "",
+    out = [f"## 5. Recommendation (user guide, section 5, step 6)", "",
            f"At g {run.REC_GAIN} and the FO4 bench's mean input slew {res['s_fo4'] * 1000:.1f} ps: fitted beta "
            f"{p['beta_fit']:.3f}, swept vertex {p['vertex']['beta']:.3f}, cost of the fitted beta "
            f"{p['cost_fit_ps']:.4f} ps ({p['cost_fit_pct']:.4f} %) against a resolution of {an['resolution']:.4f} ps. "
@@ -374,7 +407,7 @@ def checkset_heading():
 
 
 def checkset_section(res):
-    """The check set that CI re-simulates (tests/test_study_checkset.py)."""
+    """The check-set section."""
     out = [checkset_heading(), "",
            "CI re-simulates these figures (tests/test_study_checkset.py, inskew/study/checkset.py) and compares each "
            "with this table within its tolerance; delays only, never the beta where a flat minimum falls.", "",
@@ -394,14 +427,14 @@ def at_beta(pts, beta):
 
 
 def benches_section(res, an):
-    """Item 7: each bench's equal-edge beta and its edges at the recommended beta, side by side."""
+    """The benches side by side: equal-edge beta, and edges at the recommended beta."""
     beta = an["beta_rec"]
     eq = equal_edges(res)
     rec = res["sweeps"][key(res["s_fo4"], run.REC_GAIN)]["rec"]
     ss = {"t_lh_ps": rec["tpd_lh_y"] * 1e12, "t_hl_ps": rec["tpd_hl_y"] * 1e12,
           "slew_in_r_ps": rec["slew_in_r"] * 1e12, "slew_in_f_ps": rec["slew_in_f"] * 1e12}
     ss["mismatch_pct"] = 200 * (ss["t_lh_ps"] - ss["t_hl_ps"]) / (ss["t_lh_ps"] + ss["t_hl_ps"])
-    out = ["## 6. The benches' edges side by side (architecture, section 1)", "",
+    out = ["## 6. The benches' edges side by side (user guide, sections 2 and 3.1 to 3.3)", "",
            "Equal-edge beta (t_LH = t_HL, interpolated between grid points) on each bench, with the DUT's input slews "
            "there, and each bench's edges at the recommended beta "
            f"{beta:.3f} (interpolated between its grid points; the slew-set figure is simulated at it). The inskew.fo4 "
@@ -456,7 +489,7 @@ def report_text(res, an, line, rows):
 Generated by `make study` (inskew/study/; run.py simulates, report.py writes) from the {line}. Do not edit:
 re-run `make study`. The same command wrote the plots doc/study/{PLOTS[0]} (average delay against beta at g 4,
 each slew) and doc/study/{PLOTS[1]} (fitted and swept optimum against g), and doc/study/pn-ratio-points.md (every
-point). The plan is the Inskew architecture, section 5, steps 1 to 6; the model is the reference paper's ("Optimal
+point). The method is described in the user guide (doc/guide.md), section 5, steps 1 to 6; the model is the reference paper's ("Optimal
 P/N Width Ratio Selection for Standard Cell Libraries", sections 3 and 4, equations 4, 5 and 10, Tables 1 and 2).
 Delays are 50 % to 50 %, named by the output edge (t_LH: output rises); slews 20 % to 80 %; schematic-level
 netlists (the kit's sg13_lv_nmos and sg13_lv_pmos, L 0.13 um) unless a row says extracted.
@@ -492,7 +525,8 @@ def narrow_fits(res, hi=2.0):
 
 
 def misses_text(res, an):
-    """Where and why the model misses (step 5), from the figures above."""
+    """Where and why the model misses."""
+    # gather the figures the text quotes
     allp = list(an["points"].values())
     misses = [p for p in allp if p.get("miss")]
     beyond = [p for p in misses if p["cost_fit_ps"] > p["vertex"]["rms"]]
@@ -558,7 +592,7 @@ most {max(p['cost_rec_pct'] for p in allp):.2f} % (section 4). The slews of 96.6
 
 
 def why_benches_text(res, an, eq, table, own_eq, ext_eq, ext_at):
-    """Why the benches' equal-edge ratios differ (item 7), from the figures above."""
+    """Why the benches' equal-edge ratios differ."""
     st = res["strength"]
     ramp = next(r for r in eq if r["bench"].startswith("slew-set") and r["fo4"])
     lib = next(r for r in eq if r["bench"].startswith("Liberty"))

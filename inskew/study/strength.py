@@ -1,4 +1,4 @@
-"""Step 1 of the study: Idsat and Ieff of sg13_lv_nmos and sg13_lv_pmos, their ratios, sqrt(r) and r."""
+"""Strength ratio of the lv devices."""
 import math
 
 from inskew import spice
@@ -15,12 +15,13 @@ class StrengthError(Exception):
 
 
 def names():
-    """Measure names of the operating-point deck: idsat_n, ih_n, il_n and the same for p."""
+    """Measure names: idsat_n, ih_n, il_n and the same for p."""
     return [f"{b}_{d}" for d in DEVICES for b in BIAS]
 
 
 def deck(vdd=VDD, temp=TEMP, corner=CORNER, w=W, l=L):
-    """Operating-point deck: one device per bias point, its drain current through its own drain source."""
+    """Operating-point deck of one device per bias point."""
+    # bias one device per point
     lines = []
     for d, model in DEVICES.items():
         for b, (gs, ds) in BIAS.items():
@@ -31,9 +32,11 @@ def deck(vdd=VDD, temp=TEMP, corner=CORNER, w=W, l=L):
             else:  # source and bulk at VDD; gate and drain below it by Vgs and Vds
                 lines += [f"VG_{b}_{d} g_{b}_{d} 0 {vdd - vg:.6g}", f"VD_{b}_{d} d_{b}_{d} 0 {vdd - vd:.6g}",
                           f"X{b}_{d} d_{b}_{d} g_{b}_{d} vdd vdd {model} w={w:.6g}u l={l:.6g}u ng=1"]
+
+    # read each current through its own drain source
     prints = "\n".join(f"let {n} = abs(i(vd_{n}))\nprint {n}" for n in names())
     return f"""Strength ratio: drain currents of sg13_lv_nmos and sg13_lv_pmos
-* Measures, at W {w} um, L {l} um, corner {corner}, {vdd} V, {temp} C (Inskew architecture, section 5, step 1):
+* Measures, at W {w} um, L {l} um, corner {corner}, {vdd} V, {temp} C:
 * idsat_D (Vgs = Vds = VDD), ih_D (Vgs = VDD, Vds = VDD/2), il_D (Vgs = VDD/2, Vds = VDD), in A, for D = n, p.
 * Each current is read through the device's own drain source; magnitudes.
 
@@ -58,12 +61,12 @@ quit
 
 
 def second_deck(vdd=VDD, temp=TEMP, corner=CORNER, w=W, l=L, ng=2):
-    """A second reading: DC sweeps of Vds on devices of ng fingers of width w each, read per um of width."""
+    """DC sweeps of Vds on devices of ng fingers of width w, read per um."""
     total = w * ng
+
+    # sweep Vds at each Vgs and read the currents
     blocks = []
     for d, model in DEVICES.items():
-        sign = 1 if d == "n" else -1
-        src = "0" if d == "n" else "vdd"
         for gs in (1.0, 0.5):
             vg = gs * vdd if d == "n" else vdd - gs * vdd
             blocks.append(f"alter vgs_{d} dc = {vg:.6g}\ndc vds_{d} 0 {vdd} {vdd / 120:.6g}")
@@ -76,7 +79,7 @@ def second_deck(vdd=VDD, temp=TEMP, corner=CORNER, w=W, l=L, ng=2):
     return f"""Strength ratio, second reading: DC sweeps of {ng}-finger devices
 * Measures the same currents as the operating-point deck (idsat_D, ih_D, il_D, D = n, p), in A per um of width,
 * from DC sweeps of Vds on sg13_lv_nmos and sg13_lv_pmos of {ng} fingers of {w} um, L {l} um, corner {corner},
-* {vdd} V, {temp} C: a second simulation of the strength ratio (Inskew architecture, section 5, step 1).
+* {vdd} V, {temp} C: a second simulation of the strength ratio.
 
 * --- models
 .lib cornerMOSlv.lib mos_{corner}
@@ -104,11 +107,14 @@ quit
 
 
 def ratios(currents):
-    """Idsat and Ieff of each device (A) and their n/p ratios, sqrt(r) and r, from the six currents."""
+    """Idsat and Ieff of each device (A), their n/p ratios, sqrt(r) and r."""
+    # check the six currents
     for name in names():
         value = currents.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise StrengthError(f"current {name} = {value!r}: must be a positive number")
+
+    # form the ratios
     ieff = {d: (currents[f"ih_{d}"] + currents[f"il_{d}"]) / 2 for d in DEVICES}
     idsat = {d: currents[f"idsat_{d}"] for d in DEVICES}
     r = ieff["n"] / ieff["p"]
@@ -117,7 +123,7 @@ def ratios(currents):
 
 
 def measure(build, second=False):
-    """Run the deck (or the second reading) in build/strength[2]; return ratios()."""
+    """Run the deck, or the second reading, in build/strength[2]; return ratios()."""
     text = second_deck() if second else deck()
     found = spice.run(text, names(), build, "strength2" if second else "strength")
     return ratios(found)

@@ -1,8 +1,8 @@
 RC bench in the characterisation's output form, with a measure that cannot trigger: tests of inskew.characterise
-* Measures, at point p0, the 50 % delay of an RC low-pass (R 10 kohm, C 10 fF) after the input's rising edge
-* (tpd_in_r), and at point p1 a crossing of 2.0 V on the 1.2 V output (never_in_r), which never happens: ngspice
-* reports that measure failed and still exits 0 (design review, finding L6). Each point prints "char point NAME"
-* then "char MEASURE = value", as inskew.characterise.deck's decks do.
+* Point p0 measures the 50 % delay of an RC low-pass (R 10 kohm, C 10 fF) after the input's rising edge
+* (tpd_in_r). Point p1 measures a crossing of 2.0 V on the 1.2 V output (never_in_r), which never happens.
+* ngspice reports that measure failed and still exits 0, so the parser must read the failure from the output.
+* Each point prints "char point NAME" then "char MEASURE = value", as the characterisation decks do.
 
 * --- models: none (resistor and capacitor only)
 

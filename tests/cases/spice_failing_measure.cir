@@ -1,6 +1,6 @@
 RC ramp test with a failing measure: tests of inskew.spice
-* tpd_lh_out is fine; never_out asks for a crossing of 2.0 V on a 1.2 V node, which never happens, so ngspice
-* reports the measure failed (and still exits 0: Design review of the plan, finding L6).
+* tpd_lh_out is fine. never_out asks for a crossing of 2.0 V on a 1.2 V node, which never happens, so ngspice
+* reports the measure failed. It still exits 0, so the runner must read the failure from the output.
 
 * --- stimulus
 VIN in 0 PULSE(0 1.2 100p 50p 400p 2n 10n)
