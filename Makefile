@@ -1,16 +1,4 @@
-# Inskew: targets named for views, in flow order.
-#   make            the library views: netlists, gds, lef, extracted netlists, Liberty at three corners, Verilog
-#                   (all into build/)
-#   make test       every test (the study's check set its own step), the build, the tests of the built views,
-#                   and the sign-off of the central cells
-#   make views      copy the built LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/ (a deliberate
-#                   refresh; [[rebuilt]] compares them) and write doc/characterisation-central.md from that run
-#   make block      place and route the central block (block/central/, ORFS on ihp-sg13g2) on the committed views
-#                   into build/block/central/
-#   make template   re-read the kit's LEF and GDS into cells/template.toml (committed, generated)
-#   make benches    rewrite the committed signoff benches (benches/fo4_CELL.sp) from the netlists' ports
-#   make study      the whole P/N study: doc/study/ and the rows of cells/sizing.toml and xschem/ it sizes
-#                   (about 4,000 transients; not in CI, which runs its tests and check set)
+# Inskew: targets named for views
 SHELL := /bin/bash
 PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export PDK_ROOT ?= /opt/pdk
@@ -19,7 +7,7 @@ export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 FLOW_HOME ?= /opt/orfs/flow
 
-# cell names and kinds from the one record table, cells/cells.toml
+# read the cell names and kinds from cells/cells.toml
 INVS := $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -m inskew.cells inv)
 BUFS := $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -m inskew.cells buf)
 CELLS := $(INVS) $(BUFS)
@@ -27,7 +15,7 @@ ifeq ($(strip $(INVS)),)
 $(error cells/cells.toml gave no inverter: see python -m inskew.cells)
 endif
 TABLES := cells/sizing.toml cells/template.toml inskew/sizing.py inskew/template.py
-# the layout reads the kit's LEF, rules and pin-access count (inskew/kit.py) and the platform tracks it counts on
+# the layout also reads the kit's LEF and rules and the platform's routing tracks
 ROW := inskew/layout/row.py inskew/kit.py $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -56,6 +44,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc inskew/netlists
 	@mkdir -p build/netlist
 	$(PYTHON) -m inskew.netlists $*
 
+# name a cell of cells/cells.toml that has no drawing
+xschem/%.sch xschem/%.sym:
+	@echo "netlists: $@ not found: every cell of cells/cells.toml needs its xschem schematic and symbol"; exit 1
+
 benches: netlists
 	$(PYTHON) -m inskew.fo4 isk_clkbuf_4
 
@@ -71,12 +63,12 @@ build/lef/%.lef: build/gds/%.gds inskew/lef.py cells/template.toml inskew/templa
 build/lef/inskew_site.lef: inskew/lef.py cells/template.toml
 	$(PYTHON) -m inskew.lef --site
 
-# the netlists that characterisation and signoff simulate: signoff extract, with wire resistance (parasitics = "rc")
+# extract with wire resistance (parasitics = "rc"), as signoff simulates
 extract: $(EXTRACTED)
 $(EXTRACTED) &: $(NETLISTS) $(GDS) signoff/central.toml
 	signoff extract signoff/central.toml
 
-# one ngspice process a cell and corner, as many at once as there are cores (architecture, section 6)
+# characterise each cell and corner in its own ngspice process
 lib: $(LIBS)
 $(LIBS) &: $(EXTRACTED) $(CHAR) $(LEF)
 	@$(call timed,lib,$(PYTHON) -m inskew.characterise)
@@ -92,17 +84,25 @@ views: lef lib verilog
 	cp $(VERILOG) verilog/central/
 	$(PYTHON) -m inskew.characterise --report
 
-# the central block (architecture, section 7, A11): ORFS from Verilog to GDS in its own work folder, on the
-# committed LEF and Liberty and the GDS just built; [routed] in signoff/central.toml names the copies
+# place and route the central block with ORFS, one stage at a time
+# The flow reads the committed LEF and Liberty and the GDS just built; [routed] in signoff/central.toml names the
+# copies of its final database and GDS.
 BLOCK := build/block/central
+BLOCK_STAGES := synth floorplan place cts route finish
+BLOCK_LOGS := $(BLOCK)/logs/ihp-sg13g2/central/base
 block: $(BLOCK)/6_final.odb
 $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: $(wildcard block/central/*) $(GDS) $(wildcard lef/*.lef) $(wildcard lib/central/*.lib)
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
-	@t0=$$(date +%s); $(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
-	  DESIGN_CONFIG=$(CURDIR)/block/central/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$$(nproc) \
-	  > $(BLOCK)/flow.log 2>&1; rc=$$?; echo "step block: $$(( $$(date +%s) - t0 )) s"; \
-	  if [ $$rc != 0 ]; then tail -40 $(BLOCK)/flow.log; echo "block: the flow failed, see $(BLOCK)/flow.log"; exit $$rc; fi
+	$(PYTHON) -c "from inskew.repo import commit; print(commit())" > $(BLOCK)/commit
+	@echo "block: ORFS on ihp-sg13g2, output in $(BLOCK)/flow.log, stage logs in $(BLOCK_LOGS)/"
+	@t0=$$(date +%s); n=0; for stage in $(BLOCK_STAGES); do n=$$((n + 1)); \
+	  $(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/block/central/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$$(nproc) \
+	    $$stage >> $(BLOCK)/flow.log 2>&1; rc=$$?; \
+	  if [ $$rc != 0 ]; then tail -40 $(BLOCK)/flow.log; echo "block: $$stage failed, see $(BLOCK)/flow.log"; exit $$rc; fi; \
+	  echo "block: $$stage done, $$n/$(words $(BLOCK_STAGES)), $$(( $$(date +%s) - t0 )) s"; done; \
+	  echo "step block: $$(( $$(date +%s) - t0 )) s"
 	cp $(BLOCK)/results/ihp-sg13g2/central/base/6_final.odb $(BLOCK)/results/ihp-sg13g2/central/base/6_final.gds $(BLOCK)/
 
 signoff: netlists gds lef block
@@ -112,15 +112,16 @@ pytest:
 	@$(call timed,pytest,$(PYTHON) -m pytest -q tests --ignore=tests/test_study_checkset.py --ignore=tests/test_views.py \
 	  --ignore=tests/block)
 
-# the study's CI check set: re-simulated figures against the committed report (architecture, section 9)
+# re-simulate the study's check set against its committed report
 study-check:
 	@$(call timed,study-check,$(PYTHON) -m pytest -q tests/test_study_checkset.py)
 
-# tests that simulate the built views against second simulations; they need the build
+# test the built views against second simulations
 views-check:
 	@$(call timed,views-check,$(PYTHON) -m pytest -q tests/test_views.py)
 
-# tests that read the routed central block (design review S4: build/ is not committed, so they run after it)
+# test the routed central block
+# These tests read build/, which is not committed, so they run after `make block`.
 block-check:
 	@$(call timed,block-check,$(PYTHON) -m pytest -q tests/block)
 

@@ -1,7 +1,5 @@
-// The central block (architecture, section 7, A11): a shift register of 32 kit sg13g2_dfrbp_1 whose data
-// passes between flip-flops through the central cells isk_inv_1, isk_inv_4 and isk_buf_4, each instance kept
-// (dont_touch, set in dont_touch.tcl). The clock has no cell here: OpenROAD's CTS builds its tree from
-// isk_clkbuf_4 alone (CTS_BUF_LIST in config.mk).
+// Central block: a 32-stage shift register through the central cells
+// The clock has no cell here, because CTS builds its tree from isk_clkbuf_4 alone (CTS_BUF_LIST in config.mk).
 module central (
     input  wire clk,
     input  wire rst_n,

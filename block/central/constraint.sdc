@@ -1,5 +1,4 @@
-# The central block's constraints: one clock at the shift register's port, inputs and outputs budgeted at 20 %
-# of the period against it.
+# Central block constraints
 current_design central
 
 set clk_name clk
@@ -10,6 +9,7 @@ set clk_io_pct 0.2
 set clk_port [get_ports $clk_port_name]
 create_clock -name $clk_name -period $clk_period $clk_port
 
+# budget inputs and outputs at 20 % of the period
 set non_clock_inputs [all_inputs -no_clocks]
 set_input_delay [expr {$clk_period * $clk_io_pct}] -clock $clk_name $non_clock_inputs
 set_output_delay [expr {$clk_period * $clk_io_pct}] -clock $clk_name [all_outputs]

@@ -1,0 +1,383 @@
+Design review findings
+======================
+
+This table holds every finding of the project's design reviews, one row each: what failed, how badly, what was
+done about it, and the test or run that shows it now. The long evidence stays in the reports and tests that a
+row names. A row marked *open* has its item in signoff/pending.
+
+The first two rounds gave no severity, so the severity in their rows is the project's, judged by what the fault
+would have done if it had landed:
+
+- **high**: a wrong verdict or figure that no check would have caught;
+- **medium**: a fault that a check catches only late, or that costs a budget;
+- **low**: a report or a message that misleads but changes no verdict.
+
+Figures in the rows come from the run that the named report or test gives. The user guide (doc/guide.md)
+defines every bench and figure.
+
+Review of the plan
+------------------
+
+Three reviewers read the plan, each hunting failures of one kind: in ordinary operation (O), at limits and
+errors (L), and against the budgets (B).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 7 20 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - O1
+     - The FO4 bench fed the DUT a fan-out-of-one slew
+     - Unloaded shaping stages give 16 to 24 ps input slew instead of 63 to 97 ps, and flip the sign of the
+       kit ratio's mismatch
+     - high
+     - Every stage around the DUT drives four inputs; each row prints the DUT's input slews (guide, 3.1)
+     - tests/test_fo4.py::test_fo4_deck_fanout_supplies_and_measures
+   * - O2
+     - Duty-chain sign wrong for inverting units
+     - Beta 1.0 cell against a beta 2.0 reference: the formula gave -18.3 ps where the stages differ by +18.26 ps
+     - high
+     - Open: the duty-cycle chains are not built
+     - pending structures:spec:chain_*.skew_error_ps
+   * - O3
+     - pSD read as one bounding box
+     - pSD from y -0.18 to 3.60 um puts the NMOS in p+, and LVS fails on every cell
+     - high
+     - Two pSD strips in the template; its test holds constants written from one reading of the kit, not a second reading by the same code
+     - tests/test_template.py; lvs in ``signoff run signoff/central.toml``
+   * - O4 / L2
+     - Signed mismatch with only a max
+     - A CLKBUF at -0.8 % fails "max 5"; signoff refuses a lone max
+     - medium
+     - Every signed row has min and max (guide, 2)
+     - tests/test_signoff_files.py::test_signed_rows_have_min_and_max
+   * - O5
+     - rebuilt compared a file with itself
+     - A build that writes into lib/ passes a stale or swapped Liberty
+     - high
+     - Builds go to build/; ``make views`` copies them on purpose (guide, 7)
+     - faults check: clkbuf_tables_exchanged fails rebuilt
+   * - O6
+     - The study bench could not set the input slew
+     - A self-driven chain's slew follows gain, ratio and edge (63 to 97 ps at g 4)
+     - high
+     - Ideal ramp of each stated slew into the DUT (guide, 3.3)
+     - doc/study/pn-ratio.md, section 2 (slews as set and as measured)
+   * - L1
+     - The CI budget added to 53 min on 8 cores
+     - The study and characterisation alone pass 60 min on 2 cores
+     - medium
+     - Whole study out of CI, with a check set; each CI step timed
+     - doc/ci-times.md; tests/test_study_checkset.py
+   * - L3
+     - A ring with a stage removed crashes instead of failing an item
+     - N-1 stages and the NAND latch; the bench exits non-zero, and a crash is no catch
+     - high
+     - Open: the rings and their stage-count bench are not built
+     - pending structures:spec:ring_*.stages, structures:faults:ring_stage_removed
+   * - L4 / O7
+     - Duty-bench fault on a chain whose imbalance is near zero
+     - isk_inv_4 against inv_2 reads +2.6 ps at tt and +1.0 ps at ff, inside 2 ps
+     - medium
+     - Open: planted on chain_isk_inveq_4 with a unit test as second entry (see B4)
+     - pending structures:faults:duty_rising_edges_only
+   * - L5
+     - One configuration for all cells breaks "central cells first"
+     - A routing fault on a later cell fails the central cells' verdict
+     - medium
+     - signoff/central.toml with its own block and limits, run first
+     - ``make test``: central sign-off is its last step
+   * - L6
+     - ngspice exits 0 on a failed measure
+     - A 7 x 7 table drops an extreme point silently
+     - high
+     - Every expected measure required at every point; the run fails naming the point (guide, 7)
+     - tests/test_spice.py and tests/test_characterise.py on the failing-measure decks in tests/cases/
+   * - L7
+     - CLKBUF table exchange not assured by arcs
+     - A CLKBUF matched within 5 % moves by its mismatch when exchanged, inside arcs' 5 % or 2 ps
+     - medium
+     - rebuilt named as the catch; arcs has its own entry
+     - faults check: both clkbuf_tables_exchanged entries pass
+   * - B1
+     - Ring prediction from a ramp-driven stage misses 5 %
+     - 9-stage inv_1 ring: 475.3 ps period, ramp-driven prediction 390.3 ps (-17.9 %)
+     - high
+     - Open: each stage is to be run with its real extracted driver
+     - pending structures:spec:ring_*.freq_error_pct
+   * - B2
+     - The CI budget left items out
+     - On 2 cores the total reached 150 to 170 min
+     - medium
+     - Every CI step timed on 8 and on 2 cores
+     - doc/ci-times.md
+   * - B3
+     - Long chains overrun the structures budget
+     - 100-unit chains at 11 cells, 3 corners and 2 lengths cost 3 to 10 CPU-hours
+     - medium
+     - Open: chain lengths are to be stated from the cost (20 to 30 units of difference)
+     - pending structures:spec:chain_*.skew_error_ps
+   * - B4
+     - The duty-bench fault needs a large imbalance at every corner
+     - beta 1.30 against inv_2 reads 1.7 ps at tt and 0.4 ps at ff
+     - medium
+     - Open: the fault goes on chain_isk_inveq_4; a miss is listed, never cured by re-sizing
+     - pending structures:faults:duty_rising_edges_only
+   * - B5
+     - arcs samples one grid point per table
+     - Exchanging kit buf_8's tables stays inside 5 % or 2 ps at 16 of 49 delay points
+     - medium
+     - rebuilt named as the catch (L7); the datasheet's one-point comparison is to come
+     - faults check; pending datasheets:all
+
+Second turn: the study, characterisation and central block
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 7 20 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - S1
+     - The direct sweep's least point is set by noise
+     - At g 4 and 18.6 ps the average delay moves under 0.1 % from beta 1.2 to 1.5
+     - medium
+     - Swept optimum is a parabola's vertex; a miss is a delay cost above the resolution (guide, 5)
+     - doc/study/pn-ratio.md, section 4; tests/test_study_checkset.py
+   * - S2
+     - A cell-use test cannot see the clock tree
+     - A tree of kit buffers passes a cell-use test and routed alike
+     - high
+     - A test traces the clock net in the final database; CTS runs with -dont_use_dummy_load (guide, 8)
+     - tests/block/test_central_block.py (2 levels, 5 isk_clkbuf_4, 32 clock pins in doc/block-central.md)
+   * - S3
+     - Pin access counted on the LEF grid, not the block's tracks
+     - Before the rework the A pins scored 10.7 to 14.3 % against the kit's 25.0 to 28.6 %
+     - medium
+     - Pins reworked; every pin counted at the block's rows and tracks, none below its kit cell (guide, 6)
+     - doc/pin-phase-central.md; tests/test_layout.py; tests/block/test_block_pins.py
+   * - S4
+     - Block tests ran before the block was built
+     - build/ is not committed, so tests reading the database fail or skip on a clean clone
+     - medium
+     - A second pytest step (``make block-check``) after ``make block``
+     - tests/test_block.py::test_block_step_fails_on_a_missing_block_and_skips_nothing
+   * - S5
+     - One Liberty a corner for all cells breaks "central cells first"
+     - Adding isk_clkbuf_8 to a shared file puts its faults into central's verdict
+     - medium
+     - One Liberty per configuration and corner (lib/central/); the library's files are open
+     - signoff/central.toml's [[corner]] entries; pending library:config
+   * - S6
+     - The plan's kit FO4 figures were wrong
+     - The plan's bench read inv_1 at 47.9 ps and +8.8 %; a true FO4 bench reads 69.9 ps and -0.1 %
+     - medium
+     - The figures corrected; the project's bench was right
+     - tests/test_fo4.py::test_kit_inv_1_reads_the_corrected_planning_figures
+   * - S7
+     - A routing probe found three ORFS traps and thin pins
+     - Site LEF given twice; ADDITIONAL_LIBS not read; dont_touch before global_connect left supplies open (ODB-0383)
+     - high
+     - Cells' LEF only, per-corner libs, global_connect first (guide, 8); pins as S3
+     - routed in ``signoff run signoff/central.toml``; the block routes at 68.3 % (doc/block-central.md)
+
+Second review of the plan
+-------------------------
+
+Cases found by reading; the reviewer simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 7 20 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - case 1
+     - BUF and CLKBUF chains measure skew at fan-out 1
+     - A fan-out-1 chain misreads the FO4 skew of isk_clkbuf_4 by 6.50, 9.65 and 3.76 ps (tt, ss, ff)
+     - high
+     - Open: every stage of a BUF or CLKBUF chain is to carry three more cell inputs (guide, 3.4)
+     - doc/review-case1-fanout-extracted.md; pending structures:spec:chain_*.fo4_skew_error_ps
+   * - case 2
+     - No row checks that the ring's divider divides
+     - Not built yet, so no failing case was run
+     - medium
+     - Open: a divide-ratio row at every corner
+     - pending structures:spec:ring_*.divide_ratio
+   * - case 3
+     - 30 minutes on 8 cores may not keep 2 cores under 60
+     - The arithmetic holds: s + p = 30 and s + 4p <= 60 give p <= 10
+     - low
+     - None needed; CI is timed on 8 and on 2 cores
+     - doc/ci-times.md
+
+Third review: the landed central path
+-------------------------------------
+
+Found at review of commit 5ec191d (a clean-clone run, both README commands tried as a new user would, a seeded
+mutation draw, Liberty readings) and by one reviewer of the work orders that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 7 20 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - T1
+     - The repository cited a plan it does not hold
+     - 25 tracked files cited the plan's sections by number
+     - high
+     - The user guide doc/guide.md; files cite it. The locked limits file still cites the plan
+     - tests/test_self_contained.py; pending lock:central_limits_cites_plan
+   * - T2
+     - The review table was not where or what the specification asks
+     - docs/design-review.md had no failing case or severity, and paragraph rows
+     - medium
+     - This file; docs/ moved to doc/
+     - this file
+   * - T3
+     - Review reports went stale after re-sizing
+     - The case 1 reports used isk_clkbuf_4 widths three re-sizings old (0.72, 0.29, 0.11 ps)
+     - medium
+     - Re-run on today's cells; every report names its commit
+     - doc/review-case1-fanout.md, doc/review-case1-fanout-extracted.md
+   * - T4
+     - A one-slew Liberty lookup misreads matched cells
+     - One mean slew reads isk_clkbuf_4 at -4.9 % and isk_inv_1 at +16.8 % where the bench reads -0.7 % and -0.2 %
+     - medium
+     - Open: a per-edge, self-consistent lookup comes with the library's Liberty
+     - pending lib:fo4_point_lookup
+   * - T5
+     - PCell leftovers and same-named sub-cells in every cell GDS
+     - isk_clkbuf_4 held TEXT, HeatTrans, Substrate and 12 Metal1 pin shapes in sub-cells "nmos" and "pmos"
+     - high
+     - Flat cells on the kit's layers; one pin shape a port (guide, 6)
+     - tests/test_layout.py::test_cell_gds_holds_what_the_kit_cell_holds
+   * - T6
+     - Code that CI never runs was untested
+     - 6 of 14 mutants survived (seed 20261223)
+     - medium
+     - A test for each survivor; the report no longer dies on a run with no miss
+     - tests/test_study_report.py, test_study.py, test_chain_load.py, test_kit.py
+   * - T7
+     - A search report did not say which netlist it used
+     - The CLKBUF X4 search ran on C-only netlists (-1.10 % at tt); signoff reads rc (-0.70 %)
+     - low
+     - The report and the sizing row say C-only; the search moves to rc with the tree-load search
+     - doc/clkbuf-search-extracted.md; cells/sizing.toml
+   * - T8
+     - Long steps were silent
+     - Characterisation 59 s and the block 124 s printed nothing
+     - low
+     - A line per unit of work with a count and time; the block prints each ORFS stage
+     - the output of ``make`` and ``make test``
+   * - T9
+     - Import circles
+     - layout/row.py imported the block report pinphase.py; characterise and verilog imported each other
+     - medium
+     - inskew/repo.py and inskew/kit.py at the base
+     - tests/test_imports.py
+   * - T10
+     - Matched at FO4 is not matched in a clock tree
+     - A leaf isk_clkbuf_4 at 45 fF has its rise 5.5 ps behind its fall, 19.7 ps at 90 fF
+     - high
+     - Open: the search over corners and tree loads, and the tree bench
+     - pending match:isk_clkbuf_4_tree_loads, block:central_tree_duty
+   * - R1
+     - CTS never places isk_clkbuf_8 in a small block
+     - At 32 flip-flops and 60 % CTS picks isk_clkbuf_4 alone, and routed fails
+     - high
+     - Open: name the root buffer or size the block
+     - pending block:library
+   * - R2
+     - Pending rows under a configuration must have something failing
+     - A row "library:config" ends signoff in ERROR once signoff/library.toml exists
+     - high
+     - Library rows are re-keyed when signoff/library.toml is written
+     - ``signoff run`` on library.toml, not written yet
+   * - R3
+     - X8 buffers cannot reach the kit's width
+     - 3 + 8 shared fingers take 14 sites against the kit's 13
+     - medium
+     - Open: X8 at 14 sites becomes a listed miss when drawn
+     - pending cell:isk_buf_8, cell:isk_clkbuf_8
+   * - R4
+     - A restyle breaks the BUF X4 fault patch
+     - The patch removes exact lines of buffer.py and stops applying after an edit
+     - medium
+     - Every patch is dry-run in pytest with signoff's options
+     - tests/test_fault_patches.py
+   * - R5
+     - Work orders named a moved file and repeated the repairs
+     - Orders named docs/design-review.md after it moved
+     - low
+     - None in the repository: it concerns the orders; this file is the table's one place
+     - this file
+   * - M1
+     - A chain in which every stage drives L is not a tree
+     - The old isk_clkbuf_4 reads +16.7 ps at 45 fF on it, about +10 ps as a tree leaf
+     - high
+     - Open: the tree bench's drivers drive their own tree load
+     - pending match:isk_clkbuf_4_tree_loads
+   * - M2
+     - The top of the load range is undefined or circular
+     - CLKINV X4's FO4 load (47.6 fF) exceeds the central leaf load (22.4 fF)
+     - high
+     - Open: load sets stated as numbers before each search
+     - pending match:isk_clkbuf_4_tree_loads
+   * - M3
+     - A full 10 nm grid over both stages takes about 6 h
+     - 665 candidates x 9 runs; the caps refuse it
+     - high
+     - Open: a coarse grid, then 10 nm around the best
+     - pending match:isk_clkbuf_4_tree_loads
+   * - M4
+     - The tree bench's comparison with STA cannot catch a swapped edge on a matched cell
+     - A swap moves a matched leaf's imbalance 2.5 ps, inside STA's own error
+     - medium
+     - Open: compare once on the old cell at the slow corner
+     - pending block:central_tree_duty
+   * - M5
+     - A cell matched over loads can stop arcs catching the table exchange
+     - At the sampled point a matched candidate's edges differ by 2 %, inside arcs' 5 %
+     - medium
+     - Open: both fault entries run before the re-matched cell lands; a miss is listed
+     - pending match:isk_clkbuf_4_tree_loads
+
+Found during the work
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 7 20 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - W1
+     - The row's widest NMOS finger broke the kit's pSD.j
+     - A 0.98 um output finger put the gate 0.28 um from the ptap's pSD; drc and abutment failed (before b4f4dc9)
+     - high
+     - The row holds an NMOS finger to 0.96 um
+     - tests/test_layout.py draws cells at that limit and measures each gate against pSD

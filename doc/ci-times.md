@@ -39,7 +39,7 @@ run on one thread (synthesis, floorplan, placement's legaliser, the final report
 
 ## Characterisation against its ideal
 
-One ngspice process a cell and corner runs that cell's whole 7 x 7 table (architecture, section 6): 12 processes,
+One ngspice process a cell and corner runs that cell's whole 7 x 7 table (user guide, section 7): 12 processes,
 49 transients and 2 operating points each. Run one after another on one core (`taskset -c 7 python -m
 inskew.characterise --workers 1` in the 8-core CI clone at f6d373e), the 12 took 276.4 s: 0.452 s a point.
 The ideal is one transient's time times the runs over the cores: 276.4 s / cores.
@@ -54,19 +54,19 @@ Measured: the characteriser's own figure (`characterise: 12 runs, 612 points in 
 cells, whose serial time was not measured again.
 On 8 cores the loss is the processes' unequal lengths: in that serial run a buffer's table took 31 to 35 s, an inv_4's 20 to 23 s,
 an inv_1's 7 to 9 s (file times, to the second), so the longest runs start first (inskew.characterise orders them) and the tail is one buffer's
-run; the issue keeps one process a cell and corner, so the table is not split further. On 2 cores the work
+run; the characteriser keeps one process a cell and corner, so the table is not split further. On 2 cores the work
 spreads evenly; the measured time lies under the ideal because single runs vary by several percent (an earlier
 serial run of the same decks, before the leakage points also printed the input's current, took 253.9 s).
 
-The full P/N study is not in CI (architecture, section 9): `make study` took 851 s on 8 cores with 8 workers
+The full P/N study is not in CI: `make study` took 851 s on 8 cores with 8 workers
 (run at commit 349a461, 237 ngspice runs, 3,769 transients) and 980 s at commit 6d148a6, the run that
 doc/study/pn-ratio.md names, while a 3-worker CLKBUF search shared the cores. It was not run on 2 cores; at
 its transient count that would be about four times the 8-core time (an estimate, not a run).
 
 ## The plan's budget, as serial plus parallel
 
-The plan's design rule (architecture, section 9) was 30 minutes on 8 cores. The second review of the plan
-(case 3) showed that it does not keep 2 cores under 60 minutes: with s serial and p parallel minutes on 8
+The design rule was 30 minutes on 8 cores. Case 3 of the second review (doc/design_review.rst)
+showed that it does not keep 2 cores under 60 minutes: with s serial and p parallel minutes on 8
 cores, 2 cores take s + 4p. The budget is therefore kept here as serial minutes plus parallel core-minutes,
 and the rule every issue holds is serial + parallel / 2 under 60 minutes (the time on 2 cores), with each
 issue's CI also timed on 2 cores.
