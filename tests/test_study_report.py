@@ -5,6 +5,7 @@ import re
 import pytest
 
 from inskew import sizing
+from inskew.study import __main__ as study_main
 from inskew.study import bench, model, report, run
 
 TEXT = report.REPORT.read_text() if report.REPORT.is_file() else ""
@@ -94,7 +95,7 @@ def hand_results(resolution=RESOLUTION):
                fo4_ext=chain(run.EXT_BETAS, 1.9, 27.0, lambda b: 44.0 - 4.0 * (b - 1.4),
                              lambda b: 32.0 + 2.0 * (b - 1.4)))
     res["run"] = {"date": "2000-01-01", "commit": "0000000", "ngspice": "ngspice-45", "cores": 2, "workers": 2,
-                  "runs": 157, "transients": 1929, "seconds": 600}
+                  "runs": 157, "transients": 1929, "seconds": 600, "command": "python -m inskew.study --write-sizing"}
     return json.loads(json.dumps(res))
 
 
@@ -121,7 +122,7 @@ def section(text, start, end):
 
 
 def test_report_names_its_run():
-    line = re.search(r"from the run (\d{4}-\d\d-\d\d) \(UTC\) at commit (\w+)[^,]*, `make study`, (ngspice-\S+), "
+    line = re.search(r"from the run (\d{4}-\d\d-\d\d) \(UTC\) at commit (\w+)[^,]*, `python -m inskew\.study[^`]*`, (ngspice-\S+), "
                      r"(\d+) cores", TEXT)
     assert line, "the report's first paragraph must name the run: date, commit, ngspice version, cores"
 
@@ -178,7 +179,7 @@ def test_hand_report_and_points_key_lines(hand):
     text = report.report_text(res, an, line, rows)
     lines = text.splitlines()
     assert lines[0] == "# P/N width ratio study for SG13G2"
-    assert ("from the run 2000-01-01 (UTC) at commit 0000000, `make study`, ngspice-45, 2 cores, 2 workers, 157 "
+    assert ("from the run 2000-01-01 (UTC) at commit 0000000, `python -m inskew.study --write-sizing`, ngspice-45, 2 cores, 2 workers, 157 "
             "ngspice runs (1929 transients), 600 s. Do not edit:") in text
     assert ("In short: r = 1.960, so sqrt(r) = 1.400 and the equal-edge ratio is 1.960; the\nrecommended ratio is "
             "**1.451**; 23 of\n40 (slew, g) points are model misses at a resolution of 0.0020 ps.") in text
@@ -271,3 +272,22 @@ def test_counts_in_the_text_come_from_the_results(hand):
 def test_count_words_and_spans():
     assert report.number_word(7) == "seven" and report.number_word(0) == "no" and report.number_word(20) == "20"
     assert report.count_text([31, 31]) == "31" and report.count_text([13, 15, 13]) == "13 to 15"
+
+
+def test_a_run_without_its_command_is_refused():
+    res = hand_results()
+    del res["run"]["command"]
+    with pytest.raises(SystemExit, match="name no command"):
+        report.runline(res)
+
+
+def test_the_study_records_its_command(tmp_path, monkeypatch):
+    res = hand_results()
+    del res["run"]["command"]
+    written = []
+    monkeypatch.setattr(run, "BUILD", tmp_path)
+    monkeypatch.setattr(run, "simulate", lambda workers: res)
+    monkeypatch.setattr(report, "write", lambda res, write_sizing=False: written.append(res["run"]["command"]))
+    assert study_main.main(["--workers", "2"]) == 0
+    assert written == ["python -m inskew.study --workers 2"]
+    assert json.loads((tmp_path / "results.json").read_text())["run"]["command"] == written[0]

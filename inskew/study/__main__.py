@@ -27,6 +27,7 @@ def main(argv=None):
         res = json.loads(results.read_text())
     else:
         res = run.simulate(args.workers)
+        res["run"]["command"] = " ".join(["python -m inskew.study", *(sys.argv[1:] if argv is None else argv)])
         run.BUILD.mkdir(parents=True, exist_ok=True)
         results.write_text(json.dumps(res, indent=1))
 
