@@ -10,19 +10,17 @@ The user guide, doc/guide.md, explains how the cells are sized and drawn, define
 the reports use, and shows how to add a cell. doc/design_review.rst lists the findings of the project's design
 reviews, each with its failing case, severity, fix and the test or run that shows it.
 
-Now drawn: isk_inv_1, isk_inv_4, isk_buf_4 and isk_clkbuf_4 (the central cells), from xschem schematics and a
-klayout.db generator on the kit's SG13_dev PCells, sized by the P/N study (doc/study/pn-ratio.md) and, for
-isk_clkbuf_4, by a three-corner search for matched edges on C-only extracted netlists
-(doc/clkbuf-search-extracted.md). Each cell's
-GDS is one flat cell on the layers that the kit's own cells use: the generator copies the devices that the PCells
-draw into the cell and leaves out the PCells' labels, HeatTrans, Substrate and terminal pin shapes. They are
-characterised at the kit's three corners on the netlist that signoff extracts, with wire resistance: Liberty in
-lib/central/ and Verilog in verilog/central/ (doc/characterisation-central.md). They are placed and routed in
-the central block, a 32 flip-flop shift register whose data passes through isk_inv_1, isk_inv_4 and isk_buf_4 and
-whose clock tree OpenROAD's CTS builds from isk_clkbuf_4 alone (block/central/, doc/block-central.md); their pins
-are drawn for the platform's routing tracks (doc/pin-phase-central.md). `signoff run signoff/central.toml` ends
-SIGNOFF PASS: the central cells are signed off.
-Everything not built yet is listed in signoff/pending.
+Four cells are drawn now: isk_inv_1, isk_inv_4, isk_buf_4 and isk_clkbuf_4, the central cells. Each is drawn
+in xschem and generated in klayout.db from the kit's SG13_dev PCells, and each cell's GDS is one flat cell on the
+layers that the kit's own cells use. The P/N study (doc/study/pn-ratio.md) sizes the first three. isk_clkbuf_4 is
+sized for matched edges by a three-corner search on C-only extracted netlists (doc/clkbuf-search-extracted.md).
+The cells are characterised at the kit's three corners on the netlist that signoff extracts with wire
+resistance, into the Liberty files in lib/central/ and the Verilog models in verilog/central/
+(doc/characterisation-central.md). They are placed and routed in the central block, a shift register of 32
+flip-flops whose data passes through isk_inv_1, isk_inv_4 and isk_buf_4 and whose clock tree OpenROAD's CTS
+builds from isk_clkbuf_4 alone (doc/block-central.md). Their pins are drawn for the platform's routing tracks
+(doc/pin-phase-central.md). `signoff run signoff/central.toml` ends SIGNOFF PASS, so the central cells are
+signed off. Everything not built yet is listed in signoff/pending.
 
 ## Two commands
 
@@ -31,8 +29,8 @@ Everything not built yet is listed in signoff/pending.
     make test     # runs every test (pytest), the build, the tests of the built views, the central block (ORFS)
                   # and the tests that read it, and the sign-off of the central cells
 
-On 8 cores `make` takes about MAKE_TIME from a clean clone and `make test` about TEST_TIME (both measured at
-MEASURED_AT). Each long step prints a line as each unit of work finishes. The central block's flow writes its
+On 8 cores `make` takes about 40 s from a clean clone and `make test` about 3 minutes (41 s and 170 s, measured
+on a clean clone at commit ae783c4; doc/ci-times.md has every step). Each long step prints a line as each unit of work finishes. The central block's flow writes its
 whole output to build/block/central/flow.log and each stage's logs to
 build/block/central/logs/ihp-sg13g2/central/base/; `make block` prints each stage as it ends, and the last 40
 lines of the log when a stage fails. signoff keeps each tool's log in build/signoff/central/.
@@ -40,15 +38,10 @@ lines of the log when a stage fails. signoff keeps each tool's log in build/sign
 CI runs `bash .ci/run`, which installs what the project uses, checks that every tool is present, runs
 `make test` and prints signoff/pending.
 
-Other targets, named for views: `make template` (re-reads the kit into cells/template.toml), `make study` (the
-whole P/N study, about 4,000 transients: writes doc/study/ and the rows of cells/sizing.toml and the xschem widths
-that it sizes; CI runs the study's tests and its check set instead), `make netlists`,
-`make gds`, `make lef`, `make extract` (`signoff extract`, the RC netlists that characterisation and signoff
-simulate), `make lib` (inskew.characterise: build/lib/central/inskew_central_CORNER.lib), `make verilog`,
-`make views` (copies the built LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/, on purpose),
-`make benches`, `make block` (the central block: block/central/ placed and routed by OpenROAD-flow-scripts on
-the ihp-sg13g2 platform with the committed LEF and Liberty, into build/block/central/; doc/block-central.md),
-`make signoff`.
+The other targets are named for views (`make netlists`, `gds`, `lef`, `extract`, `lib`, `verilog`, `views`,
+`block`, `signoff`, `template`, `benches` and `study`). The user guide, section 10, says what each one does and
+how long it takes. `make study` runs the whole P/N study, which CI leaves out: CI runs the study's tests and a
+check set instead.
 
 ## Tools the project needs
 

@@ -141,7 +141,7 @@ goal, within -1 % and 1 % at every corner, is printed by each sign-off run besid
 ## 5. The P/N study
 
 `make study` derives the ratios from the kit's models in six steps and writes doc/study/pn-ratio.md, its plots
-and the per-point table. It runs about 240 ngspice processes (about 3,800 transients) and took 980 s on 8 cores
+and the per-point table. It runs about 240 ngspice processes (about 3,800 transients) and took 776 s on 8 cores
 in the run that the report names. CI does not run it whole: it runs the study's tests and a check set that
 re-simulates a few figures and compares them with the committed report.
 
@@ -225,7 +225,7 @@ Liberty and the GDS just built, at 60 % core utilisation, and times the slow and
 in block/central/ are not the platform's defaults:
 
 - The Liberty of each corner is given through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
-  ADDITIONAL_FAST_LIBS, because this platform reads the per-corner lists into its Liberty files.
+  ADDITIONAL_FAS40 sS, because this platform reads the per-corner lists into its Liberty files.
 - block/central/dont_touch.tcl connects the supplies before it marks the data path's cells dont_touch. In the
   other order the flow's global connect skips the kept cells and leaves their VDD and VSS open (ODB-0383).
 - CTS runs with -dont_use_dummy_load. Without it CTS hangs kit inverters on leaf nets as dummy loads.
@@ -279,12 +279,21 @@ all of it ──signoff run signoff/central.toml──> build/signoff/central/re
 
 | command | what it does | typical time on 8 cores |
 |---|---|---|
-| `make` | netlists, GDS, LEF, extracted netlists, Liberty at three corners and Verilog, into build/ | 2 min |
-| `make test` | pytest, the study's check set, the build, the views' tests, the central block, its tests and the sign-off of the central cells | 5 min |
-| `make study` | the whole P/N study | 16 min |
+| `make` | all the library views below, into build/ | 40 s |
+| `make test` | pytest, the study's check set, the build, the views' tests, the central block, its tests and the sign-off of the central cells | 3 min |
+| `make netlists` | exports each schematic with xschem into build/netlist/ | seconds |
+| `make gds`, `make lef` | draws each cell into build/gds/ and writes its abstract into build/lef/ | seconds |
+| `make extract` | `signoff extract` with wire resistance, into build/extracted/ | seconds |
+| `make lib`, `make verilog` | characterises each cell at three corners into build/lib/central/, and writes the Verilog models | 40 s |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and writes doc/characterisation-central.md | seconds after `make lib` |
-| `make block` | the central block | 1 to 2 min |
-| `make template`, `make benches` | rewrite cells/template.toml and benches/ | seconds |
+| `make block` | places and routes the central block into build/block/central/ | 45 s |
+| `make signoff` | `signoff run signoff/central.toml` | 40 s |
+| `make template`, `make benches` | rewrite cells/template.toml and benches/ from the kit and the netlists | seconds |
+| `make study` | the whole P/N study | 13 min |
+
+The times come from a clean clone at commit ae783c4 on this project's 8-core machine: `make` took 41 s on its
+own, and the other rows are the step times of the CI run at the same commit (doc/ci-times.md). The study's time
+is that of the run that doc/study/pn-ratio.md names (776 s with 8 workers).
 
 Long steps print a line as each unit of work finishes, with a count and the time so far. `make block` prints
 each ORFS stage as it ends. The flow's whole output goes to build/block/central/flow.log, and each stage's own
