@@ -139,7 +139,7 @@ def measure(build, workers, extracted=False, corners=(CORNER,)):
             for bench, write in (("fo1", fo1_deck), ("fo4", fo4.deck)):
                 text, names = write(cell, paths[cell], corner=corner, vdd=vdd, temp=temp)
                 jobs.append((f"{corner}_{bench}_{cell}", text, names))
-    progress = extract.Progress("chain_load", len(jobs))
+    progress = spice.Progress("chain_load", len(jobs))
     results = spice.run_many(jobs, build / "runs", workers=workers, max_runs=MAX_RUNS, done=progress.ran)
     found = {corner: {} for corner in corners}
     for name, _, names in jobs:

@@ -284,18 +284,6 @@ def label(name, corner):
     return f"{name} {corner['name'].split('_')[0]}"
 
 
-def progress(labels, total, clock=time.monotonic):
-    """A run_many done callback that prints 'lib: CELL CORNER k/n done, t s' as each run finishes."""
-    start, finished = clock(), []
-
-    def done(run, outcome):
-        finished.append(run)
-        state = "failed" if isinstance(outcome, Exception) else "done"
-        print(f"lib: {labels[run]} {len(finished)}/{total} {state}, {clock() - start:.0f} s", flush=True)
-
-    return done
-
-
 def characterise(names=None, build=ROOT / "build", workers=None, command=COMMAND):
     """Run every cell at every corner and write build/lib/central/inskew_central_CORNER.lib; return the paths."""
     table = cells.load()
@@ -324,7 +312,7 @@ def characterise(names=None, build=ROOT / "build", workers=None, command=COMMAND
     jobs.sort(key=lambda job: -stages[table[meta[job[0]][0]]["kind"]] * table[meta[job[0]][0]]["drive"])
     t0 = time.time()
     results = spice.run_many(jobs, build / "char" / "runs", workers=workers, parse=parse,
-                             done=progress(labels, len(jobs)))
+                             done=spice.Progress("lib", len(jobs)).hook(labels))
     elapsed = time.time() - t0
 
     # write one Liberty file a corner

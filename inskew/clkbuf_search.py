@@ -129,7 +129,7 @@ def _run(points, build, workers, used, start=None):
     """Run the points' decks and put their FO4 figures into them; return the new run count."""
     if used + len(points) > MAX_RUNS:
         raise SearchError(f"the search would make {used + len(points)} runs, over its limit of {MAX_RUNS}")
-    progress = extract.Progress("clkbuf_search", len(points), start)
+    progress = spice.Progress("clkbuf_search", len(points), start)
     results = spice.run_many([(p["name"], p["deck"], p["names"]) for p in points], build / "runs",
                              workers=workers, max_runs=MAX_RUNS, done=progress.ran)
     for p in points:
@@ -369,7 +369,7 @@ def run_corners(points, build, workers):
     jobs = [(f"{p['name']}_{corner}", text, names) for p in points for corner, (text, names) in p["decks"].items()]
     if len(jobs) > EXT_MAX_RUNS:
         raise SearchError(f"the extracted search would make {len(jobs)} runs, over its limit of {EXT_MAX_RUNS}")
-    progress = extract.Progress("clkbuf_search", len(jobs))
+    progress = spice.Progress("clkbuf_search", len(jobs))
     try:
         results = spice.run_many(jobs, build / "runs", workers=workers, max_runs=EXT_MAX_RUNS,
                                  done=progress.ran)

@@ -2,12 +2,10 @@
 import re
 import shutil
 import subprocess
-import threading
-import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from inskew import fo4, sizing, template
+from inskew import fo4, sizing, spice, template
 from inskew.layout import buffer, inverter, row as layout_row
 from inskew.repo import ROOT, shown
 
@@ -22,26 +20,6 @@ WIRING = {"c": "C only (wire capacitance, no wire resistance)", "rc": "RC (wire 
 
 class ExtractError(Exception):
     """A candidate that could not be drawn or extracted, named in the message."""
-
-
-class Progress:
-    """Print a line as each unit of work finishes, with the count and the time since the start."""
-
-    def __init__(self, label, total, start=None):
-        self.label, self.total, self.count = label, total, 0
-        self.start = time.monotonic() if start is None else start
-        self.lock = threading.Lock()
-
-    def done(self, name, failed=False):
-        """Count one unit as finished and print its line."""
-        with self.lock:
-            self.count += 1
-            print(f"{self.label}: {name} {self.count}/{self.total} {'failed' if failed else 'done'}, "
-                  f"{time.monotonic() - self.start:.0f} s", flush=True)
-
-    def ran(self, name, outcome):
-        """Count one finished run, as spice.run_many's done hook: its parsed result, or the error it raised."""
-        self.done(name, isinstance(outcome, Exception))
 
 
 def resistors(netlist):
@@ -150,7 +128,7 @@ def extract(candidates, build, workers):
 
     # extract over the threads
     results, failures = {}, {}
-    progress = Progress("extract", len(candidates))
+    progress = spice.Progress("extract", len(candidates))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(_extract_one, exe, config, name, cell, folders[name]): name
                    for name, cell, _ in candidates}

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from inskew import characterise, fo4, spice
-from inskew.extract import KIT, SAFETY_TIMEOUT, Progress, resistors
+from inskew.extract import KIT, SAFETY_TIMEOUT, resistors
 from inskew.repo import ROOT, commit, shown
 
 BUILD = ROOT / "build" / "parasitics"
@@ -96,7 +96,7 @@ def simulate(netlists, build=BUILD, workers=WORKERS):
         except fo4.FO4Error as err:
             raise ParasiticsError(f"{mode} {cell}: {err}") from err
         jobs.append((f"{mode}_{cell}", text, names))
-    progress = Progress("parasitics", len(jobs))
+    progress = spice.Progress("parasitics", len(jobs))
     measures = spice.run_many(jobs, Path(build) / "runs", workers=workers, done=progress.ran)
     found = {}
     for (mode, cell), out in outs.items():
@@ -154,7 +154,7 @@ def main():
 
         # extract C only and RC
         netlists, counts = {}, {}
-        progress = Progress("parasitics", len(MODES), start)
+        progress = spice.Progress("parasitics", len(MODES), start)
         for mode in MODES:
             for cell, netlist in extract(mode).items():
                 counts[(mode, cell)] = check_resistors(netlist, cell, mode)

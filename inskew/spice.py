@@ -4,6 +4,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -175,6 +177,33 @@ def run(deck, expected, build_dir, name, pdk=PDK, ngspice="ngspice", timeout=SAF
 def cores():
     """The cores this process may run on (its CPU affinity, as taskset sets it)."""
     return len(os.sched_getaffinity(0)) or 1
+
+
+class Progress:
+    """Print a line as each unit of work finishes: 'LABEL: NAME k/n done, t s'."""
+
+    def __init__(self, label, total, start=None, clock=time.monotonic):
+        self.label, self.total, self.count, self.clock = label, total, 0, clock
+        self.start = clock() if start is None else start
+        self.lock = threading.Lock()
+
+    def say(self, what):
+        """Print one line with the time since the start."""
+        print(f"{self.label}: {what}, {self.clock() - self.start:.0f} s", flush=True)
+
+    def done(self, name, failed=False):
+        """Count one unit as finished and print its line."""
+        with self.lock:
+            self.count += 1
+            self.say(f"{name} {self.count}/{self.total} {'failed' if failed else 'done'}")
+
+    def ran(self, name, outcome):
+        """Count one finished run, as run_many's done hook: its parsed result, or the error it raised."""
+        self.done(name, isinstance(outcome, Exception))
+
+    def hook(self, labels):
+        """A done hook for run_many that names each run by labels[run name]."""
+        return lambda name, outcome: self.ran(labels[name], outcome)
 
 
 def run_many(jobs, build_dir, workers=None, max_runs=MAX_RUNS, pdk=PDK, ngspice="ngspice", parse=parse_measures,

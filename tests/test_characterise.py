@@ -283,7 +283,7 @@ def test_progress_prints_a_line_as_each_run_finishes(capsys):
     ticks = iter([100.0, 105.2, 131.4])
     labels = {"isk_inv_4.slow_1p08V_125C": characterise.label("isk_inv_4", {"name": "slow_1p08V_125C"}),
               "isk_inv_1.typ_1p20V_25C": characterise.label("isk_inv_1", CORNER)}
-    done = characterise.progress(labels, 12, clock=lambda: next(ticks))
+    done = spice.Progress("lib", 12, clock=lambda: next(ticks)).hook(labels)
     done("isk_inv_4.slow_1p08V_125C", {"s0l0": {}})
     done("isk_inv_1.typ_1p20V_25C", characterise.CharError("point s0l0: missing tpd_in_r"))
     assert capsys.readouterr().out == "lib: isk_inv_4 slow 1/12 done, 5 s\nlib: isk_inv_1 typ 2/12 failed, 31 s\n"

@@ -218,16 +218,6 @@ def test_extract_failure_names_the_candidate(tmp_path, capsys):
     assert re.fullmatch(r"extract: no_cell 1/1 failed, \d+ s\n", capsys.readouterr().out)
 
 
-def test_progress_counts_each_unit_and_each_run(capsys):
-    progress = extract.Progress("search", 4)
-    progress.done("a")
-    progress.ran("tt_b", {"value": 2.5})
-    progress.ran("tt_c", spice.SpiceError("tt_c: measure failed: value"))
-    progress.done("d", failed=True)
-    assert re.fullmatch(r"search: a 1/4 done, 0 s\nsearch: tt_b 2/4 done, 0 s\nsearch: tt_c 3/4 failed, 0 s\n"
-                        r"search: d 4/4 failed, 0 s\n", capsys.readouterr().out)
-
-
 def test_wiring_read_from_the_resistor_lines():
     assert extract.resistors(CASES / "parasitics_rc_good.spice") == 1
     assert extract.wiring(CASES / "parasitics_rc_good.spice") == "rc"

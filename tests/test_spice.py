@@ -183,3 +183,14 @@ def test_mismatch_signs():
 def test_mismatch_garbled_raises(t_lh, t_hl):
     with pytest.raises(fo4.FO4Error, match=r"a delay must be a positive number"):
         fo4.mismatch_pct(t_lh, t_hl)
+
+
+def test_progress_counts_each_unit_and_each_run(capsys):
+    ticks = iter([10.0, 10.4, 12.6, 13.0, 41.5])
+    progress = spice.Progress("search", 4, clock=lambda: next(ticks))
+    progress.done("a")
+    progress.ran("tt_b", {"value": 2.5})
+    progress.ran("tt_c", spice.SpiceError("tt_c: measure failed: value"))
+    progress.hook({"tt_d": "d at tt"})("tt_d", spice.SpiceError("tt_d: measure failed: value"))
+    assert capsys.readouterr().out == ("search: a 1/4 done, 0 s\nsearch: tt_b 2/4 done, 3 s\n"
+                                       "search: tt_c 3/4 failed, 3 s\nsearch: d at tt 4/4 failed, 32 s\n")

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from inskew import spice
 from inskew.study import bench, model, run
 
 CASES = Path(__file__).parent / "cases"
@@ -248,7 +249,7 @@ def test_extracted_sweep_ratios_are_the_stated_grid_inside_the_row():
 
 
 def test_progress_names_each_run_as_it_finishes(capsys):
-    progress = run.Progress(3)
+    progress = spice.Progress("study", 3)
     hook = progress.hook({"grid_s0p0500_g04": "grid slew 50.0 ps g 4", "fine_s0p0606_g04": "fine slew 60.6 ps g 4"})
 
     # finish one run, then fail one with the total set anew, as run_many reports them
@@ -257,19 +258,18 @@ def test_progress_names_each_run_as_it_finishes(capsys):
     hook("fine_s0p0606_g04", bench.StudyError("here: point b140: not run"))
     lines = capsys.readouterr().out.splitlines()
     assert progress.count == 2 and len(lines) == 2
-    assert re.fullmatch(r"study: grid slew 50\.0 ps g 4 done, 1/3, \d+ s", lines[0])
-    assert re.fullmatch(r"study: fine slew 60\.6 ps g 4 failed, 2/2, \d+ s", lines[1])
+    assert re.fullmatch(r"study: grid slew 50\.0 ps g 4 1/3 done, \d+ s", lines[0])
+    assert re.fullmatch(r"study: fine slew 60\.6 ps g 4 2/2 failed, \d+ s", lines[1])
 
 
 def test_progress_lines_come_from_a_parallel_run(tmp_path, capsys):
-    from inskew import spice
-    progress = run.Progress(2)
+    progress = spice.Progress("study", 2)
     jobs = [(f"p{k}", *bench.deck(0.05, 1, [("p", beta)])) for k, beta in enumerate((1.2, 1.6))]
     spice.run_many(jobs, tmp_path, workers=2, parse=bench.parse,
                    done=progress.hook({"p0": "beta 1.2", "p1": "beta 1.6"}))
-    lines = sorted(capsys.readouterr().out.splitlines())
-    assert [line.split(" done, ")[0] for line in lines] == ["study: beta 1.2", "study: beta 1.6"]
-    assert sorted(line.split(", ")[1] for line in lines) == ["1/2", "2/2"]
+    found = re.findall(r"^study: (beta \d\.\d) (\d)/2 done, \d+ s$", capsys.readouterr().out, re.MULTILINE)
+    assert sorted(label for label, _ in found) == ["beta 1.2", "beta 1.6"]
+    assert sorted(count for _, count in found) == ["1", "2"]
 
 
 def test_planned_runs_of_a_study_over_eight_slews():

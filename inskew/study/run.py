@@ -21,27 +21,6 @@ FINE_STEP_PS, FINE_RELTOL = 0.5, 1e-4                         # the resolution r
 MAX_WORKERS = 8
 
 
-class Progress:
-    """A count of finished runs that prints a line for each."""
-
-    def __init__(self, total):
-        self.total, self.count = total, 0
-        self.start = time.monotonic()
-
-    def say(self, what):
-        """Print one progress line with the time since the start."""
-        print(f"study: {what}, {time.monotonic() - self.start:.0f} s", flush=True)
-
-    def finished(self, label, failed=False):
-        """Count one run as finished and say so."""
-        self.count += 1
-        self.say(f"{label} {'failed' if failed else 'done'}, {self.count}/{self.total}")
-
-    def hook(self, labels):
-        """A done hook for spice.run_many that names each run by labels[run name]."""
-        return lambda name, outcome: self.finished(labels[name], isinstance(outcome, Exception))
-
-
 def planned_runs(slews):
     """The ngspice runs of a study over this many slews."""
     return 2 + 3 * len(FO4_BETAS) + len(EXT_BETAS) + 2 * len(GAINS) * slews + 1
@@ -196,14 +175,14 @@ def simulate(workers):
     """Every simulation of the study; returns the results dict that report.py reads."""
     build = BUILD
     at = commit()  # the code the run starts from
-    progress = Progress(planned_runs(len(set(SLEWS)) + 1))  # the FO4 slew counted as a new one until it is known
+    progress = spice.Progress("study", planned_runs(len(set(SLEWS)) + 1))  # the FO4 slew counted as a new one until it is known
     transients = 0
 
     # measure the strength ratio twice
     res = {"strength": strength.measure(build)}
-    progress.finished("strength ratio")
+    progress.done("strength ratio")
     res["strength2"] = strength.measure(build, second=True)
-    progress.finished("strength ratio, second reading")
+    progress.done("strength ratio, second reading")
 
     # read the FO4 bench's input slew at sqrt(r)
     res["fo4"] = fo4_sweeps(build, workers, progress)

@@ -84,7 +84,7 @@ that reads a file or writes a view.
 | inskew/cells.py | The cell record table cells/cells.toml, and the ports of a cell's .subckt in a netlist |
 | inskew/sizing.py | The sizing table cells/sizing.toml, and the gate widths that it writes into the schematics |
 | inskew/template.py | The row template that `make template` reads from the kit's LEF and GDS into cells/template.toml |
-| inskew/spice.py | The ngspice runner: one deck or many in parallel, with strict parsing of the measured values |
+| inskew/spice.py | The ngspice runner: one deck or many in parallel, with strict parsing of the measured values, and the counter that prints a line as each run or other unit of work finishes |
 | inskew/netlists.py | The export of each xschem schematic as its SPICE netlist (the LVS reference) |
 | inskew/layout/row.py | The row drawing that both cell generators share: rails, wells, taps, pins and device stages |
 | inskew/layout/inverter.py | The generator of the inverters' GDS |
