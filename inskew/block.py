@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from inskew.repo import ROOT, commit, shown
+from inskew.repo import ROOT, commit, shown, stamped
 
 # the flow's WORK_HOME, which INSKEW_BLOCK_WORK moves for the block tests' case of a missing block
 WORK = Path(os.environ.get("INSKEW_BLOCK_WORK", ROOT / "build" / "block" / "central"))
@@ -53,11 +53,7 @@ def need(path):
 
 def built_commit(work=WORK):
     """The commit that `make block` built the block from, as it wrote it into WORK/commit."""
-    path = need(Path(work) / BUILT)
-    found = path.read_text().strip()
-    if not found or "\n" in found:
-        raise BlockError(f"{path}: expected one line naming a commit, found {found!r} (`make block` writes it)")
-    return found
+    return stamped(Path(work) / BUILT, BlockError)
 
 
 def last_count(text, marker, pattern, where, what):

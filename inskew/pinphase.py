@@ -7,7 +7,7 @@ from pathlib import Path
 
 from inskew.kit import (KIT_LEF, KIT_TECH_LEF, METAL1, METAL2, PAIRS, TECH_LEF, VIA1, KitError, count, lines,
                         pin_region, read_lef, same_via1)
-from inskew.repo import ROOT, commit, shown
+from inskew.repo import ROOT, commit, shown, stamped
 
 BLOCK = ROOT / "build" / "block" / "central"
 DEF = BLOCK / "results" / "ihp-sg13g2" / "central" / "base" / "6_final.def"
@@ -165,12 +165,7 @@ def block_run(def_path, built=None):
     built = Path(built or BUILT)
     if not Path(def_path).resolve().is_relative_to(built.parent.resolve()):
         return None
-    if not built.is_file():
-        raise PinPhaseError(f"{built}: not found (`make block` writes it)")
-    found = built.read_text().strip()
-    if not found or "\n" in found:
-        raise PinPhaseError(f"{built}: expected one line naming a commit, found {found!r} (`make block` writes it)")
-    return f"the block built by `make block` from commit {found}"
+    return f"the block built by `make block` from commit {stamped(built, PinPhaseError)}"
 
 
 def main(argv=None):

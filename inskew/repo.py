@@ -21,3 +21,14 @@ def commit():
     except (OSError, subprocess.CalledProcessError) as err:
         raise SystemExit(f"repo: cannot read the commit: {err}")
     return head + (" +changes" if dirty else "")
+
+
+def stamped(path, error=ValueError):
+    """The commit that a build wrote into path (one line, as commit() gives it), or raise error naming path."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: not found (`make block` writes it)")
+    found = path.read_text().strip()
+    if not found or "\n" in found:
+        raise error(f"{path}: expected one line naming a commit, found {found!r} (`make block` writes it)")
+    return found

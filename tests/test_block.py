@@ -346,7 +346,7 @@ def test_built_commit_read_from_the_file_make_block_writes(tmp_path):
     with pytest.raises(block.BlockError, match=r"expected one line naming a commit"):
         block.built_commit(tmp_path)
     (tmp_path / "commit").unlink()
-    with pytest.raises(block.BlockError, match=r"commit: not found \(`make block` makes it\)"):
+    with pytest.raises(block.BlockError, match=r"commit: not found \(`make block` writes it\)"):
         block.built_commit(tmp_path)
 
 
@@ -357,7 +357,7 @@ def test_report_without_the_commit_file_fails_in_one_line(tmp_path):
     done = subprocess.run([sys.executable, "-m", "inskew.block", "--report"], cwd=block.ROOT, env=env,
                           capture_output=True, text=True)
     assert done.returncode == 1
-    assert done.stderr == f"block: {tmp_path / 'commit'}: not found (`make block` makes it)\n"
+    assert done.stderr == f"block: {tmp_path / 'commit'}: not found (`make block` writes it)\n"
     assert (block.REPORT.read_bytes() if block.REPORT.is_file() else None) == before
 
 

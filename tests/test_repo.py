@@ -24,3 +24,16 @@ def test_unreadable_commit_stops_the_run(monkeypatch):
     monkeypatch.setattr(repo.subprocess, "run", fail)
     with pytest.raises(SystemExit, match="cannot read the commit"):
         repo.commit()
+
+
+def test_stamped_reads_one_commit_line_or_raises_the_given_error(tmp_path):
+    stamp = tmp_path / "commit"
+    stamp.write_text("abc1234 +changes\n")
+    assert repo.stamped(stamp) == "abc1234 +changes"
+    for text in ("", "\n", "abc1234\ndef5678\n"):
+        stamp.write_text(text)
+        with pytest.raises(KeyError, match="expected one line naming a commit"):
+            repo.stamped(stamp, KeyError)
+    stamp.unlink()
+    with pytest.raises(ValueError, match=r"commit: not found"):
+        repo.stamped(stamp)
