@@ -79,7 +79,7 @@ that reads a file or writes a view.
 
 | module | what it owns |
 |---|---|
-| inskew/repo.py | The repository's root, how a path inside it is shown in reports and headers (relative to the root), and the commit of the tracked files that every report names, and the commit that `make block` stamps into the block it builds |
+| inskew/repo.py | The repository's root, how a path inside it is shown in reports and headers (relative to the root), the commit of the tracked files that every report names, and the commit that `make block` stamps into the block it builds |
 | inskew/kit.py | The readers of the kit's files: the cell LEF (sizes and Metal1 pins), the tech LEF's single-cut Via1 pads, the platform's routing tracks and the rule values of the kit's KLayout tech JSON. It also counts the placements at which a Via1 pad lands on a track crossing inside a pin, and names the kit cell that each Inskew cell is compared with |
 | inskew/cells.py | The cell record table cells/cells.toml, and the ports of a cell's .subckt in a netlist |
 | inskew/sizing.py | The sizing table cells/sizing.toml, and the gate widths that it writes into the schematics |
