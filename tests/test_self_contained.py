@@ -5,17 +5,12 @@ import subprocess
 import pytest
 
 from inskew.repo import ROOT
-from tests.test_signoff_files import pending_rows
 
 # the plan's citations, spelled apart so that this file does not match itself
 PLAN = "archi" + "tecture"
 REVIEW = "design" + " review"
 CITATION = re.compile(rf"{PLAN},? +(section|A\d)|inskew +{PLAN}|{REVIEW},? +(findings? +[A-Z]\d|[OLBS]\d)|{REVIEW} +of +the +plan"
                       rf"|\.\./shared|shared/{PLAN}\.md|shared/design-review\.md", re.IGNORECASE)
-
-# The specification's locked limits file is kept equal to its copy, citations included; a pending row holds it.
-LOCKED = {"signoff/central.limits.toml": "lock:central_limits_cites_plan"}
-
 
 def citations(text):
     """The lines of text that cite the plan, as (line number, line)."""
@@ -32,14 +27,8 @@ def tracked_texts():
 
 
 def test_no_tracked_file_cites_the_plan():
-    found = {name: hits for name, text in tracked_texts() if name not in LOCKED and (hits := citations(text))}
+    found = {name: hits for name, text in tracked_texts() if (hits := citations(text))}
     assert found == {}
-
-
-def test_each_locked_citation_is_pending_and_no_more():
-    rows = pending_rows((ROOT / "signoff" / "pending").read_text())
-    for name, key in LOCKED.items():
-        assert bool(citations((ROOT / name).read_text())) == (key in rows), f"{name}: citation and row {key} disagree"
 
 
 @pytest.mark.parametrize("line", [
