@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from inskew import extract, fo4, sizing, spice
+from inskew.kit import error_exit, failure
 from inskew.repo import ROOT, commit, shown
 
 CELLS = ("isk_clkbuf_4", "isk_buf_4", "sg13g2_buf_4")  # the last is the kit's, by .include
@@ -277,6 +278,10 @@ def main(argv=None):
         found, rows, paths, runs = measure(Path(args.build).resolve(), args.workers, args.extracted, args.corners)
     except sizing.SizingError as err:
         raise SystemExit(f"chain_load: {err}") from None
+    except ChainError as err:
+        if not failure(err):
+            raise
+        return error_exit("chain_load", err, 1)
     seconds = time.monotonic() - start
 
     # write the report

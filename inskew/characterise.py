@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from inskew import cells, fo4, liberty, spice
+from inskew.kit import error_exit
 from inskew.repo import ROOT, commit, shown
 
 CONFIG = ROOT / "signoff" / "central.toml"
@@ -442,8 +443,7 @@ def main(argv=None):
         paths = characterise(args.cells or None, workers=args.workers,
                              command=" ".join([COMMAND] + (sys.argv[1:] if argv is None else argv)))
     except (CharError, spice.SpiceError, cells.CellsError, liberty.LibertyError, fo4.FO4Error) as err:
-        print(f"characterise: {err}", file=sys.stderr)
-        return 1
+        return error_exit("characterise", err, 1)
     for path in paths:
         print(f"characterise: wrote {shown(path)}")
     return 0

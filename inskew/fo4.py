@@ -9,6 +9,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 
 from inskew import cells
+from inskew.kit import error_exit
 from inskew.repo import ROOT, shown
 
 PDK = "ihp-sg13g2"
@@ -329,6 +330,9 @@ def bench_text(cell, netlist):
 def main(argv=None):
     """Write benches/fo4_CELL.sp for each cell named, its ports from build/netlist/CELL.spice."""
     names = sys.argv[1:] if argv is None else argv
+    if names in (["-h"], ["--help"]):
+        print("usage: python -m inskew.fo4 CELL [CELL...]")
+        return 0
     if not names:
         print("usage: python -m inskew.fo4 CELL [CELL...]", file=sys.stderr)
         return 2
@@ -336,8 +340,7 @@ def main(argv=None):
         try:
             text = bench_text(cell, ROOT / "build" / "netlist" / f"{cell}.spice")
         except FO4Error as err:
-            print(f"fo4: {err}", file=sys.stderr)
-            return 1
+            return error_exit("fo4", err, 1)
         out = ROOT / "benches" / f"fo4_{cell}.sp"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)

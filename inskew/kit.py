@@ -2,6 +2,7 @@
 import json
 import os
 import re
+import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
@@ -14,6 +15,8 @@ TECH_LEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "
 # the block's routing tracks
 MAKE_TRACKS = TECH_LEF.parents[1] / "make_tracks.tcl"
 RULES_JSON = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+# the magic setup that signoff extract starts magic with
+MAGICRC = KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 # the single-cut Via1 vias (not Via1_DC*)
 VIA1 = ("Via1_XX", "Via1_XX_s", "Via1_XY", "Via1_XY_s", "Via1_YX", "Via1_YX_s", "Via1_YY", "Via1_YY_s", "Via1_s")
 # each cell's nearest kit cell
@@ -25,6 +28,62 @@ METAL1, METAL2 = "Metal1", "Metal2"
 
 class KitError(Exception):
     """A kit file that is missing or that its reader cannot read, or a rule, macro or pin not in it."""
+
+
+# tell a missing or broken kit from other errors
+def kit_root():
+    """The folder $PDK_ROOT names, or the one the kit paths default to when it is unset."""
+    return os.environ.get("PDK_ROOT") or str(KIT.parent)
+
+
+def missing(path):
+    """A KitError for a file or folder of the kit that is not there, naming PDK_ROOT."""
+    return KitError(f"{path}: not found (PDK_ROOT={kit_root()})")
+
+
+def failure(err):
+    """The one line that names PDK_ROOT and the kit file an error comes from, or None for another error.
+
+    The error comes from the kit where its message names a path inside $PDK_ROOT that is not there, or where it
+    begins with a path inside $PDK_ROOT (a reader's "PATH: what is wrong")."""
+    root = kit_root()
+    text = str(err).strip()
+    inside = {str(Path(root)), str(Path(root).resolve())}
+    found = [p.rstrip(".") for r in inside
+             for p in re.findall(rf"(?<![^\s'\"(=])({re.escape(r)}(?:/[^\s:'\",;()]*)*)(?![^\s/:'\",;()])", text)]
+
+    # name the first path that is not there
+    for path in found:
+        if not Path(path).exists():
+            return f"{path}: not found (PDK_ROOT={root})"
+
+    # keep a broken file's message, on one line
+    if any(text.startswith(f"{p}:") for p in found):
+        line = text.splitlines()[0]
+        return line if f"PDK_ROOT={root}" in line else f"{line} (PDK_ROOT={root})"
+    return None
+
+
+def error_exit(command, err, status, prefix=None):
+    """Print an error on stderr and return the exit status: 2 for a kit error, on one line, else status.
+
+    A kit error prints as "COMMAND: PATH: ... (PDK_ROOT=...)"; another error prints prefix (default "COMMAND: ")
+    and its message."""
+    line = failure(err)
+    if line:
+        print(f"{command}: {line}", file=sys.stderr)
+        return 2
+    print(f"{f'{command}: ' if prefix is None else prefix}{err}", file=sys.stderr)
+    return status
+
+
+def system_exit(command, err):
+    """The SystemExit that a command raises for an error: status 2 after its kit line, else "COMMAND: error"."""
+    line = failure(err)
+    if line:
+        print(f"{command}: {line}", file=sys.stderr)
+        return SystemExit(2)
+    return SystemExit(f"{command}: {err}")
 
 
 # read the rule values

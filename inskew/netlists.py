@@ -7,6 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from inskew.kit import error_exit
 from inskew.repo import ROOT, shown
 
 XSCHEM_DIR = ROOT / "xschem"
@@ -158,6 +159,9 @@ def parse(path):
 def main(argv=None):
     """Export each cell named on the command line into build/netlist/."""
     cells = sys.argv[1:] if argv is None else argv
+    if cells in (["-h"], ["--help"]):
+        print("usage: python -m inskew.netlists CELL [CELL...]")
+        return 0
     if not cells:
         print("usage: python -m inskew.netlists CELL [CELL...]", file=sys.stderr)
         return 2
@@ -165,8 +169,7 @@ def main(argv=None):
         try:
             path = export(cell)
         except NetlistError as err:
-            print(f"netlists: {cell}: {err}", file=sys.stderr)
-            return 1
+            return error_exit("netlists", err, 1, prefix=f"netlists: {cell}: ")
         print(f"{cell}: {shown(path)}")
     return 0
 

@@ -1,4 +1,5 @@
 """FO4 delay of the central cells on C-only and RC netlists."""
+import argparse
 import datetime
 import re
 import shutil
@@ -9,6 +10,7 @@ from pathlib import Path
 
 from inskew import characterise, fo4, spice
 from inskew.extract import KIT, SAFETY_TIMEOUT, resistors
+from inskew.kit import MAGICRC, error_exit, missing
 from inskew.repo import ROOT, commit, shown
 
 BUILD = ROOT / "build" / "parasitics"
@@ -145,8 +147,9 @@ def report(found, counts, runline):
     return "\n".join(lines)
 
 
-def main():
+def main(argv=None):
     """Extract the central cells C only and RC, run the FO4 bench on each netlist, write doc/parasitics-central.md."""
+    argparse.ArgumentParser(prog=COMMAND, description=__doc__).parse_args(argv)
     try:
         at, version = commit(), spice.version()  # the commit the run starts from (tracked files)
         day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
@@ -165,8 +168,10 @@ def main():
         found = simulate(netlists)
         seconds = time.monotonic() - start
     except (ParasiticsError, spice.SpiceError) as err:
-        print(f"parasitics: {err}", file=sys.stderr)
-        return 1
+        # Name the kit's magic setup where magic failed without it, as signoff extract's message does not.
+        if "signoff extract" in str(err) and "magic" in str(err) and not MAGICRC.is_file():
+            err = missing(MAGICRC)
+        return error_exit("parasitics", err, 1)
     runline = (f"Run: {day} (UTC), commit {at}, {version}, `{COMMAND}`: {len(MODES)} runs of `signoff extract` "
                f"({len(netlists) // len(MODES)} cells each) and {len(netlists)} ngspice runs (one a netlist) on "
                f"{WORKERS} workers, {seconds:.0f} s wall time.")

@@ -5,8 +5,8 @@ import shlex
 import sys
 from pathlib import Path
 
-from inskew.kit import (KIT_LEF, KIT_TECH_LEF, METAL1, METAL2, PAIRS, TECH_LEF, VIA1, KitError, count, lines,
-                        pin_region, read_lef, same_via1)
+from inskew.kit import (KIT_LEF, KIT_TECH_LEF, METAL1, METAL2, PAIRS, TECH_LEF, VIA1, KitError, count, error_exit,
+                        lines, pin_region, read_lef, same_via1)
 from inskew.repo import ROOT, commit, shown, stamped
 
 BLOCK = ROOT / "build" / "block" / "central"
@@ -187,8 +187,7 @@ def main(argv=None):
             REPORT.write_text(markdown(rows, args.def_path, run, block, command, commit()))
             print(f"pinphase: wrote {shown(REPORT)}")
     except (PinPhaseError, KitError) as err:
-        print(f"pinphase: {err}", file=sys.stderr)
-        return 1
+        return error_exit("pinphase", err, 1)
     for cell, pin, h, t, kit, kh, kt in rows:
         print(f"{cell:13} {pin:2} {share(h, t):>5} % of {t}   {kit} {pin} {share(kh, kt):>5} % of {kt}")
     low = misses(rows)

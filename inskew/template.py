@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from inskew.kit import error_exit
 from inskew.repo import ROOT
 
 TEMPLATE = ROOT / "cells" / "template.toml"
@@ -349,8 +350,7 @@ def main(argv=None):
     try:
         write(args.out)
     except TemplateError as err:
-        print(f"template: {err}", file=sys.stderr)
-        return 1
+        return error_exit("template", err, 1)
     print(f"template: wrote {args.out}")
     return 0
 

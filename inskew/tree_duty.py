@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from inskew import block, cells, clock_nets, fo4, spice
+from inskew.kit import error_exit
 from inskew.repo import ROOT, commit, shown
 
 CORNERS = {"tt": ("typ", 1.2, 25), "ss": ("slow", 1.08, 125), "ff": ("fast", 1.32, -40)}  # -> STA corner, V, C
@@ -483,8 +484,7 @@ def main(argv=None):
             buffers = {b: (v["change_ps"], sta_inputs[b]) for b, v in found[COMPARE_CORNER]["buffers"].items()}
             compared = (rows, failures, buffers, COMPARE_CORNER, sta_corner)
     except (TreeDutyError, clock_nets.ClockNetsError, block.BlockError, spice.SpiceError, OSError) as err:
-        print(f"tree_duty: {err}", file=sys.stderr)
-        return 1
+        return error_exit("tree_duty", err, 1)
 
     # print the figures
     for corner, f in found.items():

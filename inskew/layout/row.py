@@ -3,7 +3,9 @@ import math
 import os
 import sys
 import time
+from functools import lru_cache
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 
@@ -12,19 +14,22 @@ from inskew.kit import PAIRS, kit_rules, rule
 from inskew.repo import ROOT, shown
 
 
-# read the kit's rule values
-_RULES = kit_rules()
-NW_D = rule("NW_d", _RULES)          # NW.d: NWell space to N+Activ
-NW_C = rule("NW_c", _RULES)          # NW.c: NWell enclosure of P+Activ
-PSD_D1 = rule("pSD_d1", _RULES)      # pSD.d1: pSD space to N+Activ in NWell
-PSD_J = rule("pSD_j", _RULES)        # pSD.j: pSD space to an NFET gate
-M1_SPACE = rule("M1_b", _RULES)      # M1.b: Metal1 space
-M1_WIDE_SPACE = rule("M1_e", _RULES)  # M1.e: Metal1 space of a long parallel run
-M1_WIDE_RUN = rule("M1_e_cr", _RULES)  # M1.e: parallel run where it applies
-M1_END = rule("M1_c1", _RULES)       # M1.c1: Metal1 endcap over Cont
-CONT = rule("Cnt_a", _RULES)         # Cnt.a: Cont size
-POLY_ENC = rule("Cnt_d", _RULES)     # Cnt.d: GatPoly enclosure of Cont
-ACT_SPACE = rule("Act_b", _RULES)    # Act.b: Activ space between stages
+# the kit's rule values by name
+RULES = {
+    "NW_D": "NW_d",            # NW.d: NWell space to N+Activ
+    "NW_C": "NW_c",            # NW.c: NWell enclosure of P+Activ
+    "PSD_D1": "pSD_d1",        # pSD.d1: pSD space to N+Activ in NWell
+    "PSD_J": "pSD_j",          # pSD.j: pSD space to an NFET gate
+    "M1_SPACE": "M1_b",        # M1.b: Metal1 space
+    "M1_WIDE_SPACE": "M1_e",   # M1.e: Metal1 space of a long parallel run
+    "M1_WIDE_RUN": "M1_e_cr",  # M1.e: parallel run where it applies
+    "M1_END": "M1_c1",         # M1.c1: Metal1 endcap over Cont
+    "CONT": "Cnt_a",           # Cnt.a: Cont size
+    "POLY_ENC": "Cnt_d",       # Cnt.d: GatPoly enclosure of Cont
+    "ACT_SPACE": "Act_b",      # Act.b: Activ space between stages
+}
+# the other values read from the kit and the platform
+READ = ("TRACK_Y", "TRACK_X", "VIA1_PADS", "VIA1_SHORT", "VIA1_LONG", "BAND_H")
 
 # SG13_dev nmos and pmos PCell geometry (um)
 SD_PITCH = 0.51      # source/drain strip pitch
@@ -36,14 +41,36 @@ ACT_END = 0.81       # Activ width of one finger
 PCELL_PSD = 0.30     # pmos pSD past its Activ's ends
 DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
 
-# read the platform's tracks and the kit's Via1 pads
-TRACK_Y, TRACK_X = kit.track_pitches()
-VIA1_PADS = kit.via1_pads(kit.KIT_TECH_LEF)[0]
-VIA1_SHORT = min(min(p[2] - p[0], p[3] - p[1]) for p in VIA1_PADS.values()) / 1000  # 0.21: a pad's narrow side
-VIA1_LONG = max(max(p[2] - p[0], p[3] - p[1]) for p in VIA1_PADS.values()) / 1000   # 0.29: its long side
+
+@lru_cache(maxsize=None)
+def kit_values():
+    """The kit's rule values, the platform's tracks and the kit's Via1 pads, read once a process."""
+    # read the kit's rule values
+    rules = kit_rules()
+    values = {name: rule(kit_name, rules) for name, kit_name in RULES.items()}
+
+    # read the platform's tracks and the kit's Via1 pads
+    values["TRACK_Y"], values["TRACK_X"] = kit.track_pitches()
+    pads = values["VIA1_PADS"] = kit.via1_pads(kit.KIT_TECH_LEF)[0]
+    values["VIA1_SHORT"] = min(min(p[2] - p[0], p[3] - p[1]) for p in pads.values()) / 1000  # 0.21: narrow side
+    values["VIA1_LONG"] = max(max(p[2] - p[0], p[3] - p[1]) for p in pads.values()) / 1000   # 0.29: long side
+
+    # band of a poly contact's Metal1, a drain bar or an inner wire
+    values["BAND_H"] = round(values["CONT"] + 2 * values["M1_END"], 3)
+    return SimpleNamespace(**values)
+
+
+# A module's own code does not reach its __getattr__, so the functions below call kit_values() and out_width().
+def __getattr__(name):
+    """A value read from the kit as a module attribute (row.M1_SPACE, row.OUT_W), read on first use."""
+    if name == "OUT_W":
+        return out_width()
+    if name in RULES or name in READ:
+        return getattr(kit_values(), name)
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
 
 # drawing choices (um)
-BAND_H = round(CONT + 2 * M1_END, 3)  # band of a poly contact's Metal1, a drain bar or an inner wire
 RISER_W = 0.26       # inner drain riser, wide enough for a Via1 landing
 PAD_EDGE = 0.12      # input pad inset from the left side, for M1.b across an abutment
 MARGIN = 0.2         # least Activ to cell side: half of Act.b across an abutment, and room for the pad
@@ -60,8 +87,9 @@ def um(value):
 
 def phase_step(tpl):
     """Step (um) between the track offsets a row cell can meet."""
-    y = math.gcd(um(tpl["site_height"]), um(TRACK_Y))
-    x = math.gcd(um(tpl["site_width"]), um(TRACK_X))
+    tracks = kit_values()
+    y = math.gcd(um(tpl["site_height"]), um(tracks.TRACK_Y))
+    x = math.gcd(um(tpl["site_width"]), um(tracks.TRACK_X))
     if x != y:
         raise LayoutError(f"track phase steps differ in x ({x} nm) and y ({y} nm)")
     return y / 1000
@@ -69,16 +97,19 @@ def phase_step(tpl):
 
 # An output riser is one phase step wider than a Via1 pad's narrow side, so that a pad lands on it at two
 # adjacent x offsets.
-OUT_W = round(VIA1_SHORT + phase_step(template.load()), 3)
+@lru_cache(maxsize=None)
+def out_width():
+    """Width (um) of an output riser, read once a process."""
+    return round(kit_values().VIA1_SHORT + phase_step(template.load()), 3)
 
 
 def vertical(tpl):
     """NMOS Activ top, PMOS Activ bottom and the widest fingers (um) that the row leaves."""
-    edge = tpl["nwell_y"][0]
-    n_top, p_bot = edge - NW_D, edge + NW_C
-    wn_max = min(n_top - (tpl["vss_rail"][1] + M1_SPACE),  # drain strip M1.b above the VSS rail
-                 n_top - (tpl["psd_tap_y"][1] + PSD_J))    # gate pSD.j above the ptap's pSD
-    wp_max = tpl["ntap_activ_y"][0] - PSD_D1 - PCELL_PSD - p_bot  # PCell's pSD clear of the ntap
+    rules, edge = kit_values(), tpl["nwell_y"][0]
+    n_top, p_bot = edge - rules.NW_D, edge + rules.NW_C
+    wn_max = min(n_top - (tpl["vss_rail"][1] + rules.M1_SPACE),  # drain strip M1.b above the VSS rail
+                 n_top - (tpl["psd_tap_y"][1] + rules.PSD_J))    # gate pSD.j above the ptap's pSD
+    wp_max = tpl["ntap_activ_y"][0] - rules.PSD_D1 - PCELL_PSD - p_bot  # PCell's pSD clear of the ntap
     return {"n_top": round(n_top, 3), "p_bot": round(p_bot, 3), "wn_max": round(wn_max, 3),
             "wp_max": round(wp_max, 3)}
 
@@ -95,9 +126,12 @@ def pcell_library():
         return lib
     folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
     if not folder.is_dir():
-        raise RuntimeError(f"kit KLayout python folder not found: {folder}")
+        raise kit.missing(folder)
     sys.path += [str(folder), str(folder / "pycell4klayout-api" / "source" / "python")]
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    except ImportError as err:
+        raise kit.KitError(f"{folder}: the kit's PCell library does not import: {err}") from None
     lib = db.Library.library_by_name("SG13_dev")
     if lib is None:
         raise RuntimeError("SG13_dev PCell library did not register")
@@ -210,26 +244,28 @@ def stage_rows(tpl, wn_f, wp_f, opening=(0, 0)):
 
 def first_drain_left(x0, output):
     """Left edge (um) of a stage's first drain riser."""
-    return x0 + SD_X0 + SD_PITCH + SD_W / 2 - (OUT_W if output else RISER_W) / 2
+    return x0 + SD_X0 + SD_PITCH + SD_W / 2 - (out_width() if output else RISER_W) / 2
 
 
 def pad_box(x0, output, n_top, p_bot):
     """The input pad (um): the gap's Metal1 window, up to the first drain."""
-    y0, y1 = round(n_top + M1_SPACE, 3), round(p_bot - M1_SPACE, 3)
+    rules = kit_values()
+    y0, y1 = round(n_top + rules.M1_SPACE, 3), round(p_bot - rules.M1_SPACE, 3)
 
     # keep M1.e from the drain where the run is long
-    space = M1_WIDE_SPACE if y1 - y0 > M1_WIDE_RUN + 1e-9 else M1_SPACE
+    space = rules.M1_WIDE_SPACE if y1 - y0 > rules.M1_WIDE_RUN + 1e-9 else rules.M1_SPACE
     return PAD_EDGE, y0, round(first_drain_left(x0, output) - space, 3), y1
 
 
 def riser_span(tpl, n_top, p_bot, n_bot, p_top):
     """Bottom and top (um) of an output riser that holds a Via1 pad at every track offset."""
     step = um(phase_step(tpl))
-    half = um(VIA1_LONG) // 2
+    values = kit_values()
+    half = um(values.VIA1_LONG) // 2
 
     # start at the gap with the lowest pad centre on the phase grid, and reach up one Metal1 pitch
     low = (um(n_top) + half) // step * step - half
-    high = max(um(p_bot), low + 2 * half + um(TRACK_Y) - step)
+    high = max(um(p_bot), low + 2 * half + um(values.TRACK_Y) - step)
     if low < um(n_bot) or high > um(p_top):
         raise LayoutError(f"output riser {low / 1000:.3f} to {high / 1000:.3f} um leaves the devices")
     return low / 1000, high / 1000
@@ -237,7 +273,8 @@ def riser_span(tpl, n_top, p_bot, n_bot, p_top):
 
 def parities(tpl):
     """The two row placements a block can give, as kit.count's block tuples (nm)."""
-    step, py, px = um(phase_step(tpl)), um(TRACK_Y), um(TRACK_X)
+    tracks = kit_values()
+    step, py, px = um(phase_step(tpl)), um(tracks.TRACK_Y), um(tracks.TRACK_X)
     out = []
 
     # alternate N and FS from a row on an even or an odd track offset
@@ -251,6 +288,7 @@ def box_hits(rect, size, block):
     """kit.count of a one-rectangle pin (nm), by arithmetic: (placements that land a Via1 pad, placements)."""
     (x0, y0, x1, y1), (w, h) = rect, size
     pairs, xphase, (py, px) = block
+    pads = kit_values().VIA1_PADS
     on = lambda lo, hi, p: hi >= lo and hi // p * p >= lo  # a multiple of p in [lo, hi]
     hits = total = 0
     for dy, orient in pairs:
@@ -260,7 +298,7 @@ def box_hits(rect, size, block):
                 left, right = (w - x1, w - x0) if mirror else (x0, x1)
                 total += 1
                 hits += any(on(left + dx - p[0], right + dx - p[2], px) and on(bottom + dy - p[1], top + dy - p[3], py)
-                            for p in VIA1_PADS.values())
+                            for p in pads.values())
     return hits, total
 
 
@@ -273,7 +311,8 @@ def kit_hits(tpl, cell, pin):
     if (cell, pin) not in _KIT:
         macros = kit.read_lef(kit.KIT_LEF)
         region = kit.pin_region(macros, cell, pin, kit.KIT_LEF)
-        _KIT[(cell, pin)] = [kit.count(region, macros[cell]["size"], VIA1_PADS, b) for b in parities(tpl)]
+        pads = kit_values().VIA1_PADS
+        _KIT[(cell, pin)] = [kit.count(region, macros[cell]["size"], pads, b) for b in parities(tpl)]
     return _KIT[(cell, pin)]
 
 
@@ -288,7 +327,7 @@ def pad_opening(cell, x0, wn_f, wp_f, output):
 
     # search the openings on the 5 nm grid, least first
     want = kit_hits(cell.tpl, kit_cell, "A")
-    v = vertical(cell.tpl)
+    rules, v = kit_values(), vertical(cell.tpl)
     room_n, room_p = um(v["wn_max"] - wn_f), um(v["wp_max"] - wp_f)
     size = (um(cell.width), um(cell.height))
     best = None
@@ -297,7 +336,7 @@ def pad_opening(cell, x0, wn_f, wp_f, output):
         for dn in range(max(0, extra - room_p), min(extra, room_n) + 1, 5):
             opening = (dn / 1000, (extra - dn) / 1000)
             n_top, p_bot = stage_rows(cell.tpl, wn_f, wp_f, opening)
-            if p_bot - n_top - 2 * M1_SPACE < BAND_H - 1e-9:
+            if p_bot - n_top - 2 * rules.M1_SPACE < rules.BAND_H - 1e-9:
                 continue
             pad = tuple(um(c) for c in pad_box(x0, output, n_top, p_bot))
             got = [box_hits(pad, size, b) for b in parities(cell.tpl)]
@@ -333,14 +372,15 @@ def stage(cell, x0, ng, wn, wp, output=False, pad=False):
     vdd_bot = cell.tpl["vdd_rail"][0]
 
     # find the band in the gap
-    if p_bot - n_top - 2 * M1_SPACE < BAND_H - 1e-9:
-        raise LayoutError(f"{cell.top.name}: gap {n_top:.2f} to {p_bot:.2f} um holds no {BAND_H} um band")
+    rules = kit_values()
+    if p_bot - n_top - 2 * rules.M1_SPACE < rules.BAND_H - 1e-9:
+        raise LayoutError(f"{cell.top.name}: gap {n_top:.2f} to {p_bot:.2f} um holds no {rules.BAND_H} um band")
     mid = (um(n_top) + um(p_bot)) // 10 * 5 / 1000  # the gap's middle, on the 5 nm drawing grid
-    b0, b1 = round(mid - BAND_H / 2, 3), round(mid + BAND_H / 2, 3)
+    b0, b1 = round(mid - rules.BAND_H / 2, 3), round(mid + rules.BAND_H / 2, 3)
 
     # run the sources to the rails and collect the drains
     span = riser_span(cell.tpl, n_top, p_bot, n_bot, p_top) if output else (n_top, p_bot)
-    width = OUT_W if output else RISER_W
+    width = out_width() if output else RISER_W
     drains, strips = [], []
     for k in range(ng + 1):
         sx = x0 + SD_X0 + SD_PITCH * k
@@ -359,11 +399,12 @@ def stage(cell, x0, ng, wn, wp, output=False, pad=False):
 
     # draw the input contact and poly bar
     pad_rect = pad_box(x0, output, n_top, p_bot)
-    cx1 = pad_rect[2] - M1_END
-    cy0 = mid - CONT / 2
-    cell.rect("Cont", cx1 - CONT, cy0, cx1, cy0 + CONT)
+    cx1 = pad_rect[2] - rules.M1_END
+    cy0 = mid - rules.CONT / 2
+    cell.rect("Cont", cx1 - rules.CONT, cy0, cx1, cy0 + rules.CONT)
     poly_right = x0 + GATE_X0 + SD_PITCH * (ng - 1) + GATE_L
-    cell.rect("GatPoly", cx1 - CONT - POLY_ENC, cy0 - POLY_ENC, poly_right, cy0 + CONT + POLY_ENC)
+    enclosure = rules.POLY_ENC
+    cell.rect("GatPoly", cx1 - rules.CONT - enclosure, cy0 - enclosure, poly_right, cy0 + rules.CONT + enclosure)
     return {"pad": pad_rect, "band": (b0, b1), "drains": drains, "strips": strips}
 
 
@@ -410,9 +451,12 @@ def load_inputs(sizing_path=None, template_path=None):
 
 def main(kind, draw, names):
     """Write build/gds/CELL.gds for each cell named; return the exit status."""
+    usage = f"usage: python -m inskew.layout.{'inverter' if kind == 'inv' else 'buffer'} CELL [CELL...]"
+    if names in (["-h"], ["--help"]):
+        print(usage)
+        return 0
     if not names:
-        print(f"usage: python -m inskew.layout.{'inverter' if kind == 'inv' else 'buffer'} CELL [CELL...]",
-              file=sys.stderr)
+        print(usage, file=sys.stderr)
         return 2
     try:
         sizes, tpl = load_inputs()
@@ -423,7 +467,6 @@ def main(kind, draw, names):
             path = ROOT / "build" / "gds" / f"{name}.gds"
             draw(name, sizes[name], tpl).write(path)
             print(f"gds: wrote {shown(path)}, {time.monotonic() - start:.1f} s")
-    except (LayoutError, sizing.SizingError, template.TemplateError) as err:
-        print(err, file=sys.stderr)
-        return 1
+    except (LayoutError, sizing.SizingError, template.TemplateError, kit.KitError) as err:
+        return kit.error_exit("gds", err, 1, prefix="")
     return 0

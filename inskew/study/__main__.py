@@ -4,6 +4,7 @@ import json
 import os
 import sys
 
+from inskew.kit import error_exit, failure
 from inskew.study import report, run
 
 
@@ -21,18 +22,24 @@ def main(argv=None):
 
     # simulate or read the last run
     results = run.BUILD / "results.json"
-    if args.report_only:
-        if not results.is_file():
-            raise SystemExit(f"study: {results} not found; run the study first")
-        res = json.loads(results.read_text())
-    else:
-        res = run.simulate(args.workers)
-        res["run"]["command"] = " ".join(["python -m inskew.study", *(sys.argv[1:] if argv is None else argv)])
-        run.BUILD.mkdir(parents=True, exist_ok=True)
-        results.write_text(json.dumps(res, indent=1))
+    try:
+        if args.report_only:
+            if not results.is_file():
+                raise SystemExit(f"study: {results} not found; run the study first")
+            res = json.loads(results.read_text())
+        else:
+            res = run.simulate(args.workers)
+            res["run"]["command"] = " ".join(["python -m inskew.study", *(sys.argv[1:] if argv is None else argv)])
+            run.BUILD.mkdir(parents=True, exist_ok=True)
+            results.write_text(json.dumps(res, indent=1))
 
-    # write the report
-    report.write(res, write_sizing=args.write_sizing)
+        # write the report
+        report.write(res, write_sizing=args.write_sizing)
+    except Exception as err:
+        # A kit error gives one line; any other keeps its traceback.
+        if not failure(err):
+            raise
+        return error_exit("study", err, 1)
     return 0
 
 
