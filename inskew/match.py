@@ -2,6 +2,7 @@
 import argparse
 import datetime
 import json
+import math
 import re
 import sys
 import time
@@ -9,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 from inskew import block, cells, clock_nets, extract, fo4, sizing, spice, template, tree
+from inskew.kit import KitError, system_exit
 from inskew.layout import row as layout_row
 from inskew.repo import ROOT, commit, shown
 
@@ -141,6 +143,20 @@ def stage_widths(ng, total, finger, limits):
                           f"of {total} um: outside the row's limits (NMOS {extract.FINGER_MIN} to "
                           f"{limits['wn_max']} um, PMOS to {limits['wp_max']} um)")
     return round(wn_u * ng * unit, 4), round(wp_u * ng * unit, 4)
+
+
+def ratio_widths(ng, total, beta, limits):
+    """(wn, wp) totals of a stage split at the ratio beta on the grid, or None outside the row's limits."""
+    units = total / ng * 1000 / GRID_NM
+    if abs(units - round(units)) > 1e-6:
+        raise SearchError(f"total {total} um over {ng} fingers is off the {GRID_NM} nm grid")
+
+    # round the NMOS finger to the grid, half up
+    finger = math.floor(round(units) / (1 + beta) + 0.5) * GRID_NM / 1000
+    try:
+        return stage_widths(ng, total, finger, limits)
+    except SearchError:
+        return None
 
 
 def make_row(kind, fingers, stages):
@@ -617,7 +633,7 @@ def main(argv=None):
             raise SearchError(f"{args.cell}: no load set in {shown(MATCH)}")
         read = block_loads(args.block, args.lib_dir, entry["loads_ff"], entry["leaf_ff"], build / "sta_block")
     except SearchError as err:
-        raise SystemExit(f"match: {err}") from None
+        raise system_exit("match", err) from None
     if args.from_results:
         found = restored(json.loads(record.read_text()))
         found["rendered"] = {"commit": commit(), "command": "python -m inskew.match " + " ".join(
@@ -629,8 +645,8 @@ def main(argv=None):
         at, version = commit(), spice.version()
         try:
             found = search(args.cell, build, args.workers)
-        except (SearchError, sizing.SizingError, cells.CellsError, tree.TreeError) as err:
-            raise SystemExit(f"match: {err}") from None
+        except (SearchError, sizing.SizingError, cells.CellsError, tree.TreeError, KitError) as err:
+            raise system_exit("match", err) from None
         run = {"day": day, "commit": at, "command": command, "version": version, "workers": args.workers,
                "seconds": round(time.monotonic() - start)}
         record.write_text(json.dumps(saved(found, run), indent=1))
@@ -644,7 +660,7 @@ def main(argv=None):
         rebuilt = (block_loads(args.rebuilt, args.rebuilt_lib_dir, loads, None, build / "sta_rebuilt")
                    if args.rebuilt else None)
     except SearchError as err:
-        raise SystemExit(f"match: {err}") from None
+        raise system_exit("match", err) from None
     text = report(found, chosen, read, rebuilt)
     report_path.write_text(text)
     print(text)

@@ -7,12 +7,19 @@ import time
 from pathlib import Path
 
 from inskew import cells, characterise, extract, fo4, liberty, match, sizing, spice, tree
+from inskew.kit import KitError, error_exit
 from inskew.repo import ROOT, commit, shown
 
 CELL, REFERENCE, KIT_CELL = "isk_clkbuf_4", "isk_buf_4", "sg13g2_buf_4"
 # the old isk_clkbuf_4: its row of cells/sizing.toml at this commit, sized for matched edges on the FO4 bench
 OLD_COMMIT = "0f3afd2"
 OLD_ROW = {"kind": "buf", "ng1": 2, "wn1": 1.10, "wp1": 1.32, "ng2": 4, "wn2": 3.72, "wp2": 3.72, "l": 0.13}
+# the FO4-only search that chose the old row, as its report at commit ae05f47 gives it (C-only netlists, %)
+OLD_SEARCH = {"commit": "ae05f47", "candidate": "x_wn1_1.10_wn2_3.72",
+              "mismatch_pct": {"tt": -1.10, "ss": 0.48, "ff": 0.43}}
+# the old row's FO4 mismatch at tt on its RC netlist (%), from the matched-edge search's run at commit 5dcc26d,
+# where it was the row before that search (doc/match-isk_clkbuf_4.md at commit 8694e28)
+OLD_RC_FO4 = {"commit": "5dcc26d", "tt_pct": -0.70}
 SIZES = ("ng1", "wn1", "wp1", "ng2", "wn2", "wp2", "l")
 SWEEP_FF = (5, 8, 16, 20, 25, 40, 50, 80, 100)  # fF: the fixed points of the sweep; the load set's are added
 LIMITS_PCT = (1, 5)
@@ -185,13 +192,19 @@ def range_text(found):
     return f"{low} to {high}"
 
 
-def measure(build, workers, rows, entry, corners):
-    """Extract every netlist and run the tree bench on it; return (cases, same, loads, found, extractions, runs)."""
+def plan_runs(rows, entry, corners):
+    """(cases, same, loads, runs) of a run, refused before any work when its runs pass MAX_RUNS."""
     cases, same = netlist_cases(rows)
     loads = sweep_loads(entry["loads_ff"])
     runs = len(cases) * len(corners) * len(loads)
     if runs > MAX_RUNS:
         raise TreeLoadsError(f"{runs} runs asked for, more than the limit of {MAX_RUNS}")
+    return cases, same, loads, runs
+
+
+def measure(build, workers, rows, entry, corners):
+    """Extract every netlist and run the tree bench on it; return (cases, same, loads, found, extractions, runs)."""
+    cases, same, loads, _ = plan_runs(rows, entry, corners)
 
     # extract each netlist
     for parasitics in PARASITICS:
@@ -280,6 +293,20 @@ def corner_table(figures, loads, entry):
                      f"| {f['mismatch_pct']:+.2f} | {f['slew_lh_ps']:.2f} | {f['slew_hl_ps']:.2f} "
                      f"| {f['slew_in_r_ps']:.1f} | {f['slew_in_f_ps']:.1f} |")
     return "\n".join(lines)
+
+
+def old_search_text(search=OLD_SEARCH, rc_fo4=OLD_RC_FO4):
+    """Sentences saying how the old row was chosen and what its FO4 benches read."""
+    read = search["mismatch_pct"]
+    names = list(read)
+    each = [f"{read[p]:+.2f} % at {p}" for p in names]
+    worst = max(abs(v) for v in read.values())
+    return (f"It was chosen by the earlier search on the FO4 bench alone, run at commit {search['commit']} on "
+            f"C-only extracted netlists at {', '.join(names[:-1])} and {names[-1]}, as its candidate {search['candidate']}, whose widths are given in the table below. On those C-only "
+            f"netlists the search read an FO4 mismatch of {read['tt']:+.2f} % at tt and a worst |mismatch| of "
+            f"{worst:.2f} % over the corners ({', '.join(each[:-1])} and {each[-1]}). On its RC netlist, the one "
+            f"sign-off reads, the FO4 bench of the matched-edge search's first run (commit {rc_fo4['commit']}) read "
+            f"{rc_fo4['tt_pct']:+.2f} % at tt.")
 
 
 def _caps_text(caps, drive):
@@ -442,6 +469,7 @@ def report(cases, same, found, corners, loads, entry, caps, drive, runline, comm
         return "\n".join(parts)
 
     answer = capacitance_text(ranges, found, cases, corners, entry, caps, drive)
+    old_text = old_search_text()
     old_label = next(c["label"] for c in cases if c["key"] in ("old_rc", "clkbuf_rc"))
     return f"""# Clock-buffer edges against load
 
@@ -469,7 +497,7 @@ corners are those of section 4 (signoff/central.limits.toml): {corner_text}.
 ## Cells and netlists
 
 The old {CELL} is the row of cells/sizing.toml at commit {OLD_COMMIT}, sized for matched edges on the FO4 bench. \
-The new {CELL} is today's row of cells/sizing.toml, and {REFERENCE} is the data buffer of the same drive. \
+{old_text} The new {CELL} is today's row of cells/sizing.toml, and {REFERENCE} is the data buffer of the same drive. \
 {old_new}
 
 | cell | ng1 | wn1 (um) | wp1 (um) | ng2 | wn2 (um) | wp2 (um) |
@@ -550,9 +578,8 @@ def main(argv=None):
         cases, same, loads, found, extractions, runs = measure(BUILD, args.workers, rows, entry, corners)
         seconds = time.monotonic() - start
     except (TreeLoadsError, match.SearchError, sizing.SizingError, cells.CellsError, extract.ExtractError,
-            spice.SpiceError, tree.TreeError, fo4.FO4Error, liberty.LibertyError) as err:
-        print(f"tree_loads: {err}", file=sys.stderr)
-        return 1
+            spice.SpiceError, tree.TreeError, fo4.FO4Error, liberty.LibertyError, KitError) as err:
+        return error_exit("tree_loads", err, 1)
 
     # write the plot and the report
     runline = (f"Run: {day} (UTC), commit {at}, `{command}`, {version}, {extractions} extractions by "

@@ -1,10 +1,14 @@
 """Matched-edge search tests."""
 import json
+import re
+from pathlib import Path
 
 import pytest
 
-from inskew import fo4, match, sizing, template
+from inskew import extract, fo4, match, sizing, spice, template
 from inskew.layout import row as layout_row
+
+CASES = Path(__file__).parent / "cases"
 
 KIT_SPICE = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 CORNERS = ["tt", "ss", "ff"]
@@ -106,6 +110,20 @@ def test_stage_widths_just_inside_and_past_the_row():
         match.stage_widths(4, 7.44, 0.97, limits)
     with pytest.raises(match.SearchError, match=r"off the 10 nm grid"):
         match.stage_widths(4, 7.42, 0.62, limits)
+
+
+def test_ratio_widths_just_inside_and_past_the_row():
+    """The study's split of a stage at a ratio: 4 fingers of 1.86 um (N + P), limits PMOS 1.24 um, NMOS 0.96 um."""
+    limits = layout_row.vertical(template.load())
+    assert match.ratio_widths(4, 7.44, 1.24 / 0.62, limits) == (2.48, 4.96)
+    assert match.ratio_widths(4, 7.44, 1.25 / 0.61, limits) is None
+    assert match.ratio_widths(4, 7.44, 0.90 / 0.96, limits) == (3.84, 3.60)
+    assert match.ratio_widths(4, 7.44, 0.89 / 0.97, limits) is None
+    # half a grid step rounds up: 1.86 / 2.5 = 0.744 um goes to 0.74, 1.86 / 2.4 = 0.775 um to 0.78
+    assert match.ratio_widths(1, 1.86, 1.5, limits) == (0.74, 1.12)
+    assert match.ratio_widths(1, 1.86, 1.4, limits) == (0.78, 1.08)
+    with pytest.raises(match.SearchError, match=r"off the 10 nm grid"):
+        match.ratio_widths(4, 7.42, 1.5, limits)
 
 
 def test_grid_and_fine_ranges():
@@ -224,6 +242,13 @@ def test_report_from_a_hand_case():
     assert "output stage's NMOS finger of 0.67 um lies inside the grid" in text
     assert "| tt | 66.72 | 120.00 | 100.00 | +18.18 | +20.00 |" in text  # the row before, its largest load
     assert "Its worst |mismatch| is 18.18 %" in text
+    # each grid's table: its heading, the column heads and its own points' rows, in order
+    head = lines[lines.index("### Coarse grid") + 2]
+    assert head.startswith("| run | wn1 (um) | wp1 (um) |") and head.endswith("| FO4 tt (%) | average tt 16.92 fF (ps) |")
+    coarse, fine = lines.index("### Coarse grid"), lines.index("### Fine grid")
+    assert lines[coarse + 4].startswith("| n1_0.45_n2_0.66 | 0.88 | 1.54 | 2.68 | 4.76 | 1.75 | 1.78 | 3.92 |")
+    assert lines[fine + 4].startswith("| n1_0.44_n2_0.67 | 0.88 | 1.54 | 2.68 | 4.76 | 1.75 | 1.78 | 1.00 |")
+    assert coarse < fine and lines[coarse + 5] == "" and lines[fine + 2] == head
 
 
 def test_round_trip_of_the_saved_record():
@@ -252,6 +277,60 @@ def test_sizing_row_written_and_read_back(tmp_path):
     assert sizing.load(table)["isk_clkbuf_4"]["wn2"] == 2.68  # restored after the failed write
 
 
+# the search on recorded fakes
+
+def fake_t_lh_ps(fingers, corner, k):
+    """A made-up rising delay of a candidate: least at NMOS fingers 0.45 and 0.70 um, growing with the load."""
+    n1, n2 = fingers
+    return 100 + 100 * abs(n1 - 0.45) + 100 * abs(n2 - 0.70) + {"tt": 0, "ss": 0.3, "ff": 0.1}[corner] + k * 0.1
+
+
+@pytest.fixture
+def faked(monkeypatch):
+    """The search with its extraction and ngspice runs replaced by fakes that record every call."""
+    calls = {"extracted": [], "runs": [], "rows": {}}
+
+    def fake_extract(candidates, build, workers, parasitics="c"):
+        candidates = list(candidates)
+        calls["extracted"].append((len(candidates), parasitics))
+        calls["rows"].update({name: row for name, _, row in candidates})
+        return {name: CASES / "match_isk_clkbuf_4.spice" for name, _, _ in candidates}
+
+    def fake_run_many(jobs, build, workers=None, max_runs=spice.MAX_RUNS, done=None, **_):
+        jobs = list(jobs)
+        calls["runs"].append(len(jobs))
+        results = {}
+        for name, _, _ in jobs:
+            candidate, corner, tail = re.fullmatch(r"(.+)_(tt|ss|ff)_(L\d|fo4)", name).groups()
+            fingers = match.fingers_of(calls["rows"][candidate])
+            k = 0 if tail == "fo4" else int(tail[1:])
+            results[name] = {"tpd_lh_x": fake_t_lh_ps(fingers, corner, k) * 1e-12, "tpd_hl_x": 100e-12,
+                             "slew_in_r": 30e-12, "slew_in_f": 31e-12, "slew_lh_x": 40e-12, "slew_hl_x": 41e-12}
+        return results
+
+    monkeypatch.setattr(extract, "extract", fake_extract)
+    monkeypatch.setattr(spice, "run_many", fake_run_many)
+    return calls
+
+
+def test_search_returns_its_record_from_recorded_fakes(faked, tmp_path):
+    """search() on the committed load set and row: its runs, extractions, best coarse point and the row before."""
+    found = match.search("isk_clkbuf_4", tmp_path, 2)
+    assert faked["extracted"] == [(55, "rc"), (24, "rc")]  # 54 coarse and the row before, then 24 fine
+    assert faked["runs"] == [550, 240]  # 9 tree runs and 1 FO4 run a candidate
+    assert found["runs"] == 790 and found["extractions"] == 79
+    assert found["best_coarse"]["name"] == "n1_0.45_n2_0.70" and found["best_coarse"]["phase"] == "coarse"
+    assert found["ranges"] == [(0.43, 0.47), (0.68, 0.72)]
+    assert len(found["points"]) == 78 and {p["phase"] for p in found["points"]} == {"coarse", "fine"}
+    before = found["before"]
+    assert before["name"] == "before" and sizing.stages(before["row"]) == sizing.stages(sizing.load()["isk_clkbuf_4"])
+    # the row before has NMOS fingers 0.45 and 0.69 um: t_LH 101 ps on the FO4 bench at tt, 101.5 ps at ss, load 2
+    assert before["fo4"]["mismatch_pct"] == pytest.approx(fo4.mismatch_pct(101.0, 100), abs=1e-9)
+    assert before["worst_pct"] == pytest.approx(fo4.mismatch_pct(101.5, 100), abs=1e-9)
+    chosen = match.least_worst(found["points"], found["spec"], ["tt", "ss", "ff"], found["entry"]["loads_ff"])
+    assert chosen["name"] == "n1_0.45_n2_0.70"
+
+
 def test_main_without_a_record_fails(tmp_path):
     with pytest.raises(SystemExit, match=r"no saved record"):
         match.main(["isk_clkbuf_4", "--from-results", "--build", str(tmp_path)])
@@ -278,6 +357,14 @@ def test_net_rows_give_the_hand_sum():
     assert row == ("| leaf | leaf | clkbuf_2_3__f_clk | 9 x 2.796 fF (sg13g2_dfrbp_1 CLK) | 25.17 | 8.19 | 33.36 |")
 
 
-def test_main_without_a_block_fails(tmp_path):
+def test_main_without_a_block_fails_before_it_extracts_or_runs(tmp_path, monkeypatch):
+    """main reads the block first: with none, it stops before any candidate is drawn, extracted or run."""
+    def never(*args, **kwargs):
+        pytest.fail("the search started before the block was read")
+
+    monkeypatch.setattr(extract, "extract", never)
+    monkeypatch.setattr(spice, "run_many", never)
+    monkeypatch.setattr(spice, "run", never)
     with pytest.raises(SystemExit, match=r"match: .*not found"):
         match.main(["isk_clkbuf_4", "--build", str(tmp_path), "--block", str(tmp_path / "none")])
+    assert not (tmp_path / "extract1").exists() and not (tmp_path / "runs1").exists()

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from inskew import characterise, fo4, liberty, sizing, tree_loads
+from inskew import characterise, fo4, liberty, match, sizing, tree_loads
 
 CASES = Path(__file__).parent / "cases"
 LOADS = [10.0, 20.0, 30.0, 40.0]
@@ -116,7 +116,34 @@ def test_equal_rows_run_once_and_unequal_rows_twice():
     assert {c["cell"] for c in cases if c["key"].startswith(("old", "new"))} == {"isk_clkbuf_4"}
 
 
-def test_too_many_runs_fail_before_any_extraction(tmp_path):
+@pytest.fixture
+def no_runs(monkeypatch):
+    """An extractor and an ngspice runner that fail the test at their first call."""
+    def refuse(*args, **kwargs):
+        pytest.fail("the test started an extraction or an ngspice run")
+    monkeypatch.setattr(tree_loads.extract, "extract", refuse)
+    monkeypatch.setattr(tree_loads.spice, "run_many", refuse)
+
+
+def test_the_committed_load_set_runs_inside_the_limit_and_one_run_more_is_refused(tmp_path, monkeypatch, no_runs):
+    """The runs of the committed cells/match.toml, cells/sizing.toml and corners, counted as measure counts them."""
+    rows, entry, corners = sizing.load(), match.load_sets()[tree_loads.CELL], characterise.corners()
+    cases, _, loads, runs = tree_loads.plan_runs(rows, entry, corners)
+    assert runs == len(cases) * len(loads) * len(corners) and runs <= tree_loads.MAX_RUNS
+
+    # hold the limit at the count, then one run below it
+    monkeypatch.setattr(tree_loads, "MAX_RUNS", runs)
+    assert tree_loads.plan_runs(rows, entry, corners)[3] == runs
+    monkeypatch.setattr(tree_loads, "MAX_RUNS", runs - 1)
+    refused = f"^{runs} runs asked for, more than the limit of {runs - 1}$"
+    with pytest.raises(tree_loads.TreeLoadsError, match=refused):
+        tree_loads.plan_runs(rows, entry, corners)
+    with pytest.raises(tree_loads.TreeLoadsError, match=refused):
+        tree_loads.measure(tmp_path, 1, rows, entry, corners)
+    assert not any(tmp_path.iterdir())
+
+
+def test_too_many_runs_fail_before_any_extraction(tmp_path, no_runs):
     rows = dict(sizing.load(), isk_clkbuf_4=dict(tree_loads.OLD_ROW, wn2=3.60, wp2=3.84))
     entry = dict(ENTRY, loads_ff=[12.61, 33.36, 66.72, 70.0])  # 13 loads x 7 netlists x 3 corners
     with pytest.raises(tree_loads.TreeLoadsError, match=f"273 runs asked for, more than the limit of "
@@ -176,6 +203,32 @@ def test_the_output_limits_are_read_from_the_liberty():
         tree_loads.output_caps({"typ": path}, "isk_clkbuf_4")
     with pytest.raises(liberty.LibertyError, match="not found"):
         tree_loads.output_caps({"typ": CASES / "no_such.lib"}, "hand_buf")
+
+
+def test_limits_at_the_ends_of_the_load_index_are_said_to_be_its_ends():
+    index = characterise.loads(4)
+    text, cap_ff = tree_loads._caps_text({c["name"]: (index[0], index[-1]) for c in CORNERS}, 4)
+    assert f"max_capacitance of {index[-1]:g} pF ({index[-1] * 1000:g} fF) and a min_capacitance of " \
+           f"{index[0]:g} pF at all three corners" in text
+    assert "Both are written by characterise.py as the ends of the cell's load index" in text
+    assert "These are not the ends" not in text and cap_ff == pytest.approx(index[-1] * 1000)
+
+
+def test_limits_off_the_load_index_quote_both_ends_of_the_index():
+    """Both ends of characterise.loads(drive), as the sentence formats them, whichever limit is off the index."""
+    index = characterise.loads(4)
+    ends = f"today ({index[0]:g} to {index[-1]:g} pF), so the Liberty files are older than that index."
+    assert ends == "today (0.001 to 1.2 pF), so the Liberty files are older than that index."
+    off = {"lower min": (index[0] * 2, index[-1]), "upper max": (index[0], index[-1] * 0.75)}
+    for name, pair in off.items():
+        text, _ = tree_loads._caps_text({c["name"]: pair for c in CORNERS}, 4)
+        assert ends in text and "Both are written" not in text, name
+
+    # one corner off the index, its max the least, is named with each corner's own
+    caps = dict({c["name"]: (index[0], index[-1]) for c in CORNERS}, fast_1p32V_m40C=(index[0], 0.9))
+    text, cap_ff = tree_loads._caps_text(caps, 4)
+    assert "max_capacitance of 1.2 pF at typ_1p20V_25C, 1.2 pF at slow_1p08V_125C, 0.9 pF at fast_1p32V_m40C." in text
+    assert ends in text and cap_ff == pytest.approx(900)
 
 
 def test_the_committed_liberty_limit_is_the_end_of_the_load_index():
@@ -264,6 +317,32 @@ def test_the_report_says_a_leaf_outside_the_range_and_how_a_limit_would_split_it
     assert "A max_capacitance of 12.5 fF, the upper end of the 5 % range, would therefore hold" in text
     assert "would be split into at least 2 nets" in text and "largest leaf lies outside the range" in text
     assert "input slews of 40.0 ps rising and 30.0 ps falling at tt" in text
+
+
+def test_the_report_says_how_the_old_row_was_chosen(tmp_path):
+    """The old row's search, its command, candidate and FO4 figures, quoted from the module's constants."""
+    cases, same = hand_cases(tmp_path, dict(sizing.load(), isk_clkbuf_4=dict(tree_loads.OLD_ROW)))
+    text = tree_loads.report(cases, same, hand_found(cases, LOADS), CORNERS, LOADS, ENTRY, CAPS, 4, "Run: hand.",
+                             "cmd")
+    paragraph = text.split("## Cells and netlists\n\n")[1].split("\n\n")[0]
+    assert paragraph.startswith(
+        "The old isk_clkbuf_4 is the row of cells/sizing.toml at commit 0f3afd2, sized for matched edges on the FO4 "
+        "bench. It was chosen by the earlier search on the FO4 bench alone, run at commit ae05f47 on C-only "
+        "extracted netlists at tt, ss and ff, as its candidate x_wn1_1.10_wn2_3.72, whose widths are given in the "
+        "table below.")
+    assert ("On those C-only netlists the search read an FO4 mismatch of -1.10 % at tt and a worst |mismatch| of "
+            "1.10 % over the corners (-1.10 % at tt, +0.48 % at ss and +0.43 % at ff). On its RC netlist, the one "
+            "sign-off reads, the FO4 bench of the matched-edge search's first run (commit 5dcc26d) read -0.70 % at tt. "
+            "The new isk_clkbuf_4") in paragraph
+    assert "clkbuf_search" not in text and "clkbuf-search" not in text
+
+
+def test_the_old_search_worst_is_the_greatest_in_both_orders():
+    for read in ({"tt": -0.2, "ss": 0.9, "ff": -0.5}, {"tt": 0.9, "ss": -0.2, "ff": -0.5},
+                 {"tt": 0.2, "ss": -0.9, "ff": 0.5}):
+        text = tree_loads.old_search_text(dict(tree_loads.OLD_SEARCH, mismatch_pct=read),
+                                          {"commit": "abc1234", "tt_pct": 0.1})
+        assert "a worst |mismatch| of 0.90 % over the corners" in text and "read +0.10 % at tt" in text
 
 
 def test_the_report_fails_naming_a_missing_corner(tmp_path):
