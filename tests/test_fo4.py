@@ -1,10 +1,10 @@
-"""FO4 bench, schematic netlist and CLKBUF X4 search tests."""
+"""FO4 bench and schematic netlist tests."""
 import re
 from pathlib import Path
 
 import pytest
 
-from inskew import clkbuf_search, fo4, sizing, spice
+from inskew import fo4, sizing, spice
 
 CASES = Path(__file__).parent / "cases"
 CHAIN = ("XS1", "XS2", "XDUT", "XS3")
@@ -332,46 +332,6 @@ def test_fo4_runs_give_fo4_slews_and_agree_with_a_second_bench(tmp_path):
     assert second["t_lh"] * 1e12 == pytest.approx(buf_fig["t_lh_ps"], rel=0.12)
     assert second["t_hl"] * 1e12 == pytest.approx(buf_fig["t_hl_ps"], rel=0.12)
     assert (second["t_lh"] > second["t_hl"]) == (buf_fig["t_lh_ps"] > buf_fig["t_hl_ps"])
-
-
-# The CLKBUF X4 search's helpers (inskew.clkbuf_search).
-
-def test_kit_stage_totals():
-    assert clkbuf_search.kit_stage_totals(fo4.kit_path(*KIT_SPICE)) == (2.42, 7.44)
-
-
-def test_split_limits():
-    # output stage, 4 fingers of 1.86 um (N + P): PMOS finger 1.24 um is the limit, 1.25 um is past it
-    assert clkbuf_search.split(4, 7.44, 1.24 / 0.62) == (2.48, 4.96)
-    assert clkbuf_search.split(4, 7.44, 1.25 / 0.61) is None
-    # NMOS finger 0.96 um is the limit (pSD.j), 0.97 um is past it
-    assert clkbuf_search.split(4, 7.44, 0.90 / 0.96) == (3.84, 3.60)
-    assert clkbuf_search.split(4, 7.44, 0.89 / 0.97) is None
-    with pytest.raises(clkbuf_search.SearchError, match=r"off the 10 nm grid"):
-        clkbuf_search.split(4, 7.42, 1.5)
-
-
-def test_stage_options_on_grid_and_in_limits():
-    options = clkbuf_search.stage_options(4, 7.44, 2.0, 0.25)
-    assert options[0] == (2.48, 4.96) and len(options) == 6
-    assert all(abs(wn / 4 * 100 - round(wn / 4 * 100)) < 1e-6 and wp / 4 <= 1.24 + 1e-9 for wn, wp in options)
-
-
-def test_least_picks_least_magnitude_in_both_orders():
-    a, b = {"mismatch_pct": -0.3, "avg_ps": 80.0}, {"mismatch_pct": 0.5, "avg_ps": 70.0}
-    assert clkbuf_search.least([a, b]) is a and clkbuf_search.least([b, a]) is a
-    c, d = {"mismatch_pct": 0.3, "avg_ps": 80.0}, {"mismatch_pct": -0.5, "avg_ps": 70.0}
-    assert clkbuf_search.least([c, d]) is c and clkbuf_search.least([d, c]) is c
-    with pytest.raises(clkbuf_search.SearchError, match=r"no points"):
-        clkbuf_search.least([])
-
-
-def test_replace_row():
-    text = "l = 0.13\n\n[a]\nkind = \"inv\"\n\n# old comment\n[isk_clkbuf_4]\nkind = \"buf\"\nbeta = 2.0\n\n[b]\nx = 1\n"
-    new = sizing.replace_row(text, "isk_clkbuf_4", "# new\n[isk_clkbuf_4]\nbeta = 1.86\n")
-    assert new == "l = 0.13\n\n[a]\nkind = \"inv\"\n\n# new\n[isk_clkbuf_4]\nbeta = 1.86\n\n[b]\nx = 1\n"
-    with pytest.raises(sizing.SizingError, match=r"expected one \[isk_clkbuf_4\] row, found 0"):
-        sizing.replace_row("[a]\n", "isk_clkbuf_4", "")
 
 
 # The committed signoff bench (benches/fo4_isk_clkbuf_4.sp), written by `python -m inskew.fo4 isk_clkbuf_4`.

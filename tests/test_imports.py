@@ -107,7 +107,7 @@ def test_the_reader_sees_every_module_and_both_kinds_of_import():
     assert set(edges) == {module_name(p, PACKAGE) for p in PACKAGE.rglob("*.py")}
     assert "inskew.kit" in edges["inskew.layout.row"]            # from inskew import kit
     assert "inskew.repo" in edges["inskew.pinphase"]             # from inskew.repo import ROOT, ...
-    assert "inskew.clkbuf_search" in edges["inskew.study.report"]  # inside a function
+    assert "inskew.study.checkset" in edges["inskew.study.report"]  # inside a function
 
 
 def test_the_base_modules_import_nothing_of_the_package_and_layout_no_report():

@@ -69,3 +69,11 @@ def test_a_table_in_the_repository_is_named_from_its_root():
     with pytest.raises(sizing.SizingError) as err:
         sizing.load(sizing.ROOT / "cells" / "no_such_sizing.toml")
     assert str(err.value) == "cells/no_such_sizing.toml: sizing table not found"
+
+
+def test_replace_row():
+    text = "l = 0.13\n\n[a]\nkind = \"inv\"\n\n# old comment\n[isk_clkbuf_4]\nkind = \"buf\"\nbeta = 2.0\n\n[b]\nx = 1\n"
+    new = sizing.replace_row(text, "isk_clkbuf_4", "# new\n[isk_clkbuf_4]\nbeta = 1.86\n")
+    assert new == "l = 0.13\n\n[a]\nkind = \"inv\"\n\n# new\n[isk_clkbuf_4]\nbeta = 1.86\n\n[b]\nx = 1\n"
+    with pytest.raises(sizing.SizingError, match=r"expected one \[isk_clkbuf_4\] row, found 0"):
+        sizing.replace_row("[a]\n", "isk_clkbuf_4", "")

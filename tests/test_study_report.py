@@ -1,4 +1,5 @@
 """Study report tests."""
+import copy
 import json
 import re
 
@@ -6,7 +7,7 @@ import pytest
 
 from inskew import sizing
 from inskew.study import __main__ as study_main
-from inskew.study import bench, model, report, run
+from inskew.study import bench, model, report, run, strength
 
 TEXT = report.REPORT.read_text() if report.REPORT.is_file() else ""
 
@@ -146,6 +147,16 @@ def test_sizing_table_takes_the_recommendation():
         head = text.split(f"[{cell}]")[0].rstrip().splitlines()[-2:]
         assert "P/N study's recommendation" in head[0] and "doc/study/pn-ratio.md" in head[1], cell
     assert "PROVISIONAL" not in text.upper()
+
+
+def test_rows_for_gives_the_committed_buffer_row():
+    """The buffer row that `make study --write-sizing` writes at beta 1.428: the kit buf_4's stage totals."""
+    buf = report.rows_for(1.428)["isk_buf_4"]
+    committed = sizing.load()["isk_buf_4"]
+    assert buf == {"kind": "buf", "ng1": 2, "wn1": 1.00, "wp1": 1.42, "ng2": 4, "wn2": 3.08, "wp2": 4.36}
+    assert all(committed[k] == pytest.approx(v) for k, v in buf.items() if k != "kind")
+    with pytest.raises(SystemExit, match=r"beta 9.000 puts a buffer finger outside the layout's limits"):
+        report.rows_for(9.0)
 
 
 def test_every_section_is_there():
@@ -291,3 +302,113 @@ def test_the_study_records_its_command(tmp_path, monkeypatch):
     assert study_main.main(["--workers", "2"]) == 0
     assert written == ["python -m inskew.study --workers 2"]
     assert json.loads((tmp_path / "results.json").read_text())["run"]["command"] == written[0]
+
+
+# the misses text at the fastest and slow slews
+
+def test_misses_text_says_when_no_fastest_slew_point_has_a_fitted_optimum(hand):
+    res, an, _, _ = hand
+    bare = copy.deepcopy(an)
+    for p in bare["points"].values():
+        if p["slew"] == min(res["slews"]):
+            p["beta_fit"], p["kind"] = None, "none"
+            for name in ("cost_fit_ps", "cost_fit_pct", "miss"):
+                p.pop(name, None)
+    text = report.misses_text(res, bare)
+    assert "- Where: at the fastest slew, 18.6 ps, no point has a fitted optimum to compare with the swept one." \
+        in text
+
+
+def test_misses_text_reads_the_fastest_and_slow_slews_from_the_run():
+    """A run without the 18.6 and 96.6 ps slews: the fastest is 41.2 ps and the one slower than FO4 329.4 ps."""
+    res = hand_results()
+    res["slews"] = [0.0412, 0.3294]
+    an = report.analyse(res)
+    fast = [p for p in an["points"].values() if p["slew"] == 0.0412]
+    agree = max(abs(p["beta_fit"] - p["vertex"]["beta"]) for p in fast)
+    worst = max(p["cost_fit_ps"] for p in fast)
+    text = report.misses_text(res, an)
+    assert (f"at the fastest slew the fitted and swept optima agree to within {agree:.3f} in beta and the worst "
+            f"cost is\n  {worst:.4f} ps.") in text
+    assert "The slews of 329.4 ps and more (10 of\n20 points) are slower than the FO4 bench's own 41.2 ps." in text
+
+    # a run with no slew slower than the FO4 one says so
+    res["slews"] = [0.0186, 0.0412]
+    text = report.misses_text(res, report.analyse(res))
+    assert "(section 4). No slew of the run is slower than the FO4 bench's own 41.2 ps." in text
+
+
+# a bench whose edges never cross
+
+def test_why_benches_text_says_no_crossing_where_a_bench_has_none(hand):
+    res, an, line, rows = hand
+
+    # keep t_LH above t_HL at every ratio of the Liberty-style and self-driven sweeps
+    flat = copy.deepcopy(res)
+    flat["lib"] = chain(run.FO4_BETAS, 3.5, 28.0, lambda b: 41.2, lambda b: 41.2)
+    flat["fo4"] = chain(run.FO4_BETAS, 3.5, 30.0, lambda b: 48.0, lambda b: 34.4)
+    text = report.report_text(flat, an, line, rows)
+    none = "none (the edges do not cross in the sweep)"
+    assert f"the DUT's edges are equal at beta 2.048 and {none}, near r = 1.960" in text
+    assert f"its edges are equal\n  at {none} (schematic) and 1.900" in text
+    assert "its NMOS: with no ratio of equal edges in the\n  sweep there are no input slews to compare, and a" in text
+    assert f"the rest of its move to {none} comes" in text and "None" not in text
+
+    # the slew-set bench and the ramp with the chain's slews without a crossing too
+    _, eq, table, _, ext_eq, ext_at = report.benches_section(flat, an)
+    for row in eq:
+        row["beta_eq"] = None
+    text = report.why_benches_text(flat, an, eq, table, None, ext_eq, ext_at)
+    assert f"balances at {none}, against {none} with equal slews" in text
+    assert "equal-edge ratio by an amount that this run does not give, the rest" in text
+
+
+# settings quoted from the constants
+
+def test_the_sections_quote_the_study_settings(monkeypatch):
+    """Every setting the text quotes follows its constant: gains, ratios, grid, corner, step, fit range."""
+    monkeypatch.setattr(run, "GAINS", tuple(range(2, 10)))
+    monkeypatch.setattr(run, "REC_GAIN", 3)
+    monkeypatch.setattr(run, "BETAS", tuple(round(1.2 + 0.2 * k, 2) for k in range(13)))
+    monkeypatch.setattr(run, "GRID", 0.04)
+    monkeypatch.setattr(run, "WINDOW", 0.2)
+    monkeypatch.setattr(run, "FO4_BETAS", tuple(round(1.0 + 0.2 * k, 2) for k in range(9)))
+    monkeypatch.setattr(run, "FINE_STEP_PS", 0.25)
+    monkeypatch.setattr(bench, "CORNER", "ss")
+    monkeypatch.setattr(bench, "VDD", 1.08)
+    monkeypatch.setattr(bench, "TEMP", 125)
+    monkeypatch.setattr(bench, "L", 0.15)
+    monkeypatch.setattr(bench, "WTOT", 2.04)
+    monkeypatch.setattr(strength, "CORNER", "ff")
+    monkeypatch.setattr(strength, "VDD", 1.32)
+    monkeypatch.setattr(strength, "TEMP", -40)
+    monkeypatch.setattr(strength, "W", 2.0)
+    monkeypatch.setattr(report, "NARROW_HI", 2.4)
+    monkeypatch.setattr(report, "CHECK_SLEW_GAIN_BETA", ((0.0186, 2, 1.4), (0.0966, 3, 2.0)))
+    res = hand_results()
+    res["strength"].update(beta_opt=1.7, r=3.1)
+    an = report.analyse(res)
+    text = report.report_text(res, an, report.runline(res), hand_rows(an["beta_rec"]))
+    points = report.points_text(res, an, "hand run")
+    for phrase in ("(average delay against beta at g 3,", "sg13_lv_pmos, L 0.15 um) unless",
+                   "at W 2 um, L 0.13 um, one finger, ff, 1.32 V, -40 C;",
+                   "each loaded by 4 copies; ss, 1.08 V, 125 C; 1 ps step. Gains 2 to 9, beta 1.2 to 3.6 in 0.2, one",
+                   "ran the 0.04 grid from 0.2 below to 0.2 above", "re-run with 0.25 times the time step (0.25 ps)",
+                   "fit over beta\n  1.2 to 3.6 is set by the far ratios", "the flat minimum near 1.7.",
+                   "Fitted over beta 1.2 to 2.4 only", "| beta fit over 1.2 to 2.4, g 2 | g 3 | g 9 |",
+                   "the inverters at Wn + Wp = 2.04 um a finger",
+                   "schematic inverters of Wn + Wp = 2.04 um on the 10 nm grid, beta 1.0 to 2.6 in 0.2",
+                   "(slew-set, g 3) |", "Equal-edge beta of the slew-set bench at g 3 for every slew",
+                   "| slew-set (ramp), g 3, FO4 slew |", "the slew-set bench at g 3 and the Liberty-style",
+                   "(run.own_slews, the slew-set bench at g 3)", "although r is near 3."):
+        assert phrase in text, phrase
+    assert "parabola through the 0.04 grid of the window" in points
+
+
+def test_settings_read_as_the_report_words_them_and_uneven_ratios_fail():
+    assert report.steps_text(run.BETAS) == "1.0 to 4.0 in 0.1"
+    assert report.steps_text(run.FO4_BETAS) == "1.0 to 3.0 in 0.1"
+    assert (report.setting(0.05), report.setting(2.0), report.setting(1.25)) == ("0.05", "2.0", "1.25")
+    assert report.share_text(0.5, 1.0) == "half" and report.share_text(0.25, 1.0) == "0.25 times"
+    with pytest.raises(SystemExit, match=r"ratios \(1.0, 1.1, 1.3\) are not evenly stepped"):
+        report.steps_text((1.0, 1.1, 1.3))

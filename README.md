@@ -57,6 +57,9 @@ check set instead.
   Liberty file is written and read through it.
   `.ci/check-tools` names any that is missing.
 
+A command that cannot find a file of the kit under `PDK_ROOT`, or whose reader finds one garbled, prints one
+line that names the file and `PDK_ROOT`, and exits with status 2.
+
 ## Layout of the repository
 
 | path | what |
@@ -83,7 +86,7 @@ that reads a file or writes a view.
 | module | what it owns |
 |---|---|
 | inskew/repo.py | The repository's root, how a path inside it is shown in reports and headers (relative to the root), the commit of the tracked files that every report names, and the commit that `make block` stamps into the block it builds |
-| inskew/kit.py | The readers of the kit's files: the cell LEF (sizes and Metal1 pins), the tech LEF's single-cut Via1 pads, the platform's routing tracks and the rule values of the kit's KLayout tech JSON. It also counts the placements at which a Via1 pad lands on a track crossing inside a pin, and names the kit cell that each Inskew cell is compared with |
+| inskew/kit.py | The readers of the kit's files: the cell LEF (sizes and Metal1 pins), the tech LEF's single-cut Via1 pads, the platform's routing tracks and the rule values of the kit's KLayout tech JSON. It also counts the placements at which a Via1 pad lands on a track crossing inside a pin, names the kit cell that each Inskew cell is compared with, and tells a missing or broken kit file from other errors, for the one-line message of every command |
 | inskew/cells.py | The cell record table cells/cells.toml, and the ports of a cell's .subckt in a netlist |
 | inskew/sizing.py | The sizing table cells/sizing.toml, and the gate widths that it writes into the schematics |
 | inskew/template.py | The row template that `make template` reads from the kit's LEF and GDS into cells/template.toml |
@@ -101,11 +104,10 @@ that reads a file or writes a view.
 | inskew/verilog.py | The behavioural Verilog model of each cell, with delays from the typical Liberty |
 | inskew/parasitics.py | The FO4 delays on the C-only and the RC extracted netlists, and doc/parasitics-central.md |
 | inskew/chain_load.py | The per-stage skew of a buffer in a fan-out-1 chain against the FO4 bench |
-| inskew/clkbuf_search.py | The earlier FO4-bench search for matched edges of isk_clkbuf_4, whose reports show what matching at FO4 alone gives |
 | inskew/pinphase.py | The pin-phase count on the routed block's rows and tracks (read from its DEF), and doc/pin-phase-central.md |
 | inskew/block.py | The routed central block's router figures, timing at three corners and clock tree, and doc/block-central.md |
 | inskew/clock_nets.py | The clock nets' loads read from the routed block's SPEF and the Liberty pin capacitances (leaf and inner nets told apart), the check that a load set spans every leaf load, and OpenSTA's slews at every clock buffer's input |
-| inskew/match.py | The matched-edge search of a clock cell over corners and tree loads, the load sets of cells/match.toml, the cell's row in cells/sizing.toml and doc/match-CELL.md |
+| inskew/match.py | The matched-edge search of a clock cell over corners and tree loads, the load sets of cells/match.toml, the cell's row in cells/sizing.toml and doc/match-CELL.md. It also reads a kit cell's stage totals and splits a stage at a ratio, for the study's sizing rows |
 | inskew/tree_loads.py | The clock buffers' edges against load on the tree bench, the load ranges over which they stay matched, and doc/tree-loads.md with its plot |
 | inskew/tree_duty.py | The transistor-level bench of the routed block's clock tree at three corners, the high-time change it gives at every flip-flop, its comparison with OpenSTA, and doc/tree-duty-central.md |
 | inskew/study/strength.py | The study's first step: Idsat and Ieff of the kit's NMOS and PMOS, and their ratios |

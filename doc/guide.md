@@ -55,15 +55,17 @@ widths of the drawn cells, as committed in cells/sizing.toml:
 
 The widths are totals over the fingers. Each row of cells/sizing.toml names the run that chose it.
 
-**Matched clock cells.** A clock cell is matched where a clock tree loads it. `python -m inskew.match CELL`
-draws and extracts (with wire resistance) every candidate of a grid over each stage's NMOS finger, keeps each
-stage's total, and runs it on the tree bench of section 3.5 at the three corners and over the cell's load set
+**Matched clock cells.** A clock cell is matched where a clock tree loads it. `python -m inskew.match CELL` draws
+and extracts (with wire resistance) every candidate of a grid over each stage's NMOS finger, keeps each stage's
+total, and runs it on the tree bench of section 3.5 at the three corners and over the cell's load set
 (cells/match.toml), and once on the FO4 bench. It picks the candidate of least worst |mismatch| among those that
 hold the specification's FO4 row. The grid is coarse first (0.04 um), then 10 nm steps around the best coarse
-point. An earlier search matched isk_clkbuf_4 on the FO4 bench alone (doc/clkbuf-search.md,
-doc/clkbuf-search-extracted.md): with an output stage of Wp/Wn 1.00 its rise fell 19.8 ps behind its fall at
-66.72 fF, and the first stage trimmed the difference at one load only. doc/tree-loads.md shows both cells,
-isk_buf_4 and the kit's sg13g2_buf_4 against load.
+point. An earlier search matched isk_clkbuf_4 on the FO4 bench alone, at commit ae05f47 on C-only extracted
+netlists. It chose a first stage of 1.10/1.32 um and an output stage of 3.72/3.72 um (Wn/Wp, Wp/Wn 1.00), whose FO4
+mismatch read -1.10 % at tt there. On its RC netlist the FO4 bench of the matched-edge search's first run (commit
+5dcc26d) read -0.70 %. On the tree bench its rise falls 19.8 ps behind its fall at 66.72 fF (tt), because the first
+stage trimmed the difference at one load only. doc/tree-loads.md (its run at 9d15561) shows that old cell, the new
+one, isk_buf_4 and the kit's sg13g2_buf_4 against load.
 
 ## 2. Definitions
 
