@@ -245,8 +245,8 @@ mutation draw, Liberty readings) and by one reviewer of the work orders that fol
      - The repository cited a plan it does not hold
      - 25 tracked files cited the plan's sections by number
      - high
-     - The user guide doc/guide.md; files cite it. The locked limits file still cites the plan
-     - tests/test_self_contained.py; pending lock:central_limits_cites_plan
+     - The user guide doc/guide.md; files cite it. The locked limits file's citations went with its new copy (U5)
+     - tests/test_self_contained.py
    * - T2
      - The review table was not where or what the specification asks
      - docs/design-review.md had no failing case or severity, and paragraph rows
@@ -281,8 +281,10 @@ mutation draw, Liberty readings) and by one reviewer of the work orders that fol
      - A search report did not say which netlist it used
      - The CLKBUF X4 search ran on C-only netlists (-1.10 % at tt); signoff reads rc (-0.70 %)
      - low
-     - The report and the sizing row say C-only; the search moves to rc with the tree-load search
-     - doc/clkbuf-search-extracted.md; cells/sizing.toml
+     - The matched-edge search that replaced the FO4-only one runs on the RC netlist, and its report and the
+       sizing row say so. The FO4-only search and its reports were removed; the user guide, section 1, keeps the
+       old cell's widths and readings
+     - doc/match-isk_clkbuf_4.md; cells/sizing.toml
    * - T8
      - Long steps were silent
      - Characterisation 59 s and the block 124 s printed nothing
@@ -369,6 +371,59 @@ mutation draw, Liberty readings) and by one reviewer of the work orders that fol
      - Both entries ran on the re-matched cell before it was committed, and both caught it: arcs sampled 720 fF
        at an 18.6 ps slew, where the exchanged table reads 536.5 ps against ngspice's 497.3 ps (+7.9 %)
      - ``signoff run signoff/central.toml``, faults 3 of 3
+
+Fourth review: the repairs and the matched clock buffer, landed
+---------------------------------------------------------------
+
+Found at review of commit c8bddaa (a clean-clone run, a real design that the project does not hold, a tree-node
+bench written apart, a ramp-driven probe of the Liberty between its grid points, a seeded mutation draw) and by
+one reviewer of the work orders that followed. The rows below are those that the repairs after the matched clock
+buffer show; the Liberty's findings get their rows with the Liberty's work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 7 20 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - U4
+     - Code that CI never runs, again
+     - Seed 20261224: of 16 mutants, 4 survived (the search's returned record, the match report's coarse table,
+       tree_loads' run limit and its sentence on the load index) and 1 could not be judged, because with the
+       block's reading gone a test started the whole 800-run search
+     - medium
+     - A test for each survivor. The search runs on recorded fakes, and main meets a runner that fails the test
+       at its first call, so no test can start a search
+     - tests/test_match.py::test_search_returns_its_record_from_recorded_fakes, test_report_from_a_hand_case,
+       test_main_without_a_block_fails_before_it_extracts_or_runs; tests/test_tree_loads.py::
+       test_the_committed_load_set_runs_inside_the_limit_and_one_run_more_is_refused,
+       test_limits_off_the_load_index_quote_both_ends_of_the_index
+   * - U5
+     - A locked file cited the plan
+     - signoff/central.limits.toml must equal the locked copy, whose comments cited the plan's sections
+     - low
+     - The locked copy was rewritten without citations and no bound changed; the project copied it
+     - ``signoff lock``; tests/test_self_contained.py holds every tracked file
+   * - U6
+     - Superseded code stayed in the house
+     - inskew/clkbuf_search.py (638 lines), its tests and two reports recorded the FO4-only search
+     - low
+     - Removed. The user guide (section 1) and doc/tree-loads.md give the old cell's widths and FO4 readings with
+       the commits of their runs
+     - tests/test_imports.py::test_the_readme_map_lists_every_module_from_the_base_up;
+       tests/test_tree_loads.py::test_the_report_says_how_the_old_row_was_chosen
+   * - V4
+     - Removing the FO4-only search would break the study
+     - The study report's rows_for took the kit's stage totals and the split at a ratio from the removed module,
+       so ``make study`` would end after 961 s of runs writing nothing
+     - medium
+     - The stage totals and the split come from the matched-edge search's module (inskew/match.py)
+     - tests/test_study_report.py::test_rows_for_gives_the_committed_buffer_row;
+       tests/test_match.py::test_ratio_widths_just_inside_and_past_the_row
 
 Found during the work
 ---------------------
