@@ -64,7 +64,7 @@ point. An earlier search matched isk_clkbuf_4 on the FO4 bench alone, at commit 
 netlists. It chose a first stage of 1.10/1.32 um and an output stage of 3.72/3.72 um (Wn/Wp, Wp/Wn 1.00), whose FO4
 mismatch read -1.10 % at tt there. On its RC netlist the FO4 bench of the matched-edge search's first run (commit
 5dcc26d) read -0.70 %. On the tree bench its rise falls 19.8 ps behind its fall at 66.72 fF (tt), because the first
-stage trimmed the difference at one load only. doc/tree-loads.md (its run at 9d15561) shows that old cell, the new
+stage trimmed the difference at one load only. doc/tree-loads.md (its run at 3923c5d) shows that old cell, the new
 one, isk_buf_4 and the kit's sg13g2_buf_4 against load.
 
 ## 2. Definitions
