@@ -302,8 +302,9 @@ def old_search_text(search=OLD_SEARCH, rc_fo4=OLD_RC_FO4):
     each = [f"{read[p]:+.2f} % at {p}" for p in names]
     worst = max(abs(v) for v in read.values())
     return (f"It was chosen by the earlier search on the FO4 bench alone, run at commit {search['commit']} on "
-            f"C-only extracted netlists at {', '.join(names[:-1])} and {names[-1]}, as its candidate {search['candidate']}, whose widths are given in the table below. On those C-only "
-            f"netlists the search read an FO4 mismatch of {read['tt']:+.2f} % at tt and a worst |mismatch| of "
+            f"C-only extracted netlists at {', '.join(names[:-1])} and {names[-1]}, as its candidate "
+            f"{search['candidate']}, whose widths are given in the table below. On those C-only netlists the search "
+            f"read an FO4 mismatch of {read['tt']:+.2f} % at tt and a worst |mismatch| of "
             f"{worst:.2f} % over the corners ({', '.join(each[:-1])} and {each[-1]}). On its RC netlist, the one "
             f"sign-off reads, the FO4 bench of the matched-edge search's first run (commit {rc_fo4['commit']}) read "
             f"{rc_fo4['tt_pct']:+.2f} % at tt.")
