@@ -412,3 +412,30 @@ def test_settings_read_as_the_report_words_them_and_uneven_ratios_fail():
     assert report.share_text(0.5, 1.0) == "half" and report.share_text(0.25, 1.0) == "0.25 times"
     with pytest.raises(SystemExit, match=r"ratios \(1.0, 1.1, 1.3\) are not evenly stepped"):
         report.steps_text((1.0, 1.1, 1.3))
+
+
+def test_misses_text_says_when_no_point_has_a_fitted_cost(hand):
+    """With no fitted beta anywhere, the worst-cost sentences say so instead of raising."""
+    res, an, _, _ = hand
+    bare = copy.deepcopy(an)
+    for p in bare["points"].values():
+        p["beta_fit"], p["kind"] = None, "none"
+        for name in ("cost_fit_ps", "cost_fit_pct", "miss"):
+            p.pop(name, None)
+    text = report.misses_text(res, bare)
+    assert "No point has a fitted beta, so none has a cost to quote." in text
+    assert "the miss costs little: no point has a fitted beta to cost, and the single recommended beta" in text
+
+
+def test_why_benches_text_where_the_ramp_and_the_chain_read_alike(hand):
+    """Equal ramp and chain mismatch: no share of the way is divided out."""
+    res, an, _, _ = hand
+    _, eq, table, own_eq, ext_eq, ext_at = report.benches_section(res, an)
+    alike = [(label, dict(v)) for label, v in table]
+    alike[2][1]["mismatch_pct"] = alike[0][1]["mismatch_pct"]
+    text = report.why_benches_text(res, an, eq, alike, own_eq, ext_eq, ext_at)
+    assert f"where the ramp and the\n  chain read the same {alike[0][1]['mismatch_pct']:+.1f} %. But" in text
+    share = 100 * (table[0][1]["mismatch_pct"] - table[3][1]["mismatch_pct"]) / \
+        (table[0][1]["mismatch_pct"] - table[2][1]["mismatch_pct"])
+    assert f"{share:.0f} % of the way to the\n  chain's" in report.why_benches_text(res, an, eq, table, own_eq, ext_eq,
+                                                                                 ext_at)

@@ -575,7 +575,8 @@ def misses_text(res, an):
     fastest = min(res["slews"])
     fast = [p for p in allp if abs(p["slew"] - fastest) < 1e-9]
     slow = [p for p in allp if p["slew"] > res["s_fo4"] + 1e-9]
-    worst = max(allp, key=lambda p: p.get("cost_fit_pct", 0))
+    costed = [p for p in allp if "cost_fit_pct" in p]
+    worst = max(costed, key=lambda p: p["cost_fit_pct"]) if costed else None
     narrow = narrow_fits(res)
     first, last = res["fits"][f"{res['slews'][0]:.4f}/hl"], res["fits"][f"{res['slews'][-1]:.4f}/hl"]
     rows = "\n".join(f"| {n['slew']:.4f} | " + " | ".join(fmt(b) for b in n["betas"])
@@ -623,13 +624,22 @@ def misses_text(res, an):
     full = f"{setting(run.BETAS[0])} to {setting(run.BETAS[-1])}"
     narrow = f"{setting(run.BETAS[0])} to {setting(NARROW_HI)}"
     low_g, rec_g, high_g = narrow_gains()
+
+    # quote the worst cost of the fitted beta, if any point has one
+    if worst:
+        worst_text = (f"The costs themselves are small:\nthe worst is {worst['cost_fit_ps']:.3f} ps "
+                      f"({worst['cost_fit_pct']:.3f} %) at slew {worst['slew']:.4f} ns, g {worst['g']}.")
+        cost_text = (f"using the fitted beta where the model misses costs at most\n{worst['cost_fit_pct']:.2f} % "
+                     "of the average delay, and")
+    else:
+        worst_text = "No point has a fitted beta, so none has a cost to quote."
+        cost_text = "no point has a fitted beta to cost, and"
     return f"""### Where the model misses, and why
 
 By the rule above, {len(misses)} of {len(allp)} points miss: the re-run's resolution,
 {an['resolution']:.4f} ps, lies below {lies} cost. Many of those costs are also below the parabola's own fit
 error (its rms, {min(rms):.3f} to {max(rms):.3f} ps, in doc/study/pn-ratio-points.md), which bounds how well a cost
-can be read: {len(beyond)} of the {len(misses)} misses cost more than that rms too. The costs themselves are small:
-the worst is {worst['cost_fit_ps']:.3f} ps ({worst['cost_fit_pct']:.3f} %) at slew {worst['slew']:.4f} ns, g {worst['g']}.
+can be read: {len(beyond)} of the {len(misses)} misses cost more than that rms too. {worst_text}
 
 - Where: {at_fastest} {spread}{len(edges)} swept vertices fell outside their window, {len(below)} of them below it, where
   the true optimum lies lower still.
@@ -648,8 +658,7 @@ the worst is {worst['cost_fit_ps']:.3f} ps ({worst['cost_fit_pct']:.3f} %) at sl
 |---|---|---|---|---|---|
 {rows}
 
-As in the paper, the miss costs little: using the fitted beta where the model misses costs at most
-{worst['cost_fit_pct']:.2f} % of the average delay, and the single recommended beta, used at every point, costs at
+As in the paper, the miss costs little: {cost_text} the single recommended beta, used at every point, costs at
 most {max(p['cost_rec_pct'] for p in allp):.2f} % (section 4). {slower}
 """
 
@@ -661,8 +670,14 @@ def why_benches_text(res, an, eq, table, own_eq, ext_eq, ext_at):
     lib = next(r for r in eq if r["bench"].startswith("Liberty"))
     chain = next(r for r in eq if r["bench"].startswith("self-driven"))
     fo4_at = table[2][1]
-    frac = 100 * (table[0][1]["mismatch_pct"] - table[3][1]["mismatch_pct"]) / \
-        (table[0][1]["mismatch_pct"] - fo4_at["mismatch_pct"])
+    ramp_pct, own_pct, chain_pct = table[0][1]["mismatch_pct"], table[3][1]["mismatch_pct"], fo4_at["mismatch_pct"]
+
+    # say how far the chain's slews go toward the chain, where the two benches differ
+    if ramp_pct != chain_pct:
+        share = 100 * (ramp_pct - own_pct) / (ramp_pct - chain_pct)
+        way = f"{share:.0f} % of the way to the\n  chain's {chain_pct:+.1f} %"
+    else:
+        way = f"where the ramp and the\n  chain read the same {chain_pct:+.1f} %"
 
     # word a bench without a crossing
     cross = lambda beta: fmt(beta, none=NO_CROSSING)
@@ -686,8 +701,7 @@ inskew.fo4, written apart)
 rising input delays the falling output (t_HL).
 - An ideal ramp with the chain's own unequal slews at each ratio (run.own_slews, the slew-set bench at g {run.REC_GAIN})
   separates the slews from the rest. At beta {an['beta_rec']:.3f} it takes the mismatch from
-  {table[0][1]['mismatch_pct']:+.1f} % to {table[3][1]['mismatch_pct']:+.1f} %, {frac:.0f} % of the way to the
-  chain's {fo4_at['mismatch_pct']:+.1f} %. But the chain's two slews draw together as beta rises, so the ramp with
+  {table[0][1]['mismatch_pct']:+.1f} % to {table[3][1]['mismatch_pct']:+.1f} %, {way}. But the chain's two slews draw together as beta rises, so the ramp with
   its slews balances at {cross(own_eq)}, against {cross(ramp['beta_eq'])} with equal slews: the slews move the
   equal-edge ratio by {fmt(moved, '.2f', 'an amount that this run does not give')}, the rest of its move to \
 {cross(chain['beta_eq'])} comes with the
