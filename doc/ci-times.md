@@ -1,6 +1,6 @@
 # CI times
 
-Each step's time from `bash .ci/run` on a clean clone of main at commit 1339be7, with a copy of the
+Each step's time from `bash .ci/run` on a clean clone of main at commit f4c03bb, with a copy of the
 specification's files beside it (as CI has them) and an empty HOME, on this machine, 2026-12-23: once on all 8
 cores and then once limited to 2 cores with `taskset -c 0,1` (nproc then reads 2; the project's parallel ngspice runs
 take their worker count from the process's CPU affinity, and `make block` gives ORFS NUM_CORES from nproc). Times
@@ -9,36 +9,36 @@ are the steps' own printed seconds (`ci step`, `step` lines). Both runs ended SI
 | step | 8 cores (s) | 2 cores (s) | serial (s) | parallel (core-s) |
 |---|---|---|---|---|
 | install (apt check, pip) | 4 | 4 | 4 | 0 |
-| tool check | 1 | 1 | 1 | 0 |
-| pytest (691 tests; the study's check set, the views tests and the block's tests apart) | 45 | 37 | 41 | 0 |
-| study check set (tests/test_study_checkset.py, 10 tests) | 5 | 8 | 4 | 8 |
-| build: netlists, gds, lef, extraction (signoff extract, RC) and Verilog | 6 | 6 | 6 | 0 |
-| build: characterisation (`make lib`, 12 ngspice runs, 612 points) | 38 | 143 | 3 | 280 |
-| views tests (tests/test_views.py, 5 plain-deck second simulations) | 6 | 7 | 6 | 3 |
-| block: the central block, ORFS from Verilog to GDS (`make block`) | 51 | 73 | 44 | 59 |
-| block tests (tests/block, 13 tests: clock tree, leaf loads, router, STA at three corners, pin phases) | 3 | 3 | 3 | 0 |
-| signoff central (every check, routed included, with the three fault runs) | 43 | 76 | 32 | 88 |
-| whole run (wall, the ci steps' sum) | 203 | 359 | 151 | 416 |
+| tool check | 0 | 0 | 0 | 0 |
+| pytest (714 tests; the study's check set, the views tests and the block's tests apart) | 54 | 54 | 54 | 0 |
+| study check set (tests/test_study_checkset.py, 10 tests) | 7 | 6 | 7 | 0 |
+| build: netlists, gds, lef, extraction (signoff extract, RC) and Verilog | 7 | 7 | 7 | 0 |
+| build: characterisation (`make lib`, 12 ngspice runs, 612 points) | 49 | 130 | 22 | 216 |
+| views tests (tests/test_views.py, 5 plain-deck second simulations) | 7 | 7 | 7 | 0 |
+| block: the central block, ORFS from Verilog to GDS (`make block`) | 48 | 70 | 41 | 59 |
+| block tests (tests/block, 13 tests: clock tree, leaf loads, router, STA at three corners, pin phases) | 3 | 4 | 3 | 3 |
+| signoff central (every check, routed included, with the three fault runs) | 31 | 83 | 14 | 139 |
+| whole run (wall, the ci steps' sum) | 210 | 365 | 158 | 413 |
+
+The runs before, at 1339be7, took 203 s on 8 cores and 359 s on 2 (151 s serial and 416 core-s parallel). Since then
+pytest has gained the missing-kit tests (29, which start each command that reads the kit once with an empty kit)
+and the tests of the search on recorded fakes, and lost the FO4-only search's tests: 691 tests took 45 s, 714 take
+54 s. The other steps moved by no more than the spread between runs.
 
 `make` alone on a clean clone took 41 s on 8 cores at commit ae783c4 (`/usr/bin/time make`), and was not timed alone again.
 
 Serial and parallel parts are solved from the two runs, taking the parallel work to spread evenly:
 t8 = s + p / 8 and t2 = s + p / 2 give p = (t2 - t8) / 0.375 and s = t8 - p / 8, rounded to whole seconds
 (a step of under a second reads as 0). Small steps differ by a second or two between the runs, which is as much
-noise as cores, so their split is rough: where the 2-core run was the faster (install, the build's first line),
+noise as cores, so their split is rough: where the 2-core run was the faster (the study check set),
 the parallel part is written as 0 and the serial part as the mean of the two. The build's first line is its step
 time less characterisation's.
 
-Against the runs at ae783c4 (176 s and 328 s), pytest grew from 572 to 691 tests (the tree bench, the matched-edge
-search, the clock-net loads, the clock-tree bench and the edges against load), and the block's tests gained the
-leaf-load test, which runs OpenSTA once. The pytest step's 45 s on 8 cores against 37 s on 2 is the spread between
-runs, since pytest runs on one core. The block took 51 s against 43 s at ae783c4, now with the re-sized isk_clkbuf_4.
-
-The block on its own: 51 s on 8 cores and 73 s on 2, so 44 s serial and 59 core-s parallel. The flow's steps that
+The block on its own: 48 s on 8 cores and 70 s on 2, so 41 s serial and 59 core-s parallel. The flow's steps that
 run on one thread (synthesis, floorplan, placement's legaliser, the final report) hold it above a quarter of the
-8-core time on 2 cores; its detailed router and global placement use the cores. `make block` now prints each
-stage's end: on 8 cores synthesis ended at 3 s, floorplan 10 s, placement 17 s, CTS 20 s, routing 42 s and the
-final stage 51 s.
+8-core time on 2 cores; its detailed router and global placement use the cores. `make block` prints each stage's
+end: on 8 cores synthesis ended at 4 s, floorplan 10 s, placement 18 s, CTS 21 s, routing 38 s and the final stage
+48 s.
 
 ## Characterisation against its ideal
 
@@ -53,7 +53,7 @@ The ideal is one transient's time times the runs over the cores: 276.4 s / cores
 | 2 | 138.2 | 133.0 | -4 % |
 
 Measured: the characteriser's own figure (`characterise: 12 runs, 612 points in N s`) in the two CI runs at f6d373e
-(this file's earlier table); in the runs at 1a6a419 above it read 37.0 s on 8 cores and 138.5 s on 2, on the reworked
+(this file's earlier table); in the runs at f4c03bb above it read 47.8 s on 8 cores and 129.0 s on 2, on the reworked
 cells, whose serial time was not measured again.
 On 8 cores the loss is the processes' unequal lengths: in that serial run a buffer's table took 31 to 35 s, an inv_4's 20 to 23 s,
 an inv_1's 7 to 9 s (file times, to the second), so the longest runs start first (inskew.characterise orders them) and the tail is one buffer's
@@ -78,16 +78,16 @@ timed on 2 cores.
 | item | state | serial (min) | parallel (core-min) |
 |---|---|---|---|
 | installs | built | 0.1 | 0.0 |
-| tests | built | 0.7 | 0.0 |
-| study check set | built | 0.1 | 0.1 |
-| cell build, extraction, characterisation | built (characterisation of the four central cells) | 0.2 | 4.7 |
+| tests | built | 0.9 | 0.0 |
+| study check set | built | 0.1 | 0.0 |
+| cell build, extraction, characterisation | built (characterisation of the four central cells) | 0.5 | 3.6 |
 | kit cells for the datasheets | not built | | |
-| two blocks and the select block | the central block and its tests built; the library and select blocks not | 0.8 | 1.0 |
+| two blocks and the select block | the central block and its tests built; the library and select blocks not | 0.7 | 1.0 |
 | structures and fill | not built | | |
 | views tests (second simulations of the Liberty) | built | 0.1 | 0.0 |
-| signoff central | built, routed included | 0.5 | 1.5 |
+| signoff central | built, routed included | 0.2 | 2.3 |
 | signoff library, structures, chip | not built | | |
-| **total now** | | **2.5** | **6.9** |
+| **total now** | | **2.6** | **6.9** |
 
-Now: serial + parallel / 2 = 6.0 minutes, against 60 (the 2-core run above took 359 s, 6.0 minutes). The totals are
-the whole run's split (151 s and 416 core-s), not the sum of the rounded rows.
+Now: serial + parallel / 2 = 6.1 minutes, against 60 (the 2-core run above took 365 s, 6.1 minutes). The totals are
+the whole run's split (158 s and 413 core-s), not the sum of the rounded rows.
