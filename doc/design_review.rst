@@ -410,7 +410,8 @@ buffer show; the Liberty's findings get their rows with the Liberty's work.
      - ``signoff lock``; tests/test_self_contained.py holds every tracked file
    * - U6
      - Superseded code stayed in the house
-     - inskew/clkbuf_search.py (638 lines), its tests and two reports recorded the FO4-only search
+     - The FO4-only search's module (638 lines), its tests and two reports stayed after the search over tree loads
+       replaced it
      - low
      - Removed. The user guide (section 1) and doc/tree-loads.md give the old cell's widths and FO4 readings with
        the commits of their runs
