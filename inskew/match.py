@@ -129,13 +129,19 @@ def finger_values(first, last, step):
     return values
 
 
-def stage_widths(ng, total, finger, limits):
-    """(wn, wp) totals of a stage whose NMOS finger is finger; the PMOS finger takes the rest, inside the limits."""
+def finger_units(ng, total):
+    """A stage's per-finger total width (N + P) in grid units, or raise SearchError off the grid."""
     units = total / ng * 1000 / GRID_NM
     if abs(units - round(units)) > 1e-6:
         raise SearchError(f"total {total} um over {ng} fingers is off the {GRID_NM} nm grid")
+    return round(units)
+
+
+def stage_widths(ng, total, finger, limits):
+    """(wn, wp) totals of a stage whose NMOS finger is finger; the PMOS finger takes the rest, inside the limits."""
+    units = finger_units(ng, total)
     wn_u = round(finger * 1000 / GRID_NM)
-    wp_u = round(units) - wn_u
+    wp_u = units - wn_u
     unit = GRID_NM / 1000
     if not (extract.FINGER_MIN - 1e-9 <= wn_u * unit <= limits["wn_max"] + 1e-9
             and extract.FINGER_MIN - 1e-9 <= wp_u * unit <= limits["wp_max"] + 1e-9):
@@ -147,12 +153,8 @@ def stage_widths(ng, total, finger, limits):
 
 def ratio_widths(ng, total, beta, limits):
     """(wn, wp) totals of a stage split at the ratio beta on the grid, or None outside the row's limits."""
-    units = total / ng * 1000 / GRID_NM
-    if abs(units - round(units)) > 1e-6:
-        raise SearchError(f"total {total} um over {ng} fingers is off the {GRID_NM} nm grid")
-
     # round the NMOS finger to the grid, half up
-    finger = math.floor(round(units) / (1 + beta) + 0.5) * GRID_NM / 1000
+    finger = math.floor(finger_units(ng, total) / (1 + beta) + 0.5) * GRID_NM / 1000
     try:
         return stage_widths(ng, total, finger, limits)
     except SearchError:
