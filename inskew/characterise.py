@@ -17,17 +17,26 @@ LIBRARY = "inskew_central"
 COMMAND = "python -m inskew.characterise"
 REPORT_COMMAND = COMMAND + " --report"
 RUNS = ROOT / "build" / "char" / "runs.json"
-ENTRY = (1, 1)  # the (slew, load) table entry that the Verilog models and the report read
 # the kit Liberty's index grid, at every corner
 # Slews are 20 % to 80 % in ns. The kit scales the X1 loads (pF) by drive for its larger cells, keeping the first.
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS_X1 = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+KIT_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+KIT_LOADS_X1 = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# the index rule of the Liberty that characterise writes (user guide, section 7)
+# Loads: MAX_POINTS points in a geometric series from the kit's first load to its last times the drive (the cell's
+# max_capacitance), each step at most LOAD_RATIO. Slews: the kit's points, with SLEW_FILL points set geometrically
+# in its first gap (18.6 to 96.6 ps), where the tree bench's and the FO4 bench's input slews lie at every corner.
+MAX_POINTS = 10
+LOAD_RATIO = 2.4
+SLEW_FILL = 3
+DIGITS = 4  # significant digits of each index point
+ENTRY = (4, 5)  # the (slew, load) table entry that the Verilog models and the report read: 96.6 ps, the sixth load
 R_DRIVE = 8.0e3     # ohm: an X1 output's resistance, above the slow corner's so that every stop time is long enough
 C_SELF = 4e-15      # F: an X1 cell's own output capacitance in the same estimate
 SETTLE_TAUS = 8     # output time constants from the end of the input ramp to the next edge
+SLEW_TOLERANCE = 0.01  # share: how far the input edge's measured slew at A may lie from its index point
 SETTLED = 0.02      # largest distance from the rail, as a share of VDD, of the output at each edge's end
-MEASURES = ("tpd_in_r", "tpd_in_f", "tran_in_r", "tran_in_f", "q_in_r", "q_in_f", "e_vdd_r", "e_vdd_f",
-            "v_end_r", "v_end_f")
+MEASURES = ("tpd_in_r", "tpd_in_f", "tran_in_r", "tran_in_f", "slew_a_r", "slew_a_f", "q_in_r", "q_in_f", "e_vdd_r",
+            "e_vdd_f", "v_end_r", "v_end_f")
 VALUE = re.compile(r"^char ([A-Za-z_][A-Za-z0-9_]*) = (\S*)\s*$")
 
 
@@ -66,9 +75,38 @@ def config_cells(path=CONFIG):
     return found
 
 
-def loads(drive):
-    """The load index in pF of a cell of this drive, the X1 grid scaled with the first point kept."""
-    return [LOADS_X1[0]] + [round(c * drive, 6) for c in LOADS_X1[1:]]
+def kit_loads(drive):
+    """The kit's load index in pF for a cell of this drive: its X1 grid scaled, the first point kept."""
+    return [KIT_LOADS_X1[0]] + [round(c * drive, 6) for c in KIT_LOADS_X1[1:]]
+
+
+def _rounded(value):
+    """value to DIGITS significant digits."""
+    return float(f"{value:.{DIGITS}g}")
+
+
+def slew_index(kit=KIT_SLEWS, fill=SLEW_FILL, most=MAX_POINTS):
+    """The slew index in ns: the kit's points, and fill points geometric between its first two."""
+    kit = liberty.check_index(kit, "kit slew index")
+    if len(kit) < 2 or len(kit) + fill > most:
+        raise CharError(f"slew index: the kit's {len(kit)} points and {fill} more exceed {most} points or leave "
+                        "no gap to fill")
+    ratio = (kit[1] / kit[0]) ** (1 / (fill + 1))
+    return [kit[0]] + [_rounded(kit[0] * ratio ** k) for k in range(1, fill + 1)] + list(kit[1:])
+
+
+def load_index(drive, name, first=KIT_LOADS_X1[0], end_x1=KIT_LOADS_X1[-1], ratio=LOAD_RATIO, most=MAX_POINTS):
+    """The load index in pF of cell name of this drive: most points geometric from first to end_x1 times the drive.
+
+    A cell whose range needs a step above ratio at most points, so an 11th point, is refused by name."""
+    if isinstance(drive, bool) or not isinstance(drive, (int, float)) or not drive > 0:
+        raise CharError(f"{name}: drive {drive!r} is not a positive number")
+    end = end_x1 * drive
+    step = (end / first) ** (1 / (most - 1))
+    if step > ratio * (1 + 1e-9):
+        raise CharError(f"{name}: its loads of {first * 1e3:g} to {end * 1e3:g} fF need steps of {step:.3f} at "
+                        f"{most} points, above the index rule's {ratio:g}: the rule would need point {most + 1}")
+    return [first] + [_rounded(first * step ** k) for k in range(1, most - 1)] + [round(end, 9)]
 
 
 def point_name(i, j):
@@ -85,8 +123,18 @@ def timing(slew, load, drive, span):
     return ramp, settle, tmax
 
 
-def deck(cell, rec, netlist, corner, slews=SLEWS, loads_pf=None):
-    """(deck text, {point: measure names}, {point: (slew, load, windows)}) for one cell and corner."""
+def grid_points(slews, loads_pf):
+    """[(point name, slew, load)] of every point of a slew and load index, slews outer."""
+    return [(point_name(i, j), slew, load) for i, slew in enumerate(slews) for j, load in enumerate(loads_pf)]
+
+
+def deck(cell, rec, netlist, corner, slews=None, loads_pf=None, points=None, driver=None):
+    """(deck text, {point: measure names}, {point: (slew, load, windows)}) for one cell and corner.
+
+    Without points the deck runs the grid of slews and loads_pf (the index rule's by default). points is a list of
+    (name, slew, load) in ns and pF instead. With driver, a list of extra loads in pF (one a point), the input A is
+    fed by two stages of the cell's own kind: the ramp of the point's slew drives S1, S1 drives S2, and S2 drives A
+    and the point's extra load, which sets the edge at A. Without it the ramp drives A."""
     # check the thresholds and ports
     th = fo4.liberty_thresholds()
     span = th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]
@@ -96,8 +144,14 @@ def deck(cell, rec, netlist, corner, slews=SLEWS, loads_pf=None):
     ports = [p.upper() for p in cells.subckt_ports(netlist, cell)]
     if ports != rec["ports"].split():
         raise CharError(f"{netlist}: {cell} has ports {ports}, its record {rec['ports']}")
-    slews = liberty.check_index(slews, "slew index")
-    loads_pf = liberty.check_index(loads_pf or loads(rec["drive"]), "load index")
+    if points is None:
+        slews = liberty.check_index(slews or slew_index(), "slew index")
+        loads_pf = liberty.check_index(loads_pf or load_index(rec["drive"], cell), "load index")
+        points = grid_points(slews, loads_pf)
+    elif not points or any(not (slew > 0 and load > 0) for _, slew, load in points):
+        raise CharError(f"{cell}: points {points!r}: each needs a positive slew and load")
+    if driver is not None and (len(driver) != len(points) or any(not cx >= 0 for cx in driver)):
+        raise CharError(f"{cell}: driver loads {driver!r}: one load of at least 0 pF a point")
 
     # set the thresholds for each input edge
     vdd, a, out = corner["vdd"], cells.inputs(rec)[0], rec["output"]
@@ -114,25 +168,31 @@ def deck(cell, rec, netlist, corner, slews=SLEWS, loads_pf=None):
     tran_r = (f"VAL={hi_f} FALL=1", f"VAL={lo_f} FALL=1") if inv else (f"VAL={lo_r} RISE=1", f"VAL={hi_r} RISE=1")
     tran_f = (f"VAL={lo_r} RISE=1", f"VAL={hi_r} RISE=1") if inv else (f"VAL={hi_f} FALL=1", f"VAL={lo_f} FALL=1")
 
-    # write one block a grid point
+    # write one block a point
     start = 0.05
     blocks, expected, grid = [], {}, {}
-    for i, slew in enumerate(slews):
-        for j, load in enumerate(loads_pf):
-            p = point_name(i, j)
-            ramp, settle, tmax = timing(slew, load, rec["drive"], span)
-            t_f = start + ramp + settle          # the falling input edge starts
-            stop = t_f + ramp + settle
-            blocks.append(f"""echo "char point {p}"
+    for k, (p, slew, load) in enumerate(points):
+        ramp, settle, tmax = timing(slew, load, rec["drive"], span)
+        cx = 0.0 if driver is None else driver[k]
+        if driver is not None:
+            # the two stages' own delay, and S2's edge into its extra load, come before A moves
+            _, drive_settle, _ = timing(slew, cx + C_SELF * 1e12 * rec["drive"], rec["drive"], span)
+            settle += 2 * drive_settle
+        t_f = start + ramp + settle          # the falling input edge starts
+        stop = t_f + ramp + settle
+        blocks.append(f"""echo "char point {p}"
 alterparam ramp={ramp:.6g}
 alterparam settle={settle:.6g}
 alterparam cl={load:.6g}
+alterparam cx={cx:.6g}
 reset
 tran {tmax * 1000:.6g}p {stop + 0.02 * settle + 10 * tmax:.6g}n 0 {tmax * 1000:.6g}p
 meas tran tpd_in_r TRIG v(a) VAL={v('input_threshold_pct_rise')} RISE=1 TARG v({o}) VAL={th_out_r} {out_r}=1
 meas tran tpd_in_f TRIG v(a) VAL={v('input_threshold_pct_fall')} FALL=1 TARG v({o}) VAL={th_out_f} {out_f}=1
 meas tran tran_in_r TRIG v({o}) {tran_r[0]} TARG v({o}) {tran_r[1]}
 meas tran tran_in_f TRIG v({o}) {tran_f[0]} TARG v({o}) {tran_f[1]}
+meas tran slew_a_r TRIG v(a) VAL={lo_r} RISE=1 TARG v(a) VAL={hi_r} RISE=1
+meas tran slew_a_f TRIG v(a) VAL={hi_f} FALL=1 TARG v(a) VAL={lo_f} FALL=1
 meas tran q_in_r INTEG i(vin) FROM={start:.6g}n TO={t_f:.6g}n
 meas tran q_in_f INTEG i(vin) FROM={t_f:.6g}n TO={stop:.6g}n
 meas tran e_vdd_r INTEG i(vdd) FROM={start:.6g}n TO={t_f:.6g}n
@@ -140,31 +200,49 @@ meas tran e_vdd_f INTEG i(vdd) FROM={t_f:.6g}n TO={stop:.6g}n
 meas tran v_end_r FIND v({o}) AT={t_f:.6g}n
 meas tran v_end_f FIND v({o}) AT={stop:.6g}n
 """ + "\n".join(f'echo "char {m} = $&{m}"' for m in MEASURES) + "\ndestroy all")
-            expected[p] = list(MEASURES)
-            grid[p] = (slew, load, t_f - start, stop - t_f)
+        expected[p] = list(MEASURES)
+        grid[p] = (slew, load, t_f - start, stop - t_f)
+
+    # write the stimulus: the ramp at A, or at S1's input with the two stages after it
+    pins = {a: "a", out: o, "VDD": "vdd", "VSS": "0"}
+    if driver is None:
+        stimulus = f"""* --- stimulus: ramp 0 % to 100 % in 'ramp' ns from {start} ns, held 'settle' ns, then falling as long
+VIN a 0 PULSE({{vlo}} {{vhi}} {start}n {{ramp*1n}} {{ramp*1n}} {{settle*1n}} 1)"""
+        drive_text = "A is driven by the ramp itself."
+    else:
+        stage = lambda name, i, y: f"X{name} {' '.join({a: i, out: y, 'VDD': 'vdd_drv', 'VSS': '0'}[q] for q in ports)} {cell}"
+        stimulus = f"""* --- stimulus: ramp 0 % to 100 % in 'ramp' ns from {start} ns into S1, held 'settle' ns, then falling
+* S1 and S2 are the cell itself on their own supply VDRV. VIN senses the current from S2 into A at zero volts.
+VDRV vdd_drv 0 {vdd}
+VRAMP in 0 PULSE({{vlo}} {{vhi}} {start}n {{ramp*1n}} {{ramp*1n}} {{settle*1n}} 1)
+{stage("S1", "in", "n_s1")}
+{stage("S2", "n_s1", "n_s2")}
+CX n_s2 0 {{cx*1p}}
+VIN a n_s2 0"""
+        drive_text = ("A is driven by two stages of the cell itself (S1, S2); the ramp drives S1, and S2 drives A and "
+                      "CX, set a point to shape the edge at A.")
 
     # write the deck
-    pins = {a: "a", out: o, "VDD": "vdd", "VSS": "0"}
     text = f"""Characterisation: {cell} at {corner['name']} ({corner['process']}, {vdd} V, {corner['temp']} C), {len(grid)} points
-* Measures, at each point of the grid (input slew 20 % to 80 % by the kit Liberty's thresholds, load CL on
-* {out}), for the input's rising edge (_r) and then its falling edge (_f): the delay from {a} at its input
-* threshold to {out} at its output threshold (tpd_in_r, tpd_in_f), the output's transition between the slew
-* thresholds (tran_in_r, tran_in_f), the charge into {a} (q_in_*, from i(vin)), the charge from VDD (e_vdd_*,
-* from i(vdd); energy = -VDD times it), and {out} at each edge's end (v_end_*, to show it settled). Then the
-* supply and input currents at each input state (leak0, leak1: i_vdd, i_vin). Each point's stop time grows with its slew and load.
+* Measures, at each point (input slew 20 % to 80 % by the kit Liberty's thresholds, load CL on {out}), for the
+* input's rising edge (_r) and then its falling edge (_f): the delay from {a} at its input threshold to {out} at
+* its output threshold (tpd_in_r, tpd_in_f), the output's transition between the slew thresholds (tran_in_r,
+* tran_in_f), the input's own transition at A (slew_a_r, slew_a_f), the charge into {a} (q_in_*, from i(vin)),
+* the charge from VDD (e_vdd_*, from i(vdd); energy = -VDD times it), and {out} at each edge's end (v_end_*, to
+* show it settled). Then the supply and input currents at each input state (leak0, leak1: i_vdd, i_vin). Each
+* point's stop time grows with its slew and load. {drive_text}
 * Netlist: {netlist} (signoff extract). Each point prints "char point NAME" then NAME-less "measure = value".
 
 * --- models
 .lib cornerMOSlv.lib mos_{corner['process']}
 .temp {corner['temp']}
 .include "{netlist}"
-.param ramp=0.1 settle=1 cl=0.001 vlo=0 vhi={vdd}
+.param ramp=0.1 settle=1 cl=0.001 cx=0 vlo=0 vhi={vdd}
 
 * --- supplies
 VDD vdd 0 {vdd}
 
-* --- stimulus: ramp 0 % to 100 % in 'ramp' ns from {start} ns, held 'settle' ns, then falling as long
-VIN a 0 PULSE({{vlo}} {{vhi}} {start}n {{ramp*1n}} {{ramp*1n}} {{settle*1n}} 1)
+{stimulus}
 
 * --- device
 XDUT {' '.join(pins[p] for p in ports)} {cell}
@@ -240,6 +318,11 @@ def reduce(rec, corner, grid, found, where):
                     raise CharError(f"{where}: point {p}: {out} at {m[f'v_end_{edge}']:.4g} V at the end of the "
                                     f"input's {'rising' if edge == 'r' else 'falling'} edge, not settled at "
                                     f"{rail} V: the stop time is too short")
+            for edge in ("r", "f"):
+                if abs(m[f"slew_a_{edge}"] * 1e9 / slew - 1) > SLEW_TOLERANCE:
+                    raise CharError(f"{where}: point {p}: the input's {'rising' if edge == 'r' else 'falling'} edge "
+                                    f"at A measures {m[f'slew_a_{edge}'] * 1e12:.4g} ps, not the index's "
+                                    f"{slew * 1e3:.4g} ps")
             for kind, key in keys.items():
                 if not m[key] > 0:
                     raise CharError(f"{where}: point {p}: {key} = {m[key]:.4g} s is not positive")
@@ -322,13 +405,14 @@ def characterise(names=None, build=ROOT / "build", workers=None, command=COMMAND
     th = fo4.liberty_thresholds()
     written, raw = [], {}
     for corner in corners():
-        lib = liberty.header(f"{LIBRARY}_{corner['name']}", corner, th, SLEWS, LOADS_X1)
+        slews = slew_index()
+        lib = liberty.header(f"{LIBRARY}_{corner['name']}", corner, th, slews, load_index(1, "the X1 template"))
         for name in names:
             run = f"{name}.{corner['name']}"
             _, _, grid = meta[run]
             tables, energy, leakage, caps = reduce(table[name], corner, grid, results[run], run)
             area = lef_area(build / "lef" / f"{name}.lef")
-            lib.groups.append(liberty.cell(name, table[name], area, tables, energy, leakage, caps, SLEWS[-1]))
+            lib.groups.append(liberty.cell(name, table[name], area, tables, energy, leakage, caps, slews[-1]))
             raw[run] = results[run]
         path = out_dir / f"{LIBRARY}_{corner['name']}.lib"
         path.write_text(liberty.text(lib))
@@ -350,23 +434,28 @@ def made_by(command):
     return f"`make lib` (`{command}`)" if command == COMMAND else f"`{command}`"
 
 
-def report(paths, runs):
+def report(paths, runs, entry=ENTRY):
     """The text of doc/characterisation-central.md from the Liberty files and the record of their run."""
-    i, j = ENTRY
-    rows = []
+    i, j = entry
+    rows, entry_slews = [], set()
     for path in paths:
         lib = liberty.read(path)
         corner = lib.get_groups("operating_conditions")[0].args[0]
         for cell in lib.get_groups("cell"):
             name = cell.args[0]
             t = liberty.cell_tables(lib, name)
+            if not (i < len(t["cell_rise"][0]) and j < len(t["cell_rise"][1])):
+                raise liberty.LibertyError(f"{path}: cell {name}: its tables have no entry index_1[{i}], index_2[{j}]")
+            entry_slews.add(t["cell_rise"][0][i])
             pin = [p for p in cell.get_groups("pin") if p["direction"] == "input"][0]
-            rows.append(f"| {name} | {corner} | {float(cell['area']):.4g} | "
+            rows.append(f"| {name} | {corner} | {float(cell['area']):.4g} | {t['cell_rise'][1][j] * 1e3:.4g} | "
                         f"{float(pin['rise_capacitance']) * 1e3:.3f} | {float(pin['fall_capacitance']) * 1e3:.3f} | "
                         f"{float(cell['cell_leakage_power']):.4g} | {t['cell_rise'][2][i][j] * 1e3:.1f} | "
                         f"{t['cell_fall'][2][i][j] * 1e3:.1f} | {t['rise_transition'][2][i][j] * 1e3:.1f} | "
                         f"{t['fall_transition'][2][i][j] * 1e3:.1f} |")
-    size, points, settled = f"{len(SLEWS)} x {len(LOADS_X1)}", len(SLEWS) * len(LOADS_X1), f"{SETTLED * 100:g} %"
+    slews, x1 = slew_index(), load_index(1, "X1")
+    size, points, settled = f"{len(slews)} x {len(x1)}", len(slews) * len(x1), f"{SETTLED * 100:g} %"
+    fill = ", ".join(f"{v * 1e3:.4g}" for v in slews[1:1 + SLEW_FILL])
     return f"""# Characterisation of the central cells
 
 Generated by `make views` (`{REPORT_COMMAND}`, inskew/characterise.py). Do not edit this file.
@@ -386,9 +475,10 @@ rise, fall, delay and slew are defined in section 2.
   on the C-only and the RC netlists are compared in doc/parasitics-central.md.
 - The corners are read from signoff/central.limits.toml. Each corner has its own Liberty file, which holds
   the cells of this configuration only.
-- The tables are NLDM {size} tables on the kit's index grid. The input slew runs from {SLEWS[0]:g} to {SLEWS[-1]:g} ns
-  (20 % to 80 %, a straight ramp) and the load from {LOADS_X1[0]:g} to {LOADS_X1[-1]:g} pF for X1. For larger
-  drives the loads are multiplied by the drive, keeping the first point, as in the kit's Liberty.
+- The tables are NLDM {size} tables on the index rule of the user guide, section 7. The input slew runs from
+  {slews[0]:g} to {slews[-1]:g} ns (20 % to 80 %, a straight ramp): the kit's points, with {fill} ps set
+  geometrically between its first two. The load runs in {len(x1)} geometric points from {x1[0]:g} pF to the kit's
+  last point times the drive ({x1[-1]:g} pF for X1), each step at most {LOAD_RATIO:g} times the one before.
   The thresholds are the kit's (50 % for delays, 20 % and 80 % for slews), read from its typical Liberty through
   liberty-parser.
 - At each point the input rises and then falls. The delay, the output transition, the charge into A and the
@@ -405,11 +495,11 @@ rise, fall, delay and slew are defined in section 2.
 
 ## Figures
 
-The table gives each cell's figures at the table entry that the Verilog models use, index_1[{i}] and index_2[{j}]
-(an input slew of {SLEWS[i]:g} ns and a load of {LOADS_X1[j]:g} pF times the drive).
+The table gives each cell's figures at the table entry that the Verilog models use, index_1[{i}] and index_2[{j}]:
+an input slew of {" and ".join(f"{v:g}" for v in sorted(entry_slews))} ns and the load in the table, which grows with the drive.
 
-| cell | corner | area (um2) | A rise cap (fF) | A fall cap (fF) | leakage mean (pW) | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) |
-|---|---|---|---|---|---|---|---|---|---|
+| cell | corner | area (um2) | load (fF) | A rise cap (fF) | A fall cap (fF) | leakage mean (pW) | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
 """ + "\n".join(rows) + "\n"
 
 

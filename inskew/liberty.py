@@ -5,8 +5,11 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-TIMING_TEMPLATE = "delay_7x7"  # index_1 input_net_transition (ns), index_2 total_output_net_capacitance (pF)
-POWER_TEMPLATE = "energy_7x7"  # index_1 input_transition_time (ns), index_2 total_output_net_capacitance (pF)
+# table templates, named by their size: delay_10x10 and energy_10x10 for a 10 x 10 index
+# delay: index_1 input_net_transition (ns), index_2 total_output_net_capacitance (pF)
+# energy: index_1 input_transition_time (ns), index_2 total_output_net_capacitance (pF)
+TIMING_TEMPLATE = "delay_{}x{}"
+POWER_TEMPLATE = "energy_{}x{}"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -40,7 +43,7 @@ def index_attr(name, values):
 
 
 def table(kind, template, index_1, index_2, values, what):
-    """A table group such as cell_rise (delay_7x7) from values[i][j] at index_1[i], index_2[j]."""
+    """A table group such as cell_rise (delay_10x10) from values[i][j] at index_1[i], index_2[j]."""
     index_1 = check_index(index_1, f"{what} index_1")
     index_2 = check_index(index_2, f"{what} index_2")
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
@@ -81,11 +84,12 @@ def header(name, corner, thresholds, index_1, index_2):
     conditions = Group("operating_conditions", [corner["name"]], [
         Attribute("process", 1), Attribute("temperature", fmt(corner["temp"])),
         Attribute("voltage", fmt(corner["vdd"]))])
-    timing = Group("lu_table_template", [TIMING_TEMPLATE], [
+    size = (len(index_1), len(index_2))
+    timing = Group("lu_table_template", [TIMING_TEMPLATE.format(*size)], [
         Attribute("variable_1", "input_net_transition"), Attribute("variable_2", "total_output_net_capacitance"),
         index_attr("index_1", check_index(index_1, "template index_1")),
         index_attr("index_2", check_index(index_2, "template index_2"))])
-    power = Group("power_lut_template", [POWER_TEMPLATE], [
+    power = Group("power_lut_template", [POWER_TEMPLATE.format(*size)], [
         Attribute("variable_1", "input_transition_time"), Attribute("variable_2", "total_output_net_capacitance"),
         index_attr("index_1", index_1), index_attr("index_2", index_2)])
     return Group("library", [name], attrs, [conditions, timing, power])
@@ -100,11 +104,12 @@ def cell(name, rec, area, tables, energy, leakage, caps, max_transition):
     a, out = ins[0], rec["output"]
     sense = "negative_unate" if cells.inverting(rec) else "positive_unate"
     i1, i2 = tables["index_1"], tables["index_2"]
+    size = (len(i1), len(i2))
     timing = Group("timing", [], [Attribute("related_pin", EscapedString(a)), Attribute("timing_sense", sense),
                                   Attribute("timing_type", "combinational")],
-                   [table(kind, TIMING_TEMPLATE, i1, i2, tables[kind], f"{name} {kind}") for kind in TABLES])
+                   [table(kind, TIMING_TEMPLATE.format(*size), i1, i2, tables[kind], f"{name} {kind}") for kind in TABLES])
     power = Group("internal_power", [], [Attribute("related_pin", EscapedString(a))],
-                  [table(kind, POWER_TEMPLATE, i1, i2, energy[kind], f"{name} {kind}")
+                  [table(kind, POWER_TEMPLATE.format(*size), i1, i2, energy[kind], f"{name} {kind}")
                    for kind in ("rise_power", "fall_power")])
     out_pin = Group("pin", [out], [
         Attribute("direction", "output"), Attribute("function", EscapedString(rec["function"])),
@@ -179,3 +184,25 @@ def cell_tables(library, name):
     if missing:
         raise LibertyError(f"cell {name}: no {', '.join(missing)} table")
     return found
+
+
+def _segment(axis, x):
+    """The index i of the segment axis[i] .. axis[i + 1] that holds x, the end segment beyond either end."""
+    i = 0
+    while i < len(axis) - 2 and x >= axis[i + 1]:
+        i += 1
+    return i
+
+
+def interpolate(index_1, index_2, values, x1, x2):
+    """A table's value at (x1, x2) as OpenSTA reads it: bilinear in the two indices, linear beyond their ends."""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise LibertyError(f"index of {len(index_1)} x {len(index_2)} points: bilinear reading needs two on each axis")
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise LibertyError(f"values are not {len(index_1)} x {len(index_2)}")
+    x1, x2 = number(x1), number(x2)
+    i, j = _segment(index_1, x1), _segment(index_2, x2)
+    t = (x1 - index_1[i]) / (index_1[i + 1] - index_1[i])
+    u = (x2 - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - t) * (1 - u) * values[i][j] + t * (1 - u) * values[i + 1][j]
+            + (1 - t) * u * values[i][j + 1] + t * u * values[i + 1][j + 1])

@@ -321,11 +321,11 @@ def _caps_text(caps, drive):
         each = ", ".join(f"{high:g} pF at {name}" for name, (_, high) in caps.items())
         text = f"The Liberty files in lib/central/ give the output X of {CELL} a max_capacitance of {each}."
         high = min(h for _, h in caps.values())
-    index = characterise.loads(drive)
+    index = characterise.load_index(drive, CELL)
     if all((lo, hi) == (index[0], index[-1]) for lo, hi in caps.values()):
-        text += (f" Both are written by characterise.py as the ends of the cell's load index, the kit's X1 grid up "
-                 f"to {characterise.LOADS_X1[-1]:g} pF times the drive of {drive} (user guide, section 7). They say "
-                 "how far the timing tables reach, not where the edges match.")
+        text += (f" Both are written by characterise.py as the ends of the cell's load index, which runs up to the "
+                 f"kit's last X1 load of {characterise.KIT_LOADS_X1[-1]:g} pF times the drive of {drive} (user guide, "
+                 "section 7). They say how far the timing tables reach, not where the edges match.")
     else:
         text += (f" These are not the ends of the load index that characterise.py writes today ({index[0]:g} to "
                  f"{index[-1]:g} pF), so the Liberty files are older than that index.")

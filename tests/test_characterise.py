@@ -27,10 +27,10 @@ def found(inv=True, **changes):
     e_r, e_f = ((-1e-15, -2e-15), (-10e-15, -25e-15)) if inv else ((-10e-15, -25e-15), (-1e-15, -2e-15))
     m = {"s0l0": {"tpd_in_r": 30e-12, "tpd_in_f": 40e-12, "tran_in_r": 50e-12, "tran_in_f": 60e-12,
                   "q_in_r": -3e-15, "q_in_f": 3.6e-15, "e_vdd_r": e_r[0], "e_vdd_f": e_f[0],
-                  "v_end_r": lo, "v_end_f": hi},
+                  "v_end_r": lo, "v_end_f": hi, "slew_a_r": 100e-12, "slew_a_f": 100e-12},
          "s0l1": {"tpd_in_r": 70e-12, "tpd_in_f": 90e-12, "tran_in_r": 110e-12, "tran_in_f": 130e-12,
                   "q_in_r": -3.6e-15, "q_in_f": 4.8e-15, "e_vdd_r": e_r[1], "e_vdd_f": e_f[1],
-                  "v_end_r": lo, "v_end_f": hi},
+                  "v_end_r": lo, "v_end_f": hi, "slew_a_r": 100e-12, "slew_a_f": 100e-12},
          "leak0": {"i_vdd": -50e-12, "i_vin": 2e-12}, "leak1": {"i_vdd": -25e-12, "i_vin": -5e-12}}
     for key, value in changes.items():
         point, name = key.split(".")
@@ -161,12 +161,46 @@ def test_step_is_the_least_of_ramp_and_tau_over_40():
     assert characterise.timing(0.006, 0.01, 1, 0.6)[2] == 0.0005                     # 0.01 / 40 is below it
 
 
-def test_loads_are_the_kits_x4_grid():
-    assert characterise.loads(4) == [0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2]
-    assert characterise.loads(1) == list(characterise.LOADS_X1)
+def test_kit_loads_are_the_kits_x4_grid():
+    assert characterise.kit_loads(4) == [0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2]
+    assert characterise.kit_loads(1) == list(characterise.KIT_LOADS_X1)
     kit = fo4.kit_path("libs.ref", "sg13g2_stdcell", "lib", fo4.LIBERTY).read_text()
     cell = kit[kit.index("cell (sg13g2_inv_4)"):]
     assert re.search(r'index_2 \("([^"]*)"\)', cell).group(1) == "0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2"
+
+
+# --- the index rule
+
+def test_load_index_of_x1_x4_and_x8_by_hand():
+    # ten points from 1 fF to 0.3 pF times the drive, each step (300 d)^(1/9), to four significant digits
+    # X1: 300^(1/9) = 1.8853; X4: 1200^(1/9) = 2.1988; X8: 2400^(1/9) = 2.3744
+    assert characterise.load_index(1, "x1") == [0.001, 0.001885, 0.003552, 0.006694, 0.01262, 0.02378, 0.04481,
+                                                0.08446, 0.1592, 0.3]
+    assert characterise.load_index(4, "x4") == [0.001, 0.002199, 0.004834, 0.01063, 0.02336, 0.05136, 0.1129,
+                                                0.2483, 0.5458, 1.2]
+    assert characterise.load_index(8, "x8") == [0.001, 0.002375, 0.005638, 0.01339, 0.03179, 0.07549, 0.1793,
+                                                0.4257, 1.011, 2.4]
+
+
+def test_a_cell_that_needs_an_eleventh_load_point_is_refused_by_name():
+    # X16: 4800^(1/9) = 2.565, above 2.4; X10 (3000^(1/9) = 2.435) is just past, X9 (2700^(1/9) = 2.404) too
+    for drive in (16, 10, 9.01):
+        with pytest.raises(characterise.CharError, match=r"isk_inv_x: its loads of 1 to .* fF need steps of "
+                                                         r".* above the index rule's 2.4: the rule would need point 11"):
+            characterise.load_index(drive, "isk_inv_x")
+    # 2.4^9 = 2641.8: 8.8 x 300 fF keeps the steps at 2.3998
+    assert len(characterise.load_index(8.8, "isk_inv_x")) == 10
+    with pytest.raises(characterise.CharError, match="isk_inv_x: drive 0"):
+        characterise.load_index(0, "isk_inv_x")
+
+
+def test_slew_index_fills_the_kits_first_gap_by_hand():
+    # (96.6 / 18.6)^(1/4) = 1.5096: 28.08, 42.39, 63.99 ps between the kit's 18.6 and 96.6 ps
+    assert characterise.slew_index() == [0.0186, 0.02808, 0.04239, 0.06399, 0.0966, 0.174, 0.3294, 0.6408, 1.263,
+                                         2.5074]
+    assert len(characterise.slew_index()) == characterise.MAX_POINTS
+    with pytest.raises(characterise.CharError, match="exceed 10 points"):
+        characterise.slew_index(fill=4)
 
 
 def test_corners_of_the_limits_file():
@@ -233,6 +267,48 @@ def test_deck_of_a_buffer_measures_a_rising_output_on_the_rising_input():
     assert meas["tran_in_f"] == "TRIG v(x) VAL=0.96 FALL=1 TARG v(x) VAL=0.24 FALL=1"
 
 
+def test_deck_of_named_points_driven_by_two_stages_of_the_cell():
+    points = [("d0r", 0.04, 0.01), ("d0f", 0.04, 0.01)]
+    text, expected, grid = characterise.deck("isk_inv_1", cells.load()["isk_inv_1"], CASES / "char_isk_inv_1.spice",
+                                             CORNER, points=points, driver=[0.002, 0.003])
+    assert list(expected) == ["d0r", "d0f", "leak0", "leak1"] and grid["d0f"][:2] == (0.04, 0.01)
+    # the ramp drives S1, S1 drives S2, S2 drives A through the sensing source and the extra load CX
+    assert "\nVRAMP in 0 PULSE(" in text and "\nVIN a 0 PULSE" not in text
+    assert "\nXS1 n_s1 in vdd_drv 0 isk_inv_1\n" in text and "\nXS2 n_s2 n_s1 vdd_drv 0 isk_inv_1\n" in text
+    assert "\nCX n_s2 0 {cx*1p}\n" in text and "\nVIN a n_s2 0\n" in text and "\nVDRV vdd_drv 0 1.2\n" in text
+    assert "\nXDUT y a vdd 0 isk_inv_1\n" in text
+    blocks = text.split('echo "char point ')
+    assert "alterparam cx=0.002\n" in blocks[1] and "alterparam cx=0.003\n" in blocks[2]
+    # the ramp's 0 % to 100 % time is the slew over the 20 % to 80 % span at S1's input
+    assert "alterparam ramp=0.0666667\n" in blocks[1]
+    meas = dict(deck_points(text)["d0r"][1])
+    assert meas["slew_a_r"] == "TRIG v(a) VAL=0.24 RISE=1 TARG v(a) VAL=0.96 RISE=1"
+    assert meas["slew_a_f"] == "TRIG v(a) VAL=0.96 FALL=1 TARG v(a) VAL=0.24 FALL=1"
+    # the stages' own delay lengthens the point's stop time
+    plain, _, _ = characterise.deck("isk_inv_1", cells.load()["isk_inv_1"], CASES / "char_isk_inv_1.spice", CORNER,
+                                    points=points)
+    assert deck_points(text)["d0r"][0] > deck_points(plain)["d0r"][0]
+
+
+def test_deck_refuses_bad_points_and_driver_loads():
+    rec, net = cells.load()["isk_inv_1"], CASES / "char_isk_inv_1.spice"
+    with pytest.raises(characterise.CharError, match="each needs a positive slew and load"):
+        characterise.deck("isk_inv_1", rec, net, CORNER, points=[("p0", 0.04, 0.0)])
+    with pytest.raises(characterise.CharError, match="one load of at least 0 pF a point"):
+        characterise.deck("isk_inv_1", rec, net, CORNER, points=[("p0", 0.04, 0.01)], driver=[0.001, 0.002])
+    with pytest.raises(characterise.CharError, match="one load of at least 0 pF a point"):
+        characterise.deck("isk_inv_1", rec, net, CORNER, points=[("p0", 0.04, 0.01)], driver=[-0.001])
+
+
+def test_reduce_refuses_an_input_edge_off_its_index_slew():
+    # the hand grid's slew is 0.1 ns; 1 % off passes, just past it fails naming the point and edge
+    reduce(INV, found(**{"s0l1.slew_a_r": 100.9e-12, "s0l1.slew_a_f": 99.1e-12, "s0l0.slew_a_r": 100e-12,
+                         "s0l0.slew_a_f": 100e-12}))
+    with pytest.raises(characterise.CharError, match=r"hand: point s0l1: the input's falling edge at A measures "
+                                                     r"98.9 ps, not the index's 100 ps"):
+        reduce(INV, found(**{"s0l1.slew_a_f": 98.9e-12}))
+
+
 def test_deck_ports_other_than_the_record_fail():
     # isk_inv_4 there has its record's ports in another order; isk_inv_1 there has an output Z
     with pytest.raises(characterise.CharError, match=r"isk_inv_4 has ports \['A', 'Y', 'VSS', 'VDD'\], its record"):
@@ -294,7 +370,7 @@ RUNS = {"runs": 12, "points": 612, "seconds": 119.9, "workers": 2, "commit": "ab
 
 
 def test_report_names_the_command_and_run_of_the_liberty_and_its_own_command():
-    text = characterise.report([CASES / "liberty_hand_cell.lib"], RUNS)
+    text = characterise.report([CASES / "liberty_hand_cell.lib"], RUNS, (1, 1))
     lines = text.splitlines()
     assert lines[2] == ("Generated by `make views` (`python -m inskew.characterise --report`, inskew/characterise.py). "
                         "Do not edit this file.")
@@ -309,7 +385,7 @@ def test_report_names_the_command_and_run_of_the_liberty_and_its_own_command():
 
 def test_report_names_a_command_with_options_as_it_was_run():
     text = characterise.report([CASES / "liberty_hand_cell.lib"], dict(RUNS, command="python -m inskew.characterise "
-                                                                        "--workers 2"))
+                                                                        "--workers 2"), (1, 1))
     assert "written by `python -m inskew.characterise --workers 2`\non 2026-01-02" in text
     assert "make lib" not in text
 

@@ -206,7 +206,7 @@ def test_the_output_limits_are_read_from_the_liberty():
 
 
 def test_limits_at_the_ends_of_the_load_index_are_said_to_be_its_ends():
-    index = characterise.loads(4)
+    index = characterise.load_index(4, "isk_clkbuf_4")
     text, cap_ff = tree_loads._caps_text({c["name"]: (index[0], index[-1]) for c in CORNERS}, 4)
     assert f"max_capacitance of {index[-1]:g} pF ({index[-1] * 1000:g} fF) and a min_capacitance of " \
            f"{index[0]:g} pF at all three corners" in text
@@ -215,8 +215,8 @@ def test_limits_at_the_ends_of_the_load_index_are_said_to_be_its_ends():
 
 
 def test_limits_off_the_load_index_quote_both_ends_of_the_index():
-    """Both ends of characterise.loads(drive), as the sentence formats them, whichever limit is off the index."""
-    index = characterise.loads(4)
+    """Both ends of characterise.load_index(drive, cell), as the sentence formats them, whichever limit is off the index."""
+    index = characterise.load_index(4, "isk_clkbuf_4")
     ends = f"today ({index[0]:g} to {index[-1]:g} pF), so the Liberty files are older than that index."
     assert ends == "today (0.001 to 1.2 pF), so the Liberty files are older than that index."
     off = {"lower min": (index[0] * 2, index[-1]), "upper max": (index[0], index[-1] * 0.75)}
@@ -233,7 +233,7 @@ def test_limits_off_the_load_index_quote_both_ends_of_the_index():
 
 def test_the_committed_liberty_limit_is_the_end_of_the_load_index():
     caps = tree_loads.output_caps(tree_loads.liberty_paths(characterise.corners()))
-    index = characterise.loads(4)
+    index = characterise.load_index(4, "isk_clkbuf_4")
     assert set(caps.values()) == {(index[0], index[-1])} == {(0.001, 1.2)}
 
 
@@ -282,7 +282,7 @@ def test_the_report_renders_a_hand_case(tmp_path):
     assert "| isk_clkbuf_4 (old = new) | RC | 20 | 0.50 | 15.0 to 35.0 | 5.0 (sweep's edge) to 75.0 |" in text
     assert "| sg13g2_buf_4 | C only | 20 | 0.50 |" in text and "| sg13g2_buf_4 | RC |" not in text
     assert "max_capacitance of 1.2 pF (1200 fF)" in text and "16 times below the max_capacitance" in text
-    assert "the kit's X1 grid up to 0.3 pF times the drive of 4" in text
+    assert "which runs up to the kit's last X1 load of 0.3 pF times the drive of 4" in text
     assert "lies inside the 5 % range, with a worst |mismatch| of 0.50 %" in text
     assert "shows no lower end that a min_capacitance could state" in text
     assert "a 5 % range of 5.0 (sweep's edge) to 75.0 fF, the same as the RC one." in text

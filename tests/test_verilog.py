@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from inskew import cells, liberty, verilog
+from inskew import cells, characterise, liberty, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
@@ -36,7 +36,7 @@ def hand_library(tmp_path):
 
 
 def test_inverter_model(tmp_path):
-    text = verilog.model("hand_inv", INV, hand_library(tmp_path), "hand.lib")
+    text = verilog.model("hand_inv", INV, hand_library(tmp_path), "hand.lib", (1, 1))
     assert "\nmodule hand_inv (Y, A);\n  output Y;\n  input A;\n" in text
     assert "\n  assign Y = ~A;\n" in text
     assert "\n  specify\n    (A => Y) = (0.22, 0.62);\n  endspecify\nendmodule\n" in text
@@ -44,7 +44,7 @@ def test_inverter_model(tmp_path):
 
 
 def test_buffer_model(tmp_path):
-    text = verilog.model("hand_buf", BUF, hand_library(tmp_path), "hand.lib")
+    text = verilog.model("hand_buf", BUF, hand_library(tmp_path), "hand.lib", (1, 1))
     assert "\nmodule hand_buf (X, A);\n" in text and "\n  assign X = A;\n" in text
     assert "    (A => X) = (1.22, 1.62);\n" in text
 
@@ -94,10 +94,11 @@ def test_committed_models_name_the_typical_liberty_entries():
         tables = liberty.cell_tables(lib, path.stem)
         (a, out, rise, fall), = re.findall(r"^    \((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);$", text, re.MULTILINE)
         assert (a, out) == (cells.inputs(rec)[0], rec["output"])
-        assert rise == f"{tables['cell_rise'][2][1][1]:.6g}", path.name
-        assert fall == f"{tables['cell_fall'][2][1][1]:.6g}", path.name
+        i, j = characterise.ENTRY
+        assert rise == f"{tables['cell_rise'][2][i][j]:.6g}", path.name
+        assert fall == f"{tables['cell_fall'][2][i][j]:.6g}", path.name
         i1, i2, _ = tables["cell_rise"]
-        assert f"input slew {i1[1]:.6g} ns, load {i2[1]:.6g} pF" in text, path.name
+        assert f"input slew {i1[i]:.6g} ns, load {i2[j]:.6g} pF" in text, path.name
         assert f"assign {out} = {verilog.expression(rec['function'])};" in text
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from inskew import cells, characterise, fo4, liberty, spice
+from inskew import cells, characterise, fidelity, fo4, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -153,3 +153,36 @@ def test_the_characteriser_reads_the_same_netlist_that_signoff_extracts():
     for cell in characterise.config_cells():
         text = built(BUILD / "extracted" / f"{cell}.spice").read_text()
         assert any(line.startswith("R") for line in text.splitlines()), f"{cell}: no resistor in the netlist"
+
+
+def test_the_liberty_between_grid_points_matches_a_second_simulation():
+    """isk_clkbuf_4 at its tree bench's slew and FO4 load, off the grid on both axes: the typical Liberty read
+    bilinearly lies within 0.5 % of a plain deck on each edge, the aim of the index rule."""
+    table = fidelity.liberty_table(typical(), "isk_clkbuf_4")
+    slew, load = 0.0327, 0.01692
+    assert not fidelity.on_index(slew, table[0]) and not fidelity.on_index(load, table[1])
+    got = direct("isk_clkbuf_4", slew, load, name="off_grid")
+    for values, key in ((table[2], "tpd_rise_out"), (table[3], "tpd_fall_out")):
+        read = liberty.interpolate(table[0], table[1], values, slew, load)
+        assert read == pytest.approx(got[key] * 1e9, rel=0.005), key
+
+
+def test_the_driven_deck_gives_the_slew_it_was_set_to():
+    """isk_inv_1 fed by two stages of itself at the typical corner: the extra load read from a calibration run
+    puts each edge at A within 2 % of 40 ps, at the calibration's own DUT load."""
+    rec = cells.load()["isk_inv_1"]
+    netlist = built(BUILD / "extracted" / "isk_inv_1.spice")
+    corner = dict(TYP)
+    load = 0.0126
+    run, text, expected = fidelity.calibration_job("isk_inv_1", rec, netlist, corner, load, "views_driver")
+    cal = spice.run(text, expected, BUILD / "views_check", run, parse=characterise.parse)
+    curve = [(cx * rec["drive"], cal[f"c{k}"]["slew_a_r"] * 1e9, cal[f"c{k}"]["slew_a_f"] * 1e9)
+             for k, cx in enumerate(fidelity.CALIBRATION_PF)]
+    cx = {e: fidelity.driver_load(curve, 0.04, e) for e in ("r", "f")}
+    assert all(v is not None and v > 0 for v in cx.values())
+    points = [("d0r", 0.04, load, cx["r"]), ("d0f", 0.04, load, cx["f"])]
+    (_, deck, names), = fidelity.driver_jobs("isk_inv_1", rec, netlist, corner, points, "views_driven")
+    assert "\nXS1 " in deck and "\nXS2 " in deck and deck.count(" isk_inv_1\n") == 3
+    got = spice.run(deck, names, BUILD / "views_check", "views_driven", parse=characterise.parse)
+    assert got["d0r"]["slew_a_r"] * 1e9 == pytest.approx(0.04, rel=fidelity.SLEW_SETTLED)
+    assert got["d0f"]["slew_a_f"] * 1e9 == pytest.approx(0.04, rel=fidelity.SLEW_SETTLED)

@@ -100,7 +100,7 @@ that reads a file or writes a view.
 | inskew/tree.py | The tree bench deck: the DUT fed by stages of its own kind that carry its driver's tree load, and driving its load alone |
 | inskew/extract.py | The drawing and extraction (by `signoff extract`) of sized candidates for the study and the search |
 | inskew/liberty.py | The writing and reading of Liberty files through liberty-parser |
-| inskew/characterise.py | The NLDM characterisation at the three corners, the Liberty files and doc/characterisation-central.md. It also sets the table entry that the Verilog models read |
+| inskew/characterise.py | The NLDM characterisation at the three corners on the index rule, the Liberty files and doc/characterisation-central.md. Its deck also runs named points, and can feed the cell from two stages of its own kind. It also sets the table entry that the Verilog models read |
 | inskew/verilog.py | The behavioural Verilog model of each cell, with delays from the typical Liberty |
 | inskew/parasitics.py | The FO4 delays on the C-only and the RC extracted netlists, and doc/parasitics-central.md |
 | inskew/chain_load.py | The per-stage skew of a buffer in a fan-out-1 chain against the FO4 bench |
@@ -108,6 +108,7 @@ that reads a file or writes a view.
 | inskew/block.py | The routed central block's router figures, timing at three corners and clock tree, and doc/block-central.md |
 | inskew/clock_nets.py | The clock nets' loads read from the routed block's SPEF and the Liberty pin capacitances (leaf and inner nets told apart), the check that a load set spans every leaf load, and OpenSTA's slews at every clock buffer's input |
 | inskew/match.py | The matched-edge search of a clock cell over corners and tree loads, the load sets of cells/match.toml, the cell's row in cells/sizing.toml and doc/match-CELL.md. It also reads a kit cell's stage totals and splits a stage at a ratio, for the study's sizing rows |
+| inskew/fidelity.py | The Liberty fidelity study: the table's bilinear reading on the kit's index and the rule's against ramp-driven runs, the driver's edge against cell-driven runs, the kit's own Liberty as anchor, and doc/liberty-fidelity.md |
 | inskew/tree_loads.py | The clock buffers' edges against load on the tree bench, the load ranges over which they stay matched, and doc/tree-loads.md with its plot |
 | inskew/tree_duty.py | The transistor-level bench of the routed block's clock tree at three corners, the high-time change it gives at every flip-flop, its comparison with OpenSTA, and doc/tree-duty-central.md |
 | inskew/study/strength.py | The study's first step: Idsat and Ieff of the kit's NMOS and PMOS, and their ratios |
