@@ -318,6 +318,11 @@ def lookup(plan, found):
     return out
 
 
+def in_range(slew, load, range_pf):
+    """Whether a point lies inside the aim's range: load up to range_pf, slew up to SLEW_END."""
+    return load <= range_pf * (1 + SAME) and slew <= SLEW_END * (1 + SAME)
+
+
 def interpolation_errors(rec, plan, measures, table, which, range_pf):
     """[{axis, slew, load, inside, errors...}] of one index's table against the ramp runs of its point sets."""
     rows = []
@@ -325,8 +330,7 @@ def interpolation_errors(rec, plan, measures, table, which, range_pf):
         for s, c in pts:
             lh, hl = edges(rec, measures[(s, c)])
             e = error(table, s, s, c, lh, hl)
-            rows.append(dict(e, axis=axis, slew=s, load=c, inside=c <= range_pf * (1 + SAME) and s <= SLEW_END
-                             * (1 + SAME), delay_pct=delay_pct(e)))
+            rows.append(dict(e, axis=axis, slew=s, load=c, inside=in_range(s, c, range_pf), delay_pct=delay_pct(e)))
     return rows
 
 
@@ -339,6 +343,14 @@ def summary(rows):
             pick = [r for r in rows if r["axis"] == axis and r["inside"] == (where == "inside")]
             out[axis][where] = (worst(pick, "delay_pct"), worst(pick, "skew_ps")) if pick else None
     return out
+
+
+def cell_corners(names, table, corners):
+    """(name, record, extracted netlist, corner, (name, corner name), run prefix) of each cell at each corner."""
+    for name in names:
+        for c in corners:
+            yield (name, table[name], ROOT / "build" / "extracted" / f"{name}.spice", c, (name, c["name"]),
+                   f"{name}.{c['name']}")
 
 
 def run_study(names=None, corners=None, workers=None):
@@ -398,48 +410,35 @@ def run_study(names=None, corners=None, workers=None):
     found = run_phase(jobs, "ramp", workers)
 
     # calibrate the driver at each cell's FO4 load, then run it and the ramps at the slews it gives
-    cal_jobs = []
-    for name in names:
-        rec = table[name]
-        netlist = ROOT / "build" / "extracted" / f"{name}.spice"
-        for c in corners:
-            cal_jobs.append(calibration_job(name, rec, netlist, c, fo4_load(typical, name), f"{name}.{c['name']}"))
+    cal_jobs = [calibration_job(name, rec, netlist, c, fo4_load(typical, name), prefix)
+                for name, rec, netlist, c, _, prefix in cell_corners(names, table, corners)]
     cal = run_phase(cal_jobs, "driver calibration", workers)
     drive_jobs, drive_plan = [], {}
-    for name in names:
-        rec = table[name]
-        netlist = ROOT / "build" / "extracted" / f"{name}.spice"
-        for c in corners:
-            key, prefix = (name, c["name"]), f"{name}.{c['name']}"
-            curve = [(cx * rec["drive"], cal[f"{prefix}:c{k}"]["slew_a_r"] * 1e9,
-                      cal[f"{prefix}:c{k}"]["slew_a_f"] * 1e9) for k, cx in enumerate(CALIBRATION_PF)]
-            plan, points, unreachable = plans[key], [], []
-            for s in driven_slews(benches[key]):
-                cx = {e: driver_load(curve, s, e) for e in ("r", "f")}
-                if None in cx.values():
-                    unreachable.append(s)
-                    continue
-                for ci in [c for c in plan["loads"] if c <= ranges[name] * (1 + SAME)]:
-                    base = f"d{len(points) // 2}"
-                    points += [(base + "r", s, ci, cx["r"]), (base + "f", s, ci, cx["f"])]
-            drive_plan[key] = {"points": points, "unreachable": unreachable, "curve": curve}
-            drive_jobs += driver_jobs(name, rec, netlist, c, points, f"{prefix}.drv")
+    for name, rec, netlist, c, key, prefix in cell_corners(names, table, corners):
+        curve = [(cx * rec["drive"], result(cal, f"{prefix}:c{k}")["slew_a_r"] * 1e9,
+                  result(cal, f"{prefix}:c{k}")["slew_a_f"] * 1e9) for k, cx in enumerate(CALIBRATION_PF)]
+        plan, points, unreachable = plans[key], [], []
+        for s in driven_slews(benches[key]):
+            cx = {e: driver_load(curve, s, e) for e in ("r", "f")}
+            if None in cx.values():
+                unreachable.append(s)
+                continue
+            for ci in [x for x in plan["loads"] if x <= ranges[name] * (1 + SAME)]:
+                base = f"d{len(points) // 2}"
+                points += [(base + "r", s, ci, cx["r"]), (base + "f", s, ci, cx["f"])]
+        drive_plan[key] = {"points": points, "unreachable": unreachable, "curve": curve}
+        drive_jobs += driver_jobs(name, rec, netlist, c, points, f"{prefix}.drv")
     driven = run_phase(drive_jobs, "driver", workers)
 
     # ramps at the slews each driven edge gave
-    ramp_back, back_plan = [], {}
-    for name in names:
-        rec = table[name]
-        netlist = ROOT / "build" / "extracted" / f"{name}.spice"
-        for c in corners:
-            key, prefix = (name, c["name"]), f"{name}.{c['name']}"
-            points = []
-            for pname, s, ci, cx in drive_plan[key]["points"]:
-                m = driven[f"{prefix}.drv:{pname}"]
-                got = m["slew_a_r"] if pname.endswith("r") else m["slew_a_f"]
-                points.append((pname, got * 1e9, ci))
-            back_plan[key] = points
-            ramp_back += ramp_jobs(name, rec, netlist, c, points, f"{prefix}.back")
+    ramp_back = []
+    for name, rec, netlist, c, key, prefix in cell_corners(names, table, corners):
+        points = []
+        for pname, s, ci, cx in drive_plan[key]["points"]:
+            m = result(driven, f"{prefix}.drv:{pname}")
+            got = m["slew_a_r"] if pname.endswith("r") else m["slew_a_f"]
+            points.append((pname, got * 1e9, ci))
+        ramp_back += ramp_jobs(name, rec, netlist, c, points, f"{prefix}.back")
     backs = run_phase(ramp_back, "ramp at the driven slews", workers)
     elapsed = time.time() - t0
 
@@ -462,7 +461,7 @@ def run_study(names=None, corners=None, workers=None):
             rows = {which: interpolation_errors(rec, plan, measures, tables[which], which, ranges[name])
                     for which in tables}
             lib_check = committed_check(name, c, tables["new"])
-            driver_rows = driver_errors(rec, drive_plan[key], driven, backs, back_plan[key], tables["new"], prefix,
+            driver_rows = driver_errors(rec, drive_plan[key], driven, backs, tables["new"], prefix,
                                         ranges[name])
             record["cells"][f"{name} {c['name']}"] = {
                 "cell": name, "corner": c["name"], "inverting": cells.inverting(rec), "range_pf": ranges[name], "max_pf": plan["new_index"][1][-1],
@@ -489,10 +488,10 @@ def run_study(names=None, corners=None, workers=None):
     return record
 
 
-def committed_check(name, corner, table):
+def committed_check(name, corner, table, folder=ROOT / "lib" / "central"):
     """The largest difference in % between the committed Liberty's delays and the study's ramp table at its grid;
     None where the committed Liberty has another index (written before the index rule, or by another driver)."""
-    path = ROOT / "lib" / "central" / f"{characterise.LIBRARY}_{corner['name']}.lib"
+    path = Path(folder) / f"{characterise.LIBRARY}_{corner['name']}.lib"
     i1, i2, rise, fall = liberty_table(liberty.read(path), name)
     if len(i1) != len(table[0]) or len(i2) != len(table[1]) or not all(
             same(a, b) for a, b in zip(i1 + i2, table[0] + table[1])):
@@ -501,7 +500,14 @@ def committed_check(name, corner, table):
                for lrow, orow in zip(lv, ov) for lib, own in zip(lrow, orow))
 
 
-def driver_errors(rec, plan, driven, backs, back_points, table, prefix, range_pf):
+def result(found, point):
+    """A point's measures from a phase's results, or raise FidelityError naming it."""
+    if point not in found:
+        raise FidelityError(f"point {point}: no result")
+    return found[point]
+
+
+def driver_errors(rec, plan, driven, backs, table, prefix, range_pf):
     """[{slew, load, inside, slew_r, slew_f, driven_skew_ps, ramp_skew_ps, edge_ps, liberty_ps}] of the driven runs.
 
     edge_ps is the driven run's t_LH - t_HL less the ramp run's at the same edge slews; liberty_ps is the table's
@@ -510,8 +516,8 @@ def driver_errors(rec, plan, driven, backs, back_points, table, prefix, range_pf
     points = plan["points"]
     for k in range(0, len(points), 2):
         (nr, s, c, _), (nf, _, _, _) = points[k], points[k + 1]
-        mr, mf = driven[f"{prefix}.drv:{nr}"], driven[f"{prefix}.drv:{nf}"]
-        br, bf = backs[f"{prefix}.back:{nr}"], backs[f"{prefix}.back:{nf}"]
+        mr, mf = result(driven, f"{prefix}.drv:{nr}"), result(driven, f"{prefix}.drv:{nf}")
+        br, bf = result(backs, f"{prefix}.back:{nr}"), result(backs, f"{prefix}.back:{nf}")
         inv = cells.inverting(rec)
         # the rising output follows the falling input of an inverter
         lh_run, lh_back = (mf, bf) if inv else (mr, br)
@@ -526,7 +532,7 @@ def driver_errors(rec, plan, driven, backs, back_points, table, prefix, range_pf
         # each output edge's own shift, driven less ramp: how far a driven table's point would sit from a ramp run
         shifts = [(t_lh - b_lh, 100 * (t_lh - b_lh) / b_lh), (t_hl - b_hl, 100 * (t_hl - b_hl) / b_hl)]
         shift = max(shifts, key=lambda v: abs(v[1]))
-        rows.append({"slew": s, "load": c, "inside": c <= range_pf * (1 + SAME), "slew_r": slew_r, "slew_f": slew_f,
+        rows.append({"slew": s, "load": c, "inside": in_range(s, c, range_pf), "slew_r": slew_r, "slew_f": slew_f,
                      "driven_skew_ps": t_lh - t_hl, "ramp_skew_ps": b_lh - b_hl,
                      "edge_ps": (t_lh - t_hl) - (b_lh - b_hl), "liberty_ps": e["skew_ps"],
                      "shift_ps": shift[0], "shift_pct": shift[1],
@@ -765,8 +771,9 @@ def decision(record):
     bufs = [r for e in record["cells"].values() for r in e["driver"] if r["inside"] and not e["inverting"]]
     invs = [r for e in record["cells"].values() for r in e["driver"] if r["inside"] and e["inverting"]]
     first = min(e["new_index"][0][0] for e in record["cells"].values())
-    slow = [(e["cell"], e["corner"], min(e["calibration"][0][1:])) for e in record["cells"].values()
-            if e["calibration"] and min(e["calibration"][0][1:]) > first]
+    # a table row needs both edges at its slew, so the slower edge of the bare stages counts
+    slow = [(e["cell"], e["corner"], max(e["calibration"][0][1:])) for e in record["cells"].values()
+            if e["calibration"] and max(e["calibration"][0][1:]) > first]
     past = sum(r["past_arcs"] for r in rows)
     span = lambda rs: (f"{min(r['edge_ps'] for r in rs):+.2f} to {max(r['edge_ps'] for r in rs):+.2f} ps"
                        if rs else "no point")
@@ -780,11 +787,12 @@ def decision(record):
              f"is slower at {len(slow)} of {len(record['cells'])} cell corners (")
     text += "; ".join(f"{c} {k.split('_')[0]} {ps(v)} ps" for c, k, v in slow) if slow else "none"
     text += ("), so a driven table would need another driver for its fastest rows. Second, signoff's arcs check "
-             "re-simulates every table with one input waveform for every cell, edge and corner, while each driven "
-             "edge has its own shape: a table made by the driven runs would sit from such a run as far as the edge "
-             f"shift above, and {past} of the {len(rows)} driven points have an edge off by more than both 5 % and "
-             "2 ps. A driven table was not characterised and arcs was not run on one; the driver-edge error stays "
-             "listed in signoff/pending (liberty:driver_edge).")
+             "re-simulates every table with one input waveform for every cell, edge and corner ([models] waveform, "
+             "a straight ramp by default). Against the ramp a driven table would sit as far as the edge shift above: "
+             f"{past} of the {len(rows)} driven points have an edge off by more than both 5 % and 2 ps. One declared "
+             "shape could take up the part of the shift that both edges share, but not the part that differs by "
+             "edge, which is the driver-edge error itself. A driven table was not characterised and arcs was not "
+             "run on one; the driver-edge error stays listed in signoff/pending (lib:driver_edge).")
     return text
 
 
@@ -795,6 +803,10 @@ def write_report(path=REPORT, record_path=RECORD):
     """Write the report from the last run's record."""
     try:
         record = json.loads(Path(record_path).read_text())
+        # a driven point inside the range lies within both its load and its slew bounds
+        for entry in record["cells"].values():
+            for r in entry["driver"]:
+                r["inside"] = in_range(r["slew"], r["load"], entry["range_pf"])
         text = report(record, DECISION)
     except (OSError, KeyError, TypeError, ValueError, FidelityError) as err:
         print(f"fidelity: no usable record of the last run ({shown(record_path)}): {err}", file=sys.stderr)

@@ -133,14 +133,22 @@ def driven_case(rec, drv, back):
     return plan, driven, backs
 
 
+# a flat table: cell_rise 0.051 ns, cell_fall 0.046 ns everywhere
+FLAT = ([0.01, 0.1], [0.001, 0.1], [[0.051] * 2] * 2, [[0.046] * 2] * 2)
+
+
+def one_row(rec, drv, back, range_pf=0.05):
+    """The one driver error record of a hand driven pair read against FLAT."""
+    plan, driven, backs = driven_case(rec, drv, back)
+    (found,) = fidelity.driver_errors(rec, plan, driven, backs, FLAT, "c", range_pf)
+    return found
+
+
 def test_driver_errors_of_an_inverter_by_hand():
     # The rising output follows the falling input: from the 'f' run, tpd_in_f; the falling output from the 'r'
     # run, tpd_in_r. Driven: t_LH 50, t_HL 45 ps; ramp: t_LH 52, t_HL 44 ps.
-    plan, driven, backs = driven_case(INV, {"r": (45e-12, 99e-12, 40.4e-12), "f": (99e-12, 50e-12, 39.2e-12)},
-                                      {"r": (44e-12, 98e-12), "f": (98e-12, 52e-12)})
-    # a flat table: cell_rise 0.051 ns, cell_fall 0.046 ns everywhere
-    table = ([0.01, 0.1], [0.001, 0.1], [[0.051] * 2] * 2, [[0.046] * 2] * 2)
-    (row,) = fidelity.driver_errors(INV, plan, driven, backs, None, table, "c", 0.05)
+    row = one_row(INV, {"r": (45e-12, 99e-12, 40.4e-12), "f": (99e-12, 50e-12, 39.2e-12)},
+                  {"r": (44e-12, 98e-12), "f": (98e-12, 52e-12)})
     assert row["driven_skew_ps"] == pytest.approx(5.0) and row["ramp_skew_ps"] == pytest.approx(8.0)
     assert row["edge_ps"] == pytest.approx(-3.0)
     # table 51 - 46 = 5 ps against the driven 5 ps
@@ -154,32 +162,25 @@ def test_driver_errors_of_an_inverter_by_hand():
 
 def test_an_edge_shift_past_both_of_arcs_bounds_is_counted():
     # t_LH 55 against 52 ps: +3 ps and +5.77 %, past both 2 ps and 5 %
-    plan, driven, backs = driven_case(INV, {"r": (45e-12, 99e-12, 40e-12), "f": (99e-12, 55e-12, 40e-12)},
-                                      {"r": (44e-12, 98e-12), "f": (98e-12, 52e-12)})
-    table = ([0.01, 0.1], [0.001, 0.1], [[0.051] * 2] * 2, [[0.046] * 2] * 2)
-    (row,) = fidelity.driver_errors(INV, plan, driven, backs, None, table, "c", 0.05)
+    row = one_row(INV, {"r": (45e-12, 99e-12, 40e-12), "f": (99e-12, 55e-12, 40e-12)},
+                  {"r": (44e-12, 98e-12), "f": (98e-12, 52e-12)})
     assert row["past_arcs"] and row["shift_ps"] == pytest.approx(3.0)
     # +3 ps on a 100 ps edge (3 %) is past 2 ps but not 5 %
-    plan, driven, backs = driven_case(INV, {"r": (45e-12, 99e-12, 40e-12), "f": (99e-12, 103e-12, 40e-12)},
-                                      {"r": (44e-12, 98e-12), "f": (98e-12, 100e-12)})
-    (row,) = fidelity.driver_errors(INV, plan, driven, backs, None, table, "c", 0.05)
+    row = one_row(INV, {"r": (45e-12, 99e-12, 40e-12), "f": (99e-12, 103e-12, 40e-12)},
+                  {"r": (44e-12, 98e-12), "f": (98e-12, 100e-12)})
     assert not row["past_arcs"]
 
 
 def test_driver_errors_of_a_buffer_by_hand():
     # a buffer's rising output follows the rising input: from the 'r' run, tpd_in_r
-    plan, driven, backs = driven_case(BUF, {"r": (50e-12, 99e-12, 40e-12), "f": (99e-12, 45e-12, 40e-12)},
-                                      {"r": (52e-12, 98e-12), "f": (98e-12, 44e-12)})
-    table = ([0.01, 0.1], [0.001, 0.1], [[0.051] * 2] * 2, [[0.046] * 2] * 2)
-    (row,) = fidelity.driver_errors(BUF, plan, driven, backs, None, table, "c", 0.005)
+    row = one_row(BUF, {"r": (50e-12, 99e-12, 40e-12), "f": (99e-12, 45e-12, 40e-12)},
+                  {"r": (52e-12, 98e-12), "f": (98e-12, 44e-12)}, 0.005)
     assert row["edge_ps"] == pytest.approx(-3.0) and not row["inside"]
 
 
 def test_driver_errors_with_a_missing_run_fail():
-    plan, driven, backs = driven_case(BUF, {"r": (50e-12, 99e-12, 40e-12)}, {"r": (52e-12, 98e-12)})
-    table = ([0.01, 0.1], [0.001, 0.1], [[0.051] * 2] * 2, [[0.046] * 2] * 2)
-    with pytest.raises(KeyError, match="c.drv:d0f"):
-        fidelity.driver_errors(BUF, plan, driven, backs, None, table, "c", 0.05)
+    with pytest.raises(fidelity.FidelityError, match="point c.drv:d0f: no result"):
+        one_row(BUF, {"r": (50e-12, 99e-12, 40e-12)}, {"r": (52e-12, 98e-12)})
 
 
 # --- the misses and the report
@@ -257,10 +258,36 @@ def test_the_decision_gives_its_figures_from_the_record():
     drv = [dict(DRIVEN, edge_ps=-5.8), dict(DRIVEN, edge_ps=-0.9, past_arcs=True)]
     text = fidelity.decision(record([row("load", 0.04, 0.003, True, 0.1, 0.1)], drv))
     assert "move t_LH - t_HL by no point on the buffers and -5.80 to -0.90 ps on the inverters" in text
-    # the bare stages' least slew, 16.2 ps, is below the index's first 18.6 ps: no cell corner is slower
-    assert "slower at 0 of 1 cell corners (none)" in text
+    # the bare stages' slower edge, 19.1 ps, is above the index's first 18.6 ps
+    assert "slower at 1 of 1 cell corners (hand_inv typ 19.1 ps)" in text
     assert "1 of the 2 driven points have an edge off by more than both 5 % and 2 ps" in text
     slow = record([row("load", 0.04, 0.003, True, 0.1, 0.1)], drv)
-    slow["cells"]["hand_inv typ"]["calibration"][0] = [0.0, 0.0289, 0.0256]
-    assert "slower at 1 of 1 cell corners (hand_inv typ 25.6 ps)" in fidelity.decision(slow)
+    slow["cells"]["hand_inv typ"]["calibration"][0] = [0.0, 0.0181, 0.0162]
+    assert "slower at 0 of 1 cell corners (none)" in fidelity.decision(slow)
+    slow["cells"]["hand_inv typ"]["calibration"][0] = [0.0, 0.0162, 0.0187]
+    assert "slower at 1 of 1 cell corners (hand_inv typ 18.7 ps)" in fidelity.decision(slow)
     assert fidelity.decision(record([row("load", 0.04, 0.003, True, 0.1, 0.1)])).startswith("No driven point")
+
+
+def test_the_committed_liberty_against_the_studys_table(tmp_path):
+    # the hand library's inverter, copied under the central Liberty's name for a corner 'hand'
+    lib = liberty.read(CASES / "liberty_hand_cell.lib")
+    (tmp_path / "inskew_central_hand.lib").write_text((CASES / "liberty_hand_cell.lib").read_text())
+    table = fidelity.liberty_table(lib, "hand_inv")
+    assert fidelity.committed_check("hand_inv", {"name": "hand"}, table, tmp_path) == pytest.approx(0.0)
+    # one fall value 1 % higher in the study's table: 1/1.01 - 1 is -0.990 %, read as its size
+    fall = [row[:] for row in table[3]]
+    fall[1][0] *= 1.01
+    found = fidelity.committed_check("hand_inv", {"name": "hand"}, (table[0], table[1], table[2], fall), tmp_path)
+    assert found == pytest.approx(100 * (1 - 1 / 1.01))
+    # another index is not compared
+    other = ([v * 2 for v in table[0]], table[1], table[2], table[3])
+    assert fidelity.committed_check("hand_inv", {"name": "hand"}, other, tmp_path) is None
+    with pytest.raises(liberty.LibertyError, match="Liberty file not found"):
+        fidelity.committed_check("hand_inv", {"name": "none"}, table, tmp_path)
+
+
+def test_in_range_just_inside_and_past_each_bound():
+    assert fidelity.in_range(0.1, 0.05, 0.05) and fidelity.in_range(0.1004, 0.0502, 0.05)
+    assert not fidelity.in_range(0.1006, 0.05, 0.05)
+    assert not fidelity.in_range(0.1, 0.05026, 0.05)
