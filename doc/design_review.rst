@@ -378,7 +378,8 @@ Fourth review: the repairs and the matched clock buffer, landed
 Found at review of commit c8bddaa (a clean-clone run, a real design that the project does not hold, a tree-node
 bench written apart, a ramp-driven probe of the Liberty between its grid points, a seeded mutation draw) and by
 one reviewer of the work orders that followed. The rows below are those that the repairs after the matched clock
-buffer show; the Liberty's findings get their rows with the Liberty's work.
+buffer and the Liberty's index and driver study show; the clock input's edge and the tree bench on other blocks
+get their rows with their own work.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +391,21 @@ buffer show; the Liberty's findings get their rows with the Liberty's work.
      - severity
      - fix, or reason for none
      - test or run
+   * - U1
+     - The Liberty's load index could not see a clock tree
+     - The kit's X4 index had no load point between 1 and 93.6 fF, where every clock net of the central block
+       lies. Read between its points, the Liberty misread isk_clkbuf_4's delay by up to 6.7 % and its t_LH -
+       t_HL by 1.3 ps at tt and 1.5 ps at ss, more than the matched cell's whole imbalance; signoff's arcs
+       passed, because it samples grid points
+     - high
+     - The index rule of characterise: ten geometric loads from 1 fF to max_capacitance, each step at most 2.4.
+       On it isk_clkbuf_4 and isk_buf_4 read within 0.41 % and 0.26 ps inside their range at tt and ss, and
+       within 0.69 % at ff; the inverters miss, and each miss is a row of signoff/pending (lib:index_CELL). Both
+       CLKBUF fault entries still fail their checks on the new tables: arcs samples the typical fall at 18.6 ps
+       and 4.834 fF, where the exchanged table reads 56.25 ps against ngspice's 60.02 ps (-6.3 %)
+     - doc/liberty-fidelity.md; tests/test_characterise.py::test_load_index_of_x1_x4_and_x8_by_hand;
+       tests/test_views.py::test_the_liberty_between_grid_points_matches_a_second_simulation;
+       ``signoff run signoff/central.toml``, faults 3 of 3
    * - U4
      - Code that CI never runs, again
      - Seed 20261224: of 16 mutants, 4 survived (the search's returned record, the match report's coarse table,
@@ -417,6 +433,16 @@ buffer show; the Liberty's findings get their rows with the Liberty's work.
        the commits of their runs
      - tests/test_imports.py::test_the_readme_map_lists_every_module_from_the_base_up;
        tests/test_tree_loads.py::test_the_report_says_how_the_old_row_was_chosen
+   * - V3
+     - A later work order still asked for the kit's load grid
+     - The library Liberty's order scaled the kit's grid by drive and tested the X2 and X8 grids against the
+       kit's inv_2 and inv_8; under the index rule X8 reads 1, 2.375, 5.638 ... fF against the kit's 1, 187.2 ...
+       fF, so CI could not pass with both
+     - high
+     - The index rule replaces that item, and its test holds the X1, X4 and X8 grids to the rule by hand; a cell
+       in no clock tree takes four times its FO4 load as its range
+     - tests/test_characterise.py::test_load_index_of_x1_x4_and_x8_by_hand,
+       test_a_cell_that_needs_an_eleventh_load_point_is_refused_by_name
    * - V4
      - Removing the FO4-only search would break the study
      - The study report's rows_for took the kit's stage totals and the split at a ratio from the removed module,
@@ -425,6 +451,16 @@ buffer show; the Liberty's findings get their rows with the Liberty's work.
      - The stage totals and the split come from the matched-edge search's module (inskew/match.py)
      - tests/test_study_report.py::test_rows_for_gives_the_committed_buffer_row;
        tests/test_match.py::test_ratio_widths_just_inside_and_past_the_row
+   * - V5
+     - 0.5 % was out of reach on the kit's slew index
+     - An inverter reads 35.77 ps at a 50 ps slew where a line between 18.6 and 96.6 ps gives 33.37 ps
+       (-6.7 %); no number of load points mends it. On the kit's index the study reads isk_inv_4 up to 21.8 %
+       off at ff
+     - medium
+     - Three slew points set geometrically between 18.6 and 96.6 ps (28.08, 42.39, 63.99 ps), ten on the axis;
+       errors reported by axis. The buffers meet 0.5 % on the slew axis at tt and ss; the inverters still read up
+       to 1.05 % on it and up to 2.15 % on both axes, listed in signoff/pending
+     - doc/liberty-fidelity.md; tests/test_characterise.py::test_slew_index_fills_the_kits_first_gap_by_hand
 
 Found during the work
 ---------------------
@@ -458,5 +494,26 @@ Found during the work
      - An X4 cell's index has no point between 1 and 93.6 fF, where every clock net of the central block lies;
        OpenSTA's high-time change at slow differs from the transistor-level tree by 8.3 to 9.7 ps on the old cell
      - medium
-     - Open: the comparison is listed; points between 1 and 93.6 fF are for the characterisation to add
+     - The index rule adds those points (U1). The tree's comparison with OpenSTA has not been run again on
+       the new index, so it stays listed
      - doc/tree-duty-old-clkbuf.md; pending block:central_tree_sta
+   * - W4
+     - A ramp-driven table misplaces t_LH - t_HL for a cell driven by cells
+     - Fed by two stages of their own kind at the same 20 % to 80 % slews, the central cells read t_LH - t_HL
+       +0.25 to +4.80 ps (buffers) and -7.25 to +0.27 ps (inverters) away from a ramp inside their range at
+       the three corners; isk_clkbuf_4 at 16.92 fF and its tree slew reads +2.05 ps at tt
+     - high
+     - None yet: the tables keep the ramp. The cells' own stages cannot give the index's first slew of 18.6 ps at
+       5 of 12 cell corners, and signoff's arcs re-simulates one waveform for every cell and edge; a driven
+       table was not characterised, and arcs was not run on one
+     - doc/liberty-fidelity.md, section "The driver"; pending lib:driver_edge
+   * - W5
+     - The kit's own netlist does not reproduce the kit's Liberty
+     - At the kit's grid points, ramp runs of the kit's schematic netlist of sg13g2_buf_4 and sg13g2_inv_4 land
+       up to 17.1 % and 14.9 % from the kit's typical Liberty, far past 1 %, so the anchor's errors against the
+       kit's Liberty are mostly that offset
+     - low
+     - None: the anchor reports both the kit's Liberty and a table of the kit's netlist on the kit's own grid
+       against the same runs; the second gives the kit index's interpolation alone (up to 6.6 % on sg13g2_buf_4
+       and 21.7 % on sg13g2_inv_4 inside the range at typical)
+     - doc/liberty-fidelity.md, section "The kit's anchor"

@@ -17,7 +17,9 @@ matched over the loads a clock tree gives it, at three corners, on its RC extrac
 (doc/match-isk_clkbuf_4.md).
 The cells are characterised at the kit's three corners on the netlist that signoff extracts with wire
 resistance, into the Liberty files in lib/central/ and the Verilog models in verilog/central/
-(doc/characterisation-central.md). They are placed and routed in the central block, a shift register of 32
+(doc/characterisation-central.md). Their tables hold ten loads and ten slews each, placed where a clock tree
+loads the cells; doc/liberty-fidelity.md measures how far OpenSTA's reading of them lands from ngspice between
+the grid points, and how far a cell driven by cells lands from the ramp that made the tables. They are placed and routed in the central block, a shift register of 32
 flip-flops whose data passes through isk_inv_1, isk_inv_4 and isk_buf_4 and whose clock tree OpenROAD's CTS
 builds from isk_clkbuf_4 alone (doc/block-central.md), and their clock tree is simulated at transistor level
 (doc/tree-duty-central.md). Their pins are drawn for the platform's routing tracks

@@ -61,6 +61,18 @@ run; the characteriser keeps one process a cell and corner, so the table is not 
 spreads evenly; the measured time lies under the ideal because single runs vary by several percent (an earlier
 serial run of the same decks, before the leakage points also printed the input's current, took 253.9 s).
 
+### On the index rule
+
+Since commit 60c8052 each process runs a 10 x 10 table (user guide, section 7): 100 transients a cell and corner,
+1224 points in all against 612. `make lib` at 60c8052 on 8 cores took 72.1 s by the characteriser's own figure
+(`characterise: 12 runs, 1224 points in 72.1 s`, doc/characterisation-central.md), and 73.5 s in the run before it
+on the same tables; the runs at f4c03bb above took 47.8 s. Twice the points cost about 1.5 times the time on 8
+cores, because the short inverter runs still fill the cores while the buffers' runs finish. The table above is
+from the CI runs at f4c03bb; the CI steps were not timed again on 2 cores at 60c8052.
+
+The Liberty fidelity study (`python -m inskew.fidelity`, doc/liberty-fidelity.md) is not in CI: its run is named
+in its report.
+
 The full P/N study is not in CI: `make study` took 961 s on 8 cores with 8 workers at commit f138480, the run
 that doc/study/pn-ratio.md names (237 ngspice runs, 3,769 transients); earlier runs took 776 s at 44952dd, 851 s at
 349a461 and 980 s at 6d148a6. The matched-edge search of isk_clkbuf_4 is not in CI either: 1086 s on 6 workers

@@ -228,9 +228,25 @@ holds the row's SITE for tools that need it.
 
 - **Netlist.** The netlist that `signoff extract` writes from the layout, with wire resistance (parasitics
   "rc"). This is the netlist that the sign-off checks simulate.
-- **Tables.** NLDM 7 x 7 on the kit's index grid: input slew 0.0186 to 2.5074 ns, and load 0.001 to 0.3 pF for
-  X1, scaled by the drive as the kit scales its own. Each table holds cell_rise, cell_fall, rise_transition and
+- **Tables.** NLDM 10 x 10 on the index rule below. Each table holds cell_rise, cell_fall, rise_transition and
   fall_transition. The thresholds are the kit's (section 2).
+- **The index rule** (characterise.slew_index and load_index). Loads: ten points in a geometric series from
+  1 fF to max_capacitance, which stays the kit's end of 0.3 pF times the drive, each step at most 2.4 times the
+  one before (X1 1.885, X4 2.199, X8 2.375). A cell whose range would need an 11th point to keep that step, a
+  drive above 8.8, is refused by name. Slews: the kit's seven points (18.6 to 2507.4 ps), and three set
+  geometrically in its first gap, 28.08, 42.39 and 63.99 ps. At most ten points on each axis.
+  The reason: the kit's own index leaves an X4 cell no point between 1 and 93.6 fF, where every clock net of the
+  central block lies, and no slew between 18.6 and 96.6 ps, where the tree bench and the FO4 bench put every
+  cell's input at every corner (22 to 50 ps for isk_clkbuf_4). A line across those gaps misreads the delay. On
+  isk_clkbuf_4 it is off by up to 6.7 % and misplaces t_LH - t_HL by up to 1.5 ps, more than the matched cell's
+  whole imbalance, and on the inverters it is off by up to 22 % (doc/liberty-fidelity.md, run at 9f23f97). The aim is a bilinear reading (as OpenSTA reads the table) within 0.5 % in delay and 0.3 ps in
+  t_LH - t_HL, from 1 fF to four times the cell's largest load in a clock tree and at slews up to 100 ps. A cell
+  in no tree uses four times its FO4 load instead. Beyond that range, up to max_capacitance, the aim is 2 %.
+  doc/liberty-fidelity.md measures both indices against ngspice at points off the grid. Each cell, corner and
+  axis that misses the aim is a row of signoff/pending with its figure.
+- **Driver.** Each table is characterised from an ideal ramp. doc/liberty-fidelity.md also runs each cell fed
+  by two stages of its own kind, and reports how far the driver's edge moves t_LH - t_HL from the ramp's. It
+  then says why the ramp is kept. That error stays in signoff/pending.
 - **Each point.** The input rises and then falls. The delay, output transition, charge into the input and
   charge from VDD of each edge are measured. The output must settle within 2 % of its rail at the end of each
   edge. ngspice exits 0 when a .measure fails, so every measure of every point must be present, or the run
@@ -238,8 +254,9 @@ holds the row's SITE for tools that need it.
 - **Input capacitance** is the charge into A over each edge, over VDD. **Leakage** is read at an operating point
   with A low and with A high. **Internal energy** (rise_power, fall_power) is the energy from VDD over the
   edge, less the leakage over the same time, less the load's C VDD^2 on the edge where the output rises.
-- **Verilog.** `make verilog` writes a behavioural model for each cell, with its delays taken from the typical
-  Liberty at input slew 0.0966 ns and load 0.0234 pF times the drive.
+- **Verilog.** `make verilog` writes a behavioural model for each cell. Its delays are the typical Liberty's
+  entry index_1[4] and index_2[5]: an input slew of 0.0966 ns and the sixth load, 23.78 fF for X1 and 51.36 fF
+  for X4.
 
 The built views go to build/ only. `make views` copies them into the committed lef/, lib/ and verilog/ on
 purpose, and sign-off's rebuilt check holds the committed files equal to a fresh build. A build that wrote
@@ -331,7 +348,7 @@ all of it ──signoff run signoff/central.toml──> build/signoff/central/re
 | `make netlists` | exports each schematic with xschem into build/netlist/ | seconds |
 | `make gds`, `make lef` | draws each cell into build/gds/ and writes its abstract into build/lef/ | seconds |
 | `make extract` | `signoff extract` with wire resistance, into build/extracted/ | seconds |
-| `make lib`, `make verilog` | characterises each cell at three corners into build/lib/central/, and writes the Verilog models | 49 s |
+| `make lib`, `make verilog` | characterises each cell at three corners into build/lib/central/, and writes the Verilog models | 72 s |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and writes doc/characterisation-central.md | seconds after `make lib` |
 | `make block` | places and routes the central block into build/block/central/ | 48 s |
 | `make signoff` | `signoff run signoff/central.toml` | 31 s |
@@ -340,12 +357,14 @@ all of it ──signoff run signoff/central.toml──> build/signoff/central/re
 | `python -m inskew.match CELL` | the matched-edge search of a clock cell over corners and tree loads, and doc/match-CELL.md | 18 min (6 workers) |
 | `python -m inskew.tree_loads` | the clock buffers' edges against load on the tree bench, and doc/tree-loads.md | 5 min (4 workers) |
 | `python -m inskew.tree_duty --report` | the central block's clock tree at transistor level, and doc/tree-duty-central.md | 3 min (2 workers) |
+| `python -m inskew.fidelity` | the Liberty's bilinear reading and its driver's edge against ngspice at points off the grid, and doc/liberty-fidelity.md | 15 min (8 workers) |
 | `python -m inskew.clock_nets` | the central block's clock nets and OpenSTA's slews at the clock buffers | seconds |
 
 The times come from clean clones on this project's 8-core machine: `make` took 41 s on its own at commit ae783c4,
-and the other rows are the step times of the CI run at commit f4c03bb (doc/ci-times.md). The study's time
-is that of the run that doc/study/pn-ratio.md names (961 s with 8 workers), and the last four rows' times are
-those of the runs that their reports name.
+and the other rows are the step times of the CI run at commit f4c03bb (doc/ci-times.md), except `make lib`,
+which took 72 s on the index rule at commit 60c8052 (doc/characterisation-central.md). The study's time is that
+of the run that doc/study/pn-ratio.md names (961 s with 8 workers), and the last five rows' times are those of
+the runs that their reports name.
 
 Long steps print a line as each unit of work finishes, with a count and the time so far. `make block` prints
 each ORFS stage as it ends. The flow's whole output goes to build/block/central/flow.log, and each stage's own
