@@ -33,8 +33,8 @@ signed off. Everything not built yet is listed in signoff/pending.
     make test     # runs every test (pytest), the build, the tests of the built views, the central block (ORFS)
                   # and the tests that read it, and the sign-off of the central cells
 
-On 8 cores `make` takes about 40 s from a clean clone and `make test` about 3.5 minutes (41 s at commit ae783c4
-and 206 s at f4c03bb, each measured on a clean clone; doc/ci-times.md has every step). Each long step prints a line as each unit of work finishes. The central block's flow writes its
+On 8 cores `make` takes about 80 s from a clean clone and `make test` about 3.7 minutes (78 s and 224 s at
+commit fe3e6e8, CI's build and test steps on a clean clone; doc/ci-times.md has every step). Each long step prints a line as each unit of work finishes. The central block's flow writes its
 whole output to build/block/central/flow.log and each stage's logs to
 build/block/central/logs/ihp-sg13g2/central/base/; `make block` prints each stage as it ends, and the last 40
 lines of the log when a stage fails. signoff keeps each tool's log in build/signoff/central/.

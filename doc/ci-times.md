@@ -64,11 +64,30 @@ serial run of the same decks, before the leakage points also printed the input's
 ### On the index rule
 
 Since commit 60c8052 each process runs a 10 x 10 table (user guide, section 7): 100 transients a cell and corner,
-1224 points in all against 612. `make lib` at 60c8052 on 8 cores took 72.1 s by the characteriser's own figure
-(`characterise: 12 runs, 1224 points in 72.1 s`, doc/characterisation-central.md), and 73.5 s in the run before it
-on the same tables; the runs at f4c03bb above took 47.8 s. Twice the points cost about 1.5 times the time on 8
-cores, because the short inverter runs still fill the cores while the buffers' runs finish. The table above is
-from the CI runs at f4c03bb; the CI steps were not timed again on 2 cores at 60c8052.
+1224 points in all against 612. `bash .ci/run` ran again on two clean clones of main at commit fe3e6e8, with the
+specification's files beside them and an empty HOME, on 2026-12-23: once on all 8 cores and once under
+`taskset -c 0,1`. Both ended SIGNOFF PASS. The split is solved as above.
+
+| step | 8 cores (s) | 2 cores (s) | serial (s) | parallel (core-s) |
+|---|---|---|---|---|
+| install (apt check, pip) | 3 | 4 | 4 | 0 |
+| tool check | 0 | 0 | 0 | 0 |
+| pytest (743 tests) | 47 | 48 | 48 | 0 |
+| study check set (10 tests) | 5 | 6 | 6 | 0 |
+| build: netlists, gds, lef, extraction and Verilog | 6 | 6 | 6 | 0 |
+| build: characterisation (`make lib`, 12 ngspice runs, 1224 points) | 72 | 239 | 16 | 445 |
+| views tests (tests/test_views.py, 7 tests) | 10 | 10 | 10 | 0 |
+| block (`make block`) | 48 | 67 | 42 | 51 |
+| block tests (13 tests) | 3 | 3 | 3 | 0 |
+| signoff central (every check, with the three fault runs) | 33 | 65 | 22 | 85 |
+| whole run (wall, the ci steps' sum) | 227 | 448 | 157 | 589 |
+
+Characterisation is the step that grew: 72 s on 8 cores against 49 s at f4c03bb, and 239 s on 2 cores against
+130 s. Its own figure in the 8-core run was `characterise: 12 runs, 1224 points in 70.9 s`; `make lib` alone at
+60c8052 gave 72.1 s (doc/characterisation-central.md). Twice the points cost about 1.5 times the time on 8 cores,
+because the short inverter runs still fill the cores while the buffers' runs finish, and 1.8 times on 2 cores,
+where the work spreads evenly. The test step took 224 s on 8 cores and 444 s on 2, against 210 and 365 s at
+f4c03bb; the budget's 2-core time stays under 8 minutes.
 
 The Liberty fidelity study (`python -m inskew.fidelity`, doc/liberty-fidelity.md) is not in CI: its run is named
 in its report.

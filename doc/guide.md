@@ -343,15 +343,15 @@ all of it ──signoff run signoff/central.toml──> build/signoff/central/re
 
 | command | what it does | typical time on 8 cores |
 |---|---|---|
-| `make` | all the library views below, into build/ | 40 s |
-| `make test` | pytest, the study's check set, the build, the views' tests, the central block, its tests and the sign-off of the central cells | 3.5 min |
+| `make` | all the library views below, into build/ | 78 s |
+| `make test` | pytest, the study's check set, the build, the views' tests, the central block, its tests and the sign-off of the central cells | 3.7 min |
 | `make netlists` | exports each schematic with xschem into build/netlist/ | seconds |
 | `make gds`, `make lef` | draws each cell into build/gds/ and writes its abstract into build/lef/ | seconds |
 | `make extract` | `signoff extract` with wire resistance, into build/extracted/ | seconds |
 | `make lib`, `make verilog` | characterises each cell at three corners into build/lib/central/, and writes the Verilog models | 72 s |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and writes doc/characterisation-central.md | seconds after `make lib` |
 | `make block` | places and routes the central block into build/block/central/ | 48 s |
-| `make signoff` | `signoff run signoff/central.toml` | 31 s |
+| `make signoff` | `signoff run signoff/central.toml` | 33 s |
 | `make template`, `make benches` | rewrite cells/template.toml and benches/ from the kit and the netlists | seconds |
 | `make study` | the whole P/N study | 16 min |
 | `python -m inskew.match CELL` | the matched-edge search of a clock cell over corners and tree loads, and doc/match-CELL.md | 18 min (6 workers) |
@@ -360,9 +360,8 @@ all of it ──signoff run signoff/central.toml──> build/signoff/central/re
 | `python -m inskew.fidelity` | the Liberty's bilinear reading and its driver's edge against ngspice at points off the grid, and doc/liberty-fidelity.md | 15 min (8 workers) |
 | `python -m inskew.clock_nets` | the central block's clock nets and OpenSTA's slews at the clock buffers | seconds |
 
-The times come from clean clones on this project's 8-core machine: `make` took 41 s on its own at commit ae783c4,
-and the other rows are the step times of the CI run at commit f4c03bb (doc/ci-times.md), except `make lib`,
-which took 72 s on the index rule at commit 60c8052 (doc/characterisation-central.md). The study's time is that
+The times come from clean clones on this project's 8-core machine: the rows down to `make signoff` are the step
+times of the CI run at commit fe3e6e8 (doc/ci-times.md), where `make` is the build step. The study's time is that
 of the run that doc/study/pn-ratio.md names (961 s with 8 workers), and the last five rows' times are those of
 the runs that their reports name.
 
