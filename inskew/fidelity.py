@@ -81,6 +81,11 @@ def study_slews(index, fixed, end=SLEW_END):
     return merged(inside)
 
 
+def beyond_slews(index, end=SLEW_END):
+    """The geometric middle of each segment of the slew index, where it lies above end: the slews beyond."""
+    return [m for m in midpoints(index) if m > end * (1 + SAME)]
+
+
 def axis_points(slew_index, load_index, slews, loads, end=SLEW_END):
     """{axis: [(slew, load)]} of one index: 'load' off the load index at its slews up to end, 'slew' off the slew
     index at its loads, 'both' off both."""
@@ -293,7 +298,7 @@ def study_cell(name, rec, netlist, corner, kit_index, new_index, fixed_loads, fi
     slews_kit, loads_kit = kit_index
     slews_new, loads_new = new_index
     loads = study_loads(loads_new, fixed_loads + [c for c in midpoints(loads_kit)])
-    slews = study_slews(slews_new, fixed_slews + midpoints(slews_kit))
+    slews = study_slews(slews_new, fixed_slews + midpoints(slews_kit)) + beyond_slews(slews_new)
     sets = {"kit": axis_points(slews_kit, loads_kit, slews, loads), "new": axis_points(slews_new, loads_new, slews,
                                                                                         loads)}
     pairs = [(s, c) for s in slews_kit for c in loads_kit] + [(s, c) for s in slews_new for c in loads_new]
@@ -398,7 +403,7 @@ def run_study(names=None, corners=None, workers=None):
         i1, i2, _, _ = liberty_table(kit_lib, name)
         load_fo4 = fo4_load(kit_lib, name)
         loads = study_loads(i2, every_load + [leaf, load_fo4] + midpoints(i2))
-        slews = study_slews(i1, midpoints(i1) + [s for e in benches.values() for s in e["tree"]])
+        slews = study_slews(i1, midpoints(i1) + [s for e in benches.values() for s in e["tree"]]) + beyond_slews(i1)
         axes = axis_points(i1, i2, slews, loads)
         pairs = [(s, c) for s in i1 for c in i2] + [p for pts in axes.values() for p in pts]
         names_k, points = named(pairs, "p")
@@ -632,15 +637,16 @@ grid point is the table's own value.
   load indices, up to max_capacitance. Slews: the cell's own input slews on the FO4 bench and on the tree bench
   (user guide, sections 3.1 and 3.5, run here at each corner, the tree bench at the FO4 load with the driver
   load of cells/match.toml), the middle of each segment of both slew indices, and {ps(SLEW_END)} ps; all from the first
-  index point to {ps(SLEW_END)} ps.
+  index point to {ps(SLEW_END)} ps. Beyond {ps(SLEW_END)} ps, the middle of each segment of the slew index
+  ({", ".join(ps(v) for v in beyond_slews(slews_new))} ps), for the aim beyond the range.
 - **Axes, reported apart.** The load axis: the index's own slews up to {ps(SLEW_END)} ps, at the off-grid loads.
   The slew axis: the off-grid slews at the index's own loads. Both: off-grid in each. Each error is the table's
   delay less the ramp run's, in % and ps, for the rising and the falling output (the larger is shown), and in
   t_LH - t_HL in ps.
 - **The range.** Inside: loads up to four times the cell's largest load in a clock tree (isk_clkbuf_4: the
   central block's largest leaf, from cells/match.toml) or, for a cell in no tree, four times its FO4 load, and
-  slews up to {ps(SLEW_END)} ps. The aim inside is {AIM_PCT:g} % in delay and {AIM_PS:g} ps in t_LH - t_HL; beyond, up to
-  max_capacitance, {BEYOND_PCT:g} %.
+  slews up to {ps(SLEW_END)} ps. The aim inside is {AIM_PCT:g} % in delay and {AIM_PS:g} ps in t_LH - t_HL; beyond, in
+  load up to max_capacitance and in slew up to the slews above, {BEYOND_PCT:g} %.
 - **The driver's edge.** At three slews (the cell's mean input slew on the FO4 bench and on the tree bench, and
   {ps(SLEW_END)} ps) and every off-grid load inside the range, the cell's input is fed by two stages of its own
   kind (S1, S2): the ramp of the point's slew drives S1, and S2 drives A and an extra load, set for each edge

@@ -99,6 +99,14 @@ def test_study_points_by_hand():
     assert sets["both"] == [(0.03, 0.002), (0.04, 0.002)]
 
 
+def test_beyond_slews_are_the_middles_of_the_segments_above_the_end():
+    # middles 0.04, 0.0894, 0.2 and 0.8: the last two lie above 0.1
+    assert fidelity.beyond_slews([0.02, 0.08, 0.1, 0.4, 1.6]) == pytest.approx([0.2, 0.8])
+    # a segment across the end counts by its middle: 0.05-0.4 gives 0.1414
+    assert fidelity.beyond_slews([0.05, 0.4]) == pytest.approx([math.sqrt(0.02)])
+    assert fidelity.beyond_slews([0.02, 0.08]) == []
+
+
 def test_merged_keeps_points_apart_by_more_than_half_a_percent():
     assert fidelity.merged([0.1, 0.1004, 0.1006 * 1.0001, 0.2]) == [0.1, 0.1006 * 1.0001, 0.2]
 
