@@ -206,12 +206,15 @@ meas tran v_end_f FIND v({o}) AT={stop:.6g}n
     # write the stimulus: the ramp at A, or at S1's input with the two stages after it
     pins = {a: "a", out: o, "VDD": "vdd", "VSS": "0"}
     if driver is None:
-        stimulus = f"""* --- stimulus: ramp 0 % to 100 % in 'ramp' ns from {start} ns, held 'settle' ns, then falling as long
+        stimulus = f"""* --- stimulus: ramp 0 % to 100 % in 'ramp' ns from {start} ns, held 'settle' ns, then falling
 VIN a 0 PULSE({{vlo}} {{vhi}} {start}n {{ramp*1n}} {{ramp*1n}} {{settle*1n}} 1)"""
         drive_text = "A is driven by the ramp itself."
     else:
-        stage = lambda name, i, y: f"X{name} {' '.join({a: i, out: y, 'VDD': 'vdd_drv', 'VSS': '0'}[q] for q in ports)} {cell}"
-        stimulus = f"""* --- stimulus: ramp 0 % to 100 % in 'ramp' ns from {start} ns into S1, held 'settle' ns, then falling
+        def stage(name, i, y):
+            nodes = {a: i, out: y, "VDD": "vdd_drv", "VSS": "0"}
+            return f"X{name} {' '.join(nodes[q] for q in ports)} {cell}"
+        stimulus = f"""* --- stimulus: ramp 0 % to 100 % in 'ramp' ns from {start} ns into S1, held 'settle' ns, then
+* falling
 * S1 and S2 are the cell itself on their own supply VDRV. VIN senses the current from S2 into A at zero volts.
 VDRV vdd_drv 0 {vdd}
 VRAMP in 0 PULSE({{vlo}} {{vhi}} {start}n {{ramp*1n}} {{ramp*1n}} {{settle*1n}} 1)

@@ -290,7 +290,8 @@ def bench_slews(names, table, corners, sets, workers):
                              done=spice.Progress("fidelity benches", len(jobs)).hook({j[0]: j[0] for j in jobs}))
     # the benches measure in s
     return {key: {"fo4": (results[a]["slew_in_r"] * 1e9, results[a]["slew_in_f"] * 1e9),
-                  "tree": (results[b]["slew_in_r"] * 1e9, results[b]["slew_in_f"] * 1e9)} for key, (a, b) in meta.items()}
+                  "tree": (results[b]["slew_in_r"] * 1e9, results[b]["slew_in_f"] * 1e9)}
+            for key, (a, b) in meta.items()}
 
 
 def study_cell(name, rec, netlist, corner, kit_index, new_index, fixed_loads, fixed_slews, prefix):
@@ -453,28 +454,21 @@ def run_study(names=None, corners=None, workers=None):
                                                                   + ramp_back),
               "runs": len(jobs) + len(cal_jobs) + len(drive_jobs) + len(ramp_back),
               "cells": {}, "kit": {}}
-    for name in names:
-        rec = table[name]
-        for c in corners:
-            key, prefix = (name, c["name"]), f"{name}.{c['name']}"
-            plan = plans[key]
-            measures = lookup(plan, found)
-            tables = {}
-            for which, (si, li) in (("kit", plan["kit_index"]), ("new", plan["new_index"])):
-                names_ix = {(s, l): (s, l) for s in si for l in li}
-                tables[which] = table_of(rec, measures, names_ix, si, li)
-            rows = {which: interpolation_errors(rec, plan, measures, tables[which], which, ranges[name])
-                    for which in tables}
-            lib_check = committed_check(name, c, tables["new"])
-            driver_rows = driver_errors(rec, drive_plan[key], driven, backs, tables["new"], prefix,
-                                        ranges[name])
-            record["cells"][f"{name} {c['name']}"] = {
-                "cell": name, "corner": c["name"], "inverting": cells.inverting(rec), "range_pf": ranges[name], "max_pf": plan["new_index"][1][-1],
-                "benches": {k: list(v) for k, v in benches[key].items()},
-                "loads": plan["loads"], "slews": plan["slews"], "kit_index": plan["kit_index"],
-                "new_index": plan["new_index"], "interpolation": rows, "committed_max_pct": lib_check,
-                "driver": driver_rows, "unreachable": drive_plan[key]["unreachable"],
-                "calibration": drive_plan[key]["curve"]}
+    for name, rec, _, c, key, prefix in cell_corners(names, table, corners):
+        plan = plans[key]
+        measures = lookup(plan, found)
+        tables = {which: table_of(rec, measures, {(s, l): (s, l) for s in si for l in li}, si, li)
+                  for which, (si, li) in (("kit", plan["kit_index"]), ("new", plan["new_index"]))}
+        rows = {which: interpolation_errors(rec, plan, measures, tables[which], which, ranges[name])
+                for which in tables}
+        record["cells"][f"{name} {c['name']}"] = {
+            "cell": name, "corner": c["name"], "inverting": cells.inverting(rec), "range_pf": ranges[name],
+            "max_pf": plan["new_index"][1][-1], "benches": {k: list(v) for k, v in benches[key].items()},
+            "loads": plan["loads"], "slews": plan["slews"], "kit_index": plan["kit_index"],
+            "new_index": plan["new_index"], "interpolation": rows,
+            "committed_max_pct": committed_check(name, c, tables["new"]),
+            "driver": driver_errors(rec, drive_plan[key], driven, backs, tables["new"], prefix, ranges[name]),
+            "unreachable": drive_plan[key]["unreachable"], "calibration": drive_plan[key]["curve"]}
     for name, kp in kit_plans.items():
         rec = KIT_CELLS[name]
         measures = lookup(kp, found)
@@ -630,8 +624,8 @@ grid point is the table's own value.
 
 - **Two indices.** The kit's index (its 7 slews, and its X1 loads times the drive) and the index rule of
   characterise (user guide, section 7): {len(slews_new)} slews ({", ".join(ps(v) for v in slews_new)} ps) and
-  {len(first["new_index"][1])} loads geometric from 1 fF to max_capacitance. For each, the study runs the grid with an ideal ramp and
-  reads it bilinearly, as OpenSTA does, with a straight line beyond the ends.
+  {len(first["new_index"][1])} loads geometric from 1 fF to max_capacitance. For each, the study runs the grid with an
+  ideal ramp and reads it bilinearly, as OpenSTA does, with a straight line beyond the ends.
 - **Points off the grid.** Loads: every load of cells/match.toml, the central block's largest leaf load, the
   cell's FO4 load (four of its typical input capacitance), and the geometric middle of each segment of both
   load indices, up to max_capacitance. Slews: the cell's own input slews on the FO4 bench and on the tree bench
@@ -662,11 +656,12 @@ grid point is the table's own value.
 
     # the indices
     out.append("## The indices\n")
-    out.append("| cell | range (fF) | max_capacitance (fF) | kit's loads (fF) | the rule's loads (fF) |\n|---|---|---|---|---|")
+    out.append("| cell | range (fF) | max_capacitance (fF) | kit's loads (fF) | the rule's loads (fF) |\n"
+               "|---|---|---|---|---|")
     for name in cells_seen:
         e = [v for v in record["cells"].values() if v["cell"] == name][0]
-        out.append(f"| {name} | {pf(e['range_pf'])} | {pf(e['max_pf'])} | {', '.join(pf(c) for c in e['kit_index'][1])} | "
-                   f"{', '.join(pf(c) for c in e['new_index'][1])} |")
+        out.append(f"| {name} | {pf(e['range_pf'])} | {pf(e['max_pf'])} | "
+                   f"{', '.join(pf(c) for c in e['kit_index'][1])} | {', '.join(pf(c) for c in e['new_index'][1])} |")
     out.append(f"\nThe kit's slews: {', '.join(ps(s) for s in first['kit_index'][0])} ps.\n")
 
     # interpolation
@@ -675,7 +670,8 @@ grid point is the table's own value.
                "the t_LH - t_HL error inside, and the delay error beyond the range.\n")
     for corner in corners:
         out.append(f"### {corner}\n")
-        out.append("| cell | index | axis | delay inside | t_LH - t_HL inside | delay beyond |\n|---|---|---|---|---|---|")
+        out.append("| cell | index | axis | delay inside | t_LH - t_HL inside | delay beyond |\n"
+                   "|---|---|---|---|---|---|")
         for name in cells_seen:
             e = record["cells"][f"{name} {corner}"]
             for which, label in (("kit", "kit's"), ("new", "rule's")):
@@ -717,7 +713,8 @@ grid point is the table's own value.
             w, lw, sh = worst(rows, "edge_ps"), worst(rows, "liberty_ps"), worst(rows, "shift_pct")
             mean = sum(r["edge_ps"] for r in rows) / len(rows)
             off = max(r["slew_off_pct"] for r in rows)
-            out.append(f"| {name} | {corner} | {len(rows)} | {w['edge_ps']:+.3f} ({ps(w['slew'])} ps, {pf(w['load'])} fF) | "
+            out.append(f"| {name} | {corner} | {len(rows)} | "
+                       f"{w['edge_ps']:+.3f} ({ps(w['slew'])} ps, {pf(w['load'])} fF) | "
                        f"{mean:+.3f} | {lw['liberty_ps']:+.3f} ({ps(lw['slew'])} ps, {pf(lw['load'])} fF) | "
                        f"{sh['shift_pct']:+.2f} % ({sh['shift_ps']:+.2f} ps) | {sum(r['past_arcs'] for r in rows)} | "
                        f"{least} | {off:.1f} % at most |")
@@ -735,8 +732,10 @@ grid point is the table's own value.
             tree_rows.append(f"| {corner} | {ps(r['slew'])} | {ps(r['slew_r'])} / {ps(r['slew_f'])} | "
                              f"{r['driven_skew_ps']:+.2f} | {r['ramp_skew_ps']:+.2f} | {r['edge_ps']:+.2f} |")
     if tree_rows:
-        out.append("isk_clkbuf_4 at its FO4 load of 16.92 fF, at the study slew nearest its tree bench's mean input slew:\n")
-        out.append("| corner | slew (ps) | driven edges at A, r / f (ps) | driven t_LH - t_HL (ps) | ramp t_LH - t_HL (ps) | "
+        out.append("isk_clkbuf_4 at its FO4 load of 16.92 fF, at the study slew nearest its tree bench's mean input "
+                   "slew:\n")
+        out.append("| corner | slew (ps) | driven edges at A, r / f (ps) | driven t_LH - t_HL (ps) | "
+                   "ramp t_LH - t_HL (ps) | "
                    "driver-edge error (ps) |\n|---|---|---|---|---|---|")
         out += tree_rows + [""]
 
@@ -744,8 +743,9 @@ grid point is the table's own value.
     out.append("## The kit's anchor\n")
     for name, k in record["kit"].items():
         verdict = "within" if k["grid_max_pct"] <= ANCHOR_PCT else "not within"
-        out.append(f"**{name}** at {KIT_CORNER}. At the kit's grid points the kit's netlist lands {k['grid_max_pct']:.2f} % "
-                   f"from the kit's Liberty at most, {verdict} {ANCHOR_PCT:g} %. Range: up to {pf(k['range_pf'])} fF.\n")
+        out.append(f"**{name}** at {KIT_CORNER}. At the kit's grid points the kit's netlist lands "
+                   f"{k['grid_max_pct']:.2f} % from the kit's Liberty at most, {verdict} {ANCHOR_PCT:g} %. Range: up "
+                   f"to {pf(k['range_pf'])} fF.\n")
         out.append("| table | axis | delay inside | t_LH - t_HL inside | delay beyond |\n|---|---|---|---|---|")
         for axis in ("load", "slew", "both"):
             out.append(axis_row("kit's Liberty", k["liberty"], axis))
@@ -789,8 +789,8 @@ def decision(record):
     if TAKE_DRIVER:
         return text + "The tables are characterised with the driver."
     text += ("The characterisation keeps the ramp, for two reasons that this run measures. First, two stages of the "
-             f"cell's own kind cannot give the index's first slew of {ps(first)} ps: with no extra load their edge at A "
-             f"is slower at {len(slow)} of {len(record['cells'])} cell corners (")
+             f"cell's own kind cannot give the index's first slew of {ps(first)} ps: with no extra load their edge at "
+             f"A is slower at {len(slow)} of {len(record['cells'])} cell corners (")
     text += "; ".join(f"{c} {k.split('_')[0]} {ps(v)} ps" for c, k, v in slow) if slow else "none"
     text += ("), so a driven table would need another driver for its fastest rows. Second, signoff's arcs check "
              "re-simulates every table with one input waveform for every cell, edge and corner ([models] waveform, "
