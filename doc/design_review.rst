@@ -400,9 +400,11 @@ get their rows with their own work.
      - high
      - The index rule of characterise: ten geometric loads from 1 fF to max_capacitance, each step at most 2.4.
        On it isk_clkbuf_4 and isk_buf_4 read within 0.41 % and 0.26 ps inside their range at tt and ss, and
-       within 0.69 % at ff; the inverters miss, and each miss is a row of signoff/pending (lib:index_CELL). Both
-       CLKBUF fault entries still fail their checks on the new tables: arcs samples the typical fall at 18.6 ps
-       and 4.834 fF, where the exchanged table reads 56.25 ps against ngspice's 60.02 ps (-6.3 %)
+       within 0.69 % at ff; the inverters miss, and beyond the range the kit's last slew segment (1263 to
+       2507 ps) misses 2 % on isk_clkbuf_4 and the inverters. Each miss is a row of signoff/pending
+       (lib:index_CELL). Both CLKBUF fault entries still fail their checks on the new tables: arcs samples the
+       typical fall at 18.6 ps and 4.834 fF, where the exchanged table reads 56.25 ps against ngspice's
+       60.02 ps (-6.3 %)
      - doc/liberty-fidelity.md; tests/test_characterise.py::test_load_index_of_x1_x4_and_x8_by_hand;
        tests/test_views.py::test_the_liberty_between_grid_points_matches_a_second_simulation;
        ``signoff run signoff/central.toml``, faults 3 of 3

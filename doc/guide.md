@@ -239,9 +239,10 @@ holds the row's SITE for tools that need it.
   central block lies, and no slew between 18.6 and 96.6 ps, where the tree bench and the FO4 bench put every
   cell's input at every corner (22 to 50 ps for isk_clkbuf_4). A line across those gaps misreads the delay. On
   isk_clkbuf_4 it is off by up to 6.7 % and misplaces t_LH - t_HL by up to 1.5 ps, more than the matched cell's
-  whole imbalance, and on the inverters it is off by up to 22 % (doc/liberty-fidelity.md, run at 9f23f97). The aim is a bilinear reading (as OpenSTA reads the table) within 0.5 % in delay and 0.3 ps in
+  whole imbalance, and on the inverters it is off by up to 22 % (doc/liberty-fidelity.md, run at 19e5369). The aim is a bilinear reading (as OpenSTA reads the table) within 0.5 % in delay and 0.3 ps in
   t_LH - t_HL, from 1 fF to four times the cell's largest load in a clock tree and at slews up to 100 ps. A cell
-  in no tree uses four times its FO4 load instead. Beyond that range, up to max_capacitance, the aim is 2 %.
+  in no tree uses four times its FO4 load instead. Beyond that range, in load up to max_capacitance and in slew
+  up to the index's end, the aim is 2 %.
   doc/liberty-fidelity.md measures both indices against ngspice at points off the grid. Each cell, corner and
   axis that misses the aim is a row of signoff/pending with its figure.
 - **Driver.** Each table is characterised from an ideal ramp. doc/liberty-fidelity.md also runs each cell fed
