@@ -106,17 +106,16 @@ def edges(rec, m):
     return m["tpd_in_r"] * 1e12, m["tpd_in_f"] * 1e12
 
 
-def table_of(rec, found, names, slews, loads):
-    """(index_1, index_2, cell_rise, cell_fall) in ns from grid runs, names[(slew, load)] naming each point."""
+def table_of(rec, measures, slews, loads):
+    """(index_1, index_2, cell_rise, cell_fall) in ns from grid runs, measures[(slew, load)] of each point."""
     rise, fall = [], []
     for s in slews:
         rise.append([])
         fall.append([])
         for c in loads:
-            name = names[(s, c)]
-            if name not in found:
-                raise FidelityError(f"grid point {s:g} ns, {c:g} pF: no result ({name})")
-            lh, hl = edges(rec, found[name])
+            if (s, c) not in measures:
+                raise FidelityError(f"grid point {s:g} ns, {c:g} pF: no result")
+            lh, hl = edges(rec, measures[(s, c)])
             rise[-1].append(lh / 1e3)
             fall[-1].append(hl / 1e3)
     return list(slews), list(loads), rise, fall
@@ -164,9 +163,9 @@ def delay_pct(e):
 
 # the decks
 
-def chunks(prefix, points):
-    """[(run name, [(point name, slew, load)])] in runs of at most CHUNK points."""
-    return [(f"{prefix}.{k // CHUNK}", points[k:k + CHUNK]) for k in range(0, len(points), CHUNK)]
+def chunks(prefix, points, size=CHUNK):
+    """[(run name, points)] in runs of at most size points, named PREFIX.0, PREFIX.1 ..."""
+    return [(f"{prefix}.{k // size}", points[k:k + size]) for k in range(0, len(points), size)]
 
 
 def named(pairs, tag):
@@ -194,7 +193,7 @@ def calibration_job(cell, rec, netlist, corner, load, prefix):
     cx = [c * rec["drive"] for c in CALIBRATION_PF]
     points = [(f"c{k}", CALIBRATION_SLEW, load) for k in range(len(cx))]
     text, expected, _ = characterise.deck(cell, rec, netlist, corner, points=points, driver=cx)
-    return f"{prefix}.cal", text, expected
+    return f"{prefix}.cal.0", text, expected
 
 
 def driver_load(calibration, target, edge):
@@ -226,11 +225,10 @@ def driven_slews(bench):
 def driver_jobs(cell, rec, netlist, corner, points, prefix):
     """[(run, deck, expected)] of driven runs: points [(name, slew, load, extra load pF)]."""
     jobs = []
-    for k in range(0, len(points), DRIVEN_CHUNK):
-        part = points[k:k + DRIVEN_CHUNK]
+    for run, part in chunks(prefix, points, DRIVEN_CHUNK):
         text, expected, _ = characterise.deck(cell, rec, netlist, corner, points=[p[:3] for p in part],
                                               driver=[p[3] for p in part])
-        jobs.append((f"{prefix}.{k // DRIVEN_CHUNK}", text, expected))
+        jobs.append((run, text, expected))
     return jobs
 
 
@@ -271,11 +269,11 @@ def match_loads(sets):
     return sorted(found), sets["isk_clkbuf_4"]["leaf_ff"] / 1e3
 
 
-def bench_slews(names, table, corners, sets, workers):
-    """{(cell, corner): {"fo4": (r, f), "tree": (r, f)}} in ns from each cell's FO4 and tree benches."""
+def bench_slews(names, corners, sets, typical, workers):
+    """{(cell, corner): {"fo4": (r, f), "tree": (r, f)}} in ns from each cell's FO4 and tree benches, each at the
+    cell's FO4 load read from the typical Liberty."""
     jobs, meta = [], {}
     drive = match.driver(sets["isk_clkbuf_4"])
-    typical = liberty.read(ROOT / "lib" / "central" / f"{characterise.LIBRARY}_{KIT_CORNER}.lib")
     for name in names:
         netlist = ROOT / "build" / "extracted" / f"{name}.spice"
         load_ff = fo4_load(typical, name) * 1e3
@@ -308,20 +306,14 @@ def study_cell(name, rec, netlist, corner, kit_index, new_index, fixed_loads, fi
             pairs += pts
     names, points = named(pairs, "p")
     jobs = ramp_jobs(name, rec, netlist, corner, points, prefix)
-    plan = {"names": {f"{s!r} {c!r}": f"{prefix}:{n}" for (s, c), n in names.items()}, "sets": sets,
+    plan = {"names": {pair: f"{prefix}:{n}" for pair, n in names.items()}, "sets": sets,
             "loads": loads, "slews": slews, "kit_index": kit_index, "new_index": new_index}
     return jobs, plan
 
 
 def lookup(plan, found):
     """{(slew, load): measures} of a plan's points from the phase's results."""
-    out = {}
-    for key, point in plan["names"].items():
-        s, c = (float(v) for v in key.split())
-        if point not in found:
-            raise FidelityError(f"point {point}: no result")
-        out[(s, c)] = found[point]
-    return out
+    return {pair: result(found, point) for pair, point in plan["names"].items()}
 
 
 def in_range(slew, load, range_pf):
@@ -374,7 +366,7 @@ def run_study(names=None, corners=None, workers=None):
     slews_new = characterise.slew_index()
 
     # read the FO4 and tree benches' slews at each corner
-    benches = bench_slews(names, table, corners, sets, workers)
+    benches = bench_slews(names, corners, sets, typical, workers)
 
     # plan the ramp runs: both grids and the study's points
     jobs, plans, ranges = [], {}, {}
@@ -409,7 +401,7 @@ def run_study(names=None, corners=None, workers=None):
         pairs = [(s, c) for s in i1 for c in i2] + [p for pts in axes.values() for p in pts]
         names_k, points = named(pairs, "p")
         jobs += ramp_jobs(name, rec, kit_netlist, typ, points, f"{name}.kit")
-        kit_plans[name] = {"names": {f"{s!r} {c!r}": f"{name}.kit:{n}" for (s, c), n in names_k.items()},
+        kit_plans[name] = {"names": {pair: f"{name}.kit:{n}" for pair, n in names_k.items()},
                            "sets": {"kit": axes}, "index": (i1, i2), "fo4": load_fo4}
 
     # run the ramp phase
@@ -421,8 +413,8 @@ def run_study(names=None, corners=None, workers=None):
     cal = run_phase(cal_jobs, "driver calibration", workers)
     drive_jobs, drive_plan = [], {}
     for name, rec, netlist, c, key, prefix in cell_corners(names, table, corners):
-        curve = [(cx * rec["drive"], result(cal, f"{prefix}:c{k}")["slew_a_r"] * 1e9,
-                  result(cal, f"{prefix}:c{k}")["slew_a_f"] * 1e9) for k, cx in enumerate(CALIBRATION_PF)]
+        curve = [(cx * rec["drive"], result(cal, f"{prefix}.cal:c{k}")["slew_a_r"] * 1e9,
+                  result(cal, f"{prefix}.cal:c{k}")["slew_a_f"] * 1e9) for k, cx in enumerate(CALIBRATION_PF)]
         plan, points, unreachable = plans[key], [], []
         for s in driven_slews(benches[key]):
             cx = {e: driver_load(curve, s, e) for e in ("r", "f")}
@@ -457,7 +449,7 @@ def run_study(names=None, corners=None, workers=None):
     for name, rec, _, c, key, prefix in cell_corners(names, table, corners):
         plan = plans[key]
         measures = lookup(plan, found)
-        tables = {which: table_of(rec, measures, {(s, l): (s, l) for s in si for l in li}, si, li)
+        tables = {which: table_of(rec, measures, si, li)
                   for which, (si, li) in (("kit", plan["kit_index"]), ("new", plan["new_index"]))}
         rows = {which: interpolation_errors(rec, plan, measures, tables[which], which, ranges[name])
                 for which in tables}
@@ -473,7 +465,7 @@ def run_study(names=None, corners=None, workers=None):
         rec = KIT_CELLS[name]
         measures = lookup(kp, found)
         i1, i2 = kp["index"]
-        own = table_of(rec, measures, {(s, c): (s, c) for s in i1 for c in i2}, i1, i2)
+        own = table_of(rec, measures, i1, i2)
         kit_table = liberty_table(kit_lib, name)
         grid_dev = max(abs(own[k][i][j] / kit_table[k][i][j] - 1) * 100 for k in (2, 3)
                        for i in range(len(i1)) for j in range(len(i2)))
@@ -697,18 +689,19 @@ grid point is the table's own value.
                "a table made by the driven runs would sit that far from a ramp-driven re-simulation, and the next "
                "column counts the points where an edge is off by more than both 5 % and 2 ps (signoff's arcs bound). "
                "The bare stages' least slew is each edge's slew at A with no extra load (the calibration's first "
-               "point); a driven table cannot hold a slew below it. The last column gives how far the driven edges "
-               "landed from the point's slew.\n")
+               "point); a driven table cannot hold a slew below it, and a driven slew below it is left out. The last "
+               "column gives how far the driven edges landed from the point's slew.\n")
     out.append("| cell | corner | points | worst driver-edge error (ps) | mean (ps) | worst Liberty error (ps) | "
                "worst edge shift, driven less ramp | points past 5 % and 2 ps | bare stages' least slew r / f (ps) | "
-               "driven edge off its slew |\n|---|---|---|---|---|---|---|---|---|---|")
+               "slews left out (ps) | driven edge off its slew |\n|---|---|---|---|---|---|---|---|---|---|---|")
     for corner in corners:
         for name in cells_seen:
             e = record["cells"][f"{name} {corner}"]
             rows = [r for r in e["driver"] if r["inside"]]
             least = f"{ps(e['calibration'][0][1])} / {ps(e['calibration'][0][2])}" if e["calibration"] else "not run"
+            left = ", ".join(ps(v) for v in e["unreachable"]) or "none"
             if not rows:
-                out.append(f"| {name} | {corner} | 0 | no point | | | | | {least} | |")
+                out.append(f"| {name} | {corner} | 0 | no point | | | | | {least} | {left} | |")
                 continue
             w, lw, sh = worst(rows, "edge_ps"), worst(rows, "liberty_ps"), worst(rows, "shift_pct")
             mean = sum(r["edge_ps"] for r in rows) / len(rows)
@@ -717,7 +710,7 @@ grid point is the table's own value.
                        f"{w['edge_ps']:+.3f} ({ps(w['slew'])} ps, {pf(w['load'])} fF) | "
                        f"{mean:+.3f} | {lw['liberty_ps']:+.3f} ({ps(lw['slew'])} ps, {pf(lw['load'])} fF) | "
                        f"{sh['shift_pct']:+.2f} % ({sh['shift_ps']:+.2f} ps) | {sum(r['past_arcs'] for r in rows)} | "
-                       f"{least} | {off:.1f} % at most |")
+                       f"{least} | {left} | {off:.1f} % at most |")
     out.append("")
     tree_rows = []
     for corner in corners:
@@ -762,11 +755,8 @@ grid point is the table's own value.
     else:
         out.append("Every cell meets the aim at every corner.")
     out.append("\n## The driver\n")
-    out.append(decision(record) if callable(decision) else decision)
+    out.append(decision)
     return "\n".join(out) + "\n"
-
-
-TAKE_DRIVER = False  # the characterisation keeps the ramp; see decision()
 
 
 def decision(record):
@@ -786,8 +776,6 @@ def decision(record):
     text = (f"The driver's edge matters: against a ramp of the same 20 % to 80 % time, the driven runs move t_LH - "
             f"t_HL by {span(bufs)} on the buffers and {span(invs)} on the inverters, inside the range at the three "
             f"corners, where the aim is {AIM_PS:g} ps. ")
-    if TAKE_DRIVER:
-        return text + "The tables are characterised with the driver."
     text += ("The characterisation keeps the ramp, for two reasons that this run measures. First, two stages of the "
              f"cell's own kind cannot give the index's first slew of {ps(first)} ps: with no extra load their edge at "
              f"A is slower at {len(slow)} of {len(record['cells'])} cell corners (")
@@ -802,8 +790,6 @@ def decision(record):
     return text
 
 
-DECISION = decision
-
 
 def write_report(path=REPORT, record_path=RECORD):
     """Write the report from the last run's record."""
@@ -813,7 +799,7 @@ def write_report(path=REPORT, record_path=RECORD):
         for entry in record["cells"].values():
             for r in entry["driver"]:
                 r["inside"] = in_range(r["slew"], r["load"], entry["range_pf"])
-        text = report(record, DECISION)
+        text = report(record, decision(record))
     except (OSError, KeyError, TypeError, ValueError, FidelityError) as err:
         print(f"fidelity: no usable record of the last run ({shown(record_path)}): {err}", file=sys.stderr)
         return 1

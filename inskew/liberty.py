@@ -107,7 +107,8 @@ def cell(name, rec, area, tables, energy, leakage, caps, max_transition):
     size = (len(i1), len(i2))
     timing = Group("timing", [], [Attribute("related_pin", EscapedString(a)), Attribute("timing_sense", sense),
                                   Attribute("timing_type", "combinational")],
-                   [table(kind, TIMING_TEMPLATE.format(*size), i1, i2, tables[kind], f"{name} {kind}") for kind in TABLES])
+                   [table(kind, TIMING_TEMPLATE.format(*size), i1, i2, tables[kind], f"{name} {kind}")
+                    for kind in TABLES])
     power = Group("internal_power", [], [Attribute("related_pin", EscapedString(a))],
                   [table(kind, POWER_TEMPLATE.format(*size), i1, i2, energy[kind], f"{name} {kind}")
                    for kind in ("rise_power", "fall_power")])

@@ -299,3 +299,12 @@ def test_in_range_just_inside_and_past_each_bound():
     assert fidelity.in_range(0.1, 0.05, 0.05) and fidelity.in_range(0.1004, 0.0502, 0.05)
     assert not fidelity.in_range(0.1006, 0.05, 0.05)
     assert not fidelity.in_range(0.1, 0.05026, 0.05)
+
+
+def test_the_report_lists_a_driven_slew_left_out():
+    rec = record([row("load", 0.04, 0.003, True, 0.1, 0.1)], [DRIVEN])
+    rec["cells"]["hand_inv typ"]["unreachable"] = [0.015]
+    text = fidelity.report(rec, "The ramp stays.")
+    assert "| 19.1 / 16.2 | 15 | 0.0 % at most |" in text
+    rec["cells"]["hand_inv typ"]["unreachable"] = []
+    assert "| 19.1 / 16.2 | none | 0.0 % at most |" in fidelity.report(rec, "The ramp stays.")

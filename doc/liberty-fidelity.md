@@ -162,22 +162,22 @@ Each row gives the worst point of one axis, with its slew and load: the delay er
 
 ## The driver's edge
 
-Driver-edge error: the driven run's t_LH - t_HL less a ramp run's at the same edge slews. Liberty error: the rule's ramp-driven table, read at each output edge's own slew, less the driven run. Both inside the range. Edge shift: each output edge's delay, driven less ramp, the worst of the two in %; a table made by the driven runs would sit that far from a ramp-driven re-simulation, and the next column counts the points where an edge is off by more than both 5 % and 2 ps (signoff's arcs bound). The bare stages' least slew is each edge's slew at A with no extra load (the calibration's first point); a driven table cannot hold a slew below it. The last column gives how far the driven edges landed from the point's slew.
+Driver-edge error: the driven run's t_LH - t_HL less a ramp run's at the same edge slews. Liberty error: the rule's ramp-driven table, read at each output edge's own slew, less the driven run. Both inside the range. Edge shift: each output edge's delay, driven less ramp, the worst of the two in %; a table made by the driven runs would sit that far from a ramp-driven re-simulation, and the next column counts the points where an edge is off by more than both 5 % and 2 ps (signoff's arcs bound). The bare stages' least slew is each edge's slew at A with no extra load (the calibration's first point); a driven table cannot hold a slew below it, and a driven slew below it is left out. The last column gives how far the driven edges landed from the point's slew.
 
-| cell | corner | points | worst driver-edge error (ps) | mean (ps) | worst Liberty error (ps) | worst edge shift, driven less ramp | points past 5 % and 2 ps | bare stages' least slew r / f (ps) | driven edge off its slew |
-|---|---|---|---|---|---|---|---|---|---|
-| isk_buf_4 | typ_1p20V_25C | 36 | +2.383 (32.12 ps, 15.76 fF) | +1.921 | -2.363 (32.12 ps, 9.675 fF) | +8.83 % (+4.97 ps) | 33 | 16.63 / 17.88 | 1.3 % at most |
-| isk_clkbuf_4 | typ_1p20V_25C | 48 | +2.584 (100 ps, 33.36 fF) | +2.042 | -2.486 (100 ps, 16.92 fF) | +8.26 % (+4.81 ps) | 32 | 17.01 / 17.64 | 1.3 % at most |
-| isk_inv_1 | typ_1p20V_25C | 42 | -5.805 (100 ps, 50.27 fF) | -2.415 | +5.800 (100 ps, 50.27 fF) | +14.36 % (+8.37 ps) | 32 | 19.04 / 16.23 | 6.5 % at most |
-| isk_inv_4 | typ_1p20V_25C | 51 | -4.975 (100 ps, 167.4 fF) | -1.474 | +4.962 (100 ps, 167.4 fF) | +14.42 % (+7.81 ps) | 37 | 16.75 / 14.33 | 11.9 % at most |
-| isk_buf_4 | slow_1p08V_125C | 36 | +4.013 (100 ps, 16.73 fF) | +3.561 | -3.920 (100 ps, 9.675 fF) | +10.34 % (+11.84 ps) | 33 | 25.92 / 27.73 | 1.2 % at most |
-| isk_clkbuf_4 | slow_1p08V_125C | 48 | +4.796 (100 ps, 34.26 fF) | +3.385 | -4.687 (100 ps, 16.92 fF) | +10.49 % (+12.41 ps) | 34 | 26.66 / 27.46 | 1.1 % at most |
-| isk_inv_1 | slow_1p08V_125C | 28 | -7.249 (100 ps, 50.27 fF) | -4.096 | +7.246 (100 ps, 50.27 fF) | +14.65 % (+13.80 ps) | 25 | 29 / 25.61 | 5.1 % at most |
-| isk_inv_4 | slow_1p08V_125C | 51 | -6.867 (100 ps, 167.4 fF) | -2.739 | +6.848 (100 ps, 167.4 fF) | +14.74 % (+12.45 ps) | 41 | 25.09 / 22.23 | 9.8 % at most |
-| isk_buf_4 | fast_1p32V_m40C | 36 | +1.028 (22.15 ps, 16.92 fF) | +0.764 | -1.017 (22.15 ps, 9.675 fF) | +7.79 % (+2.90 ps) | 17 | 11.63 / 12.05 | 1.6 % at most |
-| isk_clkbuf_4 | fast_1p32V_m40C | 48 | +1.039 (100 ps, 44.88 fF) | +0.825 | -1.001 (100 ps, 44.88 fF) | +7.34 % (+2.82 ps) | 17 | 11.9 / 11.93 | 1.6 % at most |
-| isk_inv_1 | fast_1p32V_m40C | 42 | -2.499 (57.66 ps, 50.27 fF) | -0.878 | +2.496 (57.66 ps, 50.27 fF) | +13.27 % (+5.95 ps) | 28 | 13.14 / 11.59 | 6.7 % at most |
-| isk_inv_4 | fast_1p32V_m40C | 51 | -1.900 (39.03 ps, 167.4 fF) | -0.502 | +1.895 (39.03 ps, 167.4 fF) | +13.24 % (+5.72 ps) | 28 | 11.89 / 10.56 | 10.9 % at most |
+| cell | corner | points | worst driver-edge error (ps) | mean (ps) | worst Liberty error (ps) | worst edge shift, driven less ramp | points past 5 % and 2 ps | bare stages' least slew r / f (ps) | slews left out (ps) | driven edge off its slew |
+|---|---|---|---|---|---|---|---|---|---|---|
+| isk_buf_4 | typ_1p20V_25C | 36 | +2.383 (32.12 ps, 15.76 fF) | +1.921 | -2.363 (32.12 ps, 9.675 fF) | +8.83 % (+4.97 ps) | 33 | 16.63 / 17.88 | none | 1.3 % at most |
+| isk_clkbuf_4 | typ_1p20V_25C | 48 | +2.584 (100 ps, 33.36 fF) | +2.042 | -2.486 (100 ps, 16.92 fF) | +8.26 % (+4.81 ps) | 32 | 17.01 / 17.64 | none | 1.3 % at most |
+| isk_inv_1 | typ_1p20V_25C | 42 | -5.805 (100 ps, 50.27 fF) | -2.415 | +5.800 (100 ps, 50.27 fF) | +14.36 % (+8.37 ps) | 32 | 19.04 / 16.23 | none | 6.5 % at most |
+| isk_inv_4 | typ_1p20V_25C | 51 | -4.975 (100 ps, 167.4 fF) | -1.474 | +4.962 (100 ps, 167.4 fF) | +14.42 % (+7.81 ps) | 37 | 16.75 / 14.33 | none | 11.9 % at most |
+| isk_buf_4 | slow_1p08V_125C | 36 | +4.013 (100 ps, 16.73 fF) | +3.561 | -3.920 (100 ps, 9.675 fF) | +10.34 % (+11.84 ps) | 33 | 25.92 / 27.73 | none | 1.2 % at most |
+| isk_clkbuf_4 | slow_1p08V_125C | 48 | +4.796 (100 ps, 34.26 fF) | +3.385 | -4.687 (100 ps, 16.92 fF) | +10.49 % (+12.41 ps) | 34 | 26.66 / 27.46 | none | 1.1 % at most |
+| isk_inv_1 | slow_1p08V_125C | 28 | -7.249 (100 ps, 50.27 fF) | -4.096 | +7.246 (100 ps, 50.27 fF) | +14.65 % (+13.80 ps) | 25 | 29 / 25.61 | none | 5.1 % at most |
+| isk_inv_4 | slow_1p08V_125C | 51 | -6.867 (100 ps, 167.4 fF) | -2.739 | +6.848 (100 ps, 167.4 fF) | +14.74 % (+12.45 ps) | 41 | 25.09 / 22.23 | none | 9.8 % at most |
+| isk_buf_4 | fast_1p32V_m40C | 36 | +1.028 (22.15 ps, 16.92 fF) | +0.764 | -1.017 (22.15 ps, 9.675 fF) | +7.79 % (+2.90 ps) | 17 | 11.63 / 12.05 | none | 1.6 % at most |
+| isk_clkbuf_4 | fast_1p32V_m40C | 48 | +1.039 (100 ps, 44.88 fF) | +0.825 | -1.001 (100 ps, 44.88 fF) | +7.34 % (+2.82 ps) | 17 | 11.9 / 11.93 | none | 1.6 % at most |
+| isk_inv_1 | fast_1p32V_m40C | 42 | -2.499 (57.66 ps, 50.27 fF) | -0.878 | +2.496 (57.66 ps, 50.27 fF) | +13.27 % (+5.95 ps) | 28 | 13.14 / 11.59 | none | 6.7 % at most |
+| isk_inv_4 | fast_1p32V_m40C | 51 | -1.900 (39.03 ps, 167.4 fF) | -0.502 | +1.895 (39.03 ps, 167.4 fF) | +13.24 % (+5.72 ps) | 28 | 11.89 / 10.56 | none | 10.9 % at most |
 
 isk_clkbuf_4 at its FO4 load of 16.92 fF, at the study slew nearest its tree bench's mean input slew:
 
