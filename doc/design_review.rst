@@ -407,7 +407,7 @@ get their rows with their own work.
        60.02 ps (-6.3 %)
      - doc/liberty-fidelity.md; tests/test_characterise.py::test_load_index_of_x1_x4_and_x8_by_hand;
        tests/test_views.py::test_the_liberty_between_grid_points_matches_a_second_simulation;
-       ``signoff run signoff/central.toml``, faults 3 of 3
+       ``signoff run signoff/central.toml`` in CI at b1e851e, faults 3 of 3
    * - U4
      - Code that CI never runs, again
      - Seed 20261224: of 16 mutants, 4 survived (the search's returned record, the match report's coarse table,
