@@ -30,7 +30,7 @@ CHAR := inskew/characterise.py inskew/liberty.py inskew/cells.py cells/cells.tom
 # time a recipe line: $(call timed,NAME,COMMAND)
 timed = t0=$$(date +%s); $(2); rc=$$?; echo "step $(1): $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
-.PHONY: all template study netlists benches gds lef views extract lib verilog block signoff pytest study-check views-check block-check test clean
+.PHONY: all template study netlists benches gds lef views extract lib verilog block block-buftree signoff pytest study-check views-check block-check test clean
 all: netlists gds lef extract lib verilog
 
 template:
@@ -84,26 +84,36 @@ views: lef lib verilog
 	cp $(VERILOG) verilog/central/
 	$(PYTHON) -m inskew.characterise --report
 
-# place and route the central block with ORFS, one stage at a time
+# place and route the central block with ORFS, one stage at a time: $(call flow,WORK_HOME,DESIGN_CONFIG)
 # The flow reads the committed LEF and Liberty and the GDS just built; [routed] in signoff/central.toml names the
 # copies of its final database and GDS.
-BLOCK := build/block/central
 BLOCK_STAGES := synth floorplan place cts route finish
-BLOCK_LOGS := $(BLOCK)/logs/ihp-sg13g2/central/base
-block: $(BLOCK)/6_final.odb
-$(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: $(wildcard block/central/*) $(GDS) $(wildcard lef/*.lef) $(wildcard lib/central/*.lib)
-	rm -rf $(BLOCK)
-	mkdir -p $(BLOCK)
-	$(PYTHON) -c "from inskew.repo import commit; print(commit())" > $(BLOCK)/commit
-	@echo "block: ORFS on ihp-sg13g2, output in $(BLOCK)/flow.log, stage logs in $(BLOCK_LOGS)/"
+define flow
+	rm -rf $(1)
+	mkdir -p $(1)
+	$(PYTHON) -c "from inskew.repo import commit; print(commit())" > $(1)/commit
+	@echo "block: ORFS on ihp-sg13g2 with $(2), output in $(1)/flow.log, stage logs in $(1)/logs/ihp-sg13g2/central/base/"
 	@t0=$$(date +%s); n=0; for stage in $(BLOCK_STAGES); do n=$$((n + 1)); \
-	  $(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
-	    DESIGN_CONFIG=$(CURDIR)/block/central/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$$(nproc) \
-	    $$stage >> $(BLOCK)/flow.log 2>&1; rc=$$?; \
-	  if [ $$rc != 0 ]; then tail -40 $(BLOCK)/flow.log; echo "block: $$stage failed, see $(BLOCK)/flow.log"; exit $$rc; fi; \
+	  $(MAKE) --no-print-directory -C $(1) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/$(2) WORK_HOME=$(CURDIR)/$(1) NUM_CORES=$$(nproc) \
+	    $$stage >> $(1)/flow.log 2>&1; rc=$$?; \
+	  if [ $$rc != 0 ]; then tail -40 $(1)/flow.log; echo "block: $$stage failed, see $(1)/flow.log"; exit $$rc; fi; \
 	  echo "block: $$stage done, $$n/$(words $(BLOCK_STAGES)), $$(( $$(date +%s) - t0 )) s"; done; \
 	  echo "step block: $$(( $$(date +%s) - t0 )) s"
-	cp $(BLOCK)/results/ihp-sg13g2/central/base/6_final.odb $(BLOCK)/results/ihp-sg13g2/central/base/6_final.gds $(BLOCK)/
+	cp $(1)/results/ihp-sg13g2/central/base/6_final.odb $(1)/results/ihp-sg13g2/central/base/6_final.gds $(1)/
+endef
+BLOCK := build/block/central
+BLOCK_INPUTS := $(filter-out block/central/buftree.mk,$(wildcard block/central/*)) $(GDS) $(wildcard lef/*.lef) \
+  $(wildcard lib/central/*.lib)
+block: $(BLOCK)/6_final.odb
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: $(BLOCK_INPUTS)
+	$(call flow,$(BLOCK),block/central/config.mk)
+
+# the same block with its clock tree built from isk_buf_4, outside CI
+BUFTREE := build/block/buftree
+block-buftree: $(BUFTREE)/6_final.odb
+$(BUFTREE)/6_final.odb $(BUFTREE)/6_final.gds &: $(BLOCK_INPUTS) block/central/buftree.mk
+	$(call flow,$(BUFTREE),block/central/buftree.mk)
 
 signoff: netlists gds lef block
 	@$(call timed,signoff-central,signoff run signoff/central.toml)

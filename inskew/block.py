@@ -17,7 +17,9 @@ BUILT = "commit"  # the file in WORK where `make block` writes the commit it bui
 CHECK = ROOT / "build" / "block" / "check"  # the scripts this module writes and their output
 REPORT = ROOT / "doc" / "block-central.md"
 VERILOG = ROOT / "block" / "central" / "central.v"
-PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
+CONFIG = ROOT / "block" / "central" / "config.mk"  # the central block's ORFS design config
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
 CORNERS = {  # corner -> the Liberty files' corner name (kit and project alike)
     "typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 CHECK_CORNER = "typ"  # the corner of the second computation
@@ -35,13 +37,43 @@ class BlockError(Exception):
     """A block output or figure that cannot give this check, named in the message."""
 
 
-def paths(work=WORK):
-    """The flow's outputs that this module reads, under a WORK_HOME."""
-    results = Path(work) / "results" / "ihp-sg13g2" / "central" / "base"
-    logs = Path(work) / "logs" / "ihp-sg13g2" / "central" / "base"
+def flow_config(config=CONFIG):
+    """{design, platform, variant, cts_buffers} of an ORFS design config, as GNU make evaluates it.
+
+    design is DESIGN_NICKNAME, or DESIGN_NAME where the config sets none, which names the flow's folders; variant is
+    FLOW_VARIANT, or the flow's default base."""
+    config = Path(config)
+    if not config.is_file():
+        raise BlockError(f"{config}: design config not found")
+    names = ("DESIGN_NAME", "DESIGN_NICKNAME", "PLATFORM", "FLOW_VARIANT", "CTS_BUF_LIST")
+    rule = "inskew-print: ; @" + " ".join(f"echo '{n}=$({n})';" for n in names)
+    try:
+        proc = subprocess.run(["make", "--no-print-directory", "-s", "-f", str(config.resolve()), f"--eval={rule}",
+                               "inskew-print"], capture_output=True, text=True, timeout=SAFETY_TIMEOUT,
+                              stdin=subprocess.DEVNULL, cwd=config.resolve().parent)
+    except (OSError, subprocess.TimeoutExpired) as err:
+        raise BlockError(f"{config}: cannot evaluate with make: {err}") from None
+    found = dict(line.split("=", 1) for line in proc.stdout.splitlines() if "=" in line)
+    if proc.returncode != 0 or set(found) != set(names):
+        raise BlockError(f"{config}: make could not read it ({proc.stderr.strip() or proc.stdout.strip()})")
+    values = {k: v.strip() for k, v in found.items()}
+    for name in ("DESIGN_NAME", "PLATFORM"):
+        if not re.fullmatch(r"[A-Za-z0-9_.-]+", values[name]):
+            raise BlockError(f"{config}: {name} is {values[name]!r}, expected one name")
+    return {"design": values["DESIGN_NICKNAME"] or values["DESIGN_NAME"], "design_name": values["DESIGN_NAME"],
+            "platform": values["PLATFORM"], "variant": values["FLOW_VARIANT"] or "base",
+            "cts_buffers": values["CTS_BUF_LIST"].split(), "config": config}
+
+
+def paths(work=WORK, config=CONFIG):
+    """The flow's outputs that this module reads, under a WORK_HOME, in the folders that the design config names."""
+    flow = flow_config(config)
+    folder = Path(flow["platform"]) / flow["design"] / flow["variant"]
+    results, logs, reports = (Path(work) / kind / folder for kind in ("results", "logs", "reports"))
     return {"odb": results / "6_final.odb", "verilog": results / "6_final.v", "sdc": results / "6_final.sdc",
             "spef": results / "6_final.spef", "route_log": logs / "5_2_route.log",
-            "report_json": logs / "6_report.json", "report_log": logs / "6_report.log"}
+            "report_json": logs / "6_report.json", "report_log": logs / "6_report.log",
+            "finish_report": reports / "6_finish.rpt", "platform": FLOW_HOME / "platforms" / flow["platform"]}
 
 
 def need(path):
@@ -106,6 +138,53 @@ def rcx_rules(report_log):
     if len(found) != 1:
         raise BlockError(f"{report_log}: expected one 'Reading extraction model file' line, found {len(found)}")
     return found[0]
+
+
+def finish_part(text, title, where):
+    """The lines of one part of the flow's finish report, from its 'finish TITLE' line to the next rule line."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.strip() == f"finish {title}"]
+    if len(starts) != 1:
+        raise BlockError(f"{where}: expected one 'finish {title}' part, found {len(starts)}")
+    part = []
+    for line in lines[starts[0] + 2:]:
+        if set(line.strip()) == {"="}:
+            break
+        part.append(line)
+    return part
+
+
+def flow_skew(report_json):
+    """{"setup", "hold"}: the clock skew (ps) that the flow's finish stage records in its 6_report.json."""
+    pairs = json.loads(need(report_json).read_text(), object_pairs_hook=lambda items: items)
+    found = {}
+    for kind in ("setup", "hold"):
+        values = [v for k, v in pairs if k == f"finish__clock__skew__{kind}"]
+        if len(values) != 1 or isinstance(values[0], bool) or not isinstance(values[0], (int, float)):
+            raise BlockError(f"{report_json}: finish__clock__skew__{kind} must appear once with a number, "
+                             f"found {values!r}")
+        found[kind] = 1e3 * float(values[0])
+    return found
+
+
+def clock_power(report):
+    """{corner: clock power (uW)} of the Clock group of the flow's report_power in its finish report."""
+    where = str(report)
+    found, corner, corners = {}, None, []
+    for line in finish_part(need(report).read_text(errors="replace"), "report_power", where):
+        m = re.fullmatch(r"Corner:\s*(\S+)\s*", line)
+        if m:
+            corner = m.group(1)
+            corners.append(corner)
+        elif line.startswith("Clock "):
+            m = re.fullmatch(rf"Clock\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%\s*", line)
+            if not m or corner is None or corner in found:
+                raise BlockError(f"{where}: cannot read the Clock line {line.strip()!r}")
+            found[corner] = 1e6 * float(m.group(4))
+    missing = [c for c in corners if c not in found]
+    if not found or missing:
+        raise BlockError(f"{where}: no Clock line in report_power at {', '.join(missing) or 'any corner'}")
+    return found
 
 
 def sta_script(files, platform=PLATFORM, lib_dir=ROOT / "lib" / "central"):

@@ -12,7 +12,6 @@ R_UNITS = {"OHM": 1.0, "KOHM": 1e3}  # SPEF resistance unit -> ohm
 LIBERTY_C_UNITS = {"ff": 1.0, "pf": 1e3}  # Liberty capacitive_load_unit -> fF
 TOTAL_TOL = 1e-4  # relative: a D_NET total against the sum of its CAP lines, both written to 6 digits
 PIN_CAP = "capacitance"  # the Liberty pin attribute read, the mean of rise and fall
-BUFFERS = (block.CLOCK_BUFFER,)
 STA_CORNER = "typ"  # the corner of the load table
 BUILD = ROOT / "build" / "clock_nets"
 NUMBER = block.NUMBER
@@ -148,14 +147,32 @@ def check_total(net, where):
 
 
 def liberty_files(corner, lib_dir, platform=block.PLATFORM):
-    """The kit's and the project's Liberty files of an OpenSTA corner, as block.sta_script reads them."""
+    """The kit's and the project's Liberty files of an OpenSTA corner, as the STA scripts read them."""
     name = block.CORNERS[corner]
     return [Path(platform) / "lib" / f"sg13g2_stdcell_{name}.lib", Path(lib_dir) / f"inskew_central_{name}.lib"]
 
 
-def pin_caps(paths, pins):
-    """{(master, pin): fF} of the Liberty pin capacitance of every (master, pin) asked for."""
-    found, where = {}, {}
+def word(value):
+    """A Liberty attribute value as plain text, its quotes taken off."""
+    return str(value).strip().strip('"').strip()
+
+
+def active_low(expression, where):
+    """(pin, True) for a clear or preset expression !PIN or PIN', (pin, False) for PIN; anything else raises."""
+    text = expression.replace(" ", "")
+    m = re.fullmatch(r"!([A-Za-z_]\w*)|([A-Za-z_]\w*)'|([A-Za-z_]\w*)", text)
+    if not m:
+        raise ClockNetsError(f"{where}: cannot tie the pins of {expression!r}, only one pin or its inverse")
+    return (m.group(1) or m.group(2) or m.group(3)), m.group(3) is None
+
+
+def cell_facts(paths, masters):
+    """{master: facts} of each master found in the Liberty files; a master in none is left out.
+
+    facts are {"pins": {pin: {"direction", "cap_ff", "clock", "function"}}, "sequential", "kind", "inactive",
+    "library"}: kind is buffer (one input, one output that follows it), sequential, or other; inactive gives the
+    level (1 high, 0 low) that holds each clear or preset pin of a sequential cell released."""
+    found = {}
     for path in paths:
         try:
             lib = liberty.read(path)
@@ -170,31 +187,51 @@ def pin_caps(paths, pins):
         except (IndexError, KeyError, TypeError, ValueError):
             raise ClockNetsError(f"{path}: cannot read capacitive_load_unit {unit!r}") from None
 
-        # read each pin asked for
-        for master, pin in sorted(pins):
-            cells = lib.get_groups("cell", master)
-            if not cells:
+        # read each master asked for
+        for master in sorted(masters):
+            groups = lib.get_groups("cell", master)
+            if not groups:
                 continue
-            if (master, pin) in found or len(cells) != 1:
-                also = f" and {where[(master, pin)]}" if (master, pin) in where else ""
-                raise ClockNetsError(f"{path}{also}: {len(cells) + bool(also)} cell groups {master}, expected one")
-            groups = cells[0].get_groups("pin", pin)
-            values = groups[0].get_attributes(PIN_CAP) if len(groups) == 1 else []
-            if len(values) != 1 or isinstance(values[0], bool) or not isinstance(values[0], (int, float)):
-                raise ClockNetsError(f"{path}: cell {master} pin {pin}: no {PIN_CAP} number ({len(groups)} pin "
-                                    f"groups, {values!r})")
-            found[(master, pin)], where[(master, pin)] = float(values[0]) * factor, path
-    missing = sorted(set(pins) - set(found))
-    if missing:
-        raise ClockNetsError(f"no pin capacitance for {', '.join(f'{m} {p}' for m, p in missing)} in "
-                            f"{', '.join(str(p) for p in paths)}")
+            if master in found or len(groups) != 1:
+                also = f" and {found[master]['library']}" if master in found else ""
+                raise ClockNetsError(f"{path}{also}: {len(groups) + bool(also)} cell groups {master}, expected one")
+            found[master] = facts_of(groups[0], master, factor, path)
     return found
 
 
-def tree_pins(nets, port=block.CLOCK_PORT, buffers=BUFFERS):
-    """The (master, pin) of every instance pin that a clock net drives, traced from the port."""
-    return {(c["master"], c["pin"]) for record in tree_nets(nets, None, port, buffers)
-            for c in record["pins"]}
+def facts_of(group, master, factor, path):
+    """The facts of one Liberty cell group (cell_facts)."""
+    pins = {}
+    for pin in group.get_groups("pin"):
+        where = f"{path}: cell {master} pin {word(pin.args[0])}"
+        direction = [word(v) for v in pin.get_attributes("direction")]
+        caps = pin.get_attributes(PIN_CAP)
+        if len(direction) != 1 or len(caps) > 1:
+            raise ClockNetsError(f"{where}: {len(direction)} direction and {len(caps)} {PIN_CAP} attributes")
+        if caps and (isinstance(caps[0], bool) or not isinstance(caps[0], (int, float))):
+            raise ClockNetsError(f"{where}: {PIN_CAP} {caps[0]!r} is not a number")
+        function = [word(v) for v in pin.get_attributes("function")]
+        pins[word(pin.args[0])] = {"direction": direction[0], "cap_ff": float(caps[0]) * factor if caps else None,
+                                   "clock": [word(v) for v in pin.get_attributes("clock")] == ["true"],
+                                   "function": function[0] if function else None}
+
+    # tell a sequential cell and a buffer
+    states = group.get_groups("ff") + group.get_groups("latch")
+    inputs = [p for p, f in pins.items() if f["direction"] == "input"]
+    outputs = [p for p, f in pins.items() if f["direction"] == "output"]
+    inactive = {}
+    for state in states:
+        for name in ("clear", "preset"):
+            for expression in state.get_attributes(name):
+                pin, low = active_low(word(expression), f"{path}: cell {master} {name}")
+                inactive[pin] = 1 if low else 0
+    if states:
+        kind = "sequential"
+    elif len(inputs) == 1 and len(outputs) == 1 and (pins[outputs[0]]["function"] or "").replace(" ", "") == inputs[0]:
+        kind = "buffer"
+    else:
+        kind = "other"
+    return {"pins": pins, "sequential": bool(states), "kind": kind, "inactive": inactive, "library": path}
 
 
 def output_nets(nets):
@@ -209,68 +246,84 @@ def output_nets(nets):
     return found
 
 
-def tree_nets(nets, caps, port=block.CLOCK_PORT, buffers=BUFFERS, flop=block.FLOP, clock_pin=block.FLOP_CLOCK):
-    """[{net, kind, level, driver, master, pins, pins_ff, wire_ff, total_ff}] of the clock tree from its port.
+def loaded(net):
+    """True if the net drives an instance input or an output port."""
+    return any((c["kind"] == "I" and c["dir"] == "I") or (c["kind"] == "P" and c["dir"] == "O") for c in net["conn"])
 
-    kind is port (the port's net), inner (it drives clock buffers) or leaf (it drives flip-flop clock pins);
-    caps is {(master, pin): fF}, or None to leave the capacitances out."""
+
+def role(c, facts, drives, nets, net):
+    """leaf, buffer or load (a dummy load) for an instance input pin c on a clock net; another cell raises."""
+    what = f"net {net}: {c['inst']} {c['pin']} ({c['master']})"
+    cell = facts.get(c["master"])
+    if cell is None:
+        raise ClockNetsError(f"{what}: no Liberty cell {c['master']}, so it is neither a clock buffer, a "
+                             "sequential cell's clock pin nor a dummy load")
+    pin = cell["pins"].get(c["pin"])
+    if pin is None or pin["cap_ff"] is None:
+        raise ClockNetsError(f"{what}: the Liberty cell has no {c['pin']} pin with a {PIN_CAP}")
+    driving = c["inst"] in drives and loaded(nets[drives[c["inst"]][0]])
+    if cell["sequential"]:
+        if pin["clock"]:
+            return "leaf"
+        raise ClockNetsError(f"{what}: a pin of a sequential cell that its Liberty does not mark as a clock pin")
+    if not driving:
+        return "load"
+    if cell["kind"] == "buffer":
+        return "buffer"
+    raise ClockNetsError(f"{what}: drives net {drives[c['inst']][0]} and is no buffer, so it is neither a clock "
+                         "buffer, a sequential cell's clock pin nor a dummy load")
+
+
+def tree_nets(nets, facts, port=block.CLOCK_PORT):
+    """[{net, kind, level, driver, master, input, output, pins, pins_ff, wire_ff, total_ff}] of the clock tree.
+
+    The tree is traced from its port. kind is port (the port's net), inner (it drives clock buffers) or leaf (it
+    drives the clock pins of sequential cells); input and output are the driver's pins. Each pin has a role:
+    buffer, leaf, or load (a cell whose output drives nothing, as CTS adds dummy loads); facts come from
+    cell_facts."""
     start = [name for name, net in nets.items() if any(c["kind"] == "P" and c["node"] == port for c in net["conn"])]
     if len(start) != 1:
         raise ClockNetsError(f"port {port}: on {len(start)} SPEF nets, expected one")
     drives = output_nets(nets)
 
     # trace the tree from the port, a buffer's input to its output net
-    found, queue, seen = [], [(start[0], 0, f"port {port}", "")], set()
+    found, queue, seen = [], [(start[0], 0, f"port {port}", "", "", "")], set()
     while queue:
-        name, level, driver, master = queue.pop(0)
+        name, level, driver, master, inp, out = queue.pop(0)
         if name in seen:
             raise ClockNetsError(f"net {name}: reached twice (a loop)")
         seen.add(name)
         loads = [c for c in nets[name]["conn"] if c["dir"] == "I" and c["kind"] == "I"]
         if not loads:
             raise ClockNetsError(f"net {name}: drives no instance pin")
-        kinds = set()
-        for c in loads:
-            if c["master"] in buffers:
-                kinds.add("inner")
-                if c["inst"] not in drives:
-                    raise ClockNetsError(f"clock buffer {c['inst']} ({c['master']}) on net {name}: its output "
-                                        "drives no net in the SPEF")
-                queue.append((drives[c["inst"]][0], level + 1, c["inst"], c["master"]))
-            elif c["master"] == flop and c["pin"] == clock_pin:
-                kinds.add("leaf")
-            else:
-                raise ClockNetsError(f"net {name}: drives {c['inst']} {c['pin']} ({c['master']}), neither a clock "
-                                    f"buffer's input nor a {flop} {clock_pin} pin")
-        if len(kinds) != 1:
-            raise ClockNetsError(f"net {name}: drives both clock buffers and flip-flop clock pins")
-        kind = kinds.pop()
-        if level == 0 and kind == "leaf":
-            raise ClockNetsError(f"net {name}: the port {port} drives flip-flop clock pins with no buffer between")
-        kind = "port" if level == 0 else kind
-
-        # add the pins' and the wire's capacitance
         pins = []
         for c in loads:
-            pin = {"inst": c["inst"], "master": c["master"], "pin": c["pin"]}
-            if caps is not None:
-                if (c["master"], c["pin"]) not in caps:
-                    raise ClockNetsError(f"net {name}: no pin capacitance for {c['master']} {c['pin']}")
-                pin["cap_ff"] = caps[(c["master"], c["pin"])]
+            pin = {"inst": c["inst"], "master": c["master"], "pin": c["pin"],
+                   "role": role(c, facts, drives, nets, name), "cap_ff": facts[c["master"]]["pins"][c["pin"]]["cap_ff"]}
+            if pin["role"] == "buffer":
+                net, output = drives[c["inst"]]
+                queue.append((net, level + 1, c["inst"], c["master"], c["pin"], output))
             pins.append(pin)
-        record = {"net": name, "kind": kind, "level": level, "driver": driver, "master": master, "pins": pins,
-                  "wire_ff": nets[name]["total_ff"]}
-        if caps is not None:
-            record["pins_ff"] = sum(p["cap_ff"] for p in pins)
-            record["total_ff"] = record["pins_ff"] + record["wire_ff"]
-        found.append(record)
 
-    # require every clock buffer's net on the tree
-    stray = sorted(inst for inst, (name, _) in drives.items() if name not in seen
-                   and any(c["inst"] == inst and c["master"] in buffers for c in nets[name]["conn"]))
-    if stray:
-        raise ClockNetsError(f"clock buffers off the tree from port {port}: {', '.join(stray)}")
+        # name the net's kind
+        roles = {p["role"] for p in pins} - {"load"}
+        if roles == {"buffer", "leaf"}:
+            raise ClockNetsError(f"net {name}: drives both clock buffers and clock pins of sequential cells")
+        if not roles:
+            raise ClockNetsError(f"net {name}: drives only dummy loads")
+        kind = "inner" if roles == {"buffer"} else "leaf"
+        if level == 0 and kind == "leaf":
+            raise ClockNetsError(f"net {name}: the port {port} drives clock pins with no buffer between")
+        found.append({"net": name, "kind": "port" if level == 0 else kind, "level": level, "driver": driver,
+                      "master": master, "input": inp, "output": out, "pins": pins,
+                      "pins_ff": sum(p["cap_ff"] for p in pins), "wire_ff": nets[name]["total_ff"],
+                      "total_ff": sum(p["cap_ff"] for p in pins) + nets[name]["total_ff"]})
     return found
+
+
+def net_masters(nets):
+    """Every master named on a *CONN line of the nets."""
+    return {c["master"] for net in nets.values() for c in net["conn"] if c["master"]}
 
 
 def leaf_loads(records):
@@ -293,48 +346,115 @@ def covers(loads_ff, leaves):
     return low, high
 
 
-def loads(work, lib_dir, corner=STA_CORNER, port=block.CLOCK_PORT, buffers=BUFFERS):
-    """The clock tree's net records of the block in work, pin capacitances at an OpenSTA corner."""
-    files = block.paths(work)
+def loads(work, lib_dir, corner=STA_CORNER, port=block.CLOCK_PORT, config=block.CONFIG):
+    """(records, nets) of the clock tree of the block in work, pin capacitances at an OpenSTA corner."""
     try:
+        files = block.paths(work, config)
         nets = read_spef(block.need(files["spef"]))
     except block.BlockError as err:
         raise ClockNetsError(str(err)) from None
-    caps = pin_caps(liberty_files(corner, lib_dir), tree_pins(nets, port, buffers))
-    return tree_nets(nets, caps, port, buffers), nets
+    facts = cell_facts(liberty_files(corner, lib_dir, files["platform"]), net_masters(nets))
+    return tree_nets(nets, facts, port), nets
 
 
-def input_lines(corners=tuple(block.CORNERS), buffer=block.CLOCK_BUFFER, pin="A"):
-    """Tcl lines that print the slews and arrivals at every clock buffer's input, one section a corner."""
-    return [f'set tree_buffers [get_cells -filter "ref_name == {buffer}" *]',
-            f"foreach corner {{{' '.join(corners)}}} {{",
-            '  puts "INSKEW section $corner clock_buffers"',
-            "  foreach buffer $tree_buffers {",
-            f'    set input [get_pins -of_objects $buffer -filter "lib_pin_name == {pin}"]',
-            '    puts "INSKEW pin [get_full_name $input]"',
-            "    report_slews -scenes $corner -digits 6 $input",
-            "    report_arrival -scene $corner -digits 6 $input",
-            "  }",
-            "}"]
+def load_caps(records, lib_dir, corner, platform=block.PLATFORM):
+    """{instance: fF} of the dummy loads of a tree at an OpenSTA corner, from that corner's Liberty."""
+    pins = {p["inst"]: p for r in records for p in r["pins"] if p["role"] == "load"}
+    if not pins:
+        return {}
+    facts = cell_facts(liberty_files(corner, lib_dir, platform), {p["master"] for p in pins.values()})
+    found = {}
+    for inst, p in pins.items():
+        cap = facts.get(p["master"], {}).get("pins", {}).get(p["pin"], {}).get("cap_ff")
+        if cap is None:
+            raise ClockNetsError(f"dummy load {inst}: no {PIN_CAP} of {p['master']} {p['pin']} at corner {corner}")
+        found[inst] = cap
+    return found
 
 
-def sta_script(files, lib_dir, platform=block.PLATFORM):
-    """block.sta_script with the clock buffers' input slews and arrivals added before its end line."""
-    text = block.sta_script(files, platform=Path(platform), lib_dir=lib_dir)
-    end = 'puts "INSKEW end"\n'
-    if text.count(end) != 1:
-        raise ClockNetsError("block.sta_script: no single end line to add the slews before")
-    note = "# inskew.clock_nets adds the clock buffers' input slews and arrivals (INSKEW section CORNER clock_buffers).\n"
-    return note + text.replace(end, "\n".join(input_lines()) + "\n" + end)
+def tree_pins(records):
+    """({instance: leaf pin}, {buffer: input pin}) of a tree's records."""
+    leaves = {p["inst"]: p["pin"] for r in records for p in r["pins"] if p["role"] == "leaf"}
+    buffers = {r["driver"]: r["input"] for r in records if r["kind"] != "port"}
+    return leaves, buffers
 
 
-def run_sta(work, lib_dir, out):
+def tcl_list(names):
+    """A Tcl list of names, each in braces."""
+    for name in names:
+        if re.search(r"[{}\\\s]", name):
+            raise ClockNetsError(f"pin {name!r}: a brace, backslash or space cannot go into the STA script")
+    return " ".join(f"{{{name}}}" for name in names)
+
+
+def sta_script(files, lib_dir, records, port=block.CLOCK_PORT, corners=tuple(block.CORNERS)):
+    """The Tcl that OpenSTA runs on a block's tree: slews at the port, arrivals at every leaf pin, and slews and
+    arrivals at every clock buffer's input, one section a corner."""
+    leaves, buffers = tree_pins(records)
+    leaf_pins = [f"{i}/{p}" for i, p in sorted(leaves.items())]
+    buffer_pins = [f"{b}/{p}" for b, p in sorted(buffers.items())]
+    lines = ["# Written by inskew.clock_nets (sta_script): OpenSTA on a routed block's clock tree at three corners;",
+             "# its output is read by inskew.clock_nets and inskew.tree_duty.",
+             f"define_corners {' '.join(corners)}"]
+    for corner in corners:
+        for lib in liberty_files(corner, lib_dir, files["platform"]):
+            lines.append(f"read_liberty -corner {corner} {{{block.need(lib).resolve()}}}")
+    lines += [f"read_{kind} {{{block.need(files[key]).resolve()}}}" for kind, key in
+              (("db", "odb"), ("sdc", "sdc"), ("spef", "spef"))]
+    lines += ["set_propagated_clock [all_clocks]", "",
+              "# find the tree's pins by their full names",
+              f"set leaves [list {tcl_list(leaf_pins)}]",
+              f"set buffers [list {tcl_list(buffer_pins)}]",
+              "foreach name [concat $leaves $buffers] { set wanted($name) 1 }",
+              "foreach pin [get_pins -hierarchical *] {",
+              "  set name [get_full_name $pin]",
+              "  if {[info exists wanted($name)]} { set found($name) $pin }",
+              "}",
+              "foreach name [array names wanted] {",
+              '  if {![info exists found($name)]} { puts "INSKEW missing $name" }',
+              "}", "",
+              "# report each corner",
+              f"foreach corner {{{' '.join(corners)}}} {{",
+              '  puts "INSKEW section $corner port"',
+              f'  puts "INSKEW pin {port}"',
+              f"  report_slews -scenes $corner -digits 6 [get_ports {{{port}}}]",
+              '  puts "INSKEW section $corner arrivals"',
+              "  foreach name $leaves {",
+              '    puts "INSKEW pin $name"',
+              "    report_arrival -scene $corner -digits 6 $found($name)",
+              "  }",
+              '  puts "INSKEW section $corner clock_buffers"',
+              "  foreach name $buffers {",
+              '    puts "INSKEW pin $name"',
+              "    report_slews -scenes $corner -digits 6 $found($name)",
+              "    report_arrival -scene $corner -digits 6 $found($name)",
+              "  }",
+              "}",
+              'puts "INSKEW end"', ""]
+    return "\n".join(lines)
+
+
+def sta_sections(text):
+    """{(corner, name): text} of the STA script's output; a pin it could not find, or a missing end, raises."""
+    missing = re.findall(r"^INSKEW missing (.+)$", text, re.MULTILINE)
+    if missing:
+        raise ClockNetsError(f"STA output: no pin named {', '.join(sorted(missing))} in the block")
+    try:
+        found = block.sections(text)
+    except block.BlockError as err:
+        raise ClockNetsError(str(err)) from None
+    if (None, "end") not in found:
+        raise ClockNetsError("STA output: no end line, so the script stopped early")
+    return found
+
+
+def run_sta(work, lib_dir, out, records, config=block.CONFIG):
     """Run the STA script (openroad -exit, one thread) on the block in work; return (output, seconds)."""
-    out = Path(out)
+    out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     script = out / "sta.tcl"
     try:
-        script.write_text(sta_script(block.paths(work), lib_dir))
+        script.write_text(sta_script(block.paths(work, config), lib_dir, records))
         return block.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
                          out / "sta.log", "OpenSTA (openroad -exit)")
     except block.BlockError as err:
@@ -354,23 +474,34 @@ def parse_slews(text, where):
     return found
 
 
-def sta_slews(text, records, corners=tuple(block.CORNERS), pin="A"):
+def sta_slews(text, records, corners=tuple(block.CORNERS)):
     """{corner: {buffer: (rise ps, fall ps)}} at the input of every clock buffer of the tree."""
-    try:
-        sections = block.sections(text)
-    except block.BlockError as err:
-        raise ClockNetsError(str(err)) from None
-    tree = {r["driver"] for r in records if r["kind"] != "port"}
+    sections = sta_sections(text)
+    _, buffers = tree_pins(records)
+    pins = {f"{b}/{p}": b for b, p in buffers.items()}
     found = {}
     for corner in corners:
         if (corner, "clock_buffers") not in sections:
             raise ClockNetsError(f"STA output: no clock_buffers section at corner {corner}")
         slews = parse_slews(sections[(corner, "clock_buffers")], f"STA output, corner {corner}, clock_buffers")
-        by_buffer = {p.rsplit("/", 1)[0]: v for p, v in slews.items() if p.endswith("/" + pin)}
-        if set(by_buffer) != tree or len(by_buffer) != len(slews):
+        if set(slews) != set(pins):
             raise ClockNetsError(f"STA output, corner {corner}: slews read at {sorted(slews)}, the SPEF's tree "
-                                f"has the buffers {sorted(tree)}")
-        found[corner] = by_buffer
+                                 f"has the buffer inputs {sorted(pins)}")
+        found[corner] = {pins[p]: v for p, v in slews.items()}
+    return found
+
+
+def port_slews(text, corners=tuple(block.CORNERS), port=block.CLOCK_PORT):
+    """{corner: (rise ps, fall ps)} of the late slews at the clock port."""
+    sections = sta_sections(text)
+    found = {}
+    for corner in corners:
+        if (corner, "port") not in sections:
+            raise ClockNetsError(f"STA output: no port section at corner {corner}")
+        slews = parse_slews(sections[(corner, "port")], f"STA output, corner {corner}, port")
+        if set(slews) != {port}:
+            raise ClockNetsError(f"STA output, corner {corner}: port slews read at {sorted(slews)}, not {port}")
+        found[corner] = slews[port]
     return found
 
 
@@ -380,13 +511,14 @@ def table(records, slews):
     for r in records:
         kinds = {}
         for p in r["pins"]:
-            kinds[f"{p['master']} {p['pin']}"] = kinds.get(f"{p['master']} {p['pin']}", 0) + 1
+            key = f"{p['master']} {p['pin']}" + (" (dummy load)" if p["role"] == "load" else "")
+            kinds[key] = kinds.get(key, 0) + 1
         pins = ", ".join(f"{n} x {k}" for k, n in sorted(kinds.items()))
         lines.append(f"{r['net']:<24} {r['kind']:<5} {r['driver']:<20} {pins:<26} {r['pins_ff']:>8.2f} "
                      f"{r['wire_ff']:>8.2f} {r['total_ff']:>9.2f}")
     drives = {r["driver"]: r["net"] for r in records}
     corners = list(slews)
-    lines += ["", f"{'buffer (input A)':<20} {'drives':<24} "
+    lines += ["", f"{'buffer (input)':<20} {'drives':<24} "
               + " ".join(f"{c + ' rise/fall ps':>20}" for c in corners)]
     for buffer in sorted(slews[corners[0]], key=lambda b: (drives.get(b, ""), b)):
         lines.append(f"{buffer:<20} {drives.get(buffer, ''):<24} "
@@ -397,19 +529,21 @@ def table(records, slews):
 def main(argv=None):
     """Print the clock tree's loads at typ and OpenSTA's input slews at the three corners."""
     parser = argparse.ArgumentParser(prog="python -m inskew.clock_nets", description=__doc__)
+    parser.add_argument("--config", default=str(block.CONFIG),
+                        help=f"the block's ORFS design config, default {shown(block.CONFIG)}")
     parser.add_argument("--work", default=str(block.WORK), help=f"the block's WORK_HOME, default {shown(block.WORK)}")
     parser.add_argument("--lib-dir", default=str(ROOT / "lib" / "central"), help="the project's Liberty files")
     parser.add_argument("--build", default=str(BUILD), help="the STA script and its log go here")
     args = parser.parse_args(argv)
     try:
-        records, _ = loads(args.work, args.lib_dir)
-        text, seconds = run_sta(args.work, args.lib_dir, args.build)
+        records, _ = loads(args.work, args.lib_dir, config=args.config)
+        text, seconds = run_sta(args.work, args.lib_dir, args.build, records, args.config)
         slews = sta_slews(text, records)
-    except ClockNetsError as err:
+        spef = block.paths(args.work, args.config)["spef"]
+    except (ClockNetsError, block.BlockError) as err:
         print(f"clock_nets: {err}", file=sys.stderr)
         return 1
-    print(f"clock_nets: {shown(block.paths(args.work)['spef'])}, pins at {STA_CORNER} "
-          f"(Liberty {PIN_CAP}), OpenSTA {seconds:.1f} s")
+    print(f"clock_nets: {shown(spef)}, pins at {STA_CORNER} (Liberty {PIN_CAP}), OpenSTA {seconds:.1f} s")
     print(table(records, slews))
     return 0
 

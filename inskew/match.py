@@ -389,7 +389,7 @@ def block_loads(work, lib_dir, loads_ff, leaf_ff=None, build=None):
         records, _ = clock_nets.loads(work, lib_dir)
         leaves = clock_nets.leaf_loads(records)
         clock_nets.covers(loads_ff, leaves)
-        text, _ = clock_nets.run_sta(work, lib_dir, build or Path(work) / "match_sta")
+        text, _ = clock_nets.run_sta(work, lib_dir, build or Path(work) / "match_sta", records)
         slews = clock_nets.sta_slews(text, records)
         stamp = block.built_commit(work)
     except (clock_nets.ClockNetsError, block.BlockError) as err:

@@ -1,6 +1,7 @@
 """Clock-tree duty bench."""
 import argparse
 import datetime
+import json
 import re
 import sys
 import time
@@ -11,20 +12,20 @@ from inskew.kit import error_exit
 from inskew.repo import ROOT, commit, shown
 
 CORNERS = {"tt": ("typ", 1.2, 25), "ss": ("slow", 1.08, 125), "ff": ("fast", 1.32, -40)}  # -> STA corner, V, C
-COMPARE_CORNER = "ss"
-EDGE_PS = 5.0  # the ideal clock's edges, 0 % to 100 %; kept short because STA takes the port's edge as ideal
 START_PS = 100.0  # the clock's first rising edge starts here
 CYCLES = 3  # cycles simulated; the last one is measured
 STEP_PS = 1.0  # the transient's largest time step
 THRESHOLD = 0.5  # of VDD, the kit Liberty's 50 % delay thresholds
 CLOCK_HIGH_TOL_PS = 0.5  # the port's measured high time against the stimulus's own T/2
+PORT_SLEW_TOL_PS = 0.5  # the port's measured 20 % to 80 % edges against the SDC's input transition
 TOLERANCE_PS = 3.0  # per leaf, |SPICE - STA| high-time change: 1.5 ps for each of the tree's two buffer stages
-NETLIST = ROOT / "build" / "extracted" / f"{block.CLOCK_BUFFER}.spice"
+NETLISTS = ROOT / "build" / "extracted"  # the project's cells as signoff extracts them
+LIBERTY = ROOT / "lib" / "central" / "inskew_central_typ_1p20V_25C.lib"  # its slew thresholds time the SDC's edges
 BUILD = ROOT / "build" / "tree_duty"
 REPORT = ROOT / "doc" / "tree-duty-central.md"
+RECORD = "record.json"  # the run's figures, in its build folder
 COMMAND = "python -m inskew.tree_duty"
-MAX_WORKERS = 2
-TIES = {"D": "0", "RESET_B": "vdd", "VDD": "vdd", "VSS": "0"}  # the flip-flop's pins other than CLK, Q and Q_N
+MAX_WORKERS = 3
 
 
 class TreeDutyError(Exception):
@@ -48,6 +49,45 @@ def sdc_period(path, port=block.CLOCK_PORT):
     if not period > 0:
         raise TreeDutyError(f"{path}: period {period} ns is not positive")
     return period
+
+
+def sdc_edges(path, port=block.CLOCK_PORT):
+    """(rise ps, fall ps) of the set_input_transition on port in an SDC, one value an edge."""
+    path = Path(path)
+    if not path.is_file():
+        raise TreeDutyError(f"{path}: SDC not found (`make block` writes it)")
+    values = {"rise": set(), "fall": set()}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0] != "set_input_transition":
+            continue
+        m = re.fullmatch(rf"set_input_transition((?:\s+-(?:rise|fall|min|max))*)\s+({block.NUMBER})\s+"
+                         rf"\[get_ports\s+\{{?([^\s\}}\]]+)\}}?\]\s*", line.strip())
+        if not m:
+            raise TreeDutyError(f"{path}: cannot read {line.strip()!r}")
+        if m.group(3) != port:
+            continue
+        flags = m.group(1).split()
+        for edge in [e for e in ("rise", "fall") if f"-{e}" in flags] or ["rise", "fall"]:
+            values[edge].add(float(m.group(2)))
+    for edge, found in values.items():
+        if len(found) != 1:
+            raise TreeDutyError(f"{path}: {len(found)} {edge} input transitions on port {port}, expected one; the "
+                                "bench drives the port with the SDC's edges")
+    rise, fall = (1e3 * values[e].pop() for e in ("rise", "fall"))
+    if not rise > 0 or not fall > 0:
+        raise TreeDutyError(f"{path}: input transitions {rise} and {fall} ps on port {port} must be positive")
+    return rise, fall
+
+
+def netlist_for(master, folder=NETLISTS):
+    """The netlist of a clock buffer: the project's extracted one, or the kit's for a kit cell."""
+    own = Path(folder) / f"{master}.spice"
+    if own.is_file():
+        return own
+    if master.startswith("sg13g2_"):
+        return fo4.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    raise TreeDutyError(f"{master}: no netlist {own}, and it is no kit cell")
 
 
 def spice_name(name):
@@ -101,42 +141,59 @@ def rc_lines(net, nodes):
     return lines
 
 
-def measure_names(records, port=block.CLOCK_PORT, buffer_pin="A"):
-    """{"port": measure, "leaves": {flip-flop: measure}, "buffers": {buffer: measure}} of a tree's bench."""
-    leaves = sorted(p["inst"] for r in records if r["kind"] == "leaf" for p in r["pins"])
-    buffers = sorted(r["driver"] for r in records if r["kind"] != "port")
-    if len(set(leaves)) != len(leaves) or len(set(buffers)) != len(buffers):
+def measure_names(records, port=block.CLOCK_PORT):
+    """{"port", "slews", "leaves": {instance: measure}, "buffers": {buffer: measure}} of a tree's bench."""
+    leaves, buffers = clock_nets.tree_pins(records)
+    count = sum(1 for r in records for p in r["pins"] if p["role"] == "leaf")
+    if len(leaves) != count or len(buffers) != sum(1 for r in records if r["kind"] != "port"):
         raise TreeDutyError("an instance appears twice on the tree")
     if not leaves:
         raise TreeDutyError("the tree has no leaf")
-    names = {"port": f"high_port_{spice_name(port)}",
-             "leaves": {i: f"high_{spice_name(i)}" for i in leaves},
-             "buffers": {b: f"high_{spice_name(b)}_{buffer_pin.lower()}" for b in buffers}}
-    unique({"port": names["port"], **names["leaves"], **{f"{b}/{buffer_pin}": m for b, m in names["buffers"].items()}},
+    names = {"port": f"high_port_{spice_name(port)}", "slews": ("slew_port_r", "slew_port_f"),
+             "leaves": {i: f"high_{spice_name(i)}" for i in sorted(leaves)},
+             "buffers": {b: f"high_{spice_name(b)}_{buffers[b].lower()}" for b in sorted(buffers)}}
+    unique({"port": names["port"], **names["leaves"], **{f"{b}/{buffers[b]}": m for b, m in names["buffers"].items()}},
            "the measures for")
     return names
 
 
-def deck(records, nets, netlist, corner, period_ns, flop_netlist=None, cell=block.CLOCK_BUFFER,
-         port=block.CLOCK_PORT):
-    """(deck text, measure names) of the tree's bench at one corner."""
+def ramp_ps(edges_ps, thresholds):
+    """(rise, fall) 0 % to 100 % ramp times (ps) whose 20 % to 80 % times are the SDC's edges."""
+    spans = [thresholds[f"slew_upper_threshold_pct_{e}"] - thresholds[f"slew_lower_threshold_pct_{e}"]
+             for e in ("rise", "fall")]
+    return tuple(edge / span for edge, span in zip(edges_ps, spans))
+
+
+def flop_pins(master, ports, cell, node, name):
+    """{port: node} of a sequential cell: its clock pin on the tree, every other input held inactive, outputs open."""
+    pins = {}
+    for port in ports:
+        facts = cell["pins"].get(port)
+        if port in ("VDD", "VSS"):
+            pins[port] = "vdd" if port == "VDD" else "0"
+        elif facts is None:
+            raise TreeDutyError(f"{master}: netlist port {port} is no pin of its Liberty cell")
+        elif facts["clock"]:
+            pins[port] = node
+        elif facts["direction"] == "input":
+            pins[port] = "vdd" if cell["inactive"].get(port) == 1 else "0"
+        else:
+            pins[port] = f"{name}_{port.lower()}"
+    if list(pins.values()).count(node) != 1:
+        raise TreeDutyError(f"{master}: {list(pins.values()).count(node)} clock pins, expected one")
+    return pins
+
+
+def deck(records, nets, facts, corner, period_ns, edges_ps, thresholds, netlists=NETLISTS, flop_netlist=None,
+         load_caps=None, port=block.CLOCK_PORT):
+    """(deck text, measure names) of the tree's bench at one corner.
+
+    edges_ps are the SDC's rise and fall input transitions (20 % to 80 %), thresholds the Liberty's (fractions),
+    load_caps the dummy loads' capacitance (fF) at this corner, by instance."""
     if corner not in CORNERS:
         raise TreeDutyError(f"corner {corner!r}: not one of {', '.join(CORNERS)}")
     _, vdd, temp = CORNERS[corner]
-    netlist = Path(netlist).resolve()
-
-    # read the buffer's and the flip-flop's ports
-    try:
-        flop_netlist = Path(flop_netlist or fo4.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"))
-        ports = fo4.cell_ports(netlist, cell)
-        inp, out, inverting = fo4.cell_pins(cell, ports)
-        flop_ports = cells.subckt_ports(flop_netlist, block.FLOP)
-    except (fo4.FO4Error, cells.CellsError) as err:
-        raise TreeDutyError(str(err)) from None
-    if inverting:
-        raise TreeDutyError(f"{cell}: an inverting cell; the bench takes a tree of buffers")
-    if sorted(flop_ports) != sorted(["Q", "Q_N", block.FLOP_CLOCK, *TIES]):
-        raise TreeDutyError(f"{flop_netlist}: .subckt {block.FLOP} has ports {flop_ports}")
+    load_caps = load_caps or {}
 
     # name every node and instance of the tree
     tree = [nets[r["net"]] for r in records]
@@ -146,65 +203,94 @@ def deck(records, nets, netlist, corner, period_ns, flop_netlist=None, cell=bloc
         for name in [c["node"] for c in net["conn"]] + [n for a, b, _ in net["res"] for n in (a, b)]:
             nodes[name] = spice_name(name)
     unique(nodes, "SPEF nodes")
-    names = measure_names(records, port, inp)
-    unique({i: spice_name(i) for i in list(names["leaves"]) + list(names["buffers"])}, "instances")
+    names = measure_names(records, port)
+    sinks = [p for r in records for p in r["pins"] if p["role"] != "buffer"]
+    unique({i: spice_name(i) for i in [p["inst"] for p in sinks] + list(names["buffers"])}, "instances")
+    if port not in nodes:
+        raise TreeDutyError(f"port {port}: not a node of the tree's nets")
 
     # write the tree's nets and buffers
-    device = []
-    for net in tree:
-        device += rc_lines(net, nodes)
-    for buffer in names["buffers"]:
-        pins = {inp: nodes[f"{buffer}:{inp}"], out: nodes[f"{buffer}:{out}"], "VDD": "vdd", "VSS": "0"}
-        device.append(f"X{spice_name(buffer)} {' '.join(pins[p] for p in ports)} {cell}")
+    try:
+        flop_netlist = Path(flop_netlist or fo4.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"))
+        includes = {flop_netlist.resolve()}
+        device = []
+        for net in tree:
+            device += rc_lines(net, nodes)
+        for r in records[1:] if records and records[0]["kind"] == "port" else records:
+            netlist = netlist_for(r["master"], netlists)
+            includes.add(netlist.resolve())
+            ports = [q.upper() for q in cells.subckt_ports(netlist, r["master"])]
+            if sorted(ports) != sorted([r["input"], r["output"], "VDD", "VSS"]):
+                raise TreeDutyError(f"{netlist}: .subckt {r['master']} has ports {ports}, its Liberty cell "
+                                    f"{r['input']} and {r['output']}")
+            pins = {r["input"]: nodes[f"{r['driver']}:{r['input']}"], r["output"]: nodes[f"{r['driver']}:{r['output']}"],
+                    "VDD": "vdd", "VSS": "0"}
+            device.append(f"X{spice_name(r['driver'])} {' '.join(pins[q] for q in ports)} {r['master']}")
 
-    # tie the flip-flops' other inputs
-    loads = []
-    for inst in names["leaves"]:
-        name = spice_name(inst)
-        pins = dict(TIES, Q=f"{name}_q", Q_N=f"{name}_qn")
-        pins[block.FLOP_CLOCK] = nodes[f"{inst}:{block.FLOP_CLOCK}"]
-        loads.append(f"X{name} {' '.join(pins[p] for p in flop_ports)} {block.FLOP}")
+        # hold the sequential cells' other inputs, and load the dummy loads
+        loads = []
+        for pin in sinks:
+            name, node = spice_name(pin["inst"]), nodes[f"{pin['inst']}:{pin['pin']}"]
+            if pin["role"] == "load":
+                loads.append(f"C_{name} {node} 0 {load_caps.get(pin['inst'], pin['cap_ff']):.6g}f")
+                continue
+            ports = [q.upper() for q in cells.subckt_ports(flop_netlist, pin["master"])]
+            pins = flop_pins(pin["master"], ports, facts[pin["master"]], node, name)
+            loads.append(f"X{name} {' '.join(pins[q] for q in ports)} {pin['master']}")
+    except (fo4.FO4Error, cells.CellsError) as err:
+        raise TreeDutyError(str(err)) from None
 
     # set the clock and the measures
     period_ps = 1e3 * period_ns
-    high, width = f"{period_ps / 2:.6g} ps", f"{period_ps / 2 - EDGE_PS:.6g}p"
+    rise, fall = ramp_ps(edges_ps, thresholds)
+    width = period_ps / 2 - (rise + fall) / 2
     td_ps = (CYCLES - 1) * period_ps
     level = f"{THRESHOLD * vdd:.6g}"
-    if port not in nodes:
-        raise TreeDutyError(f"port {port}: not a node of the tree's nets")
     probes = [(names["port"], nodes[port])]
-    probes += [(m, nodes[f"{i}:{block.FLOP_CLOCK}"]) for i, m in names["leaves"].items()]
-    probes += [(m, nodes[f"{b}:{inp}"]) for b, m in names["buffers"].items()]
+    leaf_pins = {p["inst"]: p["pin"] for p in sinks if p["role"] == "leaf"}
+    probes += [(m, nodes[f"{i}:{leaf_pins[i]}"]) for i, m in names["leaves"].items()]
+    inputs = {r["driver"]: r["input"] for r in records if r["kind"] != "port"}
+    probes += [(m, nodes[f"{b}:{inputs[b]}"]) for b, m in names["buffers"].items()]
     measures = [f".measure tran {m} TRIG v({n}) VAL={level} TD={td_ps:.6g}p RISE=1 "
                 f"TARG v({n}) VAL={level} TD={td_ps:.6g}p FALL=1" for m, n in probes]
+    v = {k: f"{thresholds[k] * vdd:.6g}" for k in thresholds if k.startswith("slew_")}
+    measures += [f".measure tran {names['slews'][0]} TRIG v({nodes[port]}) VAL={v['slew_lower_threshold_pct_rise']} "
+                 f"TD={td_ps:.6g}p RISE=1 TARG v({nodes[port]}) VAL={v['slew_upper_threshold_pct_rise']} "
+                 f"TD={td_ps:.6g}p RISE=1",
+                 f".measure tran {names['slews'][1]} TRIG v({nodes[port]}) VAL={v['slew_upper_threshold_pct_fall']} "
+                 f"TD={td_ps:.6g}p FALL=1 TARG v({nodes[port]}) VAL={v['slew_lower_threshold_pct_fall']} "
+                 f"TD={td_ps:.6g}p FALL=1"]
+    masters = sorted({r["master"] for r in records if r["kind"] != "port"})
     head = fo4.comment(
-        f"The routed block's clock tree at transistor level: an ideal 50 % clock at port {port}, every clock net as "
-        f"its SPEF RC network with coupling capacitance grounded, every clock buffer as its netlist and every "
-        f"flip-flop as the kit's {block.FLOP}. The high time is taken from the {100 * THRESHOLD:g} % rise to the "
-        f"{100 * THRESHOLD:g} % fall in cycle {CYCLES}, at the port ({names['port']}), at each flip-flop's clock "
-        f"pin (high_INSTANCE) and at each clock buffer's input (high_INSTANCE_{inp.lower()}).")
+        f"The routed block's clock tree at transistor level: a 50 % clock at port {port} with the SDC's input "
+        f"transitions, every clock net as its SPEF RC network with coupling capacitance grounded, every clock "
+        f"buffer ({', '.join(masters)}) as its netlist, every sequential cell as the kit's transistor netlist and "
+        f"every dummy load as its Liberty pin capacitance. The high time is taken from the {100 * THRESHOLD:g} % "
+        f"rise to the {100 * THRESHOLD:g} % fall in cycle {CYCLES}, at the port ({names['port']}), at each leaf's "
+        f"clock pin (high_INSTANCE) and at each clock buffer's input (high_INSTANCE_PIN); the port's 20 % to 80 % "
+        f"edges are measured too ({', '.join(names['slews'])}).")
+    include_lines = "\n".join(f'.include "{path}"' for path in sorted(includes))
 
-    return f"""Clock-tree duty bench: {len(names['leaves'])} flip-flops, {len(names['buffers'])} {cell}, \
+    return f"""Clock-tree duty bench: {len(names['leaves'])} leaves, {len(names['buffers'])} clock buffers, \
 corner {corner}, {vdd} V, {temp} C
 {chr(10).join(head)}
-* Buffer netlist: {netlist}
 
 * --- models
 .lib cornerMOSlv.lib mos_{corner}
-.include "{netlist}"
-.include "{flop_netlist.resolve()}"
+{include_lines}
 .temp {temp}
 
 * --- supplies
 VDD vdd 0 {vdd}
 
-* --- stimulus: ideal clock, period {period_ps:.6g} ps, {EDGE_PS:g} ps edges (0 % to 100 %), high {high} at 50 %
-VCLK {nodes[port]} 0 PULSE(0 {vdd} {START_PS:g}p {EDGE_PS:g}p {EDGE_PS:g}p {width} {period_ps:.6g}p)
+* --- stimulus: the SDC's clock, period {period_ps:.6g} ps, high {period_ps / 2:.6g} ps at 50 %, edges \
+{edges_ps[0]:.6g} ps rising and {edges_ps[1]:.6g} ps falling (20 % to 80 %), ramps of {rise:.6g} and {fall:.6g} ps
+VCLK {nodes[port]} 0 PULSE(0 {vdd} {START_PS:g}p {rise:.6g}p {fall:.6g}p {width:.6g}p {period_ps:.6g}p)
 
 * --- device: the clock tree's nets and buffers
 {chr(10).join(device)}
 
-* --- loads: the flip-flops, D tied low and RESET_B high (reset released), Q and Q_N open
+* --- loads: the sequential cells, every other input held inactive and outputs open, and the dummy loads
 {chr(10).join(loads)}
 
 * --- analysis and measures
@@ -217,25 +303,31 @@ VCLK {nodes[port]} 0 PULSE(0 {vdd} {START_PS:g}p {EDGE_PS:g}p {EDGE_PS:g}p {widt
 
 def expected(names):
     """Every measure name of a bench, the port's first."""
-    return [names["port"]] + list(names["leaves"].values()) + list(names["buffers"].values())
+    return [names["port"], *names["slews"]] + list(names["leaves"].values()) + list(names["buffers"].values())
 
 
-def high_times(measures, names, period_ns):
-    """{"clock_ps", "leaves": {flip-flop: figures}, "buffers": {buffer: figures}} from one run's measures (s).
+def high_times(measures, names, period_ns, edges_ps):
+    """{"clock_ps", "leaves": {instance: figures}, "buffers": {buffer: figures}} from one run's measures (s).
 
-    figures are high_ps, change_ps (the high time less the port's) and change_pct (of the period)."""
+    figures are high_ps, change_ps (the high time less the port's) and change_pct (of the period). The port's
+    measured edges must be the SDC's."""
     missing = [m for m in expected(names) if m not in measures]
     if missing:
         raise TreeDutyError(f"measure missing: {', '.join(missing)}")
 
-    # check the port's high time against the stimulus
+    # check the port's edges and high time against the SDC
+    for name, edge, sdc in zip(names["slews"], ("rise", "fall"), edges_ps):
+        found = 1e12 * measures[name]
+        if not abs(found - sdc) <= PORT_SLEW_TOL_PS:
+            raise TreeDutyError(f"{name} = {found:.3f} ps, the SDC's {edge} input transition is {sdc:.3f} ps "
+                                f"(tolerance {PORT_SLEW_TOL_PS} ps): the bench's root edge is not the SDC's")
     clock = 1e12 * measures[names["port"]]
     if abs(clock - 500 * period_ns) > CLOCK_HIGH_TOL_PS:
         raise TreeDutyError(f"{names['port']} = {clock:.3f} ps, the stimulus's high time is "
                             f"{500 * period_ns:.3f} ps (tolerance {CLOCK_HIGH_TOL_PS} ps)")
 
     # take each pin's change
-    found = {"clock_ps": clock}
+    found = {"clock_ps": clock, "slews_ps": [1e12 * measures[n] for n in names["slews"]]}
     for group in ("leaves", "buffers"):
         found[group] = {}
         for inst, name in names[group].items():
@@ -257,15 +349,15 @@ def fall_arrivals(text, where):
         raise TreeDutyError(str(err)) from None
 
 
-def sta_changes(text, period_ns, corner, section="arrivals", pin=block.FLOP_CLOCK):
-    """{instance: STA high-time change (ps)} at its pin: late fall minus late rise arrival, less T/2."""
+def sta_changes(text, period_ns, corner, section, pins):
+    """{instance: STA high-time change (ps)} at its pin {instance: pin}: late fall minus late rise arrival, less T/2."""
     try:
-        part = block.sections(text).get((corner, section))
+        part = clock_nets.sta_sections(text).get((corner, section))
         if part is None:
             raise TreeDutyError(f"STA output: no {section} section at corner {corner}")
         where = f"STA output, corner {corner}, {section}"
         rise = block.parse_arrivals(part, where)
-    except block.BlockError as err:
+    except (block.BlockError, clock_nets.ClockNetsError) as err:
         raise TreeDutyError(str(err)) from None
     fall = fall_arrivals(part, where)
     if set(rise) != set(fall) or not rise:
@@ -273,9 +365,11 @@ def sta_changes(text, period_ns, corner, section="arrivals", pin=block.FLOP_CLOC
     changes = {}
     for name in rise:
         inst, _, found = name.rpartition("/")
-        if found != pin:
-            raise TreeDutyError(f"{where}: {name} is no {pin} pin")
+        if pins.get(inst) != found:
+            raise TreeDutyError(f"{where}: {name} is no pin of the tree ({inst} has {pins.get(inst)})")
         changes[inst] = 1e3 * (fall[name][1] - rise[name][1] - period_ns / 2)
+    if set(changes) != set(pins):
+        raise TreeDutyError(f"{where}: arrivals at {len(changes)} pins, the tree has {len(pins)}")
     return changes
 
 
@@ -303,99 +397,161 @@ def compare(spice_ps, sta_ps, tolerance_ps=TOLERANCE_PS):
     if apart:
         far = apart[0]
         names = f" ({', '.join(sorted(r['leaf'] for r in apart))})" if len(apart) <= 3 else ""
-        failures.append(f"{len(apart)} of {len(rows)} flip-flops{names} are more than {tolerance_ps:g} ps apart, "
+        failures.append(f"{len(apart)} of {len(rows)} leaves{names} are more than {tolerance_ps:g} ps apart, "
                         f"the farthest {far['leaf']} with SPICE {far['spice_ps']:+.2f} ps against STA "
                         f"{far['sta_ps']:+.2f} ps")
     return rows, failures
 
 
-def simulate(records, nets, netlist, period_ns, build, workers, corners=tuple(CORNERS)):
+def parents(records):
+    """{instance: the buffer or port that drives its clock pin}, for every buffer and leaf of the tree."""
+    return {p["inst"]: r["driver"] for r in records for p in r["pins"] if p["role"] != "load"}
+
+
+def stage(records, leaf, diff_at):
+    """(stage, step ps) where SPICE - STA grows most on the path from the port to leaf.
+
+    diff_at gives SPICE - STA (ps) at each buffer input and at leaf; the port's is 0 by definition."""
+    up, path = parents(records), [leaf]
+    while path[-1] in up:
+        path.append(up[path[-1]])
+    path.reverse()  # port, root buffer, ..., leaf
+    masters = {r["driver"]: r["master"] for r in records}
+    steps = []
+    for before, after in zip(path, path[1:]):
+        name = (f"the port's net to {after}" if before not in masters or not masters[before] else
+                f"{before} ({masters[before]}) and its net to {after}")
+        steps.append((name, diff_at[after] - diff_at.get(before, 0.0)))
+    return max(steps, key=lambda item: abs(item[1]))
+
+
+def simulate(records, nets, facts, period_ns, edges_ps, thresholds, build, workers, lib_dir,
+             netlists=NETLISTS, corners=tuple(CORNERS), platform=block.PLATFORM):
     """{corner: high_times} of the tree's bench, one ngspice run a corner."""
     jobs, names = [], None
     for corner in corners:
-        text, names = deck(records, nets, netlist, corner, period_ns)
+        caps = clock_nets.load_caps(records, lib_dir, CORNERS[corner][0], platform)
+        text, names = deck(records, nets, facts, corner, period_ns, edges_ps, thresholds, netlists, load_caps=caps)
         jobs.append((f"tree_duty_{corner}", text, expected(names)))
     progress = spice.Progress("tree_duty", len(jobs))
     found = spice.run_many(jobs, build, workers=workers, done=progress.hook({f"tree_duty_{c}": c for c in corners}))
-    return {c: high_times(found[f"tree_duty_{c}"], names, period_ns) for c in corners}
+    return {c: high_times(found[f"tree_duty_{c}"], names, period_ns, edges_ps) for c in corners}
 
 
-def leaf_buffers(records):
-    """{flip-flop: the leaf buffer that drives its clock pin}."""
-    return {p["inst"]: r["driver"] for r in records if r["kind"] == "leaf" for p in r["pins"]}
+def sta_compare(text, found, records, period_ns):
+    """{corner: {rows, failures, buffers, sta_corner, worst}} of SPICE against OpenSTA at every corner simulated."""
+    leaves, inputs = clock_nets.tree_pins(records)
+    compared = {}
+    for corner, f in found.items():
+        sta_corner = CORNERS[corner][0]
+        spice_ps = {leaf: v["change_ps"] for leaf, v in f["leaves"].items()}
+        rows, failures = compare(spice_ps, sta_changes(text, period_ns, sta_corner, "arrivals", leaves))
+        sta_inputs = sta_changes(text, period_ns, sta_corner, "clock_buffers", inputs)
+        buffers = {b: (v["change_ps"], sta_inputs[b]) for b, v in f["buffers"].items()}
+        worst = None
+        if rows:
+            far = max(rows, key=lambda r: abs(r["diff_ps"]))
+            diff_at = {b: a - b_sta for b, (a, b_sta) in buffers.items()}
+            diff_at[far["leaf"]] = far["diff_ps"]
+            worst = {"leaf": far["leaf"], "diff_ps": far["diff_ps"], "stage": stage(records, far["leaf"], diff_at)}
+        compared[corner] = {"rows": rows, "failures": failures, "buffers": buffers, "sta_corner": sta_corner,
+                            "worst": worst}
+    return compared
 
 
-def odb_check(records, work, build):
-    """Raise unless the odb's clock tree (block.clock_tree) has the SPEF tree's buffers and flip-flops."""
-    try:
-        tree, _ = block.clock_tree(block.paths(work)["odb"], Path(build) / "odb_tree")
-    except block.BlockError as err:
-        raise TreeDutyError(str(err)) from None
+def tree_match(records, tree):
+    """Raise unless an odb's clock tree (block.parse_tree) has the SPEF tree's buffers and its other cells."""
     odb = ({clock_nets.unescape(b["inst"]) for b in tree["buffers"]},
-           {clock_nets.unescape(leaf["inst"]) for leaf in tree["leaves"]})
-    spef = ({r["driver"] for r in records if r["kind"] != "port"}, set(leaf_buffers(records)))
+           {clock_nets.unescape(s["inst"]) for s in tree["leaves"] + tree["other"] if s["inst"]})
+    spef = ({r["driver"] for r in records if r["kind"] != "port"},
+            {p["inst"] for r in records for p in r["pins"] if p["role"] != "buffer"})
     differ = sorted(odb[0] ^ spef[0]) + sorted(odb[1] ^ spef[1])
     if differ:
-        raise TreeDutyError(f"the odb's clock tree ({len(odb[0])} buffers, {len(odb[1])} flip-flops) and the "
-                            f"SPEF's ({len(spef[0])} buffers, {len(spef[1])} flip-flops) differ in "
+        raise TreeDutyError(f"the odb's clock tree ({len(odb[0])} buffers, {len(odb[1])} other cells) and the "
+                            f"SPEF's ({len(spef[0])} buffers, {len(spef[1])} other cells) differ in "
                             f"{', '.join(differ)}")
 
 
-def report(records, found, period_ns, header, compared=None):
-    """The report's text: the high-time change per flip-flop and corner, and the STA comparison if made."""
+def odb_check(records, work, build, config=block.CONFIG):
+    """Trace the clock tree in the block's odb and raise unless it matches the SPEF's (tree_match)."""
+    try:
+        tree, _ = block.clock_tree(block.paths(work, config)["odb"], Path(build) / "odb_tree")
+    except block.BlockError as err:
+        raise TreeDutyError(str(err)) from None
+    tree_match(records, tree)
+
+
+def leaf_buffers(records):
+    """{leaf instance: the buffer that drives its clock pin}."""
+    return {p["inst"]: r["driver"] for r in records for p in r["pins"] if p["role"] == "leaf"}
+
+
+def report(records, found, period_ns, edges_ps, header, compared=None):
+    """The report's text: the high-time change per leaf and corner, and the STA comparison if made."""
     drivers = leaf_buffers(records)
     corners = list(found)
     leaves = sorted(drivers, key=lambda i: (drivers[i], i))
     levels = {r["driver"]: r["level"] for r in records if r["kind"] != "port"}
+    masters = {p["inst"]: p["master"] for r in records for p in r["pins"]}
+    buffer_masters = sorted({masters[b] for b in levels})
+    kinds = sorted({masters[leaf] for leaf in leaves})
+    dummies = sorted(p["inst"] for r in records for p in r["pins"] if p["role"] == "load")
     heads = " | ".join(f"{c} (ps) | {c} (%)" for c in corners)
 
     def row(group, inst):
         return " | ".join(f"{found[c][group][inst]['change_ps']:+.2f} | {found[c][group][inst]['change_pct']:+.3f}"
                           for c in corners)
 
-    leaf_rows = [f"| {leaf} | {drivers[leaf]} | {row('leaves', leaf)} |" for leaf in leaves]
-    buffer_rows = [f"| {b} | {levels[b]} | {row('buffers', b)} |" for b in sorted(levels, key=lambda b: (levels[b], b))]
+    leaf_rows = [f"| {leaf} | {masters[leaf]} | {drivers[leaf]} | {row('leaves', leaf)} |" for leaf in leaves]
+    buffer_rows = [f"| {b} | {masters[b]} | {levels[b]} | {row('buffers', b)} |"
+                   for b in sorted(levels, key=lambda b: (levels[b], b))]
     spans = []
     for c in corners:
         values = [v["change_ps"] for v in found[c]["leaves"].values()]
         spans.append(f"| {c} | {min(values):+.2f} | {max(values):+.2f} | {sum(values) / len(values):+.2f} "
-                     f"| {found[c]['clock_ps']:.2f} |")
+                     f"| {found[c]['clock_ps']:.2f} | {found[c]['slews_ps'][0]:.2f} / {found[c]['slews_ps'][1]:.2f} |")
     leaf_nets = sum(1 for r in records if r["kind"] == "leaf")
+    dummy_text = (f" The tree holds {len(dummies)} dummy loads ({', '.join(dummies)}), each a capacitance equal to "
+                  "its input pin's Liberty capacitance at the corner." if dummies else " The tree holds no dummy load.")
     text = header + f"""
 ## The bench
 
 The bench simulates the routed block's clock tree at transistor level and measures how much the tree changes the \
-clock's duty cycle on its way to each flip-flop. An ideal clock with the SDC's period of {period_ns:g} ns and \
-{EDGE_PS:g} ps edges drives the port {block.CLOCK_PORT}. The SDC sets no input transition, so OpenSTA takes that \
-edge as ideal, and the bench keeps its own edge short. Every clock net is its RC network from the block's SPEF, \
-with coupling capacitance grounded at the net's own node, so no crosstalk is simulated. Every clock buffer is \
-the {block.CLOCK_BUFFER} netlist named above. Every flip-flop is the kit's {block.FLOP} transistor netlist with D \
-tied low and RESET_B tied high, so only its clock input switches. The tree has {len(levels)} clock buffers on \
-{max(levels.values())} levels, and its {leaf_nets} leaf nets drive {len(drivers)} flip-flops.
+clock's duty cycle on its way to each leaf. A leaf is a clock pin of a sequential cell, as its Liberty marks it. \
+The port {block.CLOCK_PORT} is driven by a 50 % clock with the SDC's period of {period_ns:g} ns and the SDC's \
+input transitions, {edges_ps[0]:.2f} ps rising and {edges_ps[1]:.2f} ps falling from 20 % to 80 %, as linear \
+ramps. Those edges are the ones that the kit's clock input pad gives the core at the typical corner. One SDC \
+serves the three corners in OpenSTA, so the bench drives the port with the same edges at every corner. Every clock \
+net is its RC network from the block's SPEF, with coupling capacitance grounded at the net's own node, so no \
+crosstalk is simulated. Every clock buffer ({', '.join(buffer_masters)}) is its extracted netlist, and every \
+sequential cell ({', '.join(kinds)}) is the kit's transistor netlist with its other inputs held inactive, so only \
+its clock input switches.{dummy_text} The tree has {len(levels)} clock buffers on {max(levels.values())} levels, \
+and its {leaf_nets} leaf nets drive {len(drivers)} leaves.
 
 The high time is taken from the {100 * THRESHOLD:g} % rise to the {100 * THRESHOLD:g} % fall of the voltage in \
 cycle {CYCLES}, once the tree has settled, at the threshold that the user guide (doc/guide.md), section 2, uses for \
 delays. The change is the high time at a pin minus the high time at the port, given in ps and in % of the period, \
 so a negative change narrows the high phase. The corners are those of the user guide, section 4, and each is one \
-ngspice run with one thread.
+ngspice run with one thread. The bench measures the port's edges too and refuses a run in which they are more \
+than {PORT_SLEW_TOL_PS:g} ps from the SDC's.
 
-## High-time change at each flip-flop
+## High-time change at each leaf
 
-| flip-flop | leaf buffer | {heads} |
-|---|---|{'---|' * (2 * len(corners))}
+| leaf | cell | leaf buffer | {heads} |
+|---|---|---|{'---|' * (2 * len(corners))}
 {chr(10).join(leaf_rows)}
 
-The spread over the flip-flops, and the high time measured at the port:
+The spread over the leaves, the high time and the 20 % to 80 % edges measured at the port:
 
-| corner | least change (ps) | greatest change (ps) | mean change (ps) | port high time (ps) |
-|---|---|---|---|---|
+| corner | least change (ps) | greatest change (ps) | mean change (ps) | port high time (ps) | port edges rise / fall (ps) |
+|---|---|---|---|---|---|
 {chr(10).join(spans)}
 
 The change at each clock buffer's input shows what the nets and stages before it add. The root buffer, at level \
 1, sees the port's net alone.
 
-| clock buffer | level | {heads} |
-|---|---|{'---|' * (2 * len(corners))}
+| clock buffer | cell | level | {heads} |
+|---|---|---|{'---|' * (2 * len(corners))}
 {chr(10).join(buffer_rows)}
 """
     if compared is None:
@@ -404,50 +560,80 @@ The change at each clock buffer's input shows what the nets and stages before it
 
 
 def comparison(compared, period_ns, levels, drivers):
-    """The report's section on the comparison with OpenSTA, flip-flops in the order of their leaf buffers."""
-    rows, failures, buffers, corner, sta_corner = compared
-    rows = sorted(rows, key=lambda r: (drivers.get(r["leaf"], ""), r["leaf"]))
-    figure = sum(abs(r["sta_ps"]) for r in rows) / len(rows) if rows else 0.0
-    table = [f"| {r['leaf']} | {r['spice_ps']:+.2f} | {r['sta_ps']:+.2f} | {r['diff_ps']:+.2f} |" for r in rows]
-    inputs = [f"| {b} | {levels[b]} | {spice_ps:+.2f} | {sta_ps:+.2f} | {spice_ps - sta_ps:+.2f} |"
-              for b, (spice_ps, sta_ps) in sorted(buffers.items(), key=lambda item: (levels[item[0]], item[0]))]
-    verdict = ("Every flip-flop agrees within the tolerance." if not failures else
-               "The comparison fails: " + "; ".join(failures) + ".")
+    """The report's section on the comparison with OpenSTA at every corner, leaves in the order of their buffers."""
+    corners = list(compared)
+    leaves = sorted(drivers, key=lambda i: (drivers[i], i))
+    by_leaf = {c: {r["leaf"]: r for r in compared[c]["rows"]} for c in corners}
+    heads = " | ".join(f"{c} SPICE (ps) | {c} STA (ps) | {c} SPICE - STA (ps)" for c in corners)
+
+    def cells_of(c, leaf):
+        r = by_leaf[c].get(leaf)
+        return "- | - | -" if r is None else f"{r['spice_ps']:+.2f} | {r['sta_ps']:+.2f} | {r['diff_ps']:+.2f}"
+
+    table = [f"| {leaf} | " + " | ".join(cells_of(c, leaf) for c in corners) + " |" for leaf in leaves]
+    inputs = []
+    for b in sorted(levels, key=lambda b: (levels[b], b)):
+        values = " | ".join(f"{compared[c]['buffers'][b][0]:+.2f} | {compared[c]['buffers'][b][1]:+.2f} | "
+                            f"{compared[c]['buffers'][b][0] - compared[c]['buffers'][b][1]:+.2f}" for c in corners)
+        inputs.append(f"| {b} | {levels[b]} | {values} |")
+    verdicts = []
+    for c in corners:
+        rows = compared[c]["rows"]
+        figure = sum(abs(r["sta_ps"]) for r in rows) / len(rows) if rows else 0.0
+        worst = compared[c]["worst"]
+        where = (f" The largest difference is at {worst['leaf']} ({worst['diff_ps']:+.2f} ps), and the stage where "
+                 f"it grows most is {worst['stage'][0]} ({worst['stage'][1]:+.2f} ps)." if worst else "")
+        verdict = ("every leaf agrees within the tolerance." if not compared[c]["failures"] else
+                   "the comparison fails: " + "; ".join(compared[c]["failures"]) + ".")
+        verdicts.append(f"- At {c} (OpenSTA corner {compared[c]['sta_corner']}), {verdict}{where} The mean |STA "
+                        f"change| is {figure:.2f} ps.")
     return f"""
 ## Comparison with OpenSTA
 
-OpenSTA gives the same figure from its arrivals at each clock pin at its corner {sta_corner}, which is the \
-bench's corner {corner}. The arrivals are read with report_arrival, as the block report reads them. The clock's \
+OpenSTA gives the same figure from its arrivals at each leaf's clock pin at the corner that matches each of the \
+bench's corners (typ for tt, slow for ss, fast for ff). The arrivals are read with report_arrival. The clock's \
 falling edge is launched at T/2, so the STA change is the fall arrival minus the rise arrival minus \
-{period_ns / 2:g} ns. OpenSTA reads the same SPEF and the Liberty files named above. A flip-flop agrees when its \
+{period_ns / 2:g} ns. OpenSTA reads the same SPEF and SDC and the Liberty files named above. A leaf agrees when its \
 SPICE change is within {TOLERANCE_PS:g} ps of its STA change. The tolerance must stay below half the mean |STA \
-change|, which is {figure:.2f} ps in this run, so that a bench with its rising and falling edges swapped would fail.
+change| at each corner, so that a bench with its rising and falling edges swapped would fail.
 
-| flip-flop | SPICE change (ps) | STA change (ps) | SPICE - STA (ps) |
-|---|---|---|---|
+| leaf | {heads} |
+|---|{'---|' * (3 * len(corners))}
 {chr(10).join(table)}
 
-{verdict}
+{chr(10).join(verdicts)}
 
-The same figures at each clock buffer's input show how much of the difference each stage adds:
+The same figures at each clock buffer's input show how much of the difference each stage adds. The stage named \
+above is the step between two points of the worst leaf's path (the port, each buffer's input, the leaf's clock pin) \
+where SPICE - STA changes most.
 
-| clock buffer | level | SPICE change (ps) | STA change (ps) | SPICE - STA (ps) |
-|---|---|---|---|---|
+| clock buffer | level | {heads} |
+|---|---|{'---|' * (3 * len(corners))}
 {chr(10).join(inputs)}
 """
+
+
+def record(records, found, compared, period_ns, edges_ps):
+    """The run's figures as JSON-ready data, for a report that sets two trees side by side."""
+    return {"period_ns": period_ns, "edges_ps": list(edges_ps), "found": found, "records": records,
+            "compared": compared or {},
+            "masters": sorted({r["master"] for r in records if r["kind"] != "port"})}
 
 
 def main(argv=None):
     """Run the bench at three corners and, with --report, write its report."""
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
     parser.add_argument("--report", action="store_true", help="write the report (--out)")
+    parser.add_argument("--config", default=str(block.CONFIG),
+                        help=f"the block's ORFS design config, default {shown(block.CONFIG)}")
     parser.add_argument("--work", default=str(block.WORK), help=f"the block's WORK_HOME, default {shown(block.WORK)}")
-    parser.add_argument("--netlist", default=str(NETLIST), help=f"the clock buffer's netlist, default {shown(NETLIST)}")
+    parser.add_argument("--netlists", default=str(NETLISTS),
+                        help=f"the project's cell netlists, default {shown(NETLISTS)}")
     parser.add_argument("--lib-dir", default=str(ROOT / "lib" / "central"), help="the project's Liberty files")
-    parser.add_argument("--compare-sta", action="store_true", help=f"compare with OpenSTA at {COMPARE_CORNER}")
+    parser.add_argument("--compare-sta", action="store_true", help="compare with OpenSTA at every corner")
     parser.add_argument("--out", default=str(REPORT), help=f"the report, default {shown(REPORT)}")
     parser.add_argument("--about", help="a sentence on the block and the cell, written under the run lines")
-    parser.add_argument("--build", default=str(BUILD), help="run folders go here")
+    parser.add_argument("--build", default=str(BUILD), help="run folders and the run's record go here")
     parser.add_argument("--workers", type=int, default=MAX_WORKERS, help=f"parallel runs (at most {MAX_WORKERS})")
     args = parser.parse_args(argv)
     if not 1 <= args.workers <= MAX_WORKERS:
@@ -459,55 +645,67 @@ def main(argv=None):
 
     try:
         # read the tree and check it against the odb's
-        files = block.paths(args.work)
+        flow = block.flow_config(args.config)
+        files = block.paths(args.work, args.config)
         stamp, at, version = block.built_commit(args.work), commit(), spice.version()
         period = sdc_period(block.need(files["sdc"]))
-        records, nets = clock_nets.loads(args.work, args.lib_dir)
-        odb_check(records, args.work, build)
+        edges = sdc_edges(files["sdc"])
+        thresholds = fo4.liberty_thresholds(LIBERTY)
+        records, nets = clock_nets.loads(args.work, args.lib_dir, config=args.config)
+        facts = clock_nets.cell_facts(clock_nets.liberty_files(clock_nets.STA_CORNER, args.lib_dir, files["platform"]),
+                                      clock_nets.net_masters(nets))
+        odb_check(records, args.work, build, args.config)
 
         # simulate the corners
         start = time.monotonic()
-        found = simulate(records, nets, args.netlist, period, build, args.workers)
+        found = simulate(records, nets, facts, period, edges, thresholds, build, args.workers, args.lib_dir,
+                         args.netlists, platform=files["platform"])
         seconds = time.monotonic() - start
 
         # compare with OpenSTA's arrivals
         compared = None
         if args.compare_sta:
-            text, _ = clock_nets.run_sta(args.work, args.lib_dir, build / "sta")
-            sta_corner = CORNERS[COMPARE_CORNER][0]
-            spice_ps = {leaf: v["change_ps"] for leaf, v in found[COMPARE_CORNER]["leaves"].items()}
-            rows, failures = compare(spice_ps, sta_changes(text, period, sta_corner))
-            sta_inputs = sta_changes(text, period, sta_corner, "clock_buffers", "A")
-            if set(sta_inputs) != set(found[COMPARE_CORNER]["buffers"]):
-                raise TreeDutyError(f"STA output: clock buffer inputs {sorted(sta_inputs)}, the bench's "
-                                    f"{sorted(found[COMPARE_CORNER]['buffers'])}")
-            buffers = {b: (v["change_ps"], sta_inputs[b]) for b, v in found[COMPARE_CORNER]["buffers"].items()}
-            compared = (rows, failures, buffers, COMPARE_CORNER, sta_corner)
-    except (TreeDutyError, clock_nets.ClockNetsError, block.BlockError, spice.SpiceError, OSError) as err:
+            text, _ = clock_nets.run_sta(args.work, args.lib_dir, build / "sta", records, args.config)
+            sta_edges = clock_nets.port_slews(text)
+            for corner, pair in sta_edges.items():
+                if any(abs(a - b) > PORT_SLEW_TOL_PS for a, b in zip(pair, edges)):
+                    raise TreeDutyError(f"OpenSTA's edges at port {block.CLOCK_PORT} at {corner}, {pair[0]:.2f} and "
+                                        f"{pair[1]:.2f} ps, are not the SDC's {edges[0]:.2f} and {edges[1]:.2f} ps")
+            compared = sta_compare(text, found, records, period)
+    except (TreeDutyError, clock_nets.ClockNetsError, block.BlockError, spice.SpiceError, fo4.FO4Error,
+            OSError) as err:
         return error_exit("tree_duty", err, 1)
 
-    # print the figures
+    # print the figures and keep the record
     for corner, f in found.items():
         values = [v["change_ps"] for v in f["leaves"].values()]
         print(f"tree_duty: {corner}: high-time change {min(values):+.2f} to {max(values):+.2f} ps over "
-              f"{len(values)} flip-flops, port high time {f['clock_ps']:.2f} ps")
-    if compared:
-        print(f"tree_duty: OpenSTA at {compared[4]}: " + ("; ".join(compared[1]) if compared[1] else
-                                                         f"every flip-flop within {TOLERANCE_PS:g} ps"))
+              f"{len(values)} leaves, port high time {f['clock_ps']:.2f} ps")
+    for corner, c in (compared or {}).items():
+        worst = c["worst"]
+        print(f"tree_duty: OpenSTA at {c['sta_corner']}: " + ("; ".join(c["failures"]) if c["failures"] else
+                                                            f"every leaf within {TOLERANCE_PS:g} ps")
+              + (f"; worst {worst['leaf']} {worst['diff_ps']:+.2f} ps, most at {worst['stage'][0]} "
+                 f"({worst['stage'][1]:+.2f} ps)" if worst else ""))
+    day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    run = {"command": command, "day": day, "commit": at, "block_commit": stamp, "ngspice": version,
+           "seconds": seconds, "workers": args.workers, "work": shown(args.work), "config": shown(args.config),
+           "design": flow["design"]}
+    build.mkdir(parents=True, exist_ok=True)
+    (build / RECORD).write_text(json.dumps(dict(record(records, found, compared, period, edges), run=run),
+                                           indent=1, sort_keys=True))
+    print(f"tree_duty: wrote {shown(build / RECORD)}")
 
     # write the report
     if args.report:
-        day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
         where = ", ".join(f"{c} (mos_{c}, {v} V, {t} C)" for c, (_, v, t) in CORNERS.items())
-        netlist = Path(args.netlist).resolve()
-        own = ("" if netlist == NETLIST.resolve() else
-               f" It is not the netlist that the repository builds, {shown(NETLIST)}.")
-        header = f"""# Clock-tree duty cycle of the central block at transistor level
+        header = f"""# Clock-tree duty cycle of the {flow['design']} block at transistor level
 
 Generated by `{command}` (inskew/tree_duty.py); do not edit.
 
-Block: built by `make block` from commit {stamp}, read from {shown(args.work)}/ (its SPEF, SDC and odb). Clock \
-buffer netlist: {shown(netlist)}.{own} Liberty read by OpenSTA: the kit's and {shown(args.lib_dir)}/.
+Block: built by `make block` from commit {stamp}, design config {shown(args.config)}, read from \
+{shown(args.work)}/ (its SPEF, SDC and odb). Clock buffer netlists: {shown(args.netlists)}/. Liberty read by \
+OpenSTA: the kit's and {shown(args.lib_dir)}/.
 
 Run: {day} (UTC), commit {at}, {version}, corners {where}, {len(found)} runs on {args.workers} workers, \
 {seconds:.0f} s wall time.
@@ -515,9 +713,9 @@ Run: {day} (UTC), commit {at}, {version}, corners {where}, {len(found)} runs on 
         if args.about:
             header += f"\n{args.about}\n"
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(report(records, found, period, header, compared))
+        out.write_text(report(records, found, period, edges, header, compared))
         print(f"tree_duty: wrote {shown(out)}")
-    return 1 if compared and compared[1] else 0
+    return 1 if compared and any(c["failures"] for c in compared.values()) else 0
 
 
 if __name__ == "__main__":

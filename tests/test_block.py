@@ -459,3 +459,70 @@ def test_arrivals_of_either_edge_from_one_block():
         block.parse_arrivals("(clk ^) r 0.1:0.1 f 0.2:0.2\n" + text, "hand")
     with pytest.raises(block.BlockError, match=r"edge 'both'"):
         block.parse_arrivals(text, "hand", "both")
+
+
+# the design config
+
+def test_flow_config_of_the_central_block_and_its_twin():
+    central = block.flow_config(block.CONFIG)
+    assert (central["design"], central["platform"], central["variant"]) == ("central", "ihp-sg13g2", "base")
+    assert central["cts_buffers"] == ["isk_clkbuf_4"]
+    assert block.flow_config(block.CONFIG.with_name("buftree.mk"))["cts_buffers"] == ["isk_buf_4"]
+    assert block.paths()["spef"] == block.WORK / "results" / "ihp-sg13g2" / "central" / "base" / "6_final.spef"
+
+
+def test_paths_follow_the_nickname_and_the_variant(tmp_path):
+    config = tmp_path / "config.mk"
+    config.write_text("export DESIGN_NAME = top\nexport DESIGN_NICKNAME = top_a\nexport PLATFORM = ihp-sg13g2\n"
+                      "export FLOW_VARIANT = wide\n")
+    files = block.paths(tmp_path / "work", config)
+    assert files["odb"] == tmp_path / "work" / "results" / "ihp-sg13g2" / "top_a" / "wide" / "6_final.odb"
+    assert files["finish_report"] == tmp_path / "work" / "reports" / "ihp-sg13g2" / "top_a" / "wide" / "6_finish.rpt"
+    assert files["platform"] == block.FLOW_HOME / "platforms" / "ihp-sg13g2"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("export DESIGN_NAME = two words\nexport PLATFORM = ihp-sg13g2\n", "DESIGN_NAME is 'two words'"),
+    ("export PLATFORM = ihp-sg13g2\n", "DESIGN_NAME is ''"),
+    ("export DESIGN_NAME = top\nexport PLATFORM = nokit\n$(error no such platform)\n", "make could not read it"),
+])
+def test_a_garbled_config_fails_naming_it(tmp_path, text, message):
+    config = tmp_path / "config.mk"
+    config.write_text(text)
+    with pytest.raises(block.BlockError, match=f"config.mk: {re.escape(message)}"):
+        block.flow_config(config)
+
+
+def test_a_missing_config_fails_naming_it(tmp_path):
+    with pytest.raises(block.BlockError, match="config.mk: design config not found"):
+        block.paths(tmp_path, tmp_path / "config.mk")
+
+
+# the flow's skew and clock power
+
+def test_clock_power_of_each_corner_in_microwatts():
+    assert block.clock_power(CASES / "block_finish.rpt") == {"slow": pytest.approx(147.0), "fast": pytest.approx(223.0)}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Clock                  9.95e-05   1.23e-04   1.96e-08   2.23e-04  18.2%",
+     "Clock                  9.95e-05   1.23e-04   1.96e-08   2.23e-O4  18.2%", "cannot read the Clock line"),
+    ("finish report_power\n", "finish report_power_x\n", "expected one 'finish report_power' part, found 0"),
+    ("Clock                  6.41e-05", "Clocks                 6.41e-05", "no Clock line in report_power at slow"),
+])
+def test_clock_power_garbled_or_missing_fails(tmp_path, old, new, message):
+    path = tmp_path / "6_finish.rpt"
+    text = (CASES / "block_finish.rpt").read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(block.BlockError, match=message):
+        block.clock_power(path)
+
+
+def test_flow_skew_read_from_the_report_json(tmp_path):
+    path = tmp_path / "6_report.json"
+    path.write_text('{"finish__clock__skew__setup": 0.0100788, "finish__clock__skew__hold": 0.0102515}')
+    assert block.flow_skew(path) == {"setup": pytest.approx(10.0788), "hold": pytest.approx(10.2515)}
+    path.write_text('{"finish__clock__skew__setup": 0.0100788}')
+    with pytest.raises(block.BlockError, match="finish__clock__skew__hold must appear once"):
+        block.flow_skew(path)

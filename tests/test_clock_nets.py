@@ -27,10 +27,15 @@ def nets_of(tmp_path, text):
     return clock_nets.read_spef(path)
 
 
-def hand_tree():
-    """The hand SPEF's clock tree with the hand Liberty's pin capacitances."""
-    nets = clock_nets.read_spef(SPEF)
-    return clock_nets.tree_nets(nets, clock_nets.pin_caps(LIBS, clock_nets.tree_pins(nets)))
+def hand_tree(spef=SPEF):
+    """A hand SPEF's clock tree with the hand Liberty's cells."""
+    nets = clock_nets.read_spef(spef)
+    return clock_nets.tree_nets(nets, clock_nets.cell_facts(LIBS, clock_nets.net_masters(nets)))
+
+
+def facts():
+    """The hand Liberty's facts of every master of the hand SPEF and its cases."""
+    return clock_nets.cell_facts(LIBS, {"sg13g2_dfrbp_1", "sg13g2_sdfbbp_1", "sg13g2_inv_1", "isk_clkbuf_4"})
 
 
 # the SPEF reader
@@ -94,30 +99,60 @@ def test_missing_spef_fails(tmp_path):
         clock_nets.read_spef(tmp_path / "none.spef")
 
 
-# the Liberty pin capacitances
+# the Liberty cells
 
 def test_pin_caps_in_both_units():
     """The kit excerpt is in pF, the project's in fF; both come out in fF."""
-    nets = clock_nets.read_spef(SPEF)
-    assert clock_nets.pin_caps(LIBS, clock_nets.tree_pins(nets)) == {
-        ("sg13g2_dfrbp_1", "CLK"): pytest.approx(3.0), ("isk_clkbuf_4", "A"): pytest.approx(4.0)}
+    found = facts()
+    assert found["sg13g2_dfrbp_1"]["pins"]["CLK"]["cap_ff"] == pytest.approx(3.0)
+    assert found["isk_clkbuf_4"]["pins"]["A"]["cap_ff"] == pytest.approx(4.0)
+    assert found["sg13g2_inv_1"]["pins"]["A"]["cap_ff"] == pytest.approx(2.5)
+
+
+def test_cells_are_told_apart_by_their_liberty():
+    found = facts()
+    assert [found[m]["kind"] for m in ("sg13g2_dfrbp_1", "sg13g2_sdfbbp_1", "sg13g2_inv_1", "isk_clkbuf_4")] == [
+        "sequential", "sequential", "other", "buffer"]
+    assert found["sg13g2_dfrbp_1"]["pins"]["CLK"]["clock"] and not found["sg13g2_dfrbp_1"]["pins"]["D"]["clock"]
+    assert found["sg13g2_sdfbbp_1"]["inactive"] == {"RESET_B": 1, "SET_B": 1}
+
+
+@pytest.mark.parametrize("expression, tie", [("!SET_B", ("SET_B", True)), ("SET_B'", ("SET_B", True)),
+                                             ("SET", ("SET", False))])
+def test_clear_and_preset_pins_are_held_released(expression, tie):
+    assert clock_nets.active_low(expression, "case") == tie
+
+
+def test_a_clear_of_two_pins_fails_naming_it():
+    with pytest.raises(clock_nets.ClockNetsError, match=r"case: cannot tie the pins of '!A\*B'"):
+        clock_nets.active_low("!A*B", "case")
 
 
 def test_missing_pin_capacitance_fails_naming_it(tmp_path):
-    text = LIBS[0].read_text().replace("      capacitance : 0.003;\n", "")
+    text = LIBS[0].read_text().replace("      capacitance : 0.003;\n", "", 1)
     (tmp_path / "kit.lib").write_text(text)
-    with pytest.raises(clock_nets.ClockNetsError, match="kit.lib: cell sg13g2_dfrbp_1 pin CLK: no capacitance"):
-        clock_nets.pin_caps([tmp_path / "kit.lib", LIBS[1]], {("sg13g2_dfrbp_1", "CLK"), ("isk_clkbuf_4", "A")})
+    nets = clock_nets.read_spef(SPEF)
+    found = clock_nets.cell_facts([tmp_path / "kit.lib", LIBS[1]], clock_nets.net_masters(nets))
+    with pytest.raises(clock_nets.ClockNetsError, match=r"stage\[0\].ff CLK \(sg13g2_dfrbp_1\): the Liberty cell has "
+                                                        "no CLK pin with a capacitance"):
+        clock_nets.tree_nets(nets, found)
+
+
+def test_garbled_pin_capacitance_fails_naming_it(tmp_path):
+    (tmp_path / "kit.lib").write_text(LIBS[0].read_text().replace("capacitance : 0.003;", "capacitance : x3;", 1))
+    with pytest.raises(clock_nets.ClockNetsError, match="kit.lib: cell sg13g2_dfrbp_1 pin CLK: capacitance"):
+        clock_nets.cell_facts([tmp_path / "kit.lib"], {"sg13g2_dfrbp_1"})
 
 
 def test_missing_cell_fails_naming_it():
-    with pytest.raises(clock_nets.ClockNetsError, match="no pin capacitance for isk_clkbuf_4 A in"):
-        clock_nets.pin_caps(LIBS[:1], {("sg13g2_dfrbp_1", "CLK"), ("isk_clkbuf_4", "A")})
+    nets = clock_nets.read_spef(SPEF)
+    with pytest.raises(clock_nets.ClockNetsError, match=r"clkbuf_0_clk A \(isk_clkbuf_4\): no Liberty cell isk_clkbuf_4"):
+        clock_nets.tree_nets(nets, clock_nets.cell_facts(LIBS[:1], clock_nets.net_masters(nets)))
 
 
 def test_cell_in_two_libraries_fails():
     with pytest.raises(clock_nets.ClockNetsError, match="2 cell groups isk_clkbuf_4"):
-        clock_nets.pin_caps([LIBS[1], LIBS[1]], {("isk_clkbuf_4", "A")})
+        clock_nets.cell_facts([LIBS[1], LIBS[1]], {"isk_clkbuf_4"})
 
 
 # the clock tree's loads
@@ -132,36 +167,58 @@ def test_hand_tree_loads_match_the_hand_sums():
         ("clknet_1_0__leaf_clk", "leaf", "clkbuf_1_0__f_clk", 2, 6.0, pytest.approx(2.1), pytest.approx(2.1 + 6.0)),
         ("clknet_1_1__leaf_clk", "leaf", "clkbuf_1_1__f_clk", 1, 3.0, pytest.approx(0.7), pytest.approx(0.7 + 3.0))]
     leaf = hand_tree()[2]
-    assert leaf["pins"][0] == {"inst": "stage[0].ff", "master": "sg13g2_dfrbp_1", "pin": "CLK", "cap_ff": 3.0}
+    assert leaf["pins"][0] == {"inst": "stage[0].ff", "master": "sg13g2_dfrbp_1", "pin": "CLK", "role": "leaf",
+                               "cap_ff": 3.0}
+    assert (leaf["input"], leaf["output"], hand_tree()[0]["input"]) == ("A", "X", "")
     assert clock_nets.leaf_loads(hand_tree()) == {"clknet_1_0__leaf_clk": pytest.approx(8.1),
                                                 "clknet_1_1__leaf_clk": pytest.approx(3.7)}
 
 
-def test_missing_net_fails_naming_the_buffer(tmp_path):
-    text = spef_text()
-    start = text.index("*D_NET *4 ")
-    text = text[:start] + text[text.index("*END", start) + 5:]
-    with pytest.raises(clock_nets.ClockNetsError, match="clock buffer clkbuf_1_1__f_clk .* drives no net"):
-        clock_nets.tree_nets(nets_of(tmp_path, text), None)
+def test_a_dummy_load_is_a_load_by_its_pin_capacitance():
+    """CTS's clkload0 (sg13g2_inv_1, A 2.5 fF, output open) on clknet_1_0__leaf_clk, 0.2 fF more wire."""
+    leaf = hand_tree(CASES / "dummy_load.spef.txt")[2]
+    assert leaf["kind"] == "leaf" and leaf["net"] == "clknet_1_0__leaf_clk"
+    assert [(p["inst"], p["role"], p["cap_ff"]) for p in leaf["pins"]] == [
+        ("stage[0].ff", "leaf", 3.0), ("stage[1].ff", "leaf", 3.0), ("clkload0", "load", 2.5)]
+    assert (leaf["pins_ff"], leaf["wire_ff"], leaf["total_ff"]) == (8.5, pytest.approx(2.3), pytest.approx(10.8))
+    leaves, _ = clock_nets.tree_pins(hand_tree(CASES / "dummy_load.spef.txt"))
+    assert "clkload0" not in leaves
 
 
-def test_missing_pin_capacitance_in_the_table_fails():
-    nets = clock_nets.read_spef(SPEF)
-    with pytest.raises(clock_nets.ClockNetsError, match="net clknet_1_0__leaf_clk: no pin capacitance for "
-                                                     "sg13g2_dfrbp_1 CLK"):
-        clock_nets.tree_nets(nets, {("isk_clkbuf_4", "A"): 4.0})
+def test_a_leaf_of_another_flip_flop_kind_is_a_leaf():
+    records = hand_tree(CASES / "another_flop.spef.txt")
+    assert records[3]["pins"] == [{"inst": "stage[2].ff", "master": "sg13g2_sdfbbp_1", "pin": "CLK", "role": "leaf",
+                                   "cap_ff": 3.0}]
+    assert clock_nets.tree_pins(records)[0] == {"stage[0].ff": "CLK", "stage[1].ff": "CLK", "stage[2].ff": "CLK"}
 
 
-def test_other_load_on_a_clock_net_fails_naming_it(tmp_path):
+def test_an_unknown_cell_on_a_clock_net_fails_naming_it():
+    with pytest.raises(clock_nets.ClockNetsError, match=r"net clknet_1_0__leaf_clk: stray0 A \(mystery_1\): no "
+                                                        "Liberty cell mystery_1"):
+        hand_tree(CASES / "unknown_cell.spef.txt")
+
+
+def test_a_cell_that_drives_a_net_and_is_no_buffer_fails_naming_it(tmp_path):
+    """An inverter that drives the leaf net is no dummy load, and the bench takes no inverting stage."""
+    text = spef_text("*I *11:A I *D isk_clkbuf_4", "*I *11:A I *D sg13g2_inv_1")
+    text = text.replace("*I *11:X O *D isk_clkbuf_4", "*I *11:Y O *D sg13g2_inv_1").replace("*11:X", "*11:Y")
+    nets = nets_of(tmp_path, text)
+    with pytest.raises(clock_nets.ClockNetsError, match=r"clkbuf_1_0__f_clk A \(sg13g2_inv_1\): drives net "
+                                                        "clknet_1_0__leaf_clk and is no buffer"):
+        clock_nets.tree_nets(nets, facts())
+
+
+def test_other_pin_of_a_sequential_cell_on_a_clock_net_fails_naming_it(tmp_path):
     text = spef_text("*I *14:CLK I *D sg13g2_dfrbp_1", "*I *14:D I *D sg13g2_dfrbp_1")
     text = text.replace("4 *14:CLK 0.0004", "4 *14:D 0.0004").replace("3 *3:1 *14:CLK 45", "3 *3:1 *14:D 45")
-    with pytest.raises(clock_nets.ClockNetsError, match=r"clknet_1_0__leaf_clk: drives stage\[1\].ff D"):
-        clock_nets.tree_nets(nets_of(tmp_path, text), None)
+    with pytest.raises(clock_nets.ClockNetsError, match=r"clknet_1_0__leaf_clk: stage\[1\].ff D \(sg13g2_dfrbp_1\): "
+                                                        "a pin of a sequential cell"):
+        clock_nets.tree_nets(nets_of(tmp_path, text), facts())
 
 
 def test_missing_port_fails():
     with pytest.raises(clock_nets.ClockNetsError, match="port clock: on 0 SPEF nets"):
-        clock_nets.tree_nets(clock_nets.read_spef(SPEF), None, port="clock")
+        clock_nets.tree_nets(clock_nets.read_spef(SPEF), facts(), port="clock")
 
 
 # the load set's span
@@ -193,7 +250,7 @@ def test_covers_without_loads_or_leaves_fails():
 
 # OpenSTA's input slews
 
-def test_sta_script_adds_the_buffer_sections_before_its_end(tmp_path):
+def test_sta_script_reads_every_tree_pin_by_name_at_each_corner(tmp_path):
     for name in block.CORNERS.values():
         (tmp_path / "lib").mkdir(exist_ok=True)
         (tmp_path / "lib" / f"sg13g2_stdcell_{name}.lib").write_text("")
@@ -201,10 +258,27 @@ def test_sta_script_adds_the_buffer_sections_before_its_end(tmp_path):
     files = {k: tmp_path / f"6_final.{k}" for k in ("odb", "sdc", "spef")}
     for path in files.values():
         path.write_text("")
-    text = clock_nets.sta_script(files, tmp_path, platform=tmp_path)
-    assert text.index('puts "INSKEW section $corner clock_buffers"') < text.index('puts "INSKEW end"')
-    assert "report_slews -scenes $corner -digits 6 $input" in text
-    assert text.count('puts "INSKEW end"') == 1 and "read_spef" in text
+    text = clock_nets.sta_script(dict(files, platform=tmp_path), tmp_path, hand_tree(CASES / "dummy_load.spef.txt"))
+    assert "set leaves [list {stage[0].ff/CLK} {stage[1].ff/CLK} {stage[2].ff/CLK}]" in text
+    assert "set buffers [list {clkbuf_0_clk/A} {clkbuf_1_0__f_clk/A} {clkbuf_1_1__f_clk/A}]" in text
+    assert "clkload0" not in text
+    for section in ("port", "arrivals", "clock_buffers"):
+        assert text.index(f'puts "INSKEW section $corner {section}"') < text.index('puts "INSKEW end"')
+    assert "report_slews -scenes $corner -digits 6 [get_ports {clk}]" in text and "read_spef" in text
+
+
+def test_a_pin_that_sta_cannot_find_fails_naming_it():
+    with pytest.raises(clock_nets.ClockNetsError, match=r"no pin named stage\[9\].ff/CLK in the block"):
+        clock_nets.sta_slews("INSKEW missing stage[9].ff/CLK\n" + STA, hand_tree())
+
+
+def test_sta_output_without_its_end_fails():
+    with pytest.raises(clock_nets.ClockNetsError, match="no end line"):
+        clock_nets.sta_slews(STA.replace("INSKEW end", ""), hand_tree())
+
+
+def test_port_slews_read_in_ps():
+    assert clock_nets.port_slews(STA)["slow"] == (pytest.approx(47.1), pytest.approx(99.0))
 
 
 def test_sta_slews_read_late_values_in_ps():
@@ -230,7 +304,7 @@ def test_sta_slew_line_garbled_fails():
 
 def test_sta_slews_of_other_buffers_fail():
     text = STA.replace("clkbuf_1_1__f_clk", "clkbuf_9_9__f_clk")
-    with pytest.raises(clock_nets.ClockNetsError, match="the SPEF's tree has the buffers"):
+    with pytest.raises(clock_nets.ClockNetsError, match="the SPEF's tree has the buffer inputs"):
         clock_nets.sta_slews(text, hand_tree())
 
 

@@ -16,5 +16,75 @@ library (hand_kit) {
       direction : input;
       capacitance : 0.002;
     }
+    pin (RESET_B) {
+      direction : input;
+      capacitance : 0.0017;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+    }
+    ff (IQ,IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+  }
+  cell (sg13g2_sdfbbp_1) {
+    area : 63.5;
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0030;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (RESET_B) {
+      direction : input;
+      capacitance : 0.0017;
+    }
+    pin (SCD) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (SCE) {
+      direction : input;
+      capacitance : 0.0035;
+    }
+    pin (SET_B) {
+      direction : input;
+      capacitance : 0.0052;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+    }
+    ff (IQ,IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "(SCE*SCD)+(!SCE*D)";
+      preset : "!SET_B";
+    }
+  }
+  cell (sg13g2_inv_1) {
+    area : 5.4432;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0025;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
   }
 }

@@ -5,3 +5,5 @@ current_design central
 create_clock -name clk -period 2.0000 [get_ports {clk}]
 set_propagated_clock [get_clocks {clk}]
 set_input_delay 0.4000 -clock [get_clocks {clk}] -add_delay [get_ports {d}]
+set_input_transition -rise 0.0471 [get_ports {clk}]
+set_input_transition -fall 0.0990 [get_ports {clk}]

@@ -107,12 +107,14 @@ that reads a file or writes a view.
 | inskew/parasitics.py | The FO4 delays on the C-only and the RC extracted netlists, and doc/parasitics-central.md |
 | inskew/chain_load.py | The per-stage skew of a buffer in a fan-out-1 chain against the FO4 bench |
 | inskew/pinphase.py | The pin-phase count on the routed block's rows and tracks (read from its DEF), and doc/pin-phase-central.md |
-| inskew/block.py | The routed central block's router figures, timing at three corners and clock tree, and doc/block-central.md |
-| inskew/clock_nets.py | The clock nets' loads read from the routed block's SPEF and the Liberty pin capacitances (leaf and inner nets told apart), the check that a load set spans every leaf load, and OpenSTA's slews at every clock buffer's input |
+| inskew/block.py | The design name, platform and flow folders of a block read from its ORFS config.mk; the routed central block's router figures, timing at three corners and clock tree, and doc/block-central.md; the flow's clock skew and clock power |
+| inskew/clock_edge.py | The edges that the kit's clock input pad gives the core, read from its typical io Liberty and converted to the library's slew thresholds, and the central block's SDC (block/central/constraint.sdc) that sets them on the clock port |
+| inskew/clock_nets.py | The clock tree of any routed ORFS block read from its SPEF and the Liberty: clock buffers, leaves (the clock pins of sequential cells) and dummy loads told apart by their Liberty cells, any other cell refused by name; the nets' loads, the check that a load set spans every leaf load, and the OpenSTA script that reads slews and arrivals at the port, every leaf and every clock buffer's input |
 | inskew/match.py | The matched-edge search of a clock cell over corners and tree loads, the load sets of cells/match.toml, the cell's row in cells/sizing.toml and doc/match-CELL.md. It also reads a kit cell's stage totals and splits a stage at a ratio, for the study's sizing rows |
 | inskew/fidelity.py | The Liberty fidelity study: the table's bilinear reading on the kit's index and the rule's against ramp-driven runs, the driver's edge against cell-driven runs, the kit's own Liberty as anchor, and doc/liberty-fidelity.md |
 | inskew/tree_loads.py | The clock buffers' edges against load on the tree bench, the load ranges over which they stay matched, and doc/tree-loads.md with its plot |
-| inskew/tree_duty.py | The transistor-level bench of the routed block's clock tree at three corners, the high-time change it gives at every flip-flop, its comparison with OpenSTA, and doc/tree-duty-central.md |
+| inskew/tree_duty.py | The transistor-level bench of a routed block's clock tree at three corners, driven by the SDC's clock edges, the high-time change it gives at every leaf, its comparison with OpenSTA at every corner with the stage where they part most, and doc/tree-duty-central.md |
+| inskew/buftree.py | The delay-optimal isk_buf_4 tree beside the matched isk_clkbuf_4 tree of the central block: both trees' benches and the flow's skew and clock power, in doc/tree-duty-buftree.md |
 | inskew/study/strength.py | The study's first step: Idsat and Ieff of the kit's NMOS and PMOS, and their ratios |
 | inskew/study/bench.py | The study's slew-set bench, an ideal ramp of a set slew into the inverter under test |
 | inskew/study/model.py | The delay model, its fit and its stationary point |
