@@ -33,7 +33,7 @@ def read_record(path, buffer):
         raise BuftreeError(f"{path}: not a tree bench record ({err})") from None
     if masters != [buffer]:
         raise BuftreeError(f"{path}: a tree of {', '.join(masters)}, expected {buffer} alone")
-    if corners != list(tree_duty.CORNERS) or list(compared) != corners:
+    if sorted(corners) != sorted(tree_duty.CORNERS) or sorted(compared) != sorted(corners):
         raise BuftreeError(f"{path}: bench at {corners} and comparison at {list(compared)}, expected both at "
                            f"{', '.join(tree_duty.CORNERS)}")
     if "+changes" in run["commit"] or "+changes" in run["block_commit"]:
