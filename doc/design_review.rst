@@ -303,8 +303,9 @@ mutation draw, Liberty readings) and by one reviewer of the work orders that fol
      - high
      - Re-matched by the search over three corners and 16.92 to 66.72 fF on the tree bench (guide, 3.5): the
        worst \|mismatch\| falls from 17.02 % to 0.86 % on the RC extracted netlist. The extracted tree's
-       transistor-level bench gives the duty cycle at every leaf; its comparison with OpenSTA is open
-     - doc/match-isk_clkbuf_4.md; doc/tree-loads.md; doc/tree-duty-central.md; pending block:central_tree_sta
+       transistor-level bench gives the duty cycle at every leaf, and agrees with OpenSTA within 3 ps at the
+       three corners since the SDC holds the clock pad's edge (U3)
+     - doc/match-isk_clkbuf_4.md; doc/tree-loads.md; doc/tree-duty-central.md
    * - R1
      - CTS never places isk_clkbuf_8 in a small block
      - At 32 flip-flops and 60 % CTS picks isk_clkbuf_4 alone, and routed fails
@@ -360,10 +361,10 @@ mutation draw, Liberty readings) and by one reviewer of the work orders that fol
      - The tree bench's comparison with STA cannot catch a swapped edge on a matched cell
      - A swap moves a matched leaf's imbalance 2.5 ps, inside STA's own error
      - medium
-     - Compared once on the old cell at slow with a 3 ps tolerance, below half the 13.95 ps figure. The
-       comparison fails: 8.3 to 9.7 ps apart, 6.7 ps of it at the root stage, where the Liberty's load index has no
-       point between 1 and 93.6 fF
-     - tests/test_tree_duty.py; doc/tree-duty-old-clkbuf.md; pending block:central_tree_sta
+     - Compared with a 3 ps tolerance, which must stay below half the mean \|STA change\|. On the old cell at
+       slow the comparison failed, 8.3 to 9.7 ps apart, 6.7 ps of it at the root stage. With the clock pad's edge
+       in the SDC the figure is 18.95 to 26.26 ps at the three corners, and every leaf agrees (U3)
+     - tests/test_tree_duty.py; doc/tree-duty-old-clkbuf.md; doc/tree-duty-central.md
    * - M5
      - A cell matched over loads can stop arcs catching the table exchange
      - At the sampled point a matched candidate's edges differ by 2 %, inside arcs' 5 %
@@ -377,9 +378,7 @@ Fourth review: the repairs and the matched clock buffer, landed
 
 Found at review of commit c8bddaa (a clean-clone run, a real design that the project does not hold, a tree-node
 bench written apart, a ramp-driven probe of the Liberty between its grid points, a seeded mutation draw) and by
-one reviewer of the work orders that followed. The rows below are those that the repairs after the matched clock
-buffer and the Liberty's index and driver study show; the clock input's edge and the tree bench on other blocks
-get their rows with their own work.
+one reviewer of the work orders that followed.
 
 .. list-table::
    :header-rows: 1
@@ -408,6 +407,33 @@ get their rows with their own work.
      - doc/liberty-fidelity.md; tests/test_characterise.py::test_load_index_of_x1_x4_and_x8_by_hand;
        tests/test_views.py::test_the_liberty_between_grid_points_matches_a_second_simulation;
        ``signoff run signoff/central.toml`` in CI at b1e851e, faults 3 of 3
+   * - U2
+     - The transistor-level tree bench read only the central block
+     - On a real design's tree the bench stopped at CTS's dummy-load inverter (clkload2, sg13g2_inv_1) with
+       "neither a clock buffer's input nor a sg13g2_dfrbp_1 CLK pin"; the design name, the results folder, the
+       flip-flop and the clock buffer were typed in
+     - medium
+     - The bench reads the design name, platform and flow folders from the block's config.mk (evaluated by GNU
+       make). A leaf is any pin that the Liberty marks as a clock pin of a sequential cell, held with its clear
+       and preset released; a cell on a clock net whose output drives nothing is a dummy load, simulated as its
+       Liberty pin capacitance; a buffer is any one-input cell whose Liberty function follows its input, simulated
+       as its extracted or kit netlist. Any other cell on a clock net is refused by name
+     - tests/test_clock_nets.py::test_a_dummy_load_is_a_load_by_its_pin_capacitance,
+       test_a_leaf_of_another_flip_flop_kind_is_a_leaf, test_an_unknown_cell_on_a_clock_net_fails_naming_it;
+       tests/test_tree_duty.py::test_deck_holds_a_dummy_load_as_its_pin_capacitance,
+       test_deck_holds_another_flip_flop_kind_with_its_set_and_reset_released,
+       test_the_odb_tree_with_a_dummy_load_matches_the_spef_tree; the bench on the isk_buf_4 tree
+       (doc/tree-duty-buftree.md)
+   * - U3
+     - The clock port's ideal edge
+     - The SDC set no input transition, so OpenSTA extrapolated the root's slew below 18.6 ps while the
+       transistor-level bench drove the port with a 5 ps edge; 6.7 ps of the 8.3 to 9.7 ps disagreement on the old
+       cell arose at the root
+     - medium
+     - The SDC sets the clock pad's edges (V1), and the bench drives the port with ramps of the same edges and
+       refuses a run whose measured port edges are more than 0.5 ps from them. On the block rebuilt at c714e5d
+       every leaf agrees with OpenSTA within 3 ps at tt, ss and ff: the worst are -0.85, -1.51 and +0.33 ps
+     - doc/tree-duty-central.md; tests/test_tree_duty.py::test_a_bench_whose_root_edge_differs_from_the_sdc_is_refused
    * - U4
      - Code that CI never runs, again
      - Seed 20261224: of 16 mutants, 4 survived (the search's returned record, the match report's coarse table,
@@ -435,6 +461,24 @@ get their rows with their own work.
        the commits of their runs
      - tests/test_imports.py::test_the_readme_map_lists_every_module_from_the_base_up;
        tests/test_tree_loads.py::test_the_report_says_how_the_old_row_was_chosen
+   * - V1
+     - The pad's edges are 10 % to 90 % times
+     - The kit's io Liberty sets its slew thresholds at 10 and 90 %; taking sg13g2_IOPadIn's 62.7 and 132.0 ps as
+       20 % to 80 % times would put the root's high-time change 4 to 9 ps off at every corner. The root's input
+       load (about 10 fF) lies below the io table's first load (24 fF)
+     - high
+     - inskew/clock_edge.py reads p2c's rise and fall transitions from the kit's typical io Liberty at 24 fF and the
+       table's first pad slew, and converts them with both files' slew thresholds (x 0.75 for a ramp): 47.06 and
+       99.02 ps, which the generated SDC sets on clk
+     - tests/test_clock_edge.py, against a hand calculation, with a missing file, table, threshold or load point
+       failing by name
+   * - V2
+     - One SDC cannot carry three corners' pad edges
+     - The block's STA reads one SDC for all three corners; a bench that used each corner's own pad edge differed
+       from STA by 15.1 ps at the root at ss
+     - medium
+     - The bench drives the root with the SDC's typical edges at every corner, and its report says so
+     - doc/tree-duty-central.md, the three-corner comparison
    * - V3
      - A later work order still asked for the kit's load grid
      - The library Liberty's order scaled the kit's grid by drive and tested the X2 and X8 grids against the
@@ -496,9 +540,9 @@ Found during the work
      - An X4 cell's index has no point between 1 and 93.6 fF, where every clock net of the central block lies;
        OpenSTA's high-time change at slow differs from the transistor-level tree by 8.3 to 9.7 ps on the old cell
      - medium
-     - The index rule adds those points (U1). The tree's comparison with OpenSTA has not been run again on
-       the new index, so it stays listed
-     - doc/tree-duty-old-clkbuf.md; pending block:central_tree_sta
+     - The index rule adds those points (U1), and the SDC sets the clock pad's edge (U3). On the block rebuilt at
+       c714e5d every leaf agrees with OpenSTA within 3 ps at the three corners
+     - doc/tree-duty-old-clkbuf.md (before); doc/tree-duty-central.md (after)
    * - W4
      - A ramp-driven table misplaces t_LH - t_HL for a cell driven by cells
      - Fed by two stages of their own kind at the same 20 % to 80 % slews, the central cells read t_LH - t_HL

@@ -82,5 +82,17 @@ def test_report_sets_both_trees_side_by_side():
     assert "| tree | clock buffers | setup skew (ps) | hold skew (ps) | clock power at slow (uW) | clock power at fast" in text
     assert "| isk_buf_4 | 3 | 10.58 | 10.78 | 147 | 223 |" in text
     assert ("At tt the isk_buf_4 tree changes the high time by -14.33 ps on average and the isk_clkbuf_4 tree by "
-            "-11.42 ps.") in text
+            "-11.42 ps;") in text
     assert text.count("| isk_buf_4 | `python -m inskew.tree_duty --compare-sta` | 2026-12-23 | abc1234 |") == 1
+    # buffer inputs: level 1 at 0.0, level 2 at 0.5 ps in both trees
+    assert "| corner | tree | level 1 inputs (ps) | level 2 inputs (ps) | leaves (ps) |" in text
+    assert "| ff | isk_buf_4 | +0.00 | +0.50 | -14.33 |" in text
+    assert "+0.00 ps of that difference is already there at the inputs of the leaf buffers" in text
+    assert "47.1 ps rising and 99.0 ps falling" in text
+
+
+def test_report_refuses_trees_benched_with_other_edges():
+    records = {"isk_clkbuf_4": hand_record("isk_clkbuf_4", 0.5), "isk_buf_4": hand_record("isk_buf_4", -2.0)}
+    records["isk_buf_4"]["edges_ps"] = [47.1, 98.0]
+    with pytest.raises(buftree.BuftreeError, match="not the same"):
+        buftree.report(records, {}, "2026-12-23", "abc1234")

@@ -281,6 +281,16 @@ in block/central/ are not the platform's defaults:
   other order the flow's global connect skips the kept cells and leaves their VDD and VSS open (ODB-0383).
 - CTS runs with -dont_use_dummy_load. Without it CTS hangs kit inverters on leaf nets as dummy loads.
 
+**The clock input's edge.** The SDC (block/central/constraint.sdc) sets the input transition of clk to the edges
+that the kit's clock input pad, sg13g2_IOPadIn, gives the core at its output p2c. `python -m inskew.clock_edge
+--write` reads them from the kit's typical io Liberty (sg13g2_io_typ_1p2V_3p3V_25C.lib) and writes the SDC, so
+the values are never typed. That Liberty measures slews from 10 to 90 %, and this library from 20 to 80 %, so
+each edge is converted with both files' thresholds (x 0.75 for a ramp). The root buffer's input load, about
+10 fF, lies below the io table's lightest load of 24 fF, so the value at 24 fF is taken. The board's edge at the
+pad is not known, so the table's first pad slew (120 ps) is taken. The result is 47.06 ps rising and 99.02 ps
+falling, and the final SDC that the flow writes rounds them to 47.1 and 99.0 ps. One SDC serves the three
+corners, so the same edges hold at every corner.
+
 The tests in tests/block/ read the routed block: they trace the clock net from the port clk to every flip-flop
 and require every buffer on it to be an isk_clkbuf_4, and they hold every leaf load inside the load set that
 isk_clkbuf_4 was matched over. doc/block-central.md gives the router's figures, the timing at three corners and
@@ -288,16 +298,35 @@ the clock tree. `python -m inskew.clock_nets` prints every clock net's pins, wir
 and the Liberty's pin capacitances, and OpenSTA's slews at every clock buffer's input.
 
 **The clock tree at transistor level.** `python -m inskew.tree_duty --report` simulates the routed clock tree
-with ngspice at the three corners: every clock net as its SPEF RC network, every clock buffer as its extracted
-netlist, and every flip-flop as the kit's transistor netlist, driven at the port by an ideal 50 % clock of the
-SDC's period. It gives the change of the high time at every flip-flop against the clock's
-(doc/tree-duty-central.md). On the block rebuilt with the re-matched isk_clkbuf_4 the high time widens by 1.7 to
-4.6 ps over the corners and flip-flops, and almost all of it arises at the root buffer. The port drives the root
-with a 5 ps edge, far faster than the slews that the cell is matched at, and the leaf stage adds -1.4 to +0.2 ps.
-With --compare-sta it compares the change at slow with OpenSTA's fall arrival minus
-rise arrival. On the block built with the isk_clkbuf_4 from before its re-matching, the two disagree by 8.3 to
-9.7 ps (doc/tree-duty-old-clkbuf.md), most of it at the root stage, where the Liberty's load index has no point
-between 1 and 93.6 fF. That comparison is open in signoff/pending.
+with ngspice at the three corners. Every clock net is its SPEF RC network, every clock buffer its extracted
+netlist (a kit buffer its kit netlist), and every leaf the kit's transistor netlist of its cell. The port is
+driven by a 50 % clock of the SDC's period with the SDC's input transitions as linear ramps, at every corner, and
+the bench refuses a run whose measured port edges are more than 0.5 ps from the SDC's. It gives the change of
+the high time at every leaf against the clock's (doc/tree-duty-central.md). With --compare-sta it compares that
+change at each corner with OpenSTA's fall arrival minus rise arrival at the matching OpenSTA corner, within
+3 ps a leaf, and names the stage of the worst leaf's path where the two part most.
+
+The bench reads any ORFS block: `--config` names its config.mk, from which the design name, platform and flow
+folders are read, and `--work` its WORK_HOME. The Liberty files sort the cells on the clock nets:
+
+- A leaf is a pin that the Liberty marks as a clock pin of a sequential cell (a flip-flop or latch). Its other
+  inputs are held low, and its clear and preset pins at their released level.
+- A clock buffer is a one-input cell whose output follows its input and drives a net.
+- A dummy load is a cell on a clock net whose output drives nothing, as CTS inserts them. It is simulated as its
+  input pin's Liberty capacitance at the corner.
+- Any other cell on a clock net, or a cell that no Liberty file holds, is refused by name.
+
+On the central block built at c714e5d the high time widens by 19.0 to 25.6 ps over the corners and leaves, and
+almost all of it arises at the root buffer, which the pad's unequal edges drive. Every leaf agrees with OpenSTA
+within 3 ps at tt, ss and ff; the worst are -0.85, -1.51 and +0.33 ps. Before the pad's edge was in the SDC, on
+the isk_clkbuf_4 from before its re-matching and the kit's load index, the two disagreed by 8.3 to 9.7 ps at slow
+(doc/tree-duty-old-clkbuf.md).
+
+**A delay-optimal tree beside the matched one.** `make block-buftree` builds the same block with CTS using
+isk_buf_4 alone (block/central/buftree.mk) into build/block/buftree/, outside CI. The bench is run on it with
+`python -m inskew.tree_duty --config block/central/buftree.mk --work build/block/buftree --build
+build/tree_duty_buftree --compare-sta`, and `python -m inskew.buftree --report` sets both trees side by side in
+doc/tree-duty-buftree.md, with the flow's skew and clock power.
 
 ## 9. Sign-off and the pending list
 
@@ -352,19 +381,23 @@ all of it ──signoff run signoff/central.toml──> build/signoff/central/re
 | `make lib`, `make verilog` | characterises each cell at three corners into build/lib/central/, and writes the Verilog models | 72 s |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and writes doc/characterisation-central.md | seconds after `make lib` |
 | `make block` | places and routes the central block into build/block/central/ | 48 s |
+| `make block-buftree` | the same block with its clock tree built from isk_buf_4, into build/block/buftree/ (not in CI) | 76 s |
 | `make signoff` | `signoff run signoff/central.toml` | 33 s |
 | `make template`, `make benches` | rewrite cells/template.toml and benches/ from the kit and the netlists | seconds |
 | `make study` | the whole P/N study | 16 min |
 | `python -m inskew.match CELL` | the matched-edge search of a clock cell over corners and tree loads, and doc/match-CELL.md | 18 min (6 workers) |
 | `python -m inskew.tree_loads` | the clock buffers' edges against load on the tree bench, and doc/tree-loads.md | 5 min (4 workers) |
-| `python -m inskew.tree_duty --report` | the central block's clock tree at transistor level, and doc/tree-duty-central.md | 3 min (2 workers) |
+| `python -m inskew.tree_duty --compare-sta --report` | the central block's clock tree at transistor level against OpenSTA at three corners, and doc/tree-duty-central.md | 85 s (3 workers) |
+| `python -m inskew.buftree --report` | the isk_buf_4 and isk_clkbuf_4 trees side by side, from both benches' records, and doc/tree-duty-buftree.md | seconds |
+| `python -m inskew.clock_edge --write` | reads the clock pad's edges from the kit's io Liberty and writes block/central/constraint.sdc | seconds |
 | `python -m inskew.fidelity` | the Liberty's bilinear reading and its driver's edge against ngspice at points off the grid, and doc/liberty-fidelity.md | 15 min (8 workers) |
 | `python -m inskew.clock_nets` | the central block's clock nets and OpenSTA's slews at the clock buffers | seconds |
 
 The times come from clean clones on this project's 8-core machine: the rows down to `make signoff` are the step
 times of the CI run at commit fe3e6e8 (doc/ci-times.md), where `make` is the build step. The study's time is that
-of the run that doc/study/pn-ratio.md names (961 s with 8 workers), and the last five rows' times are those of
-the runs that their reports name.
+of the run that doc/study/pn-ratio.md names (961 s with 8 workers), and the times of the rows below it are those of
+the runs that their reports name. `make block-buftree`'s time is that of its build from commit c714e5d, which
+doc/tree-duty-buftree.md reads.
 
 Long steps print a line as each unit of work finishes, with a count and the time so far. `make block` prints
 each ORFS stage as it ends. The flow's whole output goes to build/block/central/flow.log, and each stage's own
