@@ -216,7 +216,7 @@ def deck(records, nets, facts, corner, period_ns, edges_ps, thresholds, netlists
         device = []
         for net in tree:
             device += rc_lines(net, nodes)
-        for r in records[1:] if records and records[0]["kind"] == "port" else records:
+        for r in (r for r in records if r["kind"] != "port"):
             netlist = netlist_for(r["master"], netlists)
             includes.add(netlist.resolve())
             ports = [q.upper() for q in cells.subckt_ports(netlist, r["master"])]
@@ -520,8 +520,9 @@ The bench simulates the routed block's clock tree at transistor level and measur
 clock's duty cycle on its way to each leaf. A leaf is a clock pin of a sequential cell, as its Liberty marks it. \
 The port {block.CLOCK_PORT} is driven by a 50 % clock with the SDC's period of {period_ns:g} ns and the SDC's \
 input transitions, {edges_ps[0]:.2f} ps rising and {edges_ps[1]:.2f} ps falling from 20 % to 80 %, as linear \
-ramps. Those edges are the ones that the kit's clock input pad gives the core at the typical corner. One SDC \
-serves the three corners in OpenSTA, so the bench drives the port with the same edges at every corner. Every clock \
+ramps. The central block's SDC sets the edges that the kit's clock input pad gives the core at the typical \
+corner (user guide, section 8). One SDC serves the three corners in OpenSTA, so the bench drives the port with \
+the same edges at every corner. Every clock \
 net is its RC network from the block's SPEF, with coupling capacitance grounded at the net's own node, so no \
 crosstalk is simulated. Every clock buffer ({', '.join(buffer_masters)}) is its extracted netlist, and every \
 sequential cell ({', '.join(kinds)}) is the kit's transistor netlist with its other inputs held inactive, so only \
