@@ -387,7 +387,7 @@ all of it ──signoff run signoff/central.toml──> build/signoff/central/re
 | `make study` | the whole P/N study | 16 min |
 | `python -m inskew.match CELL` | the matched-edge search of a clock cell over corners and tree loads, and doc/match-CELL.md | 18 min (6 workers) |
 | `python -m inskew.tree_loads` | the clock buffers' edges against load on the tree bench, and doc/tree-loads.md | 5 min (4 workers) |
-| `python -m inskew.tree_duty --compare-sta --report` | the central block's clock tree at transistor level against OpenSTA at three corners, and doc/tree-duty-central.md | 85 s (3 workers) |
+| `python -m inskew.tree_duty --compare-sta --report` | the central block's clock tree at transistor level against OpenSTA at three corners, and doc/tree-duty-central.md | 101 s (3 workers) |
 | `python -m inskew.buftree --report` | the isk_buf_4 and isk_clkbuf_4 trees side by side, from both benches' records, and doc/tree-duty-buftree.md | seconds |
 | `python -m inskew.clock_edge --write` | reads the clock pad's edges from the kit's io Liberty and writes block/central/constraint.sdc | seconds |
 | `python -m inskew.fidelity` | the Liberty's bilinear reading and its driver's edge against ngspice at points off the grid, and doc/liberty-fidelity.md | 15 min (8 workers) |
