@@ -563,3 +563,16 @@ Found during the work
        against the same runs; the second gives the kit index's interpolation alone (up to 6.6 % on sg13g2_buf_4
        and 21.7 % on sg13g2_inv_4 inside the range at typical)
      - doc/liberty-fidelity.md, section "The kit's anchor"
+   * - W6
+     - On a tree of kit buffers the bench and OpenSTA part by more than 3 ps
+     - The tree bench was run on the flow's own gcd design for ihp-sg13g2, routed by ORFS with its own config
+       into build/, with the clock pad's edges added to its final SDC for the run. Its tree holds 9
+       sg13g2_buf_8, 35 sg13g2_dfrbpq_1 leaves and 5 dummy-load sg13g2_inv_1, and the bench read all of them.
+       Against OpenSTA the worst leaf is -5.11, -3.49 and -3.97 ps apart at tt, ss and ff, most of it at the
+       leaf stage
+     - low
+     - None: the cells are the kit's, simulated from the kit's netlists against the kit's Liberty, which W5
+       finds up to 17 % apart. The run is a probe of the bench on another design; nothing of it is committed,
+       and CI does not run it
+     - ``python -m inskew.tree_duty --config $FLOW_HOME/designs/ihp-sg13g2/gcd/config.mk --work build/probe_gcd
+       --compare-sta`` at 40f3b2b
