@@ -38,14 +38,14 @@ class BlockError(Exception):
 
 
 def flow_config(config=CONFIG):
-    """{design, platform, variant, cts_buffers} of an ORFS design config, as GNU make evaluates it.
+    """{design, platform, variant, config} of an ORFS design config, as GNU make evaluates it.
 
     design is DESIGN_NICKNAME, or DESIGN_NAME where the config sets none, which names the flow's folders; variant is
     FLOW_VARIANT, or the flow's default base."""
     config = Path(config)
     if not config.is_file():
         raise BlockError(f"{config}: design config not found")
-    names = ("DESIGN_NAME", "DESIGN_NICKNAME", "PLATFORM", "FLOW_VARIANT", "CTS_BUF_LIST")
+    names = ("DESIGN_NAME", "DESIGN_NICKNAME", "PLATFORM", "FLOW_VARIANT")
     rule = "inskew-print: ; @" + " ".join(f"echo '{n}=$({n})';" for n in names)
     try:
         proc = subprocess.run(["make", "--no-print-directory", "-s", "-f", str(config.resolve()), f"--eval={rule}",
@@ -60,9 +60,8 @@ def flow_config(config=CONFIG):
     for name in ("DESIGN_NAME", "PLATFORM"):
         if not re.fullmatch(r"[A-Za-z0-9_.-]+", values[name]):
             raise BlockError(f"{config}: {name} is {values[name]!r}, expected one name")
-    return {"design": values["DESIGN_NICKNAME"] or values["DESIGN_NAME"], "design_name": values["DESIGN_NAME"],
-            "platform": values["PLATFORM"], "variant": values["FLOW_VARIANT"] or "base",
-            "cts_buffers": values["CTS_BUF_LIST"].split(), "config": config}
+    return {"design": values["DESIGN_NICKNAME"] or values["DESIGN_NAME"], "platform": values["PLATFORM"],
+            "variant": values["FLOW_VARIANT"] or "base", "config": config}
 
 
 def paths(work=WORK, config=CONFIG):
@@ -114,17 +113,23 @@ def route_figures(log_path):
     return found
 
 
-def utilisation(report_json):
-    """Core area, standard-cell area and utilisation after the last stage, from the flow's 6_report.json."""
-    keys = {"core_um2": "finish__design__core__area", "cells_um2": "finish__design__instance__area__stdcell",
-            "utilisation": "finish__design__instance__utilization"}
+def report_numbers(report_json, keys):
+    """{name: number} of the flow's 6_report.json for keys {name: key}; each key must appear once with a number."""
     pairs = json.loads(need(report_json).read_text(), object_pairs_hook=lambda items: items)
     found = {}
     for name, key in keys.items():
         values = [v for k, v in pairs if k == key]
-        if len(values) != 1 or not isinstance(values[0], (int, float)):
+        if len(values) != 1 or isinstance(values[0], bool) or not isinstance(values[0], (int, float)):
             raise BlockError(f"{report_json}: {key} must appear once with a number, found {values!r}")
         found[name] = float(values[0])
+    return found
+
+
+def utilisation(report_json):
+    """Core area, standard-cell area and utilisation after the last stage, from the flow's 6_report.json."""
+    found = report_numbers(report_json, {"core_um2": "finish__design__core__area",
+                                         "cells_um2": "finish__design__instance__area__stdcell",
+                                         "utilisation": "finish__design__instance__utilization"})
     if not found["core_um2"] > 0 or abs(found["cells_um2"] / found["core_um2"] - found["utilisation"]) > 1e-3:
         raise BlockError(f"{report_json}: utilisation {found['utilisation']} is not cell area "
                          f"{found['cells_um2']} over core area {found['core_um2']}")
@@ -156,15 +161,8 @@ def finish_part(text, title, where):
 
 def flow_skew(report_json):
     """{"setup", "hold"}: the clock skew (ps) that the flow's finish stage records in its 6_report.json."""
-    pairs = json.loads(need(report_json).read_text(), object_pairs_hook=lambda items: items)
-    found = {}
-    for kind in ("setup", "hold"):
-        values = [v for k, v in pairs if k == f"finish__clock__skew__{kind}"]
-        if len(values) != 1 or isinstance(values[0], bool) or not isinstance(values[0], (int, float)):
-            raise BlockError(f"{report_json}: finish__clock__skew__{kind} must appear once with a number, "
-                             f"found {values!r}")
-        found[kind] = 1e3 * float(values[0])
-    return found
+    found = report_numbers(report_json, {k: f"finish__clock__skew__{k}" for k in ("setup", "hold")})
+    return {k: 1e3 * v for k, v in found.items()}
 
 
 def clock_power(report):

@@ -347,14 +347,14 @@ def covers(loads_ff, leaves):
 
 
 def loads(work, lib_dir, corner=STA_CORNER, port=block.CLOCK_PORT, config=block.CONFIG):
-    """(records, nets) of the clock tree of the block in work, pin capacitances at an OpenSTA corner."""
+    """(records, nets, facts) of the clock tree of the block in work, pin capacitances at an OpenSTA corner."""
     try:
         files = block.paths(work, config)
         nets = read_spef(block.need(files["spef"]))
     except block.BlockError as err:
         raise ClockNetsError(str(err)) from None
     facts = cell_facts(liberty_files(corner, lib_dir, files["platform"]), net_masters(nets))
-    return tree_nets(nets, facts, port), nets
+    return tree_nets(nets, facts, port), nets, facts
 
 
 def load_caps(records, lib_dir, corner, platform=block.PLATFORM):
@@ -536,7 +536,7 @@ def main(argv=None):
     parser.add_argument("--build", default=str(BUILD), help="the STA script and its log go here")
     args = parser.parse_args(argv)
     try:
-        records, _ = loads(args.work, args.lib_dir, config=args.config)
+        records, _, _ = loads(args.work, args.lib_dir, config=args.config)
         text, seconds = run_sta(args.work, args.lib_dir, args.build, records, args.config)
         slews = sta_slews(text, records)
         spef = block.paths(args.work, args.config)["spef"]

@@ -386,7 +386,7 @@ def block_loads(work, lib_dir, loads_ff, leaf_ff=None, build=None):
     With leaf_ff, the largest leaf load must also equal it, to 0.01 fF."""
     work, lib_dir = Path(work).resolve(), Path(lib_dir).resolve()  # OpenSTA runs in another folder
     try:
-        records, _ = clock_nets.loads(work, lib_dir)
+        records, _, _ = clock_nets.loads(work, lib_dir)
         leaves = clock_nets.leaf_loads(records)
         clock_nets.covers(loads_ff, leaves)
         text, _ = clock_nets.run_sta(work, lib_dir, build or Path(work) / "match_sta", records)

@@ -652,9 +652,7 @@ def main(argv=None):
         period = sdc_period(block.need(files["sdc"]))
         edges = sdc_edges(files["sdc"])
         thresholds = fo4.liberty_thresholds(LIBERTY)
-        records, nets = clock_nets.loads(args.work, args.lib_dir, config=args.config)
-        facts = clock_nets.cell_facts(clock_nets.liberty_files(clock_nets.STA_CORNER, args.lib_dir, files["platform"]),
-                                      clock_nets.net_masters(nets))
+        records, nets, facts = clock_nets.loads(args.work, args.lib_dir, config=args.config)
         odb_check(records, args.work, build, args.config)
 
         # simulate the corners

@@ -466,8 +466,8 @@ def test_arrivals_of_either_edge_from_one_block():
 def test_flow_config_of_the_central_block_and_its_twin():
     central = block.flow_config(block.CONFIG)
     assert (central["design"], central["platform"], central["variant"]) == ("central", "ihp-sg13g2", "base")
-    assert central["cts_buffers"] == ["isk_clkbuf_4"]
-    assert block.flow_config(block.CONFIG.with_name("buftree.mk"))["cts_buffers"] == ["isk_buf_4"]
+    twin = block.flow_config(block.CONFIG.with_name("buftree.mk"))
+    assert (twin["design"], twin["platform"], twin["variant"]) == ("central", "ihp-sg13g2", "base")
     assert block.paths()["spef"] == block.WORK / "results" / "ihp-sg13g2" / "central" / "base" / "6_final.spef"
 
 
