@@ -363,7 +363,8 @@ mutation draw, Liberty readings) and by one reviewer of the work orders that fol
      - medium
      - Compared with a 3 ps tolerance, which must stay below half the mean \|STA change\|. On the old cell at
        slow the comparison failed, 8.3 to 9.7 ps apart, 6.7 ps of it at the root stage. With the clock pad's edge
-       in the SDC the figure is 18.95 to 26.26 ps at the three corners, and every leaf agrees (U3)
+       in the SDC the figure is 18.95 to 26.26 ps at the three corners, and every leaf agrees, with the typical
+       pad's edges at every corner (U3)
      - tests/test_tree_duty.py; doc/tree-duty-old-clkbuf.md; doc/tree-duty-central.md
    * - M5
      - A cell matched over loads can stop arcs catching the table exchange
@@ -541,7 +542,8 @@ Found during the work
        OpenSTA's high-time change at slow differs from the transistor-level tree by 8.3 to 9.7 ps on the old cell
      - medium
      - The index rule adds those points (U1), and the SDC sets the clock pad's edge (U3). On the block rebuilt at
-       c714e5d every leaf agrees with OpenSTA within 3 ps at the three corners
+       c714e5d every leaf agrees with OpenSTA within 3 ps at the three corners with the typical pad's edges at
+       every corner
      - doc/tree-duty-old-clkbuf.md (before); doc/tree-duty-central.md (after)
    * - W4
      - A ramp-driven table misplaces t_LH - t_HL for a cell driven by cells
@@ -576,3 +578,10 @@ Found during the work
        and CI does not run it
      - ``python -m inskew.tree_duty --config $FLOW_HOME/designs/ihp-sg13g2/gcd/config.mk --work build/probe_gcd
        --compare-sta`` at 40f3b2b
+   * - W7
+     - The tree's agreement with STA was stated without its condition
+     - The README, guide section 8 and pending study:clock_tree_answer omitted the typical pad's edges at every
+       corner
+     - low
+     - Stated in each, and in rows M4 and W3
+     - the three documents

@@ -22,7 +22,7 @@ loads the cells; doc/liberty-fidelity.md measures how far OpenSTA's reading of t
 the grid points, and how far a cell driven by cells lands from the ramp that made the tables. They are placed and routed in the central block, a shift register of 32
 flip-flops whose data passes through isk_inv_1, isk_inv_4 and isk_buf_4 and whose clock tree OpenROAD's CTS
 builds from isk_clkbuf_4 alone (doc/block-central.md), and their clock tree is simulated at transistor level and agrees with OpenSTA at the
-three corners (doc/tree-duty-central.md). doc/tree-duty-buftree.md sets it beside a tree of isk_buf_4. Their pins are drawn for the platform's routing tracks
+three corners with the typical pad's edges at every corner (doc/tree-duty-central.md). doc/tree-duty-buftree.md sets it beside a tree of isk_buf_4. Their pins are drawn for the platform's routing tracks
 (doc/pin-phase-central.md). `signoff run signoff/central.toml` ends SIGNOFF PASS, so the central cells are
 signed off. Everything not built yet is listed in signoff/pending.
 
