@@ -316,13 +316,13 @@ folders are read, and `--work` its WORK_HOME. The Liberty files sort the cells o
   input pin's Liberty capacitance at the corner.
 - Any other cell on a clock net, or a cell that no Liberty file holds, is refused by name.
 
-With the typical pad's edges at every corner, the high time on the central block built at c714e5d widens by
-19.0 to 25.6 ps over the corners and leaves, and almost all of it arises at the root buffer, which the pad's
-unequal edges drive. Every leaf agrees with OpenSTA within 3 ps at tt, ss and ff, and the worst leaves differ by
--0.85, -1.51 and +0.33 ps. With each corner's own pad edges, the slow and fast figures differ, and STA that reads
-this SDC parts from the tree by more than 3 ps there (doc/design_review.rst, row V2). Before the pad's edge was
-in the SDC, on the isk_clkbuf_4 from before its re-matching and the kit's load index, the two disagreed by 8.3 to
-9.7 ps at slow (doc/tree-duty-old-clkbuf.md).
+With the typical pad's edges at every corner, the high time on the central block built at c714e5d widens by 19.0 to
+25.6 ps over the corners and leaves (the bench run at 6bb494a in doc/tree-duty-central.md), and almost all of it
+arises at the root buffer, which the pad's unequal edges drive. Every leaf agrees with OpenSTA within 3 ps at tt,
+ss and ff, and the worst leaves differ by -0.85, -1.51 and +0.33 ps. With each corner's own pad edges, the slow and
+fast figures differ, and STA that reads this SDC parts from the tree by more than 3 ps there
+(doc/design_review.rst, row V2). Before the pad's edge was in the SDC, on the isk_clkbuf_4 from before its
+re-matching and the kit's load index, the two disagreed by 8.3 to 9.7 ps at slow (doc/tree-duty-old-clkbuf.md).
 
 **A delay-optimal tree beside the matched one.** `make block-buftree` builds the same block with CTS using
 isk_buf_4 alone (block/central/buftree.mk) into build/block/buftree/, outside CI. The bench is run on it with
